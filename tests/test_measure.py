@@ -1,0 +1,214 @@
+# ==============================================================================
+# test_measure.py  Known answers for the bench measurements
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from zantrel import measure
+from zantrel.measure import MeasureError
+
+LSB_VOLTS = 1e-3
+STEP = 1.25e-6
+HALF_STEP = 0.625e-6
+UNIT = 10e-6
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "record.dat"
+    path.write_text(" 0.0 1.0 0.0 2.0\n 1e-9 1.5 1e-9 2.5\n")
+    record = measure.read_columns(path, ["a", "b"])
+    assert record["a"].tolist() == [1.0, 1.5]
+    assert record["b"].tolist() == [2.0, 2.5]
+
+
+def test_read_columns_missing(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_columns(tmp_path / "absent.dat", ["a"])
+
+
+def test_read_columns_garbled(tmp_path):
+    path = tmp_path / "record.dat"
+    path.write_text(" 0.0 1.0\n 1e-9 nan-ish\n")
+    with pytest.raises(MeasureError, match="not numeric"):
+        measure.read_columns(path, ["a"])
+
+
+def test_read_columns_short_line(tmp_path):
+    path = tmp_path / "record.dat"
+    path.write_text(" 0.0 1.0 0.0 2.0\n 1e-9 1.5\n")
+    with pytest.raises(MeasureError, match="expected 4"):
+        measure.read_columns(path, ["a", "b"])
+
+
+# ------------------------------------------------------------------------------
+# Static linearity
+# ------------------------------------------------------------------------------
+
+def test_inl_of_a_bowed_curve():
+    codes = np.arange(256)
+    bow = 0.4 * np.sin(np.pi * codes / 255)
+    inl, dnl = measure.inl_dnl((codes + bow) * LSB_VOLTS)
+    assert measure.worst(inl) == pytest.approx(0.4, abs=1e-3)
+    assert measure.worst(dnl) == pytest.approx(0.4 * np.pi / 255, rel=0.02)
+
+
+def test_dnl_of_a_major_carry():
+    codes = np.arange(256)
+    outputs = codes + np.where(codes >= 128, 0.3, 0.0)
+    inl, dnl = measure.inl_dnl(outputs * LSB_VOLTS)
+    assert dnl[127] == pytest.approx(0.3, abs=2e-3)
+    assert measure.worst(dnl) == pytest.approx(0.3, abs=2e-3)
+
+
+def test_gain_error_cancels():
+    codes = np.arange(256)
+    inl, _ = measure.inl_dnl(1.07 * codes * LSB_VOLTS + 0.2)
+    assert measure.worst(inl) < 1e-9
+
+
+def test_inverted_output_is_refused():
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.inl_dnl(-np.arange(256) * LSB_VOLTS)
+
+
+def test_short_curve_is_refused():
+    with pytest.raises(MeasureError, match="255|256"):
+        measure.inl_dnl(np.arange(255) * LSB_VOLTS)
+
+
+def test_endpoint_errors_need_both_ends():
+    with pytest.raises(MeasureError, match="0 and 255"):
+        measure.endpoint_errors([0, 10, 20], [0.0, 0.01, 0.02])
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([0.1, -0.3, 0.2]) == pytest.approx(0.3)
+    assert measure.worst([0.2, -0.3, 0.1][::-1]) == pytest.approx(0.3)
+    assert measure.worst([0.5, 0.1]) == measure.worst([0.1, 0.5]) == 0.5
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst([])
+    with pytest.raises(MeasureError):
+        measure.worst([0.1, float("nan")])
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def first_order_step(tau, edge, delay):
+    time = np.linspace(0, 5e-9, 5001)
+    started = np.clip(time - edge - delay, 0, None)
+    return time, 0.255 * (1 - np.exp(-started / tau))
+
+
+def test_settle_time_of_a_first_order_step():
+    tau, edge, delay = 35.75e-12, 1e-9, 0.2e-9
+    time, values = first_order_step(tau, edge, delay)
+    settle = measure.settle_time(time, values, edge, 0.255, 0.5e-3)
+    expected = delay + tau * np.log(0.255 / 0.5e-3)
+    assert settle == pytest.approx(expected, abs=2e-12)
+
+
+def test_settle_time_falling_step():
+    tau, edge, delay = 50e-12, 1e-9, 0.1e-9
+    time, values = first_order_step(tau, edge, delay)
+    settle = measure.settle_time(time, 0.255 - values, edge, 0.0, 0.5e-3)
+    assert settle == pytest.approx(delay + tau * np.log(0.255 / 0.5e-3), abs=2e-12)
+
+
+def test_settle_time_counts_from_the_edge():
+    time, values = first_order_step(40e-12, 1e-9, 0.2e-9)
+    early = measure.settle_time(time, values, 1e-9, 0.255, 0.5e-3)
+    late = measure.settle_time(time, values, 1.1e-9, 0.255, 0.5e-3)
+    assert early - late == pytest.approx(0.1e-9, abs=1e-13)
+
+
+def test_unsettled_record_fails():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.settle_time(time, 0.01 * np.sin(2e10 * time) + 0.1, 0.0, 0.0, 0.5e-3)
+
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+def split_record(split_amplitude, phase=0.0):
+    """Differential output of a 5 uA or 10 uA current split at 10 MHz on a 127/128 pattern."""
+    time = np.linspace(0, 140e-9, 140001)
+    pattern = np.where((time % 2e-9) < 1e-9, -0.5, 0.5) * LSB_VOLTS
+    split = split_amplitude * np.sin(2 * np.pi * 10e6 * time + phase)
+    return time, pattern + 2 * 50.0 * split
+
+
+@pytest.mark.parametrize("split, expected", [(5e-6, 0.5), (10e-6, 1.0)])
+def test_ripple_known_split(split, expected):
+    time, values = split_record(split)
+    peak = measure.ripple_peak(time, values, 2e-9, 40e-9, 140e-9, LSB_VOLTS)
+    assert peak == pytest.approx(expected, rel=0.01)
+
+
+def test_ripple_of_the_pattern_alone_is_zero():
+    time, values = split_record(0.0)
+    assert measure.ripple_peak(time, values, 2e-9, 40e-9, 140e-9, LSB_VOLTS) < 2e-3
+
+
+def test_ripple_window_too_short():
+    time, values = split_record(5e-6)
+    with pytest.raises(MeasureError, match="two pattern periods"):
+        measure.ripple_peak(time, values, 2e-9, 40e-9, 41e-9, LSB_VOLTS)
+
+
+def test_ripple_outside_record():
+    time, values = split_record(5e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.ripple_peak(time, values, 2e-9, 100e-9, 160e-9, LSB_VOLTS)
+
+
+# ------------------------------------------------------------------------------
+# Trim search
+# ------------------------------------------------------------------------------
+
+def reference_for(main, position):
+    """A reference that lies position steps above the cell's current at code 16."""
+    return main + (16 + position) * STEP
+
+
+@pytest.mark.parametrize("position, code", [(0.96, 17), (0.04, 16), (0.04 + 3, 19), (0.96 - 5, 12)])
+def test_search_rounds_to_nearest(position, code):
+    main = 14 * UNIT
+    reference = reference_for(main, position)
+    assert measure.ideal_search(main, reference, STEP, HALF_STEP) == code
+
+
+def test_search_without_half_step_truncates():
+    main = 14 * UNIT
+    reference = reference_for(main, 0.96)
+    assert measure.ideal_search(main, reference, STEP, 0.0) == 16
+
+
+def test_search_ends_of_range():
+    assert measure.ideal_search(0.0, 1.0, STEP, HALF_STEP) == 31
+    assert measure.ideal_search(1.0, 0.0, STEP, HALF_STEP) == 0
+
+
+def test_search_offset_sign():
+    main = 14 * UNIT
+    reference = reference_for(main, 0.4)
+    assert measure.ideal_search(main, reference, STEP, HALF_STEP, offset=+0.3 * STEP) == 16
+    assert measure.ideal_search(main, reference, STEP, HALF_STEP, offset=-0.3 * STEP) == 17
+
+
+def test_residue_sign_and_scale():
+    assert measure.residue_lsb(162.5e-6, 160e-6, UNIT) == pytest.approx(0.25)
+    assert measure.residue_lsb(157.5e-6, 160e-6, UNIT) == pytest.approx(-0.25)
+    with pytest.raises(MeasureError):
+        measure.residue_lsb(1.0, 1.0, 0.0)

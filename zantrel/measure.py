@@ -1,0 +1,214 @@
+# ==============================================================================
+# measure.py  Figures of the Zantrel benches
+# ==============================================================================
+"""Measurements shared by the benches' post scripts and the model.
+
+Every function raises MeasureError on input it cannot read, so a bench with a
+missing or garbled record fails instead of printing a figure.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+CODES = 256
+TRIM_BITS = 5
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def read_columns(path, columns):
+    """Reads an ngspice wrdata file into a dict of arrays.
+
+    wrdata writes the scale before every vector, so a file of n vectors has 2n
+    numbers a line; the names are given in the order of the wrdata command.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"record {path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numeric: {line[:60]!r}") from None
+        if len(values) != 2 * len(columns):
+            raise MeasureError(f"{path.name} line {number} has {len(values)} numbers, expected {2 * len(columns)}")
+        rows.append([values[0]] + values[1::2])
+    if len(rows) < 2:
+        raise MeasureError(f"record {path} holds {len(rows)} rows")
+    table = np.array(rows)
+    record = {"time": table[:, 0]}
+    record.update({name: table[:, index + 1] for index, name in enumerate(columns)})
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"record {path} holds a value that is not finite")
+    return record
+
+
+def sample(time, values, instants):
+    """Linear interpolation at the given instants, which must lie inside the record."""
+    time = np.asarray(time, float)
+    instants = np.asarray(instants, float)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError(f"sample instants {instants.min():.3g}..{instants.max():.3g} s lie outside the record")
+    return np.interp(instants, time, values)
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level in one direction, by linear interpolation."""
+    time = np.asarray(time, float)
+    values = np.asarray(values, float) - level
+    if rising:
+        index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    else:
+        index = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
+    share = values[index] / (values[index] - values[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+# ------------------------------------------------------------------------------
+# Static linearity
+# ------------------------------------------------------------------------------
+
+def endpoint_errors(codes, outputs):
+    """Error of each settled output against the line through codes 0 and 255, in LSB.
+
+    The LSB is the endpoint swing divided by 255, so a gain error cancels.
+    """
+    codes = np.asarray(codes, int)
+    outputs = np.asarray(outputs, float)
+    if codes.shape != outputs.shape or codes.size == 0:
+        raise MeasureError("codes and outputs differ in length or are empty")
+    if not np.all(np.isfinite(outputs)):
+        raise MeasureError("an output is not finite")
+    low = outputs[codes == 0]
+    high = outputs[codes == CODES - 1]
+    if low.size == 0 or high.size == 0:
+        raise MeasureError("codes 0 and 255 must both be present for the endpoint line")
+    zero, full = low.mean(), high.mean()
+    lsb = (full - zero) / (CODES - 1)
+    if lsb <= 0:
+        raise MeasureError(f"endpoint LSB {lsb:.3g} is not positive: output sign or order is wrong")
+    return (outputs - zero - lsb * codes) / lsb, lsb
+
+
+def inl_dnl(outputs):
+    """INL and DNL of a full 256-code transfer curve, endpoint fit, in LSB."""
+    outputs = np.asarray(outputs, float)
+    if outputs.size != CODES:
+        raise MeasureError(f"transfer curve has {outputs.size} codes, expected {CODES}")
+    inl, _ = endpoint_errors(np.arange(CODES), outputs)
+    dnl = np.diff(inl)
+    return inl, dnl
+
+
+def worst(values):
+    """Largest magnitude of a set of figures, whatever their sign and order."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite figure to take the worst of")
+    return float(np.max(np.abs(values)))
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def settle_time(time, values, edge, final, tolerance):
+    """Time from edge until values stay within tolerance of final.
+
+    The record must run on past the last excursion; a record that ends outside
+    the band has not settled and raises.
+    """
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    after = time >= edge
+    if not np.any(after):
+        raise MeasureError("record ends before the switching edge")
+    outside = np.abs(values - final) > tolerance
+    if outside[-1]:
+        raise MeasureError("record ends outside the settling band")
+    index = np.nonzero(outside & after)[0]
+    if index.size == 0:
+        return 0.0
+    last = index[-1]
+    # interpolate the exit from the band between samples last and last + 1
+    before, beyond = values[last] - final, values[last + 1] - final
+    bound = math.copysign(tolerance, before)
+    share = (before - bound) / (before - beyond) if before != beyond else 0.0
+    return float(time[last] + share * (time[last + 1] - time[last]) - edge)
+
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+def cycle_averages(time, values, period, start, stop):
+    """Mean of values over each whole period from start to stop (trapezoidal)."""
+    count = int(round((stop - start) / period))
+    if count < 2:
+        raise MeasureError("fewer than two pattern periods in the window")
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    sample(time, values, [start, start + count * period])
+    means = []
+    for index in range(count):
+        left, right = start + index * period, start + (index + 1) * period
+        inside = (time > left) & (time < right)
+        grid = np.concatenate(([left], time[inside], [right]))
+        level = np.concatenate((sample(time, values, [left]), values[inside], sample(time, values, [right])))
+        means.append(np.trapezoid(level, grid) / period)
+    return np.array(means)
+
+
+def ripple_peak(time, values, period, start, stop, lsb):
+    """Peak excursion of the cycle-averaged output from its mean, in LSB."""
+    if not lsb > 0:
+        raise MeasureError(f"LSB {lsb!r} must be positive")
+    means = cycle_averages(time, values, period, start, stop)
+    return float(np.max(np.abs(means - means.mean())) / lsb)
+
+
+# ------------------------------------------------------------------------------
+# Trim search
+# ------------------------------------------------------------------------------
+
+def binary_search(below_reference, bits=TRIM_BITS):
+    """Successive approximation, MSB first.
+
+    below_reference(code) is the decision at a trial code: True while the cell
+    is still below the reference, so the trial bit is kept.
+    """
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if below_reference(trial):
+            code = trial
+    return code
+
+
+def ideal_search(main_current, reference, step, half_step, offset=0.0):
+    """The search against reference plus half_step, with an input offset in amperes.
+
+    A positive offset makes the cell look larger than it is.
+    """
+    return binary_search(lambda code: main_current + code * step + offset < reference + half_step)
+
+
+def residue_lsb(cell_current, reference, lsb):
+    """Cell current at its found code against the reference, in LSB."""
+    if not lsb > 0:
+        raise MeasureError(f"LSB {lsb!r} must be positive")
+    return (cell_current - reference) / lsb
