@@ -1,0 +1,48 @@
+* ==============================================================================
+* latch_driver.sp  Master-slave switch driver on VDDA
+* ==============================================================================
+
+.subckt latch_driver d db ck ckb park swp swn cal vl vdda vssa
+
+* Master, transparent while ck is low
+* d and db are DVDD levels, so the write stacks must win against the
+* cross-coupled pair with DVDD at 1.08 V and VDDA at 1.32 V.
+xmd      mb    d     mfoot vssa  sg13_lv_nmos  w=1u    l=0.13u ; 27 uA/um at Vgs 0.71, slow (tables/gmid_slow.csv)
+xmdb     m     db    mfoot vssa  sg13_lv_nmos  w=1u    l=0.13u
+xmfoot   mfoot ckb   vssa  vssa  sg13_lv_nmos  w=1.5u  l=0.13u ; small, it loads ckb in 20 drivers
+xmpm     m     mb    vdda  vdda  sg13_lv_pmos  w=0.3u  l=0.13u ; weak, so the stack wins by about 3:1
+xmnm     m     mb    vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u ; holds only
+xmpmb    mb    m     vdda  vdda  sg13_lv_pmos  w=0.3u  l=0.13u
+xmnmb    mb    m     vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u
+
+* Slave, transparent while ck is high
+xsm      sb    m     sfoot vssa  sg13_lv_nmos  w=3u    l=0.13u ; pulls the 12 fF of sb and the output gates in 60 ps
+xsmb     s     mb    sfoot vssa  sg13_lv_nmos  w=3u    l=0.13u
+xsfoot   sfoot ck    vssa  vssa  sg13_lv_nmos  w=3u    l=0.13u ; sets the clock-to-output delay
+xspq     s     sb    vdda  vdda  sg13_lv_pmos  w=1.2u  l=0.13u ; stack wins by about 3:1 with m at VDDA
+xsnq     s     sb    vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u ; holds only
+xspqb    sb    s     vdda  vdda  sg13_lv_pmos  w=1.2u  l=0.13u
+xsnqb    sb    s     vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u
+
+* Output stage between vh and vl
+* Both devices of each output are PMOS, so each edge is started by the node of
+* the slave that is pulled down, and the pull-down keeps its gate drive near
+* vl where an NMOS would have only VDDA less vl. The pull-up is stronger, so
+* the rising output leads and the crossing sits high.
+xpup     swp   sb    vh    vdda  sg13_lv_pmos  w=2.5u  l=0.13u ; over 71 uA/um at slow (tables/gmid_slow.csv), 25 fF load
+xpdown   swp   s     vl    vdda  sg13_lv_pmos  w=1.5u  l=0.13u ; weaker than the pull-up, raises the crossing
+xnup     swn   s     vh    vdda  sg13_lv_pmos  w=2.5u  l=0.13u
+xndown   swn   sb    vl    vdda  sg13_lv_pmos  w=1.5u  l=0.13u
+xhead    vh    cal   vdda  vdda  sg13_lv_pmos  w=6u    l=0.13u ; shared, one output rises at a time
+
+* Park
+* park is a DVDD level. The ratioed stage lets it reach only an NMOS gate and
+* draws current only while the cell is parked.
+xparkp   swp   park  vl    vssa  sg13_lv_nmos  w=2u    l=0.13u ; about 3 ns to vl at slow, where Vgs is only 0.65 V
+xparkn   swn   park  vl    vssa  sg13_lv_nmos  w=2u    l=0.13u
+xparkin  parkb park  vssa  vssa  sg13_lv_nmos  w=1u    l=0.13u ; holds parkb below 0.1 V at DVDD 1.08
+xparkld  parkb vssa  vdda  vdda  sg13_lv_pmos  w=0.15u l=1u    ; weak load, a few uA while parked
+xcaln    cal   parkb vssa  vssa  sg13_lv_nmos  w=0.5u  l=0.13u ; cal switch gate, about 15 fF
+xcalp    cal   parkb vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
+
+.ends latch_driver

@@ -1,0 +1,77 @@
+* ==============================================================================
+* preamp.sp  Auto-zeroed trim preamplifier with output offset storage
+* ==============================================================================
+
+.subckt preamp inp inn az en outp outn vbn vdda vssa
+
+* ------------------------------------------------------------------------------
+* Control levels on VDDA
+* ------------------------------------------------------------------------------
+* az and en are DVDD levels and reach only NMOS gates. The pseudo-NMOS loads draw
+* current only while en is high, so the block is static when powered down.
+
+xenbp    enb      vssa     vdda     vdda  sg13_lv_pmos  w=0.15u  l=2u      ; weak load, a few uA with en high
+xenbn    enb      en       vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
+
+xazbp    azb      vssa     vdda     vdda  sg13_lv_pmos  w=0.15u  l=2u      ; weak load, a few uA in auto-zero
+xazbn1   azb      az       azbs     vssa  sg13_lv_nmos  w=1u     l=0.13u
+xazbn2   azbs     en       vssa     vssa  sg13_lv_nmos  w=1u     l=0.13u
+
+xazp     azv      azb      vdda     vdda  sg13_lv_pmos  w=1u     l=0.13u
+xazn     azv      azb      vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
+
+* ------------------------------------------------------------------------------
+* Input selection
+* ------------------------------------------------------------------------------
+* PMOS switches pass the sense levels (0.69 V to VDDA). In auto-zero both gates
+* of the first pair sit on inn, the quiet reference node.
+
+xselcmp  inp      azv      gp       vdda  sg13_lv_pmos  w=2u     l=0.13u   ; on in compare
+xselaz   inn      azb      gp       vdda  sg13_lv_pmos  w=2u     l=0.13u   ; on in auto-zero
+
+* ------------------------------------------------------------------------------
+* Tail bias, gated at the gate
+* ------------------------------------------------------------------------------
+* The tails copy the unit source (W/L 2.5 on vbn). Their gates are switched so
+* no series switch eats the tail headroom at 0.69 V input.
+
+xtpass   vbn      en       tailg    vssa  sg13_lv_nmos  w=0.5u   l=0.13u
+xtclamp  tailg    enb      vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
+
+xtail1   tail1    tailg    vssa     vssa  sg13_lv_nmos  w=5u     l=1u      ; about 20 uA, short L keeps vbn lightly loaded
+xtail2   tail2    tailg    vssa     vssa  sg13_lv_nmos  w=5u     l=1u      ; about 20 uA
+
+* ------------------------------------------------------------------------------
+* First stage
+* ------------------------------------------------------------------------------
+
+xin1p    a1n      gp       tail1    vssa  sg13_lv_nmos  w=16u    l=0.5u  ng=2  ; gm/ID 20 at 0.6 uA/um
+xin1n    a1p      inn      tail1    vssa  sg13_lv_nmos  w=16u    l=0.5u  ng=2
+xload1p  vdda     a1p      vssa     rppd  w=1u     l=96u            ; 25 kohm, 0.25 V drop
+xload1n  vdda     a1n      vssa     rppd  w=1u     l=96u
+
+* ------------------------------------------------------------------------------
+* Second stage
+* ------------------------------------------------------------------------------
+
+xin2p    an       a1p      tail2    vssa  sg13_lv_nmos  w=16u    l=0.5u  ng=2  ; gm/ID 20
+xin2n    ap       a1n      tail2    vssa  sg13_lv_nmos  w=16u    l=0.5u  ng=2
+xload2p  vdda     ap       vssa     rppd  w=1u     l=57u            ; 15 kohm, 0.15 V drop
+xload2n  vdda     an       vssa     rppd  w=1u     l=57u
+
+* ------------------------------------------------------------------------------
+* Output offset storage
+* ------------------------------------------------------------------------------
+* ap and an carry the amplified input plus offset. At an operating point the
+* stored offset is ap - an in auto-zero, and a decision is the change of
+* ap - an from the auto-zero point to the compare point.
+
+xcsp     ap       outp     cap_cmim  w=8u  l=8u                    ; 96 fF
+xcsn     an       outn     cap_cmim  w=8u  l=8u
+
+xclp     outp     azv      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u   ; small, to limit injection
+xcln     outn     azv      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
+xoffp    outp     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u   ; holds the outputs when off
+xoffn    outn     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
+
+.ends preamp

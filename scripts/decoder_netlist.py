@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# decoder_netlist.py  Yosys JSON to the SPICE subcircuit decoder
+# ==============================================================================
+"""Writes the synthesised decoder as a SPICE subcircuit for ngspice.
+
+Every instance takes its pin order from the kit's SPICE library, and the
+cells' VDD and VSS pins are tied to dvdd and dvss.
+"""
+
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+PORTS = (["clk", "rst_n"] + [f"d{i}" for i in range(8)]
+         + [f"u{i}" for i in range(15)] + [f"ub{i}" for i in range(15)]
+         + [f"b{i}" for i in range(4)] + [f"bb{i}" for i in range(4)]
+         + ["dvdd", "dvss"])
+SUPPLIES = {"VDD": "dvdd", "VSS": "dvss"}
+KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_cells(text):
+    """Pin order and transistor count of every subcircuit in a SPICE library."""
+    cells = {}
+    name = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            name = words[1]
+            cells[name] = {"pins": words[2:], "devices": 0}
+        elif key == ".ends":
+            name = None
+        elif name and key[0] in "xm":
+            cells[name]["devices"] += 1
+    return cells
+
+
+def port_nets(module):
+    """Net number of every top-level port bit, named as in the subcircuit."""
+    nets = {}
+    for port, info in module["ports"].items():
+        bits = info["bits"]
+        for index, bit in enumerate(bits):
+            name = port if len(bits) == 1 else f"{port}{index}"
+            if isinstance(bit, str):
+                raise NetlistError(f"port {name} is tied to constant {bit}")
+            if bit in nets:
+                raise NetlistError(f"port {name} shares a net with port {nets[bit]}")
+            nets[bit] = name
+    return nets
+
+
+def convert(design, cells, top="decoder"):
+    """Returns the subcircuit text and the transistor count."""
+    module = design["modules"].get(top)
+    if module is None:
+        raise NetlistError(f"module {top} is not in the Yosys output")
+
+    nets = port_nets(module)
+    missing = [port for port in PORTS if port not in nets.values() and port not in SUPPLIES.values()]
+    if missing:
+        raise NetlistError(f"ports missing from the design: {' '.join(missing)}")
+
+    def node(bit):
+        if isinstance(bit, str):
+            raise NetlistError(f"constant {bit} reaches a cell pin; map it to a tie cell")
+        return nets.get(bit, f"n{bit}")
+
+    lines = [f".subckt {top} " + " ".join(PORTS)]
+    devices = 0
+    for index, (_, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in cells:
+            raise NetlistError(f"cell {kind} is not in the kit's SPICE library")
+        connections = cell["connections"]
+        pins = []
+        for pin in cells[kind]["pins"]:
+            if pin in SUPPLIES:
+                pins.append(SUPPLIES[pin])
+            elif pin in connections:
+                bits = connections[pin]
+                if len(bits) != 1:
+                    raise NetlistError(f"pin {pin} of {kind} is {len(bits)} bits wide")
+                pins.append(node(bits[0]))
+            else:
+                raise NetlistError(f"pin {pin} of {kind} is not connected")
+        extra = set(connections) - set(cells[kind]["pins"])
+        if extra:
+            raise NetlistError(f"{kind} has no pin {' '.join(sorted(extra))}")
+        lines.append(f"x{index} " + " ".join(pins) + f" {kind}")
+        devices += cells[kind]["devices"]
+    lines.append(f".ends {top}")
+    return "\n".join(lines) + "\n", devices
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("json", type=Path)
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--kit-spice", type=Path,
+                        default=Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_SPICE)
+    args = parser.parse_args(argv)
+
+    try:
+        design = json.loads(args.json.read_text())
+        cells = kit_cells(args.kit_spice.read_text())
+        body, devices = convert(design, cells)
+    except (OSError, ValueError, KeyError, NetlistError) as error:
+        print(f"decoder_netlist: {error}", file=sys.stderr)
+        return 1
+
+    header = (f"* decoder, synthesised from rtl/decoder.sv to sg13g2_stdcell, {devices} transistors\n"
+              f".include {args.kit_spice.resolve()}\n")
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    args.output.write_text(header + body)
+    print(f"decoder_netlist: {args.output} with {devices} transistors")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,142 @@
+# ==============================================================================
+# test_bench_figures.py  Known answers for the bench post scripts
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from benches import dac_function, patterns, ripple, step_response
+from zantrel.measure import MeasureError
+
+LSB_VOLTS = 1e-3
+DVDD = 1.2
+
+
+def clock(time):
+    """1 GHz clock at the pin, rising at n + 0.5 ns with 50 ps edges."""
+    phase = (time - 0.5e-9) % 1e-9
+    return np.clip(np.minimum(phase / 50e-12, (0.5e-9 - phase) / 50e-12 + 1), 0, 1) * DVDD
+
+
+# ------------------------------------------------------------------------------
+# dac_function
+# ------------------------------------------------------------------------------
+
+def function_record(codes, error_at=None, error=0.0, current=3e-3):
+    time = np.arange(0, 60e-9, 5e-12)
+    output = np.zeros_like(time)
+    for n, code in enumerate(codes):
+        level = (2 * code - 255) * 0.5 * LSB_VOLTS + (error * LSB_VOLTS if n == error_at else 0.0)
+        output[time >= (n + 2.75) * 1e-9] = level
+    return {"time": time, "outp": -output / 2, "outn": output / 2, "clk": clock(time),
+            "i_vdda": np.full_like(time, -current), "i_dvdd": np.full_like(time, -current / 2)}
+
+
+def test_function_clean_record():
+    codes = patterns.dac_function()
+    values = dac_function.figures(function_record(codes), codes, 1.2, 1.2)
+    assert values["max_error_lsb"] < 1e-9
+    assert values["lsb_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert values["power_mw"] == pytest.approx(1.2 * 3 + 1.2 * 1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("error", [0.3, -0.45])
+def test_function_error_at_one_code(error):
+    codes = patterns.dac_function()
+    values = dac_function.figures(function_record(codes, error_at=20, error=error), codes, 1.2, 1.2)
+    assert values["max_error_lsb"] == pytest.approx(abs(error), rel=0.01)
+
+
+def test_function_late_output_is_caught():
+    codes = patterns.dac_function()
+    record = function_record(codes)
+    shift = int(1e-9 / 5e-12)
+    record["outn"] = np.concatenate((np.full(shift, record["outn"][0]), record["outn"][:-shift]))
+    record["outp"] = -record["outn"]
+    with pytest.raises(MeasureError, match="not positive"):
+        dac_function.figures(record, codes, 1.2, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# step_response
+# ------------------------------------------------------------------------------
+
+def step_record(rise_tau, fall_tau, delay=0.25e-9):
+    time = np.arange(0, 10.6e-9, 1e-12)
+    full = 255 * LSB_VOLTS
+    output = np.zeros_like(time)
+    rising = (time >= 6.5e-9 + delay)
+    output[rising] = full * (1 - np.exp(-(time[rising] - 6.5e-9 - delay) / rise_tau))
+    falling = time >= 9.5e-9 + delay
+    start = output[falling][0]
+    output[falling] = start * np.exp(-(time[falling] - 9.5e-9 - delay) / fall_tau)
+    return {"time": time, "outp": -output / 2 + 1.0, "outn": output / 2 + 1.0, "clk": clock(time)}
+
+
+def expected_settle(tau, delay=0.25e-9):
+    """Counted from the clock's 50% point, 25 ps into its 50 ps edge."""
+    return (delay - 25e-12 + tau * np.log(255 / 0.5)) * 1e9
+
+
+def test_step_known_time_constants():
+    values = step_response.figures(step_record(40e-12, 60e-12), DVDD)
+    assert values["settle_rise_ns"] == pytest.approx(expected_settle(40e-12), abs=0.003)
+    assert values["settle_fall_ns"] == pytest.approx(expected_settle(60e-12), abs=0.003)
+    assert values["settle_ns"] == pytest.approx(expected_settle(60e-12), abs=0.003)
+
+
+def test_step_worst_in_both_orders():
+    values = step_response.figures(step_record(60e-12, 40e-12), DVDD)
+    assert values["settle_ns"] == pytest.approx(expected_settle(60e-12), abs=0.003)
+
+
+def test_step_with_inverted_output_fails():
+    record = step_record(40e-12, 40e-12)
+    record["outp"], record["outn"] = record["outn"], record["outp"]
+    with pytest.raises(MeasureError, match="sign"):
+        step_response.figures(record, DVDD)
+
+
+def test_step_without_clock_fails():
+    record = step_record(40e-12, 40e-12)
+    record["clk"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="clock edge"):
+        step_response.figures(record, DVDD)
+
+
+# ------------------------------------------------------------------------------
+# ripple crossing skew
+# ------------------------------------------------------------------------------
+
+def switch_pair(skew_amplitude, base_outp=0.25e-9, base_outn=0.25e-9):
+    """Switch gates for a cell toggling every 1 ns, its outp-going crossing moved by a 10 MHz skew."""
+    time = np.arange(0, 140000) * 1e-12
+    period = np.arange(time.size) // 1000
+    difference = np.zeros_like(time)
+    for n in range(140):
+        start = n * 1e-9
+        towards_outp = n % 2 == 0
+        instant = start + (base_outp + skew_amplitude * np.sin(2 * np.pi * 10e6 * start) if towards_outp else base_outn)
+        inside = period == n
+        sign = 1.0 if towards_outp else -1.0
+        difference[inside] = sign * np.tanh((time[inside] - instant) / 10e-12)
+    return time, difference
+
+
+@pytest.mark.parametrize("amplitude", [15e-12, 30e-12])
+def test_crossing_skew_known_amplitude(amplitude):
+    time, difference = switch_pair(amplitude)
+    skew = ripple.crossing_skew(time, difference, np.zeros_like(difference), (40e-9, 140e-9))
+    assert skew == pytest.approx(amplitude * 1e12, rel=0.03)
+
+
+def test_crossing_skew_constant_offset_is_zero():
+    time, difference = switch_pair(0.0, base_outp=0.30e-9, base_outn=0.22e-9)
+    assert ripple.crossing_skew(time, difference, np.zeros_like(difference), (40e-9, 140e-9)) < 0.5
+
+
+def test_crossing_skew_missing_switching_fails():
+    time, difference = switch_pair(0.0)
+    difference[(time > 60e-9) & (time < 62e-9)] = -1.0
+    with pytest.raises(MeasureError, match="switchings"):
+        ripple.crossing_skew(time, difference, np.zeros_like(difference), (40e-9, 140e-9))
