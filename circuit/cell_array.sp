@@ -49,21 +49,21 @@ xspare   sense_b spare_cal half vbn vbc vdda vssa spare_cell
 * ------------------------------------------------------------------------------
 * Each edge of dummy unit sites is one instance, because dummies carry no
 * current and need no mismatch of their own.
-xdummytop     vssa vssa vssa vssa sg13_lv_nmos w=180u l=4u ng=144
-xdummybottom  vssa vssa vssa vssa sg13_lv_nmos w=180u l=4u ng=144
-xdummyleft    vssa vssa vssa vssa sg13_lv_nmos w=160u l=4u ng=128
-xdummyright   vssa vssa vssa vssa sg13_lv_nmos w=160u l=4u ng=128
+xdummytop     vssa vssa vssa vssa sg13_lv_nmos w=252u l=5.6u ng=144
+xdummybottom  vssa vssa vssa vssa sg13_lv_nmos w=252u l=5.6u ng=144
+xdummyleft    vssa vssa vssa vssa sg13_lv_nmos w=224u l=5.6u ng=128
+xdummyright   vssa vssa vssa vssa sg13_lv_nmos w=224u l=5.6u ng=128
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* Ideal capacitors sized for a core about 200 um on a side. They are removed
+* Ideal capacitors sized for a core about 230 um on a side. They are removed
 * once the array is drawn and extracted.
-cwireoutp     outp     vssa  60f
-cwireoutn     outn     vssa  60f
-cwiresensea   sense_a  vssa  40f
-cwiresenseb   sense_b  vssa  40f
-cwirevbn      vbn      vssa  100f
-cwirevbc      vbc      vssa  100f
+cwireoutp     outp     vssa  70f
+cwireoutn     outn     vssa  70f
+cwiresensea   sense_a  vssa  45f
+cwiresenseb   sense_b  vssa  45f
+cwirevbn      vbn      vssa  115f
+cwirevbc      vbc      vssa  115f
 
 .ends cell_array

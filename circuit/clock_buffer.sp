@@ -7,10 +7,12 @@
 * Input level, outputs shorted
 * clk is a DVDD level, so it only reaches NMOS gates. The always-on loads
 * start the rising edge of inn and the keepers finish it once ck has fallen.
+* The loads set how late the masters open after the falling edge of clk, so
+* they are wide enough to give the masters 0.45 ns at slow.
 xnina    inn   clk   vssa  vssa  sg13_lv_nmos  w=6u    l=0.13u ; pulls inn low at DVDD 1.08 against the loads
 xninb    inn   clk   vssa  vssa  sg13_lv_nmos  w=6u    l=0.13u
-xploada  inn   vssa  vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u ; always on, about 200 uA while clk is high
-xploadb  inn   vssa  vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
+xploada  inn   vssa  vdda  vdda  sg13_lv_pmos  w=2u    l=0.13u ; always on, over 71 uA/um at slow (tables/gmid_slow.csv)
+xploadb  inn   vssa  vdda  vdda  sg13_lv_pmos  w=2u    l=0.13u
 xpkeepa  inn   ck    vdda  vdda  sg13_lv_pmos  w=2u    l=0.13u ; keeper, off while ck is high
 xpkeepb  inn   ck    vdda  vdda  sg13_lv_pmos  w=2u    l=0.13u
 

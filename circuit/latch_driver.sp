@@ -7,7 +7,7 @@
 * Master, transparent while ck is low
 * d and db are DVDD levels, so the write stacks must win against the
 * cross-coupled pair with DVDD at 1.08 V and VDDA at 1.32 V.
-xmd      mb    d     mfoot vssa  sg13_lv_nmos  w=1u    l=0.13u ; 27 uA/um at Vgs 0.71, slow (tables/gmid_slow.csv)
+xmd      mb    d     mfoot vssa  sg13_lv_nmos  w=1u    l=0.13u ; 27 uA/um at Vgs 0.71 V, slow (tables/gmid_slow.csv)
 xmdb     m     db    mfoot vssa  sg13_lv_nmos  w=1u    l=0.13u
 xmfoot   mfoot ckb   vssa  vssa  sg13_lv_nmos  w=1.5u  l=0.13u ; small, it loads ckb in 20 drivers
 xmpm     m     mb    vdda  vdda  sg13_lv_pmos  w=0.3u  l=0.13u ; weak, so the stack wins by about 3:1
@@ -16,23 +16,25 @@ xmpmb    mb    m     vdda  vdda  sg13_lv_pmos  w=0.3u  l=0.13u
 xmnmb    mb    m     vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * Slave, transparent while ck is high
-xsm      sb    m     sfoot vssa  sg13_lv_nmos  w=3u    l=0.13u ; pulls the 12 fF of sb and the output gates in 60 ps
-xsmb     s     mb    sfoot vssa  sg13_lv_nmos  w=3u    l=0.13u
-xsfoot   sfoot ck    vssa  vssa  sg13_lv_nmos  w=3u    l=0.13u ; sets the clock-to-output delay
-xspq     s     sb    vdda  vdda  sg13_lv_pmos  w=1.2u  l=0.13u ; stack wins by about 3:1 with m at VDDA
-xsnq     s     sb    vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u ; holds only
-xspqb    sb    s     vdda  vdda  sg13_lv_pmos  w=1.2u  l=0.13u
+xsm      sb    m     sfoot vssa  sg13_lv_nmos  w=4u    l=0.13u ; pulls sb and the output gates below VDDA less Vtp in 90 ps at slow
+xsmb     s     mb    sfoot vssa  sg13_lv_nmos  w=4u    l=0.13u
+xsfoot   sfoot ck    vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u ; sets the clock-to-output delay
+xspq     s     sb    vdda  vdda  sg13_lv_pmos  w=0.6u  l=0.13u ; holds only, 36 uA/um at slow against 85 for the stack (tables/gmid_slow.csv)
+xsnq     s     sb    vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u
+xspqb    sb    s     vdda  vdda  sg13_lv_pmos  w=0.6u  l=0.13u
 xsnqb    sb    s     vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u
 
-* Output stage between vh and vl
-* Both devices of each output are PMOS, so each edge is started by the node of
-* the slave that is pulled down, and the pull-down keeps its gate drive near
-* vl where an NMOS would have only VDDA less vl. The pull-up is stronger, so
-* the rising output leads and the crossing sits high.
+* Output stage
+* Both devices of each output are PMOS, so each edge is started by the slave
+* node that is pulled down. The pull-up is stronger, so the rising output
+* leads and the crossing sits high. The pull-downs return to vssa, not vl,
+* because 19 drivers toggling at 1 GHz dump about 290 uA into the rail and
+* lift it to 0.78 V. A PMOS cannot pull its drain below about Vtp, so the low
+* level still settles near vl.
 xpup     swp   sb    vh    vdda  sg13_lv_pmos  w=2.5u  l=0.13u ; over 71 uA/um at slow (tables/gmid_slow.csv), 25 fF load
-xpdown   swp   s     vl    vdda  sg13_lv_pmos  w=1.5u  l=0.13u ; weaker than the pull-up, raises the crossing
+xpdown   swp   s     vssa  vdda  sg13_lv_pmos  w=1.5u  l=0.13u ; weaker than the pull-up, raises the crossing
 xnup     swn   s     vh    vdda  sg13_lv_pmos  w=2.5u  l=0.13u
-xndown   swn   sb    vl    vdda  sg13_lv_pmos  w=1.5u  l=0.13u
+xndown   swn   sb    vssa  vdda  sg13_lv_pmos  w=1.5u  l=0.13u
 xhead    vh    cal   vdda  vdda  sg13_lv_pmos  w=6u    l=0.13u ; shared, one output rises at a time
 
 * Park

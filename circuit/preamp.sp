@@ -13,7 +13,7 @@
 xenbp    enb      vssa     vdda     vdda  sg13_lv_pmos  w=0.15u  l=2u      ; weak load, a few uA with en high
 xenbn    enb      en       vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 
-xazbp    azb      vssa     vdda     vdda  sg13_lv_pmos  w=0.15u  l=2u      ; weak load, a few uA in auto-zero
+xazbp    azb      vssa     vdda     vdda  sg13_lv_pmos  w=0.3u   l=0.5u    ; about 10 uA in auto-zero, sets the 2 ns release
 xazbn1   azb      az       azbs     vssa  sg13_lv_nmos  w=1u     l=0.13u
 xazbn2   azbs     en       vssa     vssa  sg13_lv_nmos  w=1u     l=0.13u
 
@@ -32,20 +32,20 @@ xselaz   inn      azb      gp       vdda  sg13_lv_pmos  w=2u     l=0.13u   ; on 
 * ------------------------------------------------------------------------------
 * Tail bias, gated at the gate
 * ------------------------------------------------------------------------------
-* The tails copy the unit source (W/L 2.5 on vbn). Their gates are switched so
-* no series switch eats the tail headroom at 0.69 V input.
+* The tail gates are switched, so no series switch eats the tail headroom at
+* 0.69 V input. Their short length keeps the gate charge taken from vbn small.
 
 xtpass   vbn      en       tailg    vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 xtclamp  tailg    enb      vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 
-xtail1   tail1    tailg    vssa     vssa  sg13_lv_nmos  w=5u     l=1u      ; about 20 uA, short L keeps vbn lightly loaded
-xtail2   tail2    tailg    vssa     vssa  sg13_lv_nmos  w=5u     l=1u      ; about 20 uA
+xtail1   tail1    tailg    vssa     vssa  sg13_lv_nmos  w=5u     l=1u      ; 16 uA at typical, 0.12 V headroom left at slow
+xtail2   tail2    tailg    vssa     vssa  sg13_lv_nmos  w=5u     l=1u      ; 16 uA at typical
 
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
 
-xin1p    a1n      gp       tail1    vssa  sg13_lv_nmos  w=16u    l=0.5u  ng=2  ; gm/ID 20 at 0.6 uA/um
+xin1p    a1n      gp       tail1    vssa  sg13_lv_nmos  w=16u    l=0.5u  ng=2  ; gm/ID 20 near 0.5 uA/um (own sweep, L 0.5u)
 xin1n    a1p      inn      tail1    vssa  sg13_lv_nmos  w=16u    l=0.5u  ng=2
 xload1p  vdda     a1p      vssa     rppd  w=1u     l=96u            ; 25 kohm, 0.25 V drop
 xload1n  vdda     a1n      vssa     rppd  w=1u     l=96u
@@ -65,12 +65,14 @@ xload2n  vdda     an       vssa     rppd  w=1u     l=57u
 * ap and an carry the amplified input plus offset. At an operating point the
 * stored offset is ap - an in auto-zero, and a decision is the change of
 * ap - an from the auto-zero point to the compare point.
+* The clamps take az itself, so they open before the slower azb and azv move
+* the input switches and no part of the input step is stored.
 
 xcsp     ap       outp     cap_cmim  w=8u  l=8u                    ; 96 fF
 xcsn     an       outn     cap_cmim  w=8u  l=8u
 
-xclp     outp     azv      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u   ; small, to limit injection
-xcln     outn     azv      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
+xclp     outp     az       vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u   ; small, to limit injection
+xcln     outn     az       vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
 xoffp    outp     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u   ; holds the outputs when off
 xoffn    outn     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
 

@@ -13,11 +13,15 @@ xbit4  tail  t4  vbn  vdda  vssa  trim_bit  fingers=16
 * ------------------------------------------------------------------------------
 * One bit
 * ------------------------------------------------------------------------------
-* Bits are scaled by finger count at a fixed 1.25 um finger. The PSP model
-* gives single-finger devices of other widths up to 25% more current per um.
+* Bits are scaled by finger count at the unit's own 1.75 um finger. The PSP
+* model gives single-finger devices of other widths up to 25% more current per um.
 .subckt trim_bit tail t vbn vdda vssa fingers=1
-xsource  tail  gate  vssa  vssa  sg13_lv_nmos  w={1.25u*fingers}  l=4u  ng={fingers}  ; one unit finger, sigma 2.0% per 1.25 uA at typical
-xpass    vbn   t     gate  vssa  sg13_lv_nmos  w=0.3u   l=0.13u  ; shortest L has the highest Vt hot, least leakage from vbn
+xsource  tail  gate  vssa  vssa  sg13_lv_nmos  w={1.75u*fingers}  l=5.6u  ng={fingers}  ; one unit finger, sigma 1.7% per 1.25 uA at slow
+* t is a DVDD level and the pass source sits at vbn, so the pass has only
+* about 0.1 V of overdrive at slow. One pass finger per source finger settles
+* every bit's gate to 0.1 mV of vbn in 20 ns at slow. L stays at the minimum,
+* whose Vt is highest hot, for the least leakage from vbn.
+xpass    vbn   t     gate  vssa  sg13_lv_nmos  w={0.3u*fingers}  l=0.13u  ng={fingers}
 xclamp   gate  tb    vssa  vssa  sg13_lv_nmos  w=0.3u   l=0.13u
 xinvn    tb    t     vssa  vssa  sg13_lv_nmos  w=0.3u   l=0.13u
 * t is a DVDD level, so the complement is made with a ratioed NMOS inverter

@@ -96,25 +96,32 @@ xseq     cal_clk  rst_n    cal_start cal_one cal_cell0 cal_cell1 cal_cell2 cal_c
 * ------------------------------------------------------------------------------
 * Search and figures
 * ------------------------------------------------------------------------------
-* The first comparison is at 76 ns and one follows every 32 ns. The found code
-* is the last trial code that was kept, so its cell current is read at that
+* The found code is the last trial code that was kept, so its cell current is read at that
 * comparison. The reference is sense B less the nominal 0.625 uA half step.
 
 .control
-tran 20p 220n
+* Search timing for the default phase lengths (4 park, 2 auto-zero, 1 wait)
+let first_compare = 76n
+let spacing = 32n
+let stop = first_compare + 4 * spacing + 16n
+tran 20p $&stop
+linearize
+let step = 20p
 let half_vdda = v(vdda)[0] / 2
 let half_dvdd = v(dvdd)[0] / 2
 
+* Found code
 let code = 0
 let weight = 1
+let index_end = floor((stop - 4n) / step)
 foreach bit 35 36 37 38 39
-  meas tran level find v(trim$bit) at=216n
-  if level > half_dvdd
+  if v(trim$bit)[index_end] > half_dvdd
     let code = code + weight
   end
   let weight = 2 * weight
 end
 
+* Decisions
 let kept_current = 0
 let reference = 0
 let x_last = 0
@@ -123,25 +130,23 @@ let x_before = 0
 let y_before = 0
 let cm = 0
 foreach k 0 1 2 3 4
-  let t_compare = 76n + 32n * $k - 0.2n
-  let t_result = 76n + 32n * $k + 7n
-  meas tran ia find i(vmeas_a) at=$&t_compare
-  meas tran ib find i(vmeas_b) at=$&t_compare
-  meas tran sa find v(sense_a) at=$&t_compare
-  meas tran sb find v(sense_b) at=$&t_compare
-  meas tran pp find v(pre_p) at=$&t_compare
-  meas tran pn find v(pre_n) at=$&t_compare
-  meas tran qk find v(cmp) at=$&t_result
-  echo "decision $k: sense_a - sense_b = $&sa - $&sb, preamp out = $&pp - $&pn, q = $&qk"
-  if qk > half_vdda
-    let kept_current = -ia
+  let index = floor((first_compare + spacing * $k - 0.2n) / step)
+  let index_result = floor((first_compare + spacing * $k + 7n) / step)
+  let ia = -i(vmeas_a)[index]
+  let ib = -i(vmeas_b)[index]
+  let x = v(sense_a)[index] - v(sense_b)[index]
+  let y = v(pre_p)[index] - v(pre_n)[index]
+  let q = v(cmp)[index_result]
+  echo "decision $k: cell $&ia A, reference $&ib A, sense_a - sense_b $&x V, preamp out $&y V, q $&q V"
+  if q > half_vdda
+    let kept_current = ia
+    let reference = ib - 0.625u
   end
-  let reference = -ib - 0.625u
   let x_before = x_last
   let y_before = y_last
-  let x_last = sa - sb
-  let y_last = pp - pn
-  let cm = (sa + sb) / 2
+  let x_last = x
+  let y_last = y
+  let cm = (v(sense_a)[index] + v(sense_b)[index]) / 2
 end
 
 let residue = (kept_current - reference) / 10u

@@ -31,11 +31,14 @@ xcell4  out4 outn sense vdda rail 0 vbn vbc vdda 0 binary_cell4
 xcell8  out8 outn sense vdda rail 0 vbn vbc vdda 0 binary_cell8
 
 * ------------------------------------------------------------------------------
-* Binary cal path into a 2 kohm sense resistor
+* Binary cal path into a 2 kohm sense resistor and at the lowest sense level
 * ------------------------------------------------------------------------------
 vcalout calout 0 {vdd}
 xcalres vdda  senseb  0  rppd  w=2u  l=15u
 xcal8   calout calout senseb rail rail vdda vbn vbc vdda 0 binary_cell8
+vsenselow senselow 0 0.69
+vcallow calout2 0 {vdd}
+xcal8low  calout2 calout2 senselow rail rail vdda vbn vbc vdda 0 binary_cell8
 
 * ------------------------------------------------------------------------------
 * Spare cell in its four states
@@ -63,7 +66,7 @@ let cal_b8_ua = @n.xcal8.xcal.nsg13_lv_nmos[ids]*1e6
 let cal_b8_leak_na = -i(vcalout)*1e9
 let v_sense_b = v(senseb)
 let margin_cascode_b8_mv = 1000*(v(xcell8.cs) - v(xcell8.tail) - @n.xcell8.xcas.nsg13_lv_nmos[vdss])
-let margin_cascode_cal_b8_mv = 1000*(v(xcal8.cs) - v(xcal8.tail) - @n.xcal8.xcas.nsg13_lv_nmos[vdss])
+let margin_cascode_cal_b8_mv = 1000*(v(xcal8low.cs) - v(xcal8low.tail) - @n.xcal8low.xcas.nsg13_lv_nmos[vdss])
 print cal_b8_ua cal_b8_leak_na v_sense_b margin_cascode_b8_mv margin_cascode_cal_b8_mv
 let spare_both_ua = -i(vboth)*1e6
 let spare_unit_ua = -i(vunit)*1e6

@@ -20,9 +20,15 @@
 .model sequencer_output dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2}
 + t_rise=50p t_fall=50p input_load=1f
 
+* The flops of the sequencer switch about 0.1 ns after the clock edge, against
+* the 1 ns default of d_cosim.
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/gen/sequencer.vvp"]
++ delay=100p
 .model sequencer_high d_pullup
 .model sequencer_low  d_pulldown
+.model sequencer_not  d_inverter rise_delay=1p fall_delay=1p
+.model sequencer_and  d_and      rise_delay=1p fall_delay=1p
+.model sequencer_or   d_or       rise_delay=1p fall_delay=1p
 
 * ------------------------------------------------------------------------------
 * Static trim pins at code 16
@@ -82,21 +88,43 @@ asequencer
 + ]
 + sequencer_model
 
+* Trim held at the pins in reset
+* Icarus gives its first outputs after the operating point. While rst_n is
+* low these gates also pass the pins to trim, as the sequencer does after
+* reset, so the operating point has the reset code and vbn starts settled.
+areset d_rst_n d_reset sequencer_not
+ahold4 [d_trim4 d_reset] d_held_trim4 sequencer_or
+ahold9 [d_trim9 d_reset] d_held_trim9 sequencer_or
+ahold14 [d_trim14 d_reset] d_held_trim14 sequencer_or
+ahold19 [d_trim19 d_reset] d_held_trim19 sequencer_or
+ahold24 [d_trim24 d_reset] d_held_trim24 sequencer_or
+ahold29 [d_trim29 d_reset] d_held_trim29 sequencer_or
+ahold34 [d_trim34 d_reset] d_held_trim34 sequencer_or
+ahold39 [d_trim39 d_reset] d_held_trim39 sequencer_or
+ahold44 [d_trim44 d_reset] d_held_trim44 sequencer_or
+ahold49 [d_trim49 d_reset] d_held_trim49 sequencer_or
+ahold54 [d_trim54 d_reset] d_held_trim54 sequencer_or
+ahold59 [d_trim59 d_reset] d_held_trim59 sequencer_or
+ahold64 [d_trim64 d_reset] d_held_trim64 sequencer_or
+ahold69 [d_trim69 d_reset] d_held_trim69 sequencer_or
+ahold74 [d_trim74 d_reset] d_held_trim74 sequencer_or
+
 * Outputs
 aoutputs
 + [
 + d_cal_busy d_scan_out d_park18 d_park17 d_park16 d_park15 d_park14 d_park13
-+ d_park12 d_park11 d_park10 d_park9 d_park8 d_park7 d_park6 d_park5 d_park4
-+ d_park3 d_park2 d_park1 d_park0 d_spare_cal d_half d_pre_en d_az d_cmp_clk
-+ d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_trim9 d_trim8 d_trim7 d_trim6 d_trim5
-+ d_trim14 d_trim13 d_trim12 d_trim11 d_trim10 d_trim19 d_trim18 d_trim17 d_trim16
-+ d_trim15 d_trim24 d_trim23 d_trim22 d_trim21 d_trim20 d_trim29 d_trim28 d_trim27
-+ d_trim26 d_trim25 d_trim34 d_trim33 d_trim32 d_trim31 d_trim30 d_trim39 d_trim38
-+ d_trim37 d_trim36 d_trim35 d_trim44 d_trim43 d_trim42 d_trim41 d_trim40 d_trim49
-+ d_trim48 d_trim47 d_trim46 d_trim45 d_trim54 d_trim53 d_trim52 d_trim51 d_trim50
-+ d_trim59 d_trim58 d_trim57 d_trim56 d_trim55 d_trim64 d_trim63 d_trim62 d_trim61
-+ d_trim60 d_trim69 d_trim68 d_trim67 d_trim66 d_trim65 d_trim74 d_trim73 d_trim72
-+ d_trim71 d_trim70
++ d_park12 d_park11 d_park10 d_park9 d_park8 d_park7 d_park6 d_park5 d_park4 d_park3
++ d_park2 d_park1 d_park0 d_spare_cal d_half d_pre_en d_az d_cmp_clk d_held_trim4
++ d_trim3 d_trim2 d_trim1 d_trim0 d_held_trim9 d_trim8 d_trim7 d_trim6 d_trim5
++ d_held_trim14 d_trim13 d_trim12 d_trim11 d_trim10 d_held_trim19 d_trim18 d_trim17
++ d_trim16 d_trim15 d_held_trim24 d_trim23 d_trim22 d_trim21 d_trim20 d_held_trim29
++ d_trim28 d_trim27 d_trim26 d_trim25 d_held_trim34 d_trim33 d_trim32 d_trim31
++ d_trim30 d_held_trim39 d_trim38 d_trim37 d_trim36 d_trim35 d_held_trim44 d_trim43
++ d_trim42 d_trim41 d_trim40 d_held_trim49 d_trim48 d_trim47 d_trim46 d_trim45
++ d_held_trim54 d_trim53 d_trim52 d_trim51 d_trim50 d_held_trim59 d_trim58 d_trim57
++ d_trim56 d_trim55 d_held_trim64 d_trim63 d_trim62 d_trim61 d_trim60 d_held_trim69
++ d_trim68 d_trim67 d_trim66 d_trim65 d_held_trim74 d_trim73 d_trim72 d_trim71
++ d_trim70
 + ]
 + [
 + o_cal_busy o_scan_out o_park18 o_park17 o_park16 o_park15 o_park14 o_park13
@@ -314,21 +342,183 @@ asequencer
 + ]
 + sequencer_model
 
+* Trim held at the pins in reset
+* Icarus gives its first outputs after the operating point. While rst_n is
+* low these gates also pass the pins to trim, as the sequencer does after
+* reset, so the operating point has the reset code and vbn starts settled.
+areset d_rst_n d_reset sequencer_not
+apass0 [d_reset d_trim_pin0] d_pass_trim0 sequencer_and
+ahold0 [d_trim0 d_pass_trim0] d_held_trim0 sequencer_or
+apass1 [d_reset d_trim_pin1] d_pass_trim1 sequencer_and
+ahold1 [d_trim1 d_pass_trim1] d_held_trim1 sequencer_or
+apass2 [d_reset d_trim_pin2] d_pass_trim2 sequencer_and
+ahold2 [d_trim2 d_pass_trim2] d_held_trim2 sequencer_or
+apass3 [d_reset d_trim_pin3] d_pass_trim3 sequencer_and
+ahold3 [d_trim3 d_pass_trim3] d_held_trim3 sequencer_or
+apass4 [d_reset d_trim_pin4] d_pass_trim4 sequencer_and
+ahold4 [d_trim4 d_pass_trim4] d_held_trim4 sequencer_or
+apass5 [d_reset d_trim_pin5] d_pass_trim5 sequencer_and
+ahold5 [d_trim5 d_pass_trim5] d_held_trim5 sequencer_or
+apass6 [d_reset d_trim_pin6] d_pass_trim6 sequencer_and
+ahold6 [d_trim6 d_pass_trim6] d_held_trim6 sequencer_or
+apass7 [d_reset d_trim_pin7] d_pass_trim7 sequencer_and
+ahold7 [d_trim7 d_pass_trim7] d_held_trim7 sequencer_or
+apass8 [d_reset d_trim_pin8] d_pass_trim8 sequencer_and
+ahold8 [d_trim8 d_pass_trim8] d_held_trim8 sequencer_or
+apass9 [d_reset d_trim_pin9] d_pass_trim9 sequencer_and
+ahold9 [d_trim9 d_pass_trim9] d_held_trim9 sequencer_or
+apass10 [d_reset d_trim_pin10] d_pass_trim10 sequencer_and
+ahold10 [d_trim10 d_pass_trim10] d_held_trim10 sequencer_or
+apass11 [d_reset d_trim_pin11] d_pass_trim11 sequencer_and
+ahold11 [d_trim11 d_pass_trim11] d_held_trim11 sequencer_or
+apass12 [d_reset d_trim_pin12] d_pass_trim12 sequencer_and
+ahold12 [d_trim12 d_pass_trim12] d_held_trim12 sequencer_or
+apass13 [d_reset d_trim_pin13] d_pass_trim13 sequencer_and
+ahold13 [d_trim13 d_pass_trim13] d_held_trim13 sequencer_or
+apass14 [d_reset d_trim_pin14] d_pass_trim14 sequencer_and
+ahold14 [d_trim14 d_pass_trim14] d_held_trim14 sequencer_or
+apass15 [d_reset d_trim_pin15] d_pass_trim15 sequencer_and
+ahold15 [d_trim15 d_pass_trim15] d_held_trim15 sequencer_or
+apass16 [d_reset d_trim_pin16] d_pass_trim16 sequencer_and
+ahold16 [d_trim16 d_pass_trim16] d_held_trim16 sequencer_or
+apass17 [d_reset d_trim_pin17] d_pass_trim17 sequencer_and
+ahold17 [d_trim17 d_pass_trim17] d_held_trim17 sequencer_or
+apass18 [d_reset d_trim_pin18] d_pass_trim18 sequencer_and
+ahold18 [d_trim18 d_pass_trim18] d_held_trim18 sequencer_or
+apass19 [d_reset d_trim_pin19] d_pass_trim19 sequencer_and
+ahold19 [d_trim19 d_pass_trim19] d_held_trim19 sequencer_or
+apass20 [d_reset d_trim_pin20] d_pass_trim20 sequencer_and
+ahold20 [d_trim20 d_pass_trim20] d_held_trim20 sequencer_or
+apass21 [d_reset d_trim_pin21] d_pass_trim21 sequencer_and
+ahold21 [d_trim21 d_pass_trim21] d_held_trim21 sequencer_or
+apass22 [d_reset d_trim_pin22] d_pass_trim22 sequencer_and
+ahold22 [d_trim22 d_pass_trim22] d_held_trim22 sequencer_or
+apass23 [d_reset d_trim_pin23] d_pass_trim23 sequencer_and
+ahold23 [d_trim23 d_pass_trim23] d_held_trim23 sequencer_or
+apass24 [d_reset d_trim_pin24] d_pass_trim24 sequencer_and
+ahold24 [d_trim24 d_pass_trim24] d_held_trim24 sequencer_or
+apass25 [d_reset d_trim_pin25] d_pass_trim25 sequencer_and
+ahold25 [d_trim25 d_pass_trim25] d_held_trim25 sequencer_or
+apass26 [d_reset d_trim_pin26] d_pass_trim26 sequencer_and
+ahold26 [d_trim26 d_pass_trim26] d_held_trim26 sequencer_or
+apass27 [d_reset d_trim_pin27] d_pass_trim27 sequencer_and
+ahold27 [d_trim27 d_pass_trim27] d_held_trim27 sequencer_or
+apass28 [d_reset d_trim_pin28] d_pass_trim28 sequencer_and
+ahold28 [d_trim28 d_pass_trim28] d_held_trim28 sequencer_or
+apass29 [d_reset d_trim_pin29] d_pass_trim29 sequencer_and
+ahold29 [d_trim29 d_pass_trim29] d_held_trim29 sequencer_or
+apass30 [d_reset d_trim_pin30] d_pass_trim30 sequencer_and
+ahold30 [d_trim30 d_pass_trim30] d_held_trim30 sequencer_or
+apass31 [d_reset d_trim_pin31] d_pass_trim31 sequencer_and
+ahold31 [d_trim31 d_pass_trim31] d_held_trim31 sequencer_or
+apass32 [d_reset d_trim_pin32] d_pass_trim32 sequencer_and
+ahold32 [d_trim32 d_pass_trim32] d_held_trim32 sequencer_or
+apass33 [d_reset d_trim_pin33] d_pass_trim33 sequencer_and
+ahold33 [d_trim33 d_pass_trim33] d_held_trim33 sequencer_or
+apass34 [d_reset d_trim_pin34] d_pass_trim34 sequencer_and
+ahold34 [d_trim34 d_pass_trim34] d_held_trim34 sequencer_or
+apass35 [d_reset d_trim_pin35] d_pass_trim35 sequencer_and
+ahold35 [d_trim35 d_pass_trim35] d_held_trim35 sequencer_or
+apass36 [d_reset d_trim_pin36] d_pass_trim36 sequencer_and
+ahold36 [d_trim36 d_pass_trim36] d_held_trim36 sequencer_or
+apass37 [d_reset d_trim_pin37] d_pass_trim37 sequencer_and
+ahold37 [d_trim37 d_pass_trim37] d_held_trim37 sequencer_or
+apass38 [d_reset d_trim_pin38] d_pass_trim38 sequencer_and
+ahold38 [d_trim38 d_pass_trim38] d_held_trim38 sequencer_or
+apass39 [d_reset d_trim_pin39] d_pass_trim39 sequencer_and
+ahold39 [d_trim39 d_pass_trim39] d_held_trim39 sequencer_or
+apass40 [d_reset d_trim_pin40] d_pass_trim40 sequencer_and
+ahold40 [d_trim40 d_pass_trim40] d_held_trim40 sequencer_or
+apass41 [d_reset d_trim_pin41] d_pass_trim41 sequencer_and
+ahold41 [d_trim41 d_pass_trim41] d_held_trim41 sequencer_or
+apass42 [d_reset d_trim_pin42] d_pass_trim42 sequencer_and
+ahold42 [d_trim42 d_pass_trim42] d_held_trim42 sequencer_or
+apass43 [d_reset d_trim_pin43] d_pass_trim43 sequencer_and
+ahold43 [d_trim43 d_pass_trim43] d_held_trim43 sequencer_or
+apass44 [d_reset d_trim_pin44] d_pass_trim44 sequencer_and
+ahold44 [d_trim44 d_pass_trim44] d_held_trim44 sequencer_or
+apass45 [d_reset d_trim_pin45] d_pass_trim45 sequencer_and
+ahold45 [d_trim45 d_pass_trim45] d_held_trim45 sequencer_or
+apass46 [d_reset d_trim_pin46] d_pass_trim46 sequencer_and
+ahold46 [d_trim46 d_pass_trim46] d_held_trim46 sequencer_or
+apass47 [d_reset d_trim_pin47] d_pass_trim47 sequencer_and
+ahold47 [d_trim47 d_pass_trim47] d_held_trim47 sequencer_or
+apass48 [d_reset d_trim_pin48] d_pass_trim48 sequencer_and
+ahold48 [d_trim48 d_pass_trim48] d_held_trim48 sequencer_or
+apass49 [d_reset d_trim_pin49] d_pass_trim49 sequencer_and
+ahold49 [d_trim49 d_pass_trim49] d_held_trim49 sequencer_or
+apass50 [d_reset d_trim_pin50] d_pass_trim50 sequencer_and
+ahold50 [d_trim50 d_pass_trim50] d_held_trim50 sequencer_or
+apass51 [d_reset d_trim_pin51] d_pass_trim51 sequencer_and
+ahold51 [d_trim51 d_pass_trim51] d_held_trim51 sequencer_or
+apass52 [d_reset d_trim_pin52] d_pass_trim52 sequencer_and
+ahold52 [d_trim52 d_pass_trim52] d_held_trim52 sequencer_or
+apass53 [d_reset d_trim_pin53] d_pass_trim53 sequencer_and
+ahold53 [d_trim53 d_pass_trim53] d_held_trim53 sequencer_or
+apass54 [d_reset d_trim_pin54] d_pass_trim54 sequencer_and
+ahold54 [d_trim54 d_pass_trim54] d_held_trim54 sequencer_or
+apass55 [d_reset d_trim_pin55] d_pass_trim55 sequencer_and
+ahold55 [d_trim55 d_pass_trim55] d_held_trim55 sequencer_or
+apass56 [d_reset d_trim_pin56] d_pass_trim56 sequencer_and
+ahold56 [d_trim56 d_pass_trim56] d_held_trim56 sequencer_or
+apass57 [d_reset d_trim_pin57] d_pass_trim57 sequencer_and
+ahold57 [d_trim57 d_pass_trim57] d_held_trim57 sequencer_or
+apass58 [d_reset d_trim_pin58] d_pass_trim58 sequencer_and
+ahold58 [d_trim58 d_pass_trim58] d_held_trim58 sequencer_or
+apass59 [d_reset d_trim_pin59] d_pass_trim59 sequencer_and
+ahold59 [d_trim59 d_pass_trim59] d_held_trim59 sequencer_or
+apass60 [d_reset d_trim_pin60] d_pass_trim60 sequencer_and
+ahold60 [d_trim60 d_pass_trim60] d_held_trim60 sequencer_or
+apass61 [d_reset d_trim_pin61] d_pass_trim61 sequencer_and
+ahold61 [d_trim61 d_pass_trim61] d_held_trim61 sequencer_or
+apass62 [d_reset d_trim_pin62] d_pass_trim62 sequencer_and
+ahold62 [d_trim62 d_pass_trim62] d_held_trim62 sequencer_or
+apass63 [d_reset d_trim_pin63] d_pass_trim63 sequencer_and
+ahold63 [d_trim63 d_pass_trim63] d_held_trim63 sequencer_or
+apass64 [d_reset d_trim_pin64] d_pass_trim64 sequencer_and
+ahold64 [d_trim64 d_pass_trim64] d_held_trim64 sequencer_or
+apass65 [d_reset d_trim_pin65] d_pass_trim65 sequencer_and
+ahold65 [d_trim65 d_pass_trim65] d_held_trim65 sequencer_or
+apass66 [d_reset d_trim_pin66] d_pass_trim66 sequencer_and
+ahold66 [d_trim66 d_pass_trim66] d_held_trim66 sequencer_or
+apass67 [d_reset d_trim_pin67] d_pass_trim67 sequencer_and
+ahold67 [d_trim67 d_pass_trim67] d_held_trim67 sequencer_or
+apass68 [d_reset d_trim_pin68] d_pass_trim68 sequencer_and
+ahold68 [d_trim68 d_pass_trim68] d_held_trim68 sequencer_or
+apass69 [d_reset d_trim_pin69] d_pass_trim69 sequencer_and
+ahold69 [d_trim69 d_pass_trim69] d_held_trim69 sequencer_or
+apass70 [d_reset d_trim_pin70] d_pass_trim70 sequencer_and
+ahold70 [d_trim70 d_pass_trim70] d_held_trim70 sequencer_or
+apass71 [d_reset d_trim_pin71] d_pass_trim71 sequencer_and
+ahold71 [d_trim71 d_pass_trim71] d_held_trim71 sequencer_or
+apass72 [d_reset d_trim_pin72] d_pass_trim72 sequencer_and
+ahold72 [d_trim72 d_pass_trim72] d_held_trim72 sequencer_or
+apass73 [d_reset d_trim_pin73] d_pass_trim73 sequencer_and
+ahold73 [d_trim73 d_pass_trim73] d_held_trim73 sequencer_or
+apass74 [d_reset d_trim_pin74] d_pass_trim74 sequencer_and
+ahold74 [d_trim74 d_pass_trim74] d_held_trim74 sequencer_or
+
 * Outputs
 aoutputs
 + [
 + d_cal_busy d_scan_out d_park18 d_park17 d_park16 d_park15 d_park14 d_park13
-+ d_park12 d_park11 d_park10 d_park9 d_park8 d_park7 d_park6 d_park5 d_park4
-+ d_park3 d_park2 d_park1 d_park0 d_spare_cal d_half d_pre_en d_az d_cmp_clk
-+ d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_trim9 d_trim8 d_trim7 d_trim6 d_trim5
-+ d_trim14 d_trim13 d_trim12 d_trim11 d_trim10 d_trim19 d_trim18 d_trim17 d_trim16
-+ d_trim15 d_trim24 d_trim23 d_trim22 d_trim21 d_trim20 d_trim29 d_trim28 d_trim27
-+ d_trim26 d_trim25 d_trim34 d_trim33 d_trim32 d_trim31 d_trim30 d_trim39 d_trim38
-+ d_trim37 d_trim36 d_trim35 d_trim44 d_trim43 d_trim42 d_trim41 d_trim40 d_trim49
-+ d_trim48 d_trim47 d_trim46 d_trim45 d_trim54 d_trim53 d_trim52 d_trim51 d_trim50
-+ d_trim59 d_trim58 d_trim57 d_trim56 d_trim55 d_trim64 d_trim63 d_trim62 d_trim61
-+ d_trim60 d_trim69 d_trim68 d_trim67 d_trim66 d_trim65 d_trim74 d_trim73 d_trim72
-+ d_trim71 d_trim70
++ d_park12 d_park11 d_park10 d_park9 d_park8 d_park7 d_park6 d_park5 d_park4 d_park3
++ d_park2 d_park1 d_park0 d_spare_cal d_half d_pre_en d_az d_cmp_clk d_held_trim4
++ d_held_trim3 d_held_trim2 d_held_trim1 d_held_trim0 d_held_trim9 d_held_trim8
++ d_held_trim7 d_held_trim6 d_held_trim5 d_held_trim14 d_held_trim13 d_held_trim12
++ d_held_trim11 d_held_trim10 d_held_trim19 d_held_trim18 d_held_trim17
++ d_held_trim16 d_held_trim15 d_held_trim24 d_held_trim23 d_held_trim22
++ d_held_trim21 d_held_trim20 d_held_trim29 d_held_trim28 d_held_trim27
++ d_held_trim26 d_held_trim25 d_held_trim34 d_held_trim33 d_held_trim32
++ d_held_trim31 d_held_trim30 d_held_trim39 d_held_trim38 d_held_trim37
++ d_held_trim36 d_held_trim35 d_held_trim44 d_held_trim43 d_held_trim42
++ d_held_trim41 d_held_trim40 d_held_trim49 d_held_trim48 d_held_trim47
++ d_held_trim46 d_held_trim45 d_held_trim54 d_held_trim53 d_held_trim52
++ d_held_trim51 d_held_trim50 d_held_trim59 d_held_trim58 d_held_trim57
++ d_held_trim56 d_held_trim55 d_held_trim64 d_held_trim63 d_held_trim62
++ d_held_trim61 d_held_trim60 d_held_trim69 d_held_trim68 d_held_trim67
++ d_held_trim66 d_held_trim65 d_held_trim74 d_held_trim73 d_held_trim72
++ d_held_trim71 d_held_trim70
 + ]
 + [
 + o_cal_busy o_scan_out o_park18 o_park17 o_park16 o_park15 o_park14 o_park13

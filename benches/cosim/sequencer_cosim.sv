@@ -7,7 +7,11 @@
 // The Icarus shim of d_cosim stalls on vector ports wider than 32 bits, so the
 // 75-bit trim buses cross the boundary as one 5-bit port per cell.
 
-module sequencer_cosim (
+module sequencer_cosim #(
+    parameter int PARK_CYCLES = 4,
+    parameter int AZ_CYCLES   = 2,
+    parameter int WAIT_CYCLES = 1
+) (
     input  logic        cal_clk,
     input  logic        rst_n,
     input  logic        cal_start,
@@ -56,7 +60,11 @@ module sequencer_cosim (
 
     logic [74:0] trim;
 
-    sequencer sequencer (
+    sequencer #(
+        .PARK_CYCLES (PARK_CYCLES),
+        .AZ_CYCLES   (AZ_CYCLES),
+        .WAIT_CYCLES (WAIT_CYCLES)
+    ) sequencer (
         .cal_clk   (cal_clk),
         .rst_n     (rst_n),
         .cal_start (cal_start),

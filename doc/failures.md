@@ -28,6 +28,24 @@ Its drain sat 0.5 V above the unit tails. A small cascode on vbc brought it to 0
 ### 1.8 Node named after a parameter lost its connections
 In a cell bench a node named dvdd, also a corner parameter, reached the trim pins of unary cells 0 to 6 and not those of cells 7 to 14, which read 119 uA instead of 160 uA with no error or warning. Bench nodes never share a name with a parameter.
 
+### 1.9 Trim range taken from a nominal cell
+The cell bench took the range from a cell with nominal units at codes 0 and 31, where the cascode carries 140 and 179 uA and the tail moves 12 mV, and read 12.4 to 12.8% low. A cell at either edge of the range carries the reference current once trimmed, so its tail sits where the reference tails sit. The bench now scales the main source until code 31, or code 0, meets the 16-LSB reference, which gives 13.39% low and 14.29% high with no circuit change.
+
+### 1.10 Trim unit sigma at its limit at slow
+Four fixed seeds gave 2.40, 1.91, 2.77 and 2.24% from 30 trim units each, against 2.4%. Every source finger went from 1.25 um x 4 um to 1.75 um x 5.6 um (the same W/L at twice the area), which gives 1.58 to 1.89% at slow from 60 trim units.
+
+### 1.11 Gate-switched trim sources leak when off at fast
+At ff and 105 C vbn is 0.30 V, and an off finger with its gate at vssa still carries 0.7% of its on current (0.27 uA at code 0). The high side of the trim range falls from 14.29% to 14.1% at the fast corner only. Trim codes are found at 27 C, where the leak is 6 nA, so this is left as it is.
+
+### 1.12 Bias replica cascode cannot saturate at typical and fast
+Its Vds is vbn less the tail, at most the unit's Vgs less its Vdsat (0.08 V at fast), which is below any cascode Vdsat. Every cell then runs up to 1.6% high at fast, the same for every cell, so this is a gain error and not a linearity error.
+
+### 1.13 Half step from a long finger read high
+A 1.75 um x 11.2 um finger gave 0.77 uA at slow instead of 0.625 uA, because the longer device has a lower threshold here. The half step is a half-width finger (0.875 um x 5.6 um), 0.56 to 0.65 uA over the corners.
+
+### 1.14 Trim bit without its complement
+A clamp held on by leakage saves two devices a bit but takes microseconds to discharge a trim gate, against one 8 ns cal_clk cycle for settling in the search. Each bit keeps a ratioed NMOS inverter for its complement, so no PMOS gate sees a DVDD level.
+
 ## 2 Switching path
 
 ### 2.1 Clock input stage with a weak always-on load
