@@ -24,7 +24,7 @@ tables:
 # Tests and the main run
 # ------------------------------------------------------------------------------
 
-test: all
+test: all sequencer-tb
 	$(PYTHON) -m pytest -q tests
 
 demo: all

@@ -13,10 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import patterns  # noqa: E402
 from zantrel import measure  # noqa: E402
 
-# Code n is registered at n + 0.5 ns, retimed one cycle later, and switched by
-# the latch drivers on the edge after that, so it is settled just before n + 3.5 ns.
-SWITCH_EDGE_NS = 2.5
-SAMPLE_NS = 3.45
+# Code n is registered by the pin clock edge at n + 0.6 ns, retimed one cycle
+# later, and switched by the latch drivers on the edge after that. Its settled
+# value is read at the next switching edge at the pin, n + 3.6 ns, the last
+# instant before the following code starts to move the outputs.
+SWITCH_EDGE_NS = 2.6
+SAMPLE_NS = 3.6
 FIRST_CODE = 4
 POWER_FROM_NS = 4.0
 
@@ -49,6 +51,7 @@ def main():
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     for name, value in figures(record, patterns.dac_function(), vdd, dvdd).items():
         print(f"{name} = {value:.6g}")
+    print(f"elapsed_s = {measure.elapsed_seconds(folder / 'run.log'):.1f}")
     return 0
 
 

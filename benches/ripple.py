@@ -15,9 +15,9 @@ from zantrel import measure  # noqa: E402
 COLUMNS = ["outp", "outn", "clk", "swp7", "swn7", "bswp3", "bswn3"]
 PATTERN_PERIOD = 2e-9
 WINDOW = (40e-9, 140e-9)
-# codes 255 and 0 are settled just before 7.5 ns and 9.5 ns
-FULL_SCALE_AT = 7.45e-9
-ZERO_AT = 9.45e-9
+# codes 255 and 0, read at the switching edges that end them
+FULL_SCALE_AT = 7.6e-9
+ZERO_AT = 9.6e-9
 
 
 def crossing_skew(time, positive, negative, window):
@@ -61,6 +61,7 @@ def main(name):
     record = measure.read_columns(folder / f"{name}.dat", COLUMNS)
     for key, value in figures(name, record).items():
         print(f"{key} = {value:.6g}")
+    print(f"elapsed_s = {measure.elapsed_seconds(folder / 'run.log'):.1f}")
     return 0
 
 

@@ -6,13 +6,13 @@
 codes and sweeps all 256 codes at the corner's own supply and temperature.
 
 Everything runs in one ngspice session, so the mismatch sample of the trim is
-the sample of the sweep. Decisions come from the transistor preamp: the output
-at the auto-zero point is subtracted from the output at the compare point,
-which is what the offset storage capacitors do in time.
-
-Both the trim and the code sweep are DC sweeps, so each point starts from the
-solution of the one before. In the code sweep the pin clock toggles every
-point, which moves the holding latches of the drivers as a slow clock would.
+the sample of the sweep. Each trim decision comes from the transistor preamp:
+its output at the end of an auto-zero phase is subtracted from its output at
+the end of the compare phase that follows, which is what the offset storage
+capacitors do. The phases are one transient, stopped and resumed from here,
+because every operating point of the core needs gmin stepping from scratch.
+The code sweep is a second transient with a 2 ns clock, read at the end of
+each code.
 """
 
 import json
@@ -29,66 +29,81 @@ from zantrel.ngshared import Session  # noqa: E402
 
 UNARY = 15
 BINARY = 4
+DRIVERS = UNARY + BINARY
 TRIM_TEMP = 27.0
 TRIM_SUPPLY = 1.20
 NOMINAL_CODE = 16
 LSB_AMPS = 10e-6
 GATE_MARGIN = 0.15
 
+# Phase lengths: the auto-zero phase also lets the trim gates settle after a
+# new trial code, which takes tens of ns at the slow corner.
+AUTO_ZERO_NS = 30.0
+COMPARE_NS = 10.0
+# Code n enters at n 2 ns, the clock rises at n 2 + 1.5 ns and the slaves
+# switch it, and it is read 50 ps before the clock falls and the masters open.
+SWEEP_PERIOD_NS = 2.0
+SAMPLE_NS = 1.95
+EDGE_NS = 0.05
+
 # Three-sigma input offset of the comparator latch, referred to the sense
-# nodes. From the comparator block bench (10 fixed-seed samples, 2.8 mV sigma at
-# its input) and the 55% transfer of the storage capacitors into its input pair,
-# at the preamp's gain; the fast corner gives the largest value, 0.7 mV sigma.
+# nodes: 2.8 mV sigma at its input in 10 fixed-seed samples of the comparator
+# block bench, through the storage capacitors' 55% transfer and the preamp's
+# gain. The fast corner gives the largest value, 0.7 mV sigma.
 COMPARATOR_OFFSET_SENSE = 2.1e-3
-
-CODE = "floor((v(x) + 0.5) / 2)"
-
-
-def bit(expression, weight):
-    return f"(floor({expression} / {weight}) - 2 * floor({expression} / {2 * weight}))"
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
+def wanted_states(code):
+    """Data level of each latch driver at a code: thermometer, then binary."""
+    return [int((code >> 4) > k) for k in range(UNARY)] + [(code >> j) & 1 for j in range(BINARY)]
+
+
+def pwl(levels, period, offset):
+    """A 0/1 pattern changing at offset + n period, with EDGE_NS edges."""
+    points = [f"0 {levels[0]}"]
+    for n in range(1, len(levels)):
+        if levels[n] != levels[n - 1]:
+            start = n * period + offset
+            points.append(f"{start:.3f}n {levels[n - 1]} {start + EDGE_NS:.3f}n {levels[n]}")
+    return "pwl(" + " ".join(points) + ")"
+
+
 def deck(header, netlist, core):
+    codes = list(range(256))
     lines = ["static linearity core", f".include {header}", f".include {netlist}", f".include {core}",
              "vvdda vdda 0 1.2", "vlogic logic_level 0 1.2", "iiref 0 iref 10u", "riref iref 0 100meg",
-             "vsweep x 0 0", "vtrial y 0 0"]
+             "venable enable 0 0"]
 
-    # pin clock and data from the sweep variable x: even points hold the clock
-    # low with the next code, odd points raise it and the slaves take the code
-    lines.append(f"bclock clk 0 v = v(logic_level) * (v(x) - 2 * {CODE})")
-    for k in range(UNARY):
-        on = f"u(floor({CODE} / 16) - {k} - 0.5)"
-        lines += [f"bu{k} u{k} 0 v = v(logic_level) * {on}", f"bub{k} ub{k} 0 v = v(logic_level) * (1 - {on})"]
-    for j in range(BINARY):
-        on = bit(CODE, 2 ** j)
-        lines += [f"bb{j} b{j} 0 v = v(logic_level) * {on}", f"bbb{j} bb{j} 0 v = v(logic_level) * (1 - {on})"]
+    # code sweep patterns, held at zero while enable is low
+    clock = []
+    for _ in codes:
+        clock += [0, 1]
+    lines.append(f"vpclock pclock 0 {pwl(clock, SWEEP_PERIOD_NS / 2, 0.5)}")
+    lines.append("bclock clock_drive 0 v = v(logic_level) * v(enable) * v(pclock)")
+    lines.append("rclock clock_drive clk 1k")
+    names = [f"u{k}" for k in range(UNARY)] + [f"b{j}" for j in range(BINARY)]
+    complements = [f"ub{k}" for k in range(UNARY)] + [f"bb{j}" for j in range(BINARY)]
+    for k in range(DRIVERS):
+        levels = [wanted_states(code)[k] for code in codes]
+        lines += [f"vpdata{k} pdata{k} 0 {pwl(levels, SWEEP_PERIOD_NS, 0.0)}",
+                  f"bdata{k} {names[k]} 0 v = v(logic_level) * v(enable) * v(pdata{k})",
+                  f"bdatab{k} {complements[k]} 0 v = v(logic_level) * v(enable) * (1 - v(pdata{k}))"]
 
-    # trim pins: the static code of each cell, or the trial code of the sweep
-    # variable y for the cell under test (even points auto-zero, odd compare)
-    trial = "floor((v(y) + 0.5) / 2)"
-    for k in range(UNARY):
-        lines.append(f"vselect{k} select{k} 0 0")
-        for b in range(5):
-            i = 5 * k + b
-            lines += [f"vstatic{i} static{i} 0 {1 if b == 4 else 0}",
-                      f"btrim{i} trim{i} 0 v = v(logic_level) * (v(select{k}) * {bit(trial, 2 ** b)}"
-                      f" + (1 - v(select{k})) * v(static{i}))"]
-    lines += [f"vpark{k} parkbit{k} 0 0" for k in range(UNARY + BINARY)]
-    lines += [f"bpark{k} park{k} 0 v = v(logic_level) * v(parkbit{k})" for k in range(UNARY + BINARY)]
-    lines += ["vtrimmode trimmode 0 0",
-              "bspare spare_cal 0 v = v(logic_level) * v(trimmode)",
-              "bhalf half 0 v = v(logic_level) * v(trimmode)",
-              "bpre pre_en 0 v = v(logic_level) * v(trimmode)",
-              f"baz az 0 v = v(logic_level) * v(trimmode) * (1 - (v(y) - 2 * {trial}))",
-              "vcompare cmp_clk 0 0"]
+    # trim, park and trim-mode pins: DC bits the tester sets, through 1 kohm
+    bits = [(f"trim{i}", f"t{i}", 1 if i % 5 == 4 else 0) for i in range(5 * UNARY)]
+    bits += [(f"park{k}", f"p{k}", 0) for k in range(DRIVERS)]
+    bits += [("spare_cal", "spare", 0), ("half", "half", 0), ("pre_en", "pre", 0), ("az", "az", 0)]
+    for pin, name, level in bits:
+        lines += [f"v{name} bit_{name} 0 {level}", f"b{name} drive_{name} 0 v = v(logic_level) * v(bit_{name})",
+                  f"r{name} drive_{name} {pin} 1k"]
+    lines.append("vcompare cmp_clk 0 0")
 
-    data = [f"u{k}" for k in range(UNARY)] + [f"ub{k}" for k in range(UNARY)]
-    data += [f"b{j}" for j in range(BINARY)] + [f"bb{j}" for j in range(BINARY)]
-    ports = " ".join(["vdda 0 iref clk", *data, "outp outn", *[f"park{k}" for k in range(UNARY + BINARY)],
+    ports = " ".join(["vdda 0 iref clk", *names[:UNARY], *complements[:UNARY], *names[UNARY:], *complements[UNARY:],
+                      "outp outn", *[f"park{k}" for k in range(DRIVERS)],
                       "spare_cal half pre_en az cmp_clk cmp_q", *[f"trim{i}" for i in range(5 * UNARY)]])
     lines.append(f"xanalog {ports} zantrel_analog")
 
@@ -103,106 +118,111 @@ def deck(header, netlist, core):
 
 
 # ------------------------------------------------------------------------------
-# Session helpers
+# Tester
 # ------------------------------------------------------------------------------
 
-class Bench:
+class Tester:
+    """Sets DC bits between phases of one transient and reads the end of each phase."""
+
     def __init__(self, session):
         self.session = session
-        self.points = 0
+        self.time_ns = 0.0
+        self.running = False
+        self.phases = 0
 
-    def alter(self, source, value):
-        self.session.command(f"alter {source} dc={value:g}")
+    def set(self, name, level):
+        self.session.command(f"alter v{name} dc={level:g}")
 
-    def conditions(self, temp, supply, logic):
-        self.session.command(f"option temp={temp:g}")
-        self.alter("vvdda", supply)
-        self.alter("vlogic", logic)
+    def run(self, duration_ns):
+        self.time_ns += duration_ns
+        self.session.command("delete all")
+        self.session.command(f"stop when time > {self.time_ns:.4f}n")
+        self.session.command("resume" if self.running else "tran 20p 100u 0 1n")
+        self.running = True
+        self.phases += 1
 
-    def sweep(self, source, stop):
-        self.session.command(f"dc {source} 0 {stop} 1")
-        self.points += stop + 1
-        return self
+    def value(self, name):
+        return self.session.value(name)
 
-    def vector(self, name):
-        return np.array(self.session.vector(name))
+    def trim_code(self, cell, code):
+        for bit in range(5):
+            self.set(f"t{5 * cell + bit}", (code >> bit) & 1)
 
 
-# ------------------------------------------------------------------------------
-# Trim
-# ------------------------------------------------------------------------------
-
-def comparisons(bench, cell):
-    """Preamp decisions, ideal sense differences and parked currents at all 32 trial codes."""
-    bench.alter(f"vselect{cell}", 1)
-    bench.alter(f"vpark{cell}", 1)
-    bench.sweep("vtrial", 63)
-    step_of = bench.vector("xanalog.xpreamp.ap") - bench.vector("xanalog.xpreamp.an")
-    ideal_of = bench.vector("xanalog.sense_a") - bench.vector("xanalog.sense_b")
-    parked = np.zeros(64)
+def comparison(tester, cell, code, cache):
+    """Preamp step, ideal sense difference and parked current at one trial code."""
+    if code in cache:
+        return cache[code]
+    tester.trim_code(cell, code)
+    tester.set("az", 1)
+    tester.run(AUTO_ZERO_NS)
+    stored = tester.value("xanalog.xpreamp.ap") - tester.value("xanalog.xpreamp.an")
+    tester.set("az", 0)
+    tester.run(COMPARE_NS)
+    step = tester.value("xanalog.xpreamp.ap") - tester.value("xanalog.xpreamp.an") - stored
+    sense_a, sense_b = tester.value("xanalog.sense_a"), tester.value("xanalog.sense_b")
+    parked = 0.0
     for name in [f"xunary{cell}"] + [f"xbinary{j}" for j in range(BINARY)]:
         for switch in ("xswp", "xswn"):
-            parked += np.abs(bench.vector(f"@n.xanalog.xarray.{name}.{switch}.nsg13_lv_nmos[ids]"))
-    common = 0.5 * (bench.vector("xanalog.sense_a") + bench.vector("xanalog.sense_b"))
-    bench.alter(f"vselect{cell}", 0)
-    bench.alter(f"vpark{cell}", 0)
-    return {
-        "step": step_of[1::2] - step_of[0::2],
-        "ideal": ideal_of[1::2],
-        "parked": parked[1::2] / LSB_AMPS,
-        "common_mode": common[1::2],
-    }
+            parked += abs(tester.value(f"@n.xanalog.xarray.{name}.{switch}.nsg13_lv_nmos[ids]"))
+    cache[code] = {"step": step, "ideal": sense_a - sense_b, "parked": parked / LSB_AMPS,
+                   "common_mode": 0.5 * (sense_a + sense_b)}
+    return cache[code]
 
 
-def trim(bench):
-    """Codes of every cell from the preamp alone, with the comparator offset of
-    each sign added, and from the ideal sign of the sense difference."""
+def trim(tester):
+    """Codes of every cell from the preamp, with the comparator offset of each
+    sign added, and from the ideal sign of the sense difference."""
     codes = {"preamp": [], "plus": [], "minus": [], "ideal": []}
-    records = []
+    records, gains = [], []
     for j in range(BINARY):
-        bench.alter(f"vpark{UNARY + j}", 1)
-    bench.alter("vtrimmode", 1)
+        tester.set(f"p{UNARY + j}", 1)
+    for name in ("spare", "half", "pre"):
+        tester.set(name, 1)
     for cell in range(UNARY):
-        record = comparisons(bench, cell)
-        gain = (record["step"][31] - record["step"][0]) / (record["ideal"][31] - record["ideal"][0])
+        cache = {}
+        tester.set(f"p{cell}", 1)
+        search = lambda decide: measure.binary_search(lambda code: decide(comparison(tester, cell, code, cache)))
+        codes["preamp"].append(search(lambda c: c["step"] > 0))
+        visited = sorted(cache)
+        low, high = cache[visited[0]], cache[visited[-1]]
+        gain = (high["step"] - low["step"]) / (high["ideal"] - low["ideal"]) if visited[0] != visited[-1] else 10.0
         offset = COMPARATOR_OFFSET_SENSE * gain
-        step, ideal = record["step"], record["ideal"]
-        codes["preamp"].append(measure.binary_search(lambda code: step[code] > 0))
-        codes["plus"].append(measure.binary_search(lambda code: step[code] > offset))
-        codes["minus"].append(measure.binary_search(lambda code: step[code] > -offset))
-        codes["ideal"].append(measure.binary_search(lambda code: ideal[code] > 0))
-        record["gain"] = gain
-        records.append(record)
+        codes["plus"].append(search(lambda c: c["step"] > offset))
+        codes["minus"].append(search(lambda c: c["step"] > -offset))
+        codes["ideal"].append(search(lambda c: c["ideal"] > 0))
+        gains.append(gain)
+        records.append(cache)
+        tester.trim_code(cell, codes["preamp"][-1])
+        tester.set(f"p{cell}", 0)
     for j in range(BINARY):
-        bench.alter(f"vpark{UNARY + j}", 0)
-    bench.alter("vtrimmode", 0)
-    return codes, records
+        tester.set(f"p{UNARY + j}", 0)
+    for name in ("spare", "half", "pre", "az"):
+        tester.set(name, 0)
+    return codes, records, gains
 
 
 # ------------------------------------------------------------------------------
-# Sweep
+# Code sweep
 # ------------------------------------------------------------------------------
 
-def code_sweep(bench, codes, supply):
-    for cell, code in enumerate(codes):
-        for b in range(5):
-            bench.alter(f"vstatic{5 * cell + b}", (code >> b) & 1)
-    bench.sweep("vsweep", 511)
-    outputs = (bench.vector("outn") - bench.vector("outp"))[1::2]
-    check_gates(bench, supply)
-    return outputs
+def code_sweep(session, supply):
+    """All 256 codes at a 2 ns clock, read at the end of each code."""
+    session.command("delete all")
+    session.command(f"tran 20p {256 * SWEEP_PERIOD_NS + 1.0:.1f}n 0 0.2n")
+    time_axis = np.array(session.vector("time"))
+    instants = (np.arange(256) * SWEEP_PERIOD_NS + 0.5 + SAMPLE_NS) * 1e-9
 
+    def read(name):
+        return measure.sample(time_axis, np.array(session.vector(name)), instants)
 
-def check_gates(bench, supply):
-    """Every switch gate must sit at the level its code asks for, at every code."""
-    low = bench.vector("xanalog.vl")[1::2] + GATE_MARGIN
+    outputs = read("outn") - read("outp")
+    low = read("xanalog.vl") + GATE_MARGIN
     names = [(f"xanalog.swp{k}", f"xanalog.swn{k}") for k in range(UNARY)]
     names += [(f"xanalog.bswp{j}", f"xanalog.bswn{j}") for j in range(BINARY)]
-    codes = np.arange(256)
     for k, (positive, negative) in enumerate(names):
-        wanted = (codes >> 4) > k if k < UNARY else ((codes >> (k - UNARY)) & 1).astype(bool)
-        up = bench.vector(positive)[1::2]
-        down = bench.vector(negative)[1::2]
+        wanted = np.array([wanted_states(code)[k] for code in range(256)], bool)
+        up, down = read(positive), read(negative)
         high = np.where(wanted, up, down)
         other = np.where(wanted, down, up)
         bad = np.nonzero((high < supply - GATE_MARGIN) | (other > low))[0]
@@ -210,6 +230,16 @@ def check_gates(bench, supply):
             code = int(bad[0])
             raise measure.MeasureError(f"code {code}: switch gates of driver {k} do not hold the code "
                                        f"({high[code]:.3f} V and {other[code]:.3f} V)")
+    return outputs
+
+
+def shifted(outputs, codes, new_codes, steps):
+    """The transfer curve with the trim codes changed, from each cell's own
+    measured trim step: a unary cell adds its change to every code above it."""
+    result = np.array(outputs, float)
+    for cell, (old, new) in enumerate(zip(codes, new_codes)):
+        result[np.arange(256) >> 4 > cell] += (new - old) * steps[cell]
+    return result
 
 
 def linearity(outputs):
@@ -223,7 +253,7 @@ def linearity(outputs):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"]))
+    temp, supply, logic = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("TEMP", "VDD", "DVDD"))
     core = Path(__file__).resolve().parent.parent / "circuit" / "zantrel_analog.sp"
     path = folder / "static_linearity.sp"
     path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], core))
@@ -232,40 +262,48 @@ def main():
     session = Session(folder / "static_linearity.log")
     try:
         session.command(f"source {path}")
-        bench = Bench(session)
-        bench.conditions(TRIM_TEMP, TRIM_SUPPLY, TRIM_SUPPLY)
-        codes, records = trim(bench)
+        session.command(f"option temp={TRIM_TEMP:g}")
+        session.command(f"alter vvdda dc={TRIM_SUPPLY:g}")
+        session.command(f"alter vlogic dc={TRIM_SUPPLY:g}")
+        tester = Tester(session)
+        codes, records, gains = trim(tester)
 
-        bench.conditions(*corner)
-        results, outputs = {}, {}
-        for name in ("preamp", "plus", "minus"):
-            same = [other for other in results if codes[other] == codes[name]]
-            if same:
-                results[name] = results[same[0]]
-                continue
-            outputs[name] = code_sweep(bench, codes[name], corner[1])
-            results[name] = linearity(outputs[name])
-        outputs["untrimmed"] = code_sweep(bench, [NOMINAL_CODE] * UNARY, corner[1])
-        untrimmed = linearity(outputs["untrimmed"])
+        session.command(f"option temp={temp:g}")
+        session.command(f"alter vvdda dc={supply:g}")
+        session.command(f"alter vlogic dc={logic:g}")
+        session.command("alter venable dc=1")
+        outputs = code_sweep(session, supply)
     finally:
         session.flush()
 
+    # one trim step of each cell at the output, from its own comparisons
+    steps = []
+    for cache in records:
+        visited = sorted(cache)
+        span = visited[-1] - visited[0]
+        ideal = (cache[visited[0]]["ideal"] - cache[visited[-1]]["ideal"]) / span if span else 2.5e-3
+        steps.append(ideal / 2000.0 * 50.0 * 2)
+    variants = {name: linearity(shifted(outputs, codes["preamp"], codes[name], steps))
+                for name in ("plus", "minus")}
+    variants["preamp"] = linearity(outputs)
+    untrimmed = linearity(shifted(outputs, codes["preamp"], [NOMINAL_CODE] * UNARY, steps))
+
     figures = {
-        "inl_lsb": max(result["inl"] for result in results.values()),
-        "dnl_lsb": max(result["dnl"] for result in results.values()),
+        "inl_lsb": max(v["inl"] for v in variants.values()),
+        "dnl_lsb": max(v["dnl"] for v in variants.values()),
         "inl_untrimmed_lsb": untrimmed["inl"],
         "dnl_untrimmed_lsb": untrimmed["dnl"],
-        "inl_preamp_only_lsb": results["preamp"]["inl"],
+        "inl_preamp_only_lsb": variants["preamp"]["inl"],
         "codes_differing_from_ideal": sum(a != b for a, b in zip(codes["preamp"], codes["ideal"])),
-        "parked_current_lsb": max(float(r["parked"].max()) for r in records),
-        "preamp_common_mode_min_v": min(float(r["common_mode"].min()) for r in records),
-        "preamp_common_mode_max_v": max(float(r["common_mode"].max()) for r in records),
-        "preamp_gain": float(np.median([r["gain"] for r in records])),
-        "dc_points": bench.points,
+        "parked_current_lsb": max(c["parked"] for cache in records for c in cache.values()),
+        "preamp_common_mode_min_v": min(c["common_mode"] for cache in records for c in cache.values()),
+        "preamp_common_mode_max_v": max(c["common_mode"] for cache in records for c in cache.values()),
+        "preamp_gain": float(np.median(gains)),
+        "trim_phases": tester.phases,
         "cpu_s": time.process_time() - started,
     }
     (folder / "static_linearity.json").write_text(json.dumps(
-        {"codes": codes, "figures": figures, "outputs": {k: list(v) for k, v in outputs.items()}}, indent=1))
+        {"codes": codes, "figures": figures, "outputs": list(outputs), "trim_steps_v": steps}, indent=1))
     for name in ("preamp", "plus", "minus", "ideal"):
         print(f"trim codes {name}: " + " ".join(map(str, codes[name])))
     for name, value in figures.items():

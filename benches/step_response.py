@@ -13,11 +13,11 @@ from zantrel import measure  # noqa: E402
 # Code 255 enters at 4 ns and code 0 at 7 ns; each is switched by the rising
 # clock edge three cycles later and held until the next switch.
 STEPS = [
-    {"name": "rise", "edge_near": 6.5e-9, "final_at": 9.45e-9, "stop": 9.5e-9},
-    {"name": "fall", "edge_near": 9.5e-9, "final_at": 10.55e-9, "stop": 10.6e-9},
+    {"name": "rise", "edge_near": 6.6e-9, "final_at": 9.55e-9, "stop": 9.6e-9},
+    {"name": "fall", "edge_near": 9.6e-9, "final_at": 10.55e-9, "stop": 10.6e-9},
 ]
-ZERO_AT = 6.45e-9
-FULL_AT = 9.45e-9
+ZERO_AT = 6.55e-9
+FULL_AT = 9.55e-9
 
 
 def figures(record, dvdd):
@@ -48,6 +48,7 @@ def main():
     record = measure.read_columns(folder / "step_response.dat", ["outp", "outn", "clk"])
     for key, value in figures(record, float(os.environ["SIGNOFF_DVDD"])).items():
         print(f"{key} = {value:.6g}")
+    print(f"elapsed_s = {measure.elapsed_seconds(folder / 'run.log'):.1f}")
     return 0
 
 

@@ -38,13 +38,12 @@ NOMINAL_CODE = 16
 LSB_AMPS = 10e-6
 UNARY_LSB = 16
 BINARY_LSB = 15
-SENSE_OHMS = 2e3
 PERIOD = 8e-9
 FIRST_RISE = 2e-9
 EDGE = 50e-12
 
 # Cycles after the last decision at which the code and data-mode currents are read
-READ_CYCLES = 4
+READ_CYCLES = 2
 
 # Sense and preamp levels are taken this long before cmp_clk rises, and q this
 # long before it falls, which is the edge at which the sequencer samples it.
@@ -100,7 +99,7 @@ def schedule(cycles):
             "read": rise(end + READ_CYCLES),
             "reset": rise(end + READ_CYCLES) + PERIOD / 2,
         })
-        start = end + READ_CYCLES + 3
+        start = end + READ_CYCLES + 2
     return searches, searches[-1]["read"] + PERIOD / 4
 
 
@@ -165,7 +164,7 @@ def columns():
 def deck(header, netlist, core, stdcells, cosim, searches, stop):
     data = [f"u{k}" for k in range(UNARY)] + [f"ub{k}" for k in range(UNARY)]
     data += [f"b{j}" for j in range(BINARY)] + [f"bb{j}" for j in range(BINARY)]
-    trim_pins = ["dvdd_supply" if bit == TRIM_BITS - 1 else "0" for cell in range(UNARY) for bit in range(TRIM_BITS)]
+    trim_pins = ["dvdd_supply" if (NOMINAL_CODE >> bit) & 1 else "0" for cell in range(UNARY) for bit in range(TRIM_BITS)]
     analog_ports = ["vdda 0 iref clk", *data, "outp outn", *[f"park{k}" for k in range(DRIVERS - 1)],
                     "spare_cal half pre_en az cmp_clk cmp_q", *[f"trim{i}" for i in range(UNARY * TRIM_BITS)]]
     sequencer_ports = ["cal_clk rst_n cal_start cal_one cal_cell0 cal_cell1 cal_cell2 cal_cell3 cmp_q cal_busy scan_out",
@@ -174,7 +173,7 @@ def deck(header, netlist, core, stdcells, cosim, searches, stop):
 
     lines = ["trim_cosim  On-chip trim search of unary cells 0, 7 and 14",
              f".include {header}", f".include {netlist}", f".include {core}", f".include {stdcells}",
-             f".include {cosim}", ".option method=gear xtrtol=7", ""]
+             f".include {cosim}", ".option method=gear", ""]
 
     lines += ["* Supplies and reference",
               "vvdda    vdda          0  {vdd}",
@@ -214,6 +213,7 @@ def deck(header, netlist, core, stdcells, cosim, searches, stop):
     lines += [".save " + " ".join(vectors), "", ".control",
               f"tran 100p {stop * 1e9:.3f}n 0 1n",
               "wrdata trim_cosim.dat " + " ".join(vectors),
+              "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

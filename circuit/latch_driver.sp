@@ -25,16 +25,16 @@ xspqb    sb    s     vdda  vdda  sg13_lv_pmos  w=0.6u  l=0.13u
 xsnqb    sb    s     vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * Output stage
-* Both devices of each output are PMOS, so each edge is started by the slave
-* node that is pulled down. The pull-up is stronger, so the rising output
-* leads and the crossing sits high. The pull-downs return to vssa, not vl,
-* because 19 drivers toggling at 1 GHz dump about 290 uA into the rail and
-* lift it to 0.78 V. A PMOS cannot pull its drain below about Vtp, so the low
-* level still settles near vl.
+* Each output is an inverter from vh to vl driven by the slave node. The
+* pull-up is the stronger side, so the rising output leads and the crossing
+* sits high. The pull-down returns to vl, which takes about 290 uA from 19
+* toggling drivers, so driver_rail is built to sink that with little rise.
+* A PMOS pull-down to vssa was tried and rejected: the off gate then drifts
+* below vl for nanoseconds, and its Cgd feeds that drift into the output.
 xpup     swp   sb    vh    vdda  sg13_lv_pmos  w=2.5u  l=0.13u ; over 71 uA/um at slow (tables/gmid_slow.csv), 25 fF load
-xpdown   swp   s     vssa  vdda  sg13_lv_pmos  w=1.5u  l=0.13u ; weaker than the pull-up, raises the crossing
+xpdown   swp   sb    vl    vssa  sg13_lv_nmos  w=2u    l=0.13u ; Vgs only VDDA less vl, weaker than the pull-up
 xnup     swn   s     vh    vdda  sg13_lv_pmos  w=2.5u  l=0.13u
-xndown   swn   sb    vssa  vdda  sg13_lv_pmos  w=1.5u  l=0.13u
+xndown   swn   s     vl    vssa  sg13_lv_nmos  w=2u    l=0.13u
 xhead    vh    cal   vdda  vdda  sg13_lv_pmos  w=6u    l=0.13u ; shared, one output rises at a time
 
 * Park

@@ -212,3 +212,14 @@ def test_residue_sign_and_scale():
     assert measure.residue_lsb(157.5e-6, 160e-6, UNIT) == pytest.approx(-0.25)
     with pytest.raises(MeasureError):
         measure.residue_lsb(1.0, 1.0, 0.0)
+
+
+def test_elapsed_seconds(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\nTotal elapsed time (seconds) = 12.5 \nmore\nTotal elapsed time (seconds) = 331.25 \n")
+    assert measure.elapsed_seconds(log) == 331.25
+    log.write_text("no such line\n")
+    with pytest.raises(MeasureError, match="no elapsed"):
+        measure.elapsed_seconds(log)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.elapsed_seconds(tmp_path / "absent.log")

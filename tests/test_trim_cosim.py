@@ -14,6 +14,7 @@ CYCLES = {"PARK_CYCLES": 4, "AZ_CYCLES": 2, "WAIT_CYCLES": 1}
 REFERENCE = {"b0": 10e-6, "b1": 20e-6, "b2": 40e-6, "b3": 80e-6, "spare": 10e-6}
 HALF_STEP = 0.625e-6
 GAIN = 8.0
+SENSE_OHMS = 2e3
 
 
 # ------------------------------------------------------------------------------
@@ -68,7 +69,7 @@ def record(codes, residues, az_offsets=(0.0, 0.0, 0.0), drop_pulse=False, wrong_
             cell_current = reference + HALF_STEP + (trial - code - 0.5) * 1.25e-6 + residue * 1e-5
             active = (time >= begin - 12e-9) & (time < end + 0.5e-9)
             rec[f"cal_u{cell}"][active] = cell_current
-            sense = -(cell_current - reference - HALF_STEP) * trim_cosim.SENSE_OHMS
+            sense = -(cell_current - reference - HALF_STEP) * SENSE_OHMS
             rec["sense_a"][active] = 0.9 + sense
             rec["sense_b"][active] = 0.9
             rec["pre_p"][active] = GAIN * (sense + offset)

@@ -8,6 +8,7 @@ missing or garbled record fails instead of printing a figure.
 """
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +54,17 @@ def read_columns(path, columns):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"record {path} holds a value that is not finite")
     return record
+
+
+def elapsed_seconds(log_path):
+    """Run time that ngspice printed for `rusage totaltime` at the end of a deck."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise MeasureError(f"log {path} is missing")
+    found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)", path.read_text(errors="replace"))
+    if not found:
+        raise MeasureError(f"log {path.name} holds no elapsed time")
+    return float(found[-1])
 
 
 def sample(time, values, instants):
