@@ -51,7 +51,7 @@ def main():
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     for name, value in figures(record, patterns.dac_function(), vdd, dvdd).items():
         print(f"{name} = {value:.6g}")
-    print(f"elapsed_s = {measure.elapsed_seconds(folder / 'run.log'):.1f}")
+    print(f"analysis_s = {measure.analysis_seconds(folder / 'run.log'):.1f}")
     return 0
 
 

@@ -61,7 +61,7 @@ def main(name):
     record = measure.read_columns(folder / f"{name}.dat", COLUMNS)
     for key, value in figures(name, record).items():
         print(f"{key} = {value:.6g}")
-    print(f"elapsed_s = {measure.elapsed_seconds(folder / 'run.log'):.1f}")
+    print(f"analysis_s = {measure.analysis_seconds(folder / 'run.log'):.1f}")
     return 0
 
 

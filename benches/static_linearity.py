@@ -12,7 +12,11 @@ the end of the compare phase that follows, which is what the offset storage
 capacitors do. The phases are one transient, stopped and resumed from here,
 because every operating point of the core needs gmin stepping from scratch.
 The code sweep is a second transient with a 2 ns clock, read at the end of
-each code.
+each code. It converts the codes that fix every cell's weight (0, each unary
+level with the binary cells off, the binary codes at unary levels 0 and 15,
+and 255) and builds the other codes by superposition, with the binary weights
+taken linearly between unary levels 0 and 15 to follow the output voltage.
+Codes 127 and 128 are converted too and compared with the superposition.
 """
 
 import json
@@ -36,10 +40,11 @@ NOMINAL_CODE = 16
 LSB_AMPS = 10e-6
 GATE_MARGIN = 0.15
 
-# Phase lengths: the auto-zero phase also lets the trim gates settle after a
-# new trial code, which takes tens of ns at the slow corner.
+# Phase lengths. The preamp's inputs both sit on sense_b in auto-zero, so one
+# auto-zero phase a cell serves every trial code. A compare phase also lets
+# the trim gates settle after a new trial code (20 ns at the slow corner).
 AUTO_ZERO_NS = 30.0
-COMPARE_NS = 10.0
+COMPARE_NS = 25.0
 # Code n enters at n 2 ns, the clock rises at n 2 + 1.5 ns and the slaves
 # switch it, and it is read 50 ps before the clock falls and the masters open.
 SWEEP_PERIOD_NS = 2.0
@@ -72,8 +77,11 @@ def pwl(levels, period, offset):
     return "pwl(" + " ".join(points) + ")"
 
 
+SWEEP_CODES = sorted({0, 1, 2, 4, 8, 127, 128, 255} | {16 * m for m in range(1, 16)} | {240 + b for b in (1, 2, 4, 8)})
+
+
 def deck(header, netlist, core):
-    codes = list(range(256))
+    codes = SWEEP_CODES
     lines = ["static linearity core", f".include {header}", f".include {netlist}", f".include {core}",
              "vvdda vdda 0 1.2", "vlogic logic_level 0 1.2", "iiref 0 iref 10u", "riref iref 0 100meg",
              "venable enable 0 0"]
@@ -149,15 +157,19 @@ class Tester:
             self.set(f"t{5 * cell + bit}", (code >> bit) & 1)
 
 
-def comparison(tester, cell, code, cache):
-    """Preamp step, ideal sense difference and parked current at one trial code."""
-    if code in cache:
-        return cache[code]
-    tester.trim_code(cell, code)
+def auto_zero(tester):
     tester.set("az", 1)
     tester.run(AUTO_ZERO_NS)
     stored = tester.value("xanalog.xpreamp.ap") - tester.value("xanalog.xpreamp.an")
     tester.set("az", 0)
+    return stored
+
+
+def comparison(tester, cell, code, cache, stored):
+    """Preamp step, ideal sense difference and parked current at one trial code."""
+    if code in cache:
+        return cache[code]
+    tester.trim_code(cell, code)
     tester.run(COMPARE_NS)
     step = tester.value("xanalog.xpreamp.ap") - tester.value("xanalog.xpreamp.an") - stored
     sense_a, sense_b = tester.value("xanalog.sense_a"), tester.value("xanalog.sense_b")
@@ -180,9 +192,10 @@ def trim(tester):
     for name in ("spare", "half", "pre"):
         tester.set(name, 1)
     for cell in range(UNARY):
-        cache = {}
         tester.set(f"p{cell}", 1)
-        search = lambda decide: measure.binary_search(lambda code: decide(comparison(tester, cell, code, cache)))
+        tester.trim_code(cell, NOMINAL_CODE)
+        cache, stored = {}, auto_zero(tester)
+        search = lambda decide: measure.binary_search(lambda code: decide(comparison(tester, cell, code, cache, stored)))
         codes["preamp"].append(search(lambda c: c["step"] > 0))
         visited = sorted(cache)
         low, high = cache[visited[0]], cache[visited[-1]]
@@ -207,11 +220,11 @@ def trim(tester):
 # ------------------------------------------------------------------------------
 
 def code_sweep(session, supply):
-    """All 256 codes at a 2 ns clock, read at the end of each code."""
+    """SWEEP_CODES at a 2 ns clock, each read at its end; returns code to output."""
     session.command("delete all")
-    session.command(f"tran 20p {256 * SWEEP_PERIOD_NS + 1.0:.1f}n 0 0.2n")
+    session.command(f"tran 20p {len(SWEEP_CODES) * SWEEP_PERIOD_NS + 1.0:.1f}n 0 0.2n")
     time_axis = np.array(session.vector("time"))
-    instants = (np.arange(256) * SWEEP_PERIOD_NS + 0.5 + SAMPLE_NS) * 1e-9
+    instants = (np.arange(len(SWEEP_CODES)) * SWEEP_PERIOD_NS + 0.5 + SAMPLE_NS) * 1e-9
 
     def read(name):
         return measure.sample(time_axis, np.array(session.vector(name)), instants)
@@ -221,16 +234,17 @@ def code_sweep(session, supply):
     names = [(f"xanalog.swp{k}", f"xanalog.swn{k}") for k in range(UNARY)]
     names += [(f"xanalog.bswp{j}", f"xanalog.bswn{j}") for j in range(BINARY)]
     for k, (positive, negative) in enumerate(names):
-        wanted = np.array([wanted_states(code)[k] for code in range(256)], bool)
+        wanted = np.array([wanted_states(code)[k] for code in SWEEP_CODES], bool)
         up, down = read(positive), read(negative)
         high = np.where(wanted, up, down)
         other = np.where(wanted, down, up)
         bad = np.nonzero((high < supply - GATE_MARGIN) | (other > low))[0]
         if bad.size:
-            code = int(bad[0])
+            code = SWEEP_CODES[int(bad[0])]
+            index = int(bad[0])
             raise measure.MeasureError(f"code {code}: switch gates of driver {k} do not hold the code "
-                                       f"({high[code]:.3f} V and {other[code]:.3f} V)")
-    return outputs
+                                       f"({high[index]:.3f} V and {other[index]:.3f} V)")
+    return dict(zip(SWEEP_CODES, outputs))
 
 
 def shifted(outputs, codes, new_codes, steps):
@@ -272,9 +286,13 @@ def main():
         session.command(f"alter vvdda dc={supply:g}")
         session.command(f"alter vlogic dc={logic:g}")
         session.command("alter venable dc=1")
-        outputs = code_sweep(session, supply)
+        measured = code_sweep(session, supply)
     finally:
         session.flush()
+
+    outputs = measure.superpose(measured)
+    lsb_volts = (measured[255] - measured[0]) / 255
+    superposition = max(abs(outputs[code] - measured[code]) / lsb_volts for code in (127, 128, 255))
 
     # one trim step of each cell at the output, from its own comparisons
     steps = []
@@ -299,11 +317,13 @@ def main():
         "preamp_common_mode_min_v": min(c["common_mode"] for cache in records for c in cache.values()),
         "preamp_common_mode_max_v": max(c["common_mode"] for cache in records for c in cache.values()),
         "preamp_gain": float(np.median(gains)),
+        "superposition_error_lsb": superposition,
         "trim_phases": tester.phases,
         "cpu_s": time.process_time() - started,
     }
     (folder / "static_linearity.json").write_text(json.dumps(
-        {"codes": codes, "figures": figures, "outputs": list(outputs), "trim_steps_v": steps}, indent=1))
+        {"codes": codes, "figures": figures, "measured": {str(k): v for k, v in measured.items()},
+         "outputs": list(outputs), "trim_steps_v": steps}, indent=1))
     for name in ("preamp", "plus", "minus", "ideal"):
         print(f"trim codes {name}: " + " ".join(map(str, codes[name])))
     for name, value in figures.items():

@@ -48,7 +48,7 @@ def main():
     record = measure.read_columns(folder / "step_response.dat", ["outp", "outn", "clk"])
     for key, value in figures(record, float(os.environ["SIGNOFF_DVDD"])).items():
         print(f"{key} = {value:.6g}")
-    print(f"elapsed_s = {measure.elapsed_seconds(folder / 'run.log'):.1f}")
+    print(f"analysis_s = {measure.analysis_seconds(folder / 'run.log'):.1f}")
     return 0
 
 

@@ -27,8 +27,8 @@ xck2n    ckb      ck       vssa     vssa  sg13_lv_nmos  w=1u     l=0.13u
 * inn the inn side conducts more and o2 rises.
 
 xtail    tail     ckb      vdda     vdda  sg13_lv_pmos  w=4u     l=0.13u
-xin1     p1       inp      tail     vdda  sg13_lv_pmos  w=16u    l=1u    ng=4  ; 16 um2 sets the offset
-xin2     p2       inn      tail     vdda  sg13_lv_pmos  w=16u    l=1u    ng=4
+xin1     p1       inp      tail     vdda  sg13_lv_pmos  w=32u    l=1u    ng=8  ; 32 um2, 4.6 mV sigma at 16 um2
+xin2     p2       inn      tail     vdda  sg13_lv_pmos  w=32u    l=1u    ng=8
 xlp1     o1       o2       p1       vdda  sg13_lv_pmos  w=2u     l=0.13u
 xlp2     o2       o1       p2       vdda  sg13_lv_pmos  w=2u     l=0.13u
 xln1     o1       o2       vssa     vssa  sg13_lv_nmos  w=1u     l=0.13u
@@ -40,17 +40,25 @@ xro1     o1       ckb      vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 xro2     o2       ckb      vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 
 * ------------------------------------------------------------------------------
-* NOR set-reset latch
+* Output buffers and NAND set-reset latch
 * ------------------------------------------------------------------------------
+* o1 and o2 drive equal inverters, never the latch itself. A set-reset latch on
+* o1 and o2 loads them through gates whose drains sit at the held state, which
+* favoured the previous decision by about 1.5 mV.
 
-xqp1     qs       o1       vdda     vdda  sg13_lv_pmos  w=1u     l=0.13u
-xqp2     q        qb       qs       vdda  sg13_lv_pmos  w=1u     l=0.13u
-xqn1     q        o1       vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
-xqn2     q        qb       vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
+xb1p     o1b      o1       vdda     vdda  sg13_lv_pmos  w=1u     l=0.13u
+xb1n     o1b      o1       vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
+xb2p     o2b      o2       vdda     vdda  sg13_lv_pmos  w=1u     l=0.13u
+xb2n     o2b      o2       vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 
-xqbp1    qbs      o2       vdda     vdda  sg13_lv_pmos  w=1u     l=0.13u
-xqbp2    qb       q        qbs      vdda  sg13_lv_pmos  w=1u     l=0.13u
-xqbn1    qb       o2       vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
-xqbn2    qb       q        vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
+xqp1     q        o2b      vdda     vdda  sg13_lv_pmos  w=1u     l=0.13u
+xqp2     q        qb       vdda     vdda  sg13_lv_pmos  w=1u     l=0.13u
+xqn1     q        o2b      qs       vssa  sg13_lv_nmos  w=1u     l=0.13u
+xqn2     qs       qb       vssa     vssa  sg13_lv_nmos  w=1u     l=0.13u
+
+xqbp1    qb       o1b      vdda     vdda  sg13_lv_pmos  w=1u     l=0.13u
+xqbp2    qb       q        vdda     vdda  sg13_lv_pmos  w=1u     l=0.13u
+xqbn1    qb       o1b      qbs      vssa  sg13_lv_nmos  w=1u     l=0.13u
+xqbn2    qbs      q        vssa     vssa  sg13_lv_nmos  w=1u     l=0.13u
 
 .ends comparator

@@ -25,16 +25,17 @@ xspqb    sb    s     vdda  vdda  sg13_lv_pmos  w=0.6u  l=0.13u
 xsnqb    sb    s     vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * Output stage
-* Each output is an inverter from vh to vl driven by the slave node. The
-* pull-up is the stronger side, so the rising output leads and the crossing
-* sits high. The pull-down returns to vl, which takes about 290 uA from 19
-* toggling drivers, so driver_rail is built to sink that with little rise.
-* A PMOS pull-down to vssa was tried and rejected: the off gate then drifts
-* below vl for nanoseconds, and its Cgd feeds that drift into the output.
+* Each output is an inverter from vh to vl driven by the slave node, with a
+* PMOS beside the NMOS pull-down. The PMOS takes the gate down fast while it
+* is high, where the NMOS has only VDDA less vl of drive (0.66 V at slow), and
+* the NMOS finishes the edge at vl, below the PMOS threshold. Both return to
+* vl, so the low level never drifts below it.
 xpup     swp   sb    vh    vdda  sg13_lv_pmos  w=2.5u  l=0.13u ; over 71 uA/um at slow (tables/gmid_slow.csv), 25 fF load
-xpdown   swp   sb    vl    vssa  sg13_lv_nmos  w=2u    l=0.13u ; Vgs only VDDA less vl, weaker than the pull-up
+xpdownn  swp   sb    vl    vssa  sg13_lv_nmos  w=2u    l=0.13u ; weaker than the pull-up, raises the crossing
+xpdownp  swp   s     vl    vdda  sg13_lv_pmos  w=1.5u  l=0.13u
 xnup     swn   s     vh    vdda  sg13_lv_pmos  w=2.5u  l=0.13u
-xndown   swn   s     vl    vssa  sg13_lv_nmos  w=2u    l=0.13u
+xndownn  swn   s     vl    vssa  sg13_lv_nmos  w=2u    l=0.13u
+xndownp  swn   sb    vl    vdda  sg13_lv_pmos  w=1.5u  l=0.13u
 xhead    vh    cal   vdda  vdda  sg13_lv_pmos  w=6u    l=0.13u ; shared, one output rises at a time
 
 * Park

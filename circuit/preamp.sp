@@ -26,8 +26,8 @@ xazn     azv      azb      vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 * PMOS switches pass the sense levels (0.69 V to VDDA). In auto-zero both gates
 * of the first pair sit on inn, the quiet reference node.
 
-xselcmp  inp      azv      gp       vdda  sg13_lv_pmos  w=2u     l=0.13u   ; on in compare
-xselaz   inn      azb      gp       vdda  sg13_lv_pmos  w=2u     l=0.13u   ; on in auto-zero
+xselcmp  inp      azv      gp       vdda  sg13_lv_pmos  w=8u     l=0.13u   ; on in compare, 8u to settle the first-stage gates at 0.69 V, slow
+xselaz   inn      azb      gp       vdda  sg13_lv_pmos  w=8u     l=0.13u   ; on in auto-zero
 
 * ------------------------------------------------------------------------------
 * Tail bias, gated at the gate
@@ -38,26 +38,26 @@ xselaz   inn      azb      gp       vdda  sg13_lv_pmos  w=2u     l=0.13u   ; on 
 xtpass   vbn      en       tailg    vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 xtclamp  tailg    enb      vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 
-xtail1   tail1    tailg    vssa     vssa  sg13_lv_nmos  w=5u     l=1u      ; 16 uA at typical, 0.12 V headroom left at slow
-xtail2   tail2    tailg    vssa     vssa  sg13_lv_nmos  w=5u     l=1u      ; 16 uA at typical
+xtail1   tail1    tailg    vssa     vssa  sg13_lv_nmos  w=20u    l=1u      ; 64 uA at typical, 0.12 V headroom left at slow
+xtail2   tail2    tailg    vssa     vssa  sg13_lv_nmos  w=25u    l=1u      ; 80 uA at typical
 
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
 
-xin1p    a1n      gp       tail1    vssa  sg13_lv_nmos  w=16u    l=0.5u  ng=2  ; gm/ID 20 near 0.5 uA/um (own sweep, L 0.5u)
-xin1n    a1p      inn      tail1    vssa  sg13_lv_nmos  w=16u    l=0.5u  ng=2
-xload1p  vdda     a1p      vssa     rppd  w=1u     l=96u            ; 25 kohm, 0.25 V drop
-xload1n  vdda     a1n      vssa     rppd  w=1u     l=96u
+xin1p    a1n      gp       tail1    vssa  sg13_lv_nmos  w=64u    l=0.5u  ng=8  ; gm/ID 20 near 0.5 uA/um (own sweep, L 0.5u)
+xin1n    a1p      inn      tail1    vssa  sg13_lv_nmos  w=64u    l=0.5u  ng=8
+xload1p  vdda     a1p      vssa     rppd  w=1u     l=24u            ; 6.25 kohm, 0.2 V drop, 0.3 V at fast where the tail runs 1.6 times higher
+xload1n  vdda     a1n      vssa     rppd  w=1u     l=24u
 
 * ------------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------------
 
-xin2p    an       a1p      tail2    vssa  sg13_lv_nmos  w=16u    l=0.5u  ng=2  ; gm/ID 20
-xin2n    ap       a1n      tail2    vssa  sg13_lv_nmos  w=16u    l=0.5u  ng=2
-xload2p  vdda     ap       vssa     rppd  w=1u     l=57u            ; 15 kohm, 0.15 V drop
-xload2n  vdda     an       vssa     rppd  w=1u     l=57u
+xin2p    an       a1p      tail2    vssa  sg13_lv_nmos  w=48u    l=0.5u  ng=6  ; gm/ID 19 near 0.8 uA/um (tables/gmid_typical.csv)
+xin2n    ap       a1n      tail2    vssa  sg13_lv_nmos  w=48u    l=0.5u  ng=6
+xload2p  vdda     ap       vssa     rppd  w=1u     l=19.2u          ; 5 kohm, 0.2 V drop, 2.3 ns with the storage capacitor
+xload2n  vdda     an       vssa     rppd  w=1u     l=19.2u
 
 * ------------------------------------------------------------------------------
 * Output offset storage
@@ -68,11 +68,11 @@ xload2n  vdda     an       vssa     rppd  w=1u     l=57u
 * The clamps take az itself, so they open before the slower azb and azv move
 * the input switches and no part of the input step is stored.
 
-xcsp     ap       outp     cap_cmim  w=8u  l=8u                    ; 96 fF
-xcsn     an       outn     cap_cmim  w=8u  l=8u
+xcsp     ap       outp     cap_cmim  w=16u  l=16u                  ; 384 fF
+xcsn     an       outn     cap_cmim  w=16u  l=16u
 
-xclp     outp     az       vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u   ; small, to limit injection
-xcln     outn     az       vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
+xclp     outp     az       vssa     vssa  sg13_lv_nmos  w=1.2u   l=0.13u   ; scaled with the capacitor, same injected step
+xcln     outn     az       vssa     vssa  sg13_lv_nmos  w=1.2u   l=0.13u
 xoffp    outp     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u   ; holds the outputs when off
 xoffn    outn     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
 

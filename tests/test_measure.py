@@ -214,12 +214,52 @@ def test_residue_sign_and_scale():
         measure.residue_lsb(1.0, 1.0, 0.0)
 
 
-def test_elapsed_seconds(tmp_path):
+def test_analysis_seconds(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("noise\nTotal elapsed time (seconds) = 12.5 \nmore\nTotal elapsed time (seconds) = 331.25 \n")
-    assert measure.elapsed_seconds(log) == 331.25
+    log.write_text("noise\nTotal analysis time (seconds) = 12.5 \nmore\nTotal analysis time (seconds) = 331.25 \n")
+    assert measure.analysis_seconds(log) == 331.25
     log.write_text("no such line\n")
-    with pytest.raises(MeasureError, match="no elapsed"):
-        measure.elapsed_seconds(log)
+    with pytest.raises(MeasureError, match="no analysis"):
+        measure.analysis_seconds(log)
     with pytest.raises(MeasureError, match="missing"):
-        measure.elapsed_seconds(tmp_path / "absent.log")
+        measure.analysis_seconds(tmp_path / "absent.log")
+
+
+# ------------------------------------------------------------------------------
+# Superposition of cell weights
+# ------------------------------------------------------------------------------
+
+def weighted_curve(unary_errors, binary_errors, droop=0.0):
+    """Outputs of a DAC whose cells have known errors, in LSB, and whose binary
+    weights shrink linearly with the unary level by droop."""
+    curve = []
+    for code in range(256):
+        level = code >> 4
+        value = sum(16 + unary_errors[m] for m in range(level))
+        for j in range(4):
+            if (code >> j) & 1:
+                value += ((1 << j) + binary_errors[j]) * (1 - droop * level / 15)
+        curve.append(value * LSB_VOLTS)
+    return np.array(curve)
+
+
+def test_superpose_rebuilds_a_known_curve():
+    rng = np.random.default_rng(7)
+    unary, binary = rng.normal(0, 0.3, 15), rng.normal(0, 0.05, 4)
+    curve = weighted_curve(unary, binary, droop=0.01)
+    measured = {code: curve[code] for code in [0, 1, 2, 4, 8, 241, 242, 244, 248] + [16 * m for m in range(1, 16)]}
+    assert np.max(np.abs(measure.superpose(measured) - curve)) < 1e-9
+
+
+def test_superpose_keeps_a_major_carry_error():
+    unary = np.zeros(15)
+    unary[7] = 0.4
+    curve = weighted_curve(unary, np.zeros(4))
+    measured = {code: curve[code] for code in [0, 1, 2, 4, 8, 241, 242, 244, 248] + [16 * m for m in range(1, 16)]}
+    _, dnl = measure.inl_dnl(measure.superpose(measured))
+    assert dnl[127] == pytest.approx(0.4 - 0.4 / 255 * 1, abs=0.01)
+
+
+def test_superpose_needs_every_weight():
+    with pytest.raises(MeasureError, match="needs codes"):
+        measure.superpose({0: 0.0, 16: 0.016})

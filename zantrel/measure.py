@@ -56,14 +56,14 @@ def read_columns(path, columns):
     return record
 
 
-def elapsed_seconds(log_path):
-    """Run time that ngspice printed for `rusage totaltime` at the end of a deck."""
+def analysis_seconds(log_path):
+    """Analysis time that ngspice printed for `rusage time` at the end of a deck."""
     path = Path(log_path)
     if not path.is_file():
         raise MeasureError(f"log {path} is missing")
-    found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)", path.read_text(errors="replace"))
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", path.read_text(errors="replace"))
     if not found:
-        raise MeasureError(f"log {path.name} holds no elapsed time")
+        raise MeasureError(f"log {path.name} holds no analysis time")
     return float(found[-1])
 
 
@@ -124,6 +124,30 @@ def inl_dnl(outputs):
     inl, _ = endpoint_errors(np.arange(CODES), outputs)
     dnl = np.diff(inl)
     return inl, dnl
+
+
+def superpose(measured):
+    """A 256-code transfer curve from the codes that fix each cell's weight.
+
+    measured maps code to output and must hold 0, every unary level 16 m, the
+    binary codes 1, 2, 4, 8 and 240 plus each of them. Unary levels add up as
+    measured, and each binary weight is taken linearly between its value at
+    unary level 0 and at level 15, which follows the output voltage.
+    """
+    needed = {0, 1, 2, 4, 8} | {16 * m for m in range(1, 16)} | {240 + b for b in (1, 2, 4, 8)}
+    missing = sorted(needed - set(measured))
+    if missing:
+        raise MeasureError(f"superposition needs codes {missing}")
+    zero = measured[0]
+    unary = np.array([0.0] + [measured[16 * m] - zero for m in range(1, 16)])
+    low = np.array([measured[1 << j] - zero for j in range(4)])
+    high = np.array([measured[240 + (1 << j)] - measured[240] for j in range(4)])
+    curve = np.empty(CODES)
+    for code in range(CODES):
+        level, bits = code >> 4, [(code >> j) & 1 for j in range(4)]
+        weights = low + (high - low) * level / 15
+        curve[code] = zero + unary[level] + np.dot(bits, weights)
+    return curve
 
 
 def worst(values):

@@ -1,7 +1,7 @@
-cal_comparator  StrongARM offset and delay from a slow input ramp
+cal_comparator  StrongARM offset, hysteresis and delay from input ramps
 
 * ==============================================================================
-* cal_comparator.sp  StrongARM offset and delay from a slow input ramp
+* cal_comparator.sp  StrongARM offset and hysteresis from input ramps
 * ==============================================================================
 
 vdda    vdda     0        {vdd}
@@ -10,13 +10,14 @@ vdvdd   dvdd     0        {dvdd}
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* inp ramps from -20 mV to +20 mV over 80 clock periods of 4 ns, around the
-* 0 V common mode that the offset-storage clamps give, so one period is one
-* decision and 0.5 mV.
+* inp ramps from -16 mV to +16 mV and back, 128 clock periods of 4 ns each way,
+* around the 0 V common mode that the offset-storage clamps give. One period is
+* one decision and 0.25 mV. The offset is the mean of the two thresholds and
+* the hysteresis their difference.
 
-vramp   ramp     0        pwl(0 -20m 320n 20m)
-rinp    ramp     inp      10k
-rinn    0        inn      10k
+vramp   ramp     0        pwl(0 -16m 512n 16m 1024n -16m)
+rinp    ramp     inp      1k
+rinn    0        inn      1k
 vclk    clk_src  0        pulse(0 {dvdd} 2n 50p 50p 1.95n 4n)
 rclk    clk_src  clk      1k
 
@@ -26,21 +27,33 @@ cqb     qb       0        5f       ; estimated wire load
 
 .control
 let period = 4n
-let span = 20m
-let steps = 80
-let stop = steps * period
+let span = 16m
+let steps = 128
+let turn = steps * period
+let stop = 2 * turn
 tran 10p $&stop
 let half_vdda = v(vdda)[0] / 2
 let half_dvdd = v(dvdd)[0] / 2
-meas tran t_flip when v(q)=$&half_vdda rise=1
-let k = floor((t_flip - period / 2) / period)
+
+* Rising threshold
+meas tran t_rise when v(q)=$&half_vdda rise=1
+let k = floor((t_rise - period / 2) / period)
 let t_edge = period / 2 + k * period
-let offset = (-span + 2 * span * t_edge / stop) * 1000
-let t_late = t_edge + 10 * period
+let up = -span + 2 * span * t_edge / turn
 meas tran t_q when v(q)=$&half_vdda cross=1 from=$&t_edge
 meas tran t_clk when v(clk)=$&half_dvdd cross=1 from=$&t_edge
 let delay = (t_q - t_clk) * 1e9
+
+* Falling threshold
+meas tran t_fall when v(q)=$&half_vdda fall=1 from=$&turn
+let k = floor((t_fall - period / 2) / period)
+let t_edge = period / 2 + k * period
+let down = span - 2 * span * (t_edge - turn) / turn
+
+let offset = (up + down) / 2 * 1000
+let hysteresis = (up - down) * 1000
 echo "offset_mv = $&offset"
+echo "hysteresis_mv = $&hysteresis"
 echo "clk_to_q_ns = $&delay"
 .endc
 .end

@@ -66,12 +66,69 @@ With 0.6 um park pull-downs (gate at DVDD, source at vl) the high output took mo
 ### 2.6 Comparison read as a redirect
 In the decoder bench `(level > half)` inside a `let` was taken by ngspice as an output redirect. Control-language comparisons use `gt`.
 
+### 2.7 Driver pull-downs lifted vl under switching
+With NMOS pull-downs returning to vl, 19 drivers toggling every cycle at 1 GHz put 293 uA into the rail (15.4 uA a driver) against the 80 uA of its replica, and vl sat at 0.78 V. The pull-downs were then moved to PMOS devices returning to vssa, which cannot pull much below their threshold.
+
+### 2.8 PMOS pull-downs left a slow tail on the output
+With PMOS pull-downs the gate of the switch being turned off fell fast to about 0.6 V and then drifted to 0.45 V over the next nanosecond, and to 0.1 V at an operating point. Its gate-drain capacitance fed that drift into the output, which overshot by about 6 LSB and settled with a time constant near 150 ps, so dac_function read up to 1.9 LSB of settled code error at typical. The pull-downs are NMOS devices returning to vl again, and driver_rail now carries 640 uA in its replica with 9.6 pF of decoupling, so it sinks the drivers' current with little rise.
+
+### 2.9 Masters opened late at slow
+The falling edge of clk reached ckb 426 ps late at slow, because the input node rose on two 1 um always-on loads into about 70 fF, and the masters were still writing when the slaves opened. With 2 um loads ckb rises 263 ps after the falling edge and clk to crossing at slow fell from 419 ps to 339 ps.
+
+### 2.10 Slave cross-coupled pair fought the write stack
+With 1.2 um cross-coupled PMOS against a 3 um stack the falling slave node took 95 ps to pass VDDA less Vtp at slow. With 0.6 um PMOS and a 4 um stack, clk to crossing at slow fell from 339 ps to 308 ps.
+
+### 2.11 Master feedthrough into the held output (open)
+When the masters open on the falling clock edge and take the next code, the output of the held code moves by up to about 1.5 LSB for a few hundred picoseconds, by an amount that depends on the codes. The settled code error of dac_function is read at the next switching edge at the pin, after this has died away. The disturbance is a dynamic error that the model's SFDR will have to carry, and its path (master nodes through the slave's write devices into the output inverters) is not cut yet.
+
 ## 3 Calibration
 
 ### 3.1 300 um2 per sense resistor missed the match
 Two 1 kohm rppd segments of 161 um2 per resistor gave a pair mismatch sigma of 0.123% in 20 fixed-seed samples at typical, 0.37% at three sigma against 0.31%. The kit's rppd mismatch works out near 1.56% um per resistor, so each resistor is now two segments of 244 um2 (488 um2), with a sigma of 0.099%.
 
+### 3.2 Small comparator input pair
+A PMOS input pair of 8 x 0.5 um gave 4.5 mV of input offset sigma in 10 fixed-seed samples at typical. At 16 x 1 um it is 2.8 mV. Longer latch devices did not move it (2.9 mV), so they are back at minimum length for speed.
+
+### 3.3 d_cosim stalls on ports wider than 32 bits
+With 75-bit trim buses on the module, the Icarus shim ran but every output stayed at 0, and a test module with 40-bit ports hung in the transient. A wrapper module gives each cell a 5-bit trim port, and the sequencer keeps its 75-bit buses.
+
+### 3.4 Tied trim pins became a node named {dvdd}
+Passing the dvdd port to 15 trim pins of an inner subcircuit made ngspice create a floating node x1.{dvdd}, so those pins read 0. The tied pins are now digital constants (d_pullup, d_pulldown).
+
+### 3.5 Preamp clamps opened after the input had moved
+With the storage clamps on the same control net as the compare input switch, part of the signal was stored and the trim loop showed about 1 mV of auto-zero residual at the sense nodes. The clamps take az directly, so they open about 2 ns before the input switches move, and the residual is about 0.1 mV at every corner.
+
+### 3.6 Comparator input capacitance divides the stored signal (open)
+The 96 fF storage capacitors against the 16 um2 input pair pass only about 55% of the preamp output, so the gain from the sense nodes to the comparator is 5.8 at typical and 4.0 at fast. With 2.8 mV of comparator sigma this is 0.7 mV sigma at the sense nodes at fast, over the 1 mV three-sigma budget. In trim_cosim fast sample 2 this offset moved all three searched cells one code (0.147 LSB against the 0.25 LSB row). Larger storage capacitors need a longer auto-zero phase or more preamp current, and are not done yet.
+
+### 3.7 Trim gates settled too slowly at slow
+At slow the trim bit gates charged through one 0.3/0.13 um pass device with about 0.1 V of overdrive, so code 24 read +0.62 LSB 24 ns after bit 3 was set against +0.97 LSB settled, and a one-cell trim loop ended at -0.34 LSB. Each bit now has one pass finger per source finger, so every gate settles like bit 0, within 0.1 mV of vbn in 20 ns. The off pass devices leak a little more from vbn, which lowers every cell, the reference and the trim step together by 0.33% at fast.
+
+### 3.8 Operating point with every trim bit low
+d_cosim gives its first outputs only after the operating point, so that point had every trim bit low. After reset the 15 bit-4 gates (about 21 pF) charged from vbn, which sagged by about 50 mV and recovered with a time constant near 1.5 us, and every cell read 22% low at the first comparison. Gates in the d_cosim wrapper now pass the pins to the trim outputs while rst_n is low, which is what the sequencer does after reset.
+
+### 3.9 d_cosim output delay
+d_cosim has its own output delay of 1 ns by default, which the bridges' settings did not cover, so the sequencer's outputs came 1 ns after cal_clk. The model now sets delay=100p.
+
+### 3.10 Residue read in data mode
+The first residue was read after the search in data mode and came out +0.078 LSB, while the cal switch currents at the comparison of code 16 gave +0.0003 LSB. In data mode the spare unit dumps into VDDA through a switch gated by vbc, which pulls its common-source node low, and it carries 9.1 uA instead of 9.9 uA. The residue is now read from the cal switch currents at the comparison that tried the found code, which is what the comparator judged.
+
+### 3.11 A looser XSPICE truncation tolerance gave wrong decisions
+XSPICE sets trtol to 1 when a deck holds code models. Raising it to 7 cut the typical trim_cosim run from 364 s to 246 s, but four of fifteen decisions went against the sign of the current difference. The default is kept.
+
+### 3.12 Bench input changed on the clock edge
+In a hand bench cal_start rose at the rising edge of cal_clk, and Icarus saw the clock first, so the start was missed. Bench inputs change at the falling edge.
+
 ## 4 Benches
 
 ### 4.1 A 2 ps time step made the whole-circuit run 30 minutes long
 `tran 2p` sets the largest time step to 2 ps, and 4 ns of the whole circuit took 2,050 time points and 132 s. With a 20 ps step the truncation error sets the step (about 70 points a nanosecond), and 8 ns take 45 s.
+
+### 4.2 Every operating point of the core needs gmin stepping
+The first tester procedure set the holding latches with nodesets and renewed them with alterparam and reset. Each reset re-expands the netlist (about 5 s) and each operating point of the core took about 2,000 Newton iterations, so one run passed 30 minutes. DC sweeps from the previous point did not help: every point that moved a trim bit, a preamp phase or a latch fell back to gmin stepping (about 300 iterations). The tester procedure now runs its phases as one transient, stopped and resumed from Python, and the code sweep as a second transient with a 2 ns clock.
+
+### 4.3 Settled error read during the master feedthrough
+dac_function first read each code 0.15 ns before the next pin clock edge, which lies in the disturbance of 2.11, and the error moved between -1.5 and +2 LSB within 100 ps of sampling time. The code is now read at the pin's switching edge, the last instant that belongs to it.
+
+### 4.4 The slow corner ran four times longer than typical
+Eight nanoseconds of the whole circuit took 194 s at slow against 45 s at typical with the same number of time points and Newton iterations. The default sparse solver spent 180 s of it in factorisation, refactoring as the tiny leakage conductances at -40 C failed its pivot test. With `.option klu` the same run takes 35 s of analysis. KLU breaks .noise, so a noise bench must set its own options.
