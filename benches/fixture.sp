@@ -20,9 +20,12 @@ vbench bench_dvdd  0 dc {dvdd}
 * Reference current
 * ------------------------------------------------------------------------------
 
-* 10 uA with 100 Mohm of source resistance, 0.05% low at the bias diode
+* 10 uA with 100 Mohm and 1 pF of source impedance, 0.05% low at the bias
+* diode. Without the capacitance the pin is a node of rppd parasitics alone,
+* and the tester transients stopped there with a time step too small.
 iiref  0 iref 10u
 riref  iref 0 100meg
+ciref  iref 0 1p
 
 * ------------------------------------------------------------------------------
 * Clock, reset and data through stdcell buffers

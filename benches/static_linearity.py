@@ -43,18 +43,21 @@ GATE_MARGIN = 0.15
 # Phase lengths. The preamp's inputs both sit on sense_b in auto-zero, so one
 # auto-zero phase a cell serves every trial code. A compare phase also lets
 # the trim gates settle after a new trial code (20 ns at the slow corner).
-AUTO_ZERO_NS = 30.0
+AUTO_ZERO_NS = 20.0
 COMPARE_NS = 25.0
 # Code n enters at n 2 ns, the clock rises at n 2 + 1.5 ns and the slaves
 # switch it, and it is read 50 ps before the clock falls and the masters open.
 SWEEP_PERIOD_NS = 2.0
 SAMPLE_NS = 1.95
+SWEEP_START_NS = 6000.0
+SWEEP_CODES = sorted({0, 1, 2, 4, 8, 127, 128, 255} | {16 * m for m in range(1, 16)} | {240 + b for b in (1, 2, 4, 8)})
 EDGE_NS = 0.05
 
 # Three-sigma input offset of the comparator latch, referred to the sense
-# nodes: 2.8 mV sigma at its input in 10 fixed-seed samples of the comparator
-# block bench, through the storage capacitors' 55% transfer and the preamp's
-# gain. The fast corner gives the largest value, 0.7 mV sigma.
+# nodes. The comparator block bench gives 4.7 mV sigma at typical (10
+# fixed-seed samples) and about 10 mV at fast (3 samples), and the gain from
+# the sense nodes to the comparator is 14 at fast, its lowest, so the fast
+# corner sets the value: 0.7 mV sigma.
 COMPARATOR_OFFSET_SENSE = 2.1e-3
 
 
@@ -67,48 +70,50 @@ def wanted_states(code):
     return [int((code >> 4) > k) for k in range(UNARY)] + [(code >> j) & 1 for j in range(BINARY)]
 
 
-def pwl(levels, period, offset):
-    """A 0/1 pattern changing at offset + n period, with EDGE_NS edges."""
-    points = [f"0 {levels[0]}"]
+def pwl(levels, period, offset, high):
+    """A 0/high pattern changing at offset + n period, with EDGE_NS edges."""
+    points = [f"0 {levels[0] * high:g}"]
     for n in range(1, len(levels)):
         if levels[n] != levels[n - 1]:
             start = n * period + offset
-            points.append(f"{start:.3f}n {levels[n - 1]} {start + EDGE_NS:.3f}n {levels[n]}")
+            points.append(f"{start:.3f}n {levels[n - 1] * high:g} {start + EDGE_NS:.3f}n {levels[n] * high:g}")
     return "pwl(" + " ".join(points) + ")"
 
 
-SWEEP_CODES = sorted({0, 1, 2, 4, 8, 127, 128, 255} | {16 * m for m in range(1, 16)} | {240 + b for b in (1, 2, 4, 8)})
-
-
-def deck(header, netlist, core):
-    codes = SWEEP_CODES
+def deck(header, netlist, core, logic):
+    """The core with DC tester pins, and the code sweep as PWL sources that stay
+    at 0 until SWEEP_START_NS, beyond the end of any trim."""
+    codes = [0] + SWEEP_CODES
     lines = ["static linearity core", f".include {header}", f".include {netlist}", f".include {core}",
-             "vvdda vdda 0 1.2", "vlogic logic_level 0 1.2", "iiref 0 iref 10u", "riref iref 0 100meg",
-             "venable enable 0 0"]
+             "vvdda vdda 0 1.2", "iiref 0 iref 10u", "riref iref 0 100meg", "ciref iref 0 1p",
+             "* a pin stepped by the tester can need more than 10 iterations at a time point",
+             ".option itl4=50 reltol=1e-4"]
 
-    # code sweep patterns, held at zero while enable is low
     clock = []
     for _ in codes:
         clock += [0, 1]
-    lines.append(f"vpclock pclock 0 {pwl(clock, SWEEP_PERIOD_NS / 2, 0.5)}")
-    lines.append("bclock clock_drive 0 v = v(logic_level) * v(enable) * v(pclock)")
-    lines.append("rclock clock_drive clk 1k")
+    start = SWEEP_START_NS - SWEEP_PERIOD_NS
+    lines += [f"vclock clock_drive 0 {pwl(clock, SWEEP_PERIOD_NS / 2, start + 0.5, logic)}",
+              "rclock clock_drive clk 1k"]
     names = [f"u{k}" for k in range(UNARY)] + [f"b{j}" for j in range(BINARY)]
     complements = [f"ub{k}" for k in range(UNARY)] + [f"bb{j}" for j in range(BINARY)]
     for k in range(DRIVERS):
         levels = [wanted_states(code)[k] for code in codes]
-        lines += [f"vpdata{k} pdata{k} 0 {pwl(levels, SWEEP_PERIOD_NS, 0.0)}",
-                  f"bdata{k} {names[k]} 0 v = v(logic_level) * v(enable) * v(pdata{k})",
-                  f"bdatab{k} {complements[k]} 0 v = v(logic_level) * v(enable) * (1 - v(pdata{k}))"]
+        inverse = [0] + [1 - level for level in levels[1:]]
+        lines += [f"vdata{k} data_drive{k} 0 {pwl(levels, SWEEP_PERIOD_NS, start, logic)}",
+                  f"rdata{k} data_drive{k} {names[k]} 1k",
+                  f"vdatab{k} datab_drive{k} 0 {pwl(inverse, SWEEP_PERIOD_NS, start, logic)}",
+                  f"rdatab{k} datab_drive{k} {complements[k]} 1k"]
 
-    # trim, park and trim-mode pins: DC bits the tester sets, through 1 kohm
-    bits = [(f"trim{i}", f"t{i}", 1 if i % 5 == 4 else 0) for i in range(5 * UNARY)]
-    bits += [(f"park{k}", f"p{k}", 0) for k in range(DRIVERS)]
-    bits += [("spare_cal", "spare", 0), ("half", "half", 0), ("pre_en", "pre", 0), ("az", "az", 0)]
-    for pin, name, level in bits:
-        lines += [f"v{name} bit_{name} 0 {level}", f"b{name} drive_{name} 0 v = v(logic_level) * v(bit_{name})",
-                  f"r{name} drive_{name} {pin} 1k"]
+    # trim, park and trim-mode pins: DC levels the tester sets, through 1 kohm
+    for pin, name, level in tester_pins():
+        lines += [f"v{name} drive_{name} 0 {level * 1.2:g}", f"r{name} drive_{name} {pin} 1k"]
     lines.append("vcompare cmp_clk 0 0")
+
+    # every latch starts at code 0, so no operating point leaves one
+    # metastable for the transient to resolve
+    lines += [f".nodeset v(xanalog.xdriver{k}.s)=0 v(xanalog.xdriver{k}.sb)=1.2"
+              f" v(xanalog.xdriver{k}.m)=0 v(xanalog.xdriver{k}.mb)=1.2" for k in range(DRIVERS + 1)]
 
     ports = " ".join(["vdda 0 iref clk", *names[:UNARY], *complements[:UNARY], *names[UNARY:], *complements[UNARY:],
                       "outp outn", *[f"park{k}" for k in range(DRIVERS)],
@@ -125,6 +130,14 @@ def deck(header, netlist, core):
     return "\n".join(lines) + "\n"
 
 
+def tester_pins():
+    """(pin, source name, level at load) of every DC pin the tester drives."""
+    pins = [(f"trim{i}", f"t{i}", 1 if i % 5 == 4 else 0) for i in range(5 * UNARY)]
+    pins += [(f"park{k}", f"p{k}", 0) for k in range(DRIVERS)]
+    pins += [("spare_cal", "spare", 0), ("half", "half", 0), ("pre_en", "pre", 0), ("az", "az", 0)]
+    return pins
+
+
 # ------------------------------------------------------------------------------
 # Tester
 # ------------------------------------------------------------------------------
@@ -132,20 +145,23 @@ def deck(header, netlist, core):
 class Tester:
     """Sets DC bits between phases of one transient and reads the end of each phase."""
 
-    def __init__(self, session):
+    def __init__(self, session, logic):
         self.session = session
+        self.logic = logic
         self.time_ns = 0.0
         self.running = False
         self.phases = 0
 
     def set(self, name, level):
-        self.session.command(f"alter v{name} dc={level:g}")
+        self.session.command(f"alter v{name} dc={level * self.logic:g}")
 
     def run(self, duration_ns):
         self.time_ns += duration_ns
         self.session.command("delete all")
         self.session.command(f"stop when time > {self.time_ns:.4f}n")
-        self.session.command("resume" if self.running else "tran 20p 100u 0 1n")
+        if self.time_ns >= SWEEP_START_NS:
+            raise measure.MeasureError(f"the trim ran past {SWEEP_START_NS} ns, where the code sweep begins")
+        self.session.command("resume" if self.running else f"tran 20p {SWEEP_START_NS}n 0 1n")
         self.running = True
         self.phases += 1
 
@@ -208,6 +224,8 @@ def trim(tester):
         records.append(cache)
         tester.trim_code(cell, codes["preamp"][-1])
         tester.set(f"p{cell}", 0)
+        print(f"cell {cell} trimmed to {codes['preamp'][-1]} after {tester.phases} phases, "
+              f"{time.process_time():.0f} s", file=sys.stderr, flush=True)
     for j in range(BINARY):
         tester.set(f"p{UNARY + j}", 0)
     for name in ("spare", "half", "pre", "az"):
@@ -222,9 +240,10 @@ def trim(tester):
 def code_sweep(session, supply):
     """SWEEP_CODES at a 2 ns clock, each read at its end; returns code to output."""
     session.command("delete all")
-    session.command(f"tran 20p {len(SWEEP_CODES) * SWEEP_PERIOD_NS + 1.0:.1f}n 0 0.2n")
+    stop = SWEEP_START_NS + len(SWEEP_CODES) * SWEEP_PERIOD_NS + 1.0
+    session.command(f"tran 20p {stop:.1f}n 0 2n")
     time_axis = np.array(session.vector("time"))
-    instants = (np.arange(len(SWEEP_CODES)) * SWEEP_PERIOD_NS + 0.5 + SAMPLE_NS) * 1e-9
+    instants = (SWEEP_START_NS + np.arange(len(SWEEP_CODES)) * SWEEP_PERIOD_NS + 0.5 + SAMPLE_NS) * 1e-9
 
     def read(name):
         return measure.sample(time_axis, np.array(session.vector(name)), instants)
@@ -270,7 +289,7 @@ def main():
     temp, supply, logic = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("TEMP", "VDD", "DVDD"))
     core = Path(__file__).resolve().parent.parent / "circuit" / "zantrel_analog.sp"
     path = folder / "static_linearity.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], core))
+    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], core, logic))
 
     started = time.process_time()
     session = Session(folder / "static_linearity.log")
@@ -278,14 +297,19 @@ def main():
         session.command(f"source {path}")
         session.command(f"option temp={TRIM_TEMP:g}")
         session.command(f"alter vvdda dc={TRIM_SUPPLY:g}")
-        session.command(f"alter vlogic dc={TRIM_SUPPLY:g}")
-        tester = Tester(session)
+        tester = Tester(session, TRIM_SUPPLY)
         codes, records, gains = trim(tester)
 
+        # codes held, pins at the corner's DVDD level
         session.command(f"option temp={temp:g}")
         session.command(f"alter vvdda dc={supply:g}")
-        session.command(f"alter vlogic dc={logic:g}")
-        session.command("alter venable dc=1")
+        tester.logic = logic
+        for pin, name, _ in tester_pins():
+            if name.startswith("t"):
+                cell, bit = divmod(int(name[1:]), 5)
+                tester.set(name, (codes["preamp"][cell] >> bit) & 1)
+            else:
+                tester.set(name, 0)
         measured = code_sweep(session, supply)
     finally:
         session.flush()

@@ -180,7 +180,8 @@ def deck(header, netlist, core, stdcells, cosim, searches, stop):
               "vdvdd    dvdd_supply   0  {dvdd}",
               "vbench   bench_dvdd    0  {dvdd}",
               "iiref    0             iref  10u",
-              "riref    iref          0  100meg", ""]
+              "riref    iref          0  100meg",
+              "ciref    iref          0  1p", ""]
 
     lines += ["* cal_clk at 125 MHz and the stopped data clock, through stdcell buffers",
               f"vcal     cal_source    0  pulse(0 {{dvdd}} {FIRST_RISE * 1e9:g}n 50p 50p 3.95n 8n)",

@@ -27,8 +27,8 @@ xck2n    ckb      ck       vssa     vssa  sg13_lv_nmos  w=1u     l=0.13u
 * inn the inn side conducts more and o2 rises.
 
 xtail    tail     ckb      vdda     vdda  sg13_lv_pmos  w=4u     l=0.13u
-xin1     p1       inp      tail     vdda  sg13_lv_pmos  w=32u    l=1u    ng=8  ; 32 um2, 4.6 mV sigma at 16 um2
-xin2     p2       inn      tail     vdda  sg13_lv_pmos  w=32u    l=1u    ng=8
+xin1     p1       inp      tail     vdda  sg13_lv_pmos  w=16u    l=1u    ng=4  ; 16 um2 sets the offset
+xin2     p2       inn      tail     vdda  sg13_lv_pmos  w=16u    l=1u    ng=4
 xlp1     o1       o2       p1       vdda  sg13_lv_pmos  w=2u     l=0.13u
 xlp2     o2       o1       p2       vdda  sg13_lv_pmos  w=2u     l=0.13u
 xln1     o1       o2       vssa     vssa  sg13_lv_nmos  w=1u     l=0.13u

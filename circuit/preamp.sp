@@ -29,6 +29,11 @@ xazn     azv      azb      vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 xselcmp  inp      azv      gp       vdda  sg13_lv_pmos  w=8u     l=0.13u   ; on in compare, 8u to settle the first-stage gates at 0.69 V, slow
 xselaz   inn      azb      gp       vdda  sg13_lv_pmos  w=8u     l=0.13u   ; on in auto-zero
 
+* azv falls fast when auto-zero ends and kicks inp by about 20 mV through
+* xselcmp, which was still settling at the comparison (-0.27 mV at the input).
+* A shorted half-size copy on inn makes the kick common to both sense nodes.
+xdumaz   inn      azv      inn      vdda  sg13_lv_pmos  w=4u     l=0.13u   ; half size, as the switch splits its charge with gp
+
 * ------------------------------------------------------------------------------
 * Tail bias, gated at the gate
 * ------------------------------------------------------------------------------
@@ -39,7 +44,7 @@ xtpass   vbn      en       tailg    vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 xtclamp  tailg    enb      vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 
 xtail1   tail1    tailg    vssa     vssa  sg13_lv_nmos  w=20u    l=1u      ; 64 uA at typical, 0.12 V headroom left at slow
-xtail2   tail2    tailg    vssa     vssa  sg13_lv_nmos  w=25u    l=1u      ; 80 uA at typical
+xtail2   tail2    tailg    vssa     vssa  sg13_lv_nmos  w=30u    l=1u      ; 96 uA at typical
 
 * ------------------------------------------------------------------------------
 * First stage
@@ -54,9 +59,9 @@ xload1n  vdda     a1n      vssa     rppd  w=1u     l=24u
 * Second stage
 * ------------------------------------------------------------------------------
 
-xin2p    an       a1p      tail2    vssa  sg13_lv_nmos  w=48u    l=0.5u  ng=6  ; gm/ID 19 near 0.8 uA/um (tables/gmid_typical.csv)
-xin2n    ap       a1n      tail2    vssa  sg13_lv_nmos  w=48u    l=0.5u  ng=6
-xload2p  vdda     ap       vssa     rppd  w=1u     l=19.2u          ; 5 kohm, 0.2 V drop, 2.3 ns with the storage capacitor
+xin2p    an       a1p      tail2    vssa  sg13_lv_nmos  w=60u    l=0.5u  ng=6  ; 0.8 uA/um, gm/ID near 20 (18 at 1.8 uA/um, tables/gmid_typical.csv)
+xin2n    ap       a1n      tail2    vssa  sg13_lv_nmos  w=60u    l=0.5u  ng=6
+xload2p  vdda     ap       vssa     rppd  w=1u     l=19.2u          ; 5 kohm, 0.24 V drop, 2.3 ns with the storage capacitor
 xload2n  vdda     an       vssa     rppd  w=1u     l=19.2u
 
 * ------------------------------------------------------------------------------
@@ -67,6 +72,10 @@ xload2n  vdda     an       vssa     rppd  w=1u     l=19.2u
 * ap - an from the auto-zero point to the compare point.
 * The clamps take az itself, so they open before the slower azb and azv move
 * the input switches and no part of the input step is stored.
+* The capacitors are sized well above the comparator input (about 45 fF), so
+* 89% of ap - an reaches the comparator, against 55% with 96 fF. The second
+* stage runs 96 uA into 5 kohm so that they still settle within the 16 ns
+* auto-zero phase at 0.69 V and slow.
 
 xcsp     ap       outp     cap_cmim  w=16u  l=16u                  ; 384 fF
 xcsn     an       outn     cap_cmim  w=16u  l=16u

@@ -12,6 +12,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
 
 
@@ -87,10 +89,14 @@ class Session:
         info = self.lib.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.real or info.contents.length < 1:
             raise SessionError(f"ngspice has no vector {name}")
-        return [info.contents.real[i] for i in range(info.contents.length)]
+        return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
 
     def value(self, name):
-        return self.vector(name)[-1]
+        """Last point of a vector, without copying the rest of a long transient."""
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length < 1:
+            raise SessionError(f"ngspice has no vector {name}")
+        return info.contents.real[info.contents.length - 1]
 
     def op(self):
         lines = self.command("op")

@@ -10,15 +10,16 @@ vdvdd   dvdd     0        {dvdd}
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* inp ramps from -16 mV to +16 mV and back, 128 clock periods of 4 ns each way,
+* inp ramps from -16 mV to +16 mV and back, 128 clock periods of 8 ns each way,
 * around the 0 V common mode that the offset-storage clamps give. One period is
 * one decision and 0.25 mV. The offset is the mean of the two thresholds and
-* the hysteresis their difference.
+* the hysteresis their difference. The 4 ns reset is needed at slow, where the
+* decision takes over 2 ns.
 
-vramp   ramp     0        pwl(0 -16m 512n 16m 1024n -16m)
+vramp   ramp     0        pwl(0 -16m 1024n 16m 2048n -16m)
 rinp    ramp     inp      1k
 rinn    0        inn      1k
-vclk    clk_src  0        pulse(0 {dvdd} 2n 50p 50p 1.95n 4n)
+vclk    clk_src  0        pulse(0 {dvdd} 4n 50p 50p 3.95n 8n)
 rclk    clk_src  clk      1k
 
 xdut    inp      inn      clk      q        qb       vdda     0     comparator
@@ -26,7 +27,7 @@ cq      q        0        5f       ; estimated wire load
 cqb     qb       0        5f       ; estimated wire load
 
 .control
-let period = 4n
+let period = 8n
 let span = 16m
 let steps = 128
 let turn = steps * period

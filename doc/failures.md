@@ -98,25 +98,34 @@ Passing the dvdd port to 15 trim pins of an inner subcircuit made ngspice create
 ### 3.5 Preamp clamps opened after the input had moved
 With the storage clamps on the same control net as the compare input switch, part of the signal was stored and the trim loop showed about 1 mV of auto-zero residual at the sense nodes. The clamps take az directly, so they open about 2 ns before the input switches move, and the residual is about 0.1 mV at every corner.
 
-### 3.6 Comparator input capacitance divides the stored signal (open)
-The 96 fF storage capacitors against the 16 um2 input pair pass only about 55% of the preamp output, so the gain from the sense nodes to the comparator is 5.8 at typical and 4.0 at fast. With 2.8 mV of comparator sigma this is 0.7 mV sigma at the sense nodes at fast, over the 1 mV three-sigma budget. In trim_cosim fast sample 2 this offset moved all three searched cells one code (0.147 LSB against the 0.25 LSB row). Larger storage capacitors need a longer auto-zero phase or more preamp current, and are not done yet.
+### 3.6 Comparator input capacitance divided the stored signal
+The 96 fF storage capacitors against the 16 um2 input pair passed only about 55% of the preamp output, so the gain from the sense nodes to the comparator was 5.8 at typical and 4.0 at fast. In trim_cosim fast sample 2 the comparator's offset moved all three searched cells one code (0.147 LSB against the 0.25 LSB row). The storage capacitors are now 384 fF and both preamp stages run at higher current, so 89% of the first-stage output reaches the comparator and the gain to it is 23 at typical, 14 at fast and 34 at slow.
 
-### 3.7 Trim gates settled too slowly at slow
+### 3.7 Comparator hysteresis read as offset
+The systematic -1.75 mV comparator offset with no mismatch was hysteresis: a falling ramp gave +1.75 mV. The set-reset latch hung directly on the StrongARM outputs and favoured the previous decision, and the 10 kohm bench sources added kickback. Equal inverters on both outputs now feed a NAND set-reset latch, and the hysteresis is within one ramp step (0.25 mV). The comparator bench ramps both ways from 1 kohm with an 8 ns clock, because clock-to-q is 2.3 ns at slow.
+
+### 3.8 Input switch kicked sense_a at the start of compare
+With 8 um input switches, the falling auto-zero control pulled sense_a down by about 22 mV through the compare switch, and every decision carried about -0.27 mV at the sense nodes. A half-size shorted dummy switch on inn, driven by the same control, cancels it to -0.015 mV at typical, -0.09 mV at fast and +0.25 mV at slow.
+
+### 3.9 Comparator offset at fast (open)
+The comparator's input pair sits at the clamp level (vssa), so at fast its overdrive is about 1 V and the latch mismatch is referred to the input with little gain. Three fixed-seed samples at fast gave -9.75, +6.25 and beyond -16 mV, against 4.7 mV sigma at typical, so the offset at the sense nodes at fast exceeds the 1 mV three-sigma budget. A 32 um2 pair (3.25 mV of hysteresis) and a weak tail (2.25 to 4.75 mV of hysteresis) were tried and rejected. The clamp level or the comparator must change.
+
+### 3.10 Trim gates settled too slowly at slow
 At slow the trim bit gates charged through one 0.3/0.13 um pass device with about 0.1 V of overdrive, so code 24 read +0.62 LSB 24 ns after bit 3 was set against +0.97 LSB settled, and a one-cell trim loop ended at -0.34 LSB. Each bit now has one pass finger per source finger, so every gate settles like bit 0, within 0.1 mV of vbn in 20 ns. The off pass devices leak a little more from vbn, which lowers every cell, the reference and the trim step together by 0.33% at fast.
 
-### 3.8 Operating point with every trim bit low
+### 3.11 Operating point with every trim bit low
 d_cosim gives its first outputs only after the operating point, so that point had every trim bit low. After reset the 15 bit-4 gates (about 21 pF) charged from vbn, which sagged by about 50 mV and recovered with a time constant near 1.5 us, and every cell read 22% low at the first comparison. Gates in the d_cosim wrapper now pass the pins to the trim outputs while rst_n is low, which is what the sequencer does after reset.
 
-### 3.9 d_cosim output delay
+### 3.12 d_cosim output delay
 d_cosim has its own output delay of 1 ns by default, which the bridges' settings did not cover, so the sequencer's outputs came 1 ns after cal_clk. The model now sets delay=100p.
 
-### 3.10 Residue read in data mode
+### 3.13 Residue read in data mode
 The first residue was read after the search in data mode and came out +0.078 LSB, while the cal switch currents at the comparison of code 16 gave +0.0003 LSB. In data mode the spare unit dumps into VDDA through a switch gated by vbc, which pulls its common-source node low, and it carries 9.1 uA instead of 9.9 uA. The residue is now read from the cal switch currents at the comparison that tried the found code, which is what the comparator judged.
 
-### 3.11 A looser XSPICE truncation tolerance gave wrong decisions
+### 3.14 A looser XSPICE truncation tolerance gave wrong decisions
 XSPICE sets trtol to 1 when a deck holds code models. Raising it to 7 cut the typical trim_cosim run from 364 s to 246 s, but four of fifteen decisions went against the sign of the current difference. The default is kept.
 
-### 3.12 Bench input changed on the clock edge
+### 3.15 Bench input changed on the clock edge
 In a hand bench cal_start rose at the rising edge of cal_clk, and Icarus saw the clock first, so the start was missed. Bench inputs change at the falling edge.
 
 ## 4 Benches
