@@ -62,9 +62,12 @@ is not built yet the row says so, and the item is in ``signoff/pending``.
        product's preamp and comparator would.
      - major
      - ``static_linearity`` decides with the transistor preamp through its
-       auto-zero, from pairs of operating points.
+       auto-zero. An operating point of the core costs about 2,000 Newton
+       iterations, so the auto-zero and compare points are the ends of
+       phases of one transient, and the decision is their difference.
      - ``static_linearity`` prints the preamp codes, the ideal-sign codes
-       and ``codes_differing_from_ideal``.
+       and ``codes_differing_from_ideal``. The comparator latch itself is
+       judged by ``trim_cosim``.
    * - R6
      - The CI run time did not add up (47 to 73 minutes on 8 cores).
      - major
@@ -95,10 +98,16 @@ is not built yet the row says so, and the item is in ``signoff/pending``.
        alone. A 2.5 mV offset at the sense nodes moves the endpoint INL by
        0.11 LSB (0.88 e for a common error e).
      - major
-     - ``static_linearity`` repeats each search with the comparator's
-       three-sigma offset, referred to the preamp output, of either sign,
-       and reports the worse INL of the two.
-     - ``static_linearity`` (``inl_lsb`` is the worst of the three searches).
+     - ``static_linearity`` repeats each search on the same transistor
+       comparisons with the comparator's three-sigma offset (2.1 mV at the
+       sense nodes, from the fast corner) of either sign, trying further
+       codes where a search needs them. The INL of each of those code sets
+       is the measured transfer curve shifted by each changed cell's own
+       measured trim step, and ``inl_lsb`` is the worst of the three. The
+       plan's common-offset term stays at 0.05 LSB in its own text, which
+       is locked. By the case's formula it is 0.88 e, about 0.09 LSB for the
+       budgeted comparator and resistor offsets, and the INL row carries it.
+     - ``static_linearity`` (``inl_lsb``, ``inl_preamp_only_lsb``).
    * - C2
      - The scan_out format was undefined, so correct codes could be fused
        in the wrong bit order.
@@ -106,5 +115,7 @@ is not built yet the row says so, and the item is in ``signoff/pending``.
      - The sequencer shifts exactly 75 bits, trim bit 0 first, one bit per
        cal_clk rising edge while cal_busy stays high, and ignores cal_start
        until the scan ends.
-     - The sequencer's own Icarus bench loads the captured stream into the
-       trim pins and compares each cell's code.
+     - ``tb/sequencer_tb.sv`` (run by ``make test``) loads the captured
+       stream into the trim pins and compares each cell's code, counts
+       exactly 75 bits and checks that a start during the scan is ignored.
+       The ``logic_bench`` row itself comes with the logic flow.

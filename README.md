@@ -25,7 +25,33 @@ The table gives each row of the specification with the figure of the run that ma
 
 RESULTS_TABLE
 
-## 3 Using it
+## 3 Ports
+
+The macro's ports are listed in the following table. DVDD-domain inputs reach the analog blocks only at NMOS gates, so any pairing of the two supplies from 1.08 V to 1.32 V is read correctly.
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| vdda, vssa | supply | analog | 1.08 V to 1.32 V |
+| dvdd, dvss | supply | digital | 1.08 V to 1.32 V, independent of VDDA |
+| iref | input | analog | 10 uA from the bench, sunk by the bias diode |
+| clk | input | DVDD | 1 GHz sample clock |
+| d[7:0] | input | DVDD | offset-binary code, registered on the rising edge of clk |
+| outp, outn | output | analog | into the on-macro 50 ohm loads; one code step moves v(outn) - v(outp) by 1 mV |
+| trim[74:0] | input | DVDD | static trim codes, five bits a unary cell, cell 0 in bits 4:0, LSB first |
+| rst_n | input | DVDD | asynchronous reset of the logic |
+| cal_clk | input | DVDD | sequencer clock, 125 MHz |
+| cal_start, cal_one, cal_cell[3:0] | input | DVDD | start a search of all cells, or of cell cal_cell alone |
+| cal_busy, scan_out | output | DVDD | search or scan under way, serial codes |
+
+A code is registered on a rising edge of clk, retimed on the next one, and switched by the latch drivers on the edge after that, so the outputs change two cycles after the input register.
+
+### 3.1 Trim search and scan
+
+With the data clock stopped, a rising edge of cal_start starts a search of every unary cell, or of cell cal_cell alone while cal_one is high. A cal_start seen while cal_busy is high is ignored, and a cal_cell above 14 is refused with no code changed. Each cell is parked with the four binary cells, and each of its five decisions is an auto-zero phase of the preamp followed by one comparison, MSB first. A half-step source of 0.625 uA on the reference side makes the search end on the nearest code.
+
+After the last decision cal_busy stays high while exactly 75 bits leave on scan_out, trim bit 0 first (cell 0 LSB first, cell k in bits 5k+4 to 5k), one bit per rising edge of cal_clk. Bit i is valid from rising edge E(i) to E(i+1), where E(0) is the edge that ends the last decision, so a receiver clocked on the rising edge takes bit i at E(i+1). cal_busy falls at E(75). The trim outputs follow the trim pins until the first search, and carry the searched codes from then until reset.
+
+## 4 Using it
 
 The tools must be on the PATH: ngspice 45 with its shared library, Yosys, Icarus Verilog, Python 3 and the `signoff` command. `signoff` is a required tool. It runs the benches at the locked corners and judges every row, and only its last line SIGNOFF PASS is signed off.
 
@@ -43,7 +69,7 @@ make test
 
 CI runs `.ci/run`, which installs what it uses, builds the decoder netlist and the sequencer, runs `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 The following table lists where each part lives.
 
@@ -59,6 +85,6 @@ The following table lists where each part lives.
 | doc/ | design review table, design failures, run times |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 
-## 5 Package notes
+## 6 Package notes
 
 Python packages come from PyPI (numpy, pytest, matplotlib, in `requirements.txt`). Every tool is used where the machine has it, and nothing is copied from the kit into the repository.
