@@ -143,4 +143,4 @@ dac_function first read each code 0.15 ns before the next pin clock edge, which 
 Eight nanoseconds of the whole circuit took 194 s at slow against 45 s at typical with the same number of time points and Newton iterations. The default sparse solver spent 180 s of it in factorisation, refactoring as the tiny leakage conductances at -40 C failed its pivot test. With `.option klu` the same run takes 35 s of analysis. KLU breaks .noise, so a noise bench must set its own options.
 
 ### 4.5 The tester transient stops at the iref pin (open)
-The tester procedure of static_linearity runs its trim phases as one transient, stopped, changed with alter and resumed from Python. At typical and fast every mismatch sample stopped within the first microsecond with a time step too small at the iref pin, on the first step after a resume or in a quiet phase. A 1 pF capacitance at the pin, reltol 1e-4, an iteration limit of 50 at each time point, pins moved in four smaller steps and 10 pF on vbc each moved the point of failure but did not remove it. At slow the trim runs through (146 phases, 623 s), but three of four samples then stop at the check of the switch gates, where the off gates sit 0.18 V above vl 0.95 ns after the clock. Another way to run the tester's decisions is needed, for example a d_cosim tester that searches on the sign of the preamp output within one uninterrupted transient.
+The tester procedure of static_linearity runs its trim phases as one transient, stopped, changed with alter and resumed from Python. At typical and fast every mismatch sample stopped within the first microsecond with a time step too small at the iref pin, on the first step after a resume or in a quiet phase. A 1 pF capacitance at the pin, reltol 1e-4, an iteration limit of 50 at each time point, pins moved in four smaller steps and 10 pF on vbc each moved the point of failure but did not remove it. At slow the trim runs through (146 phases, 623 s), but three of four samples then stop at the check of the switch gates, where the off gates sit 0.18 V above vl 0.95 ns after the clock. Running each decision as its own short transient from the operating point at its trial code avoided the stop but took about 100 s a cell, too slow for 12 runs in CI. Another way to run the tester's decisions is needed, for example a d_cosim tester that searches on the sign of the preamp output within one uninterrupted transient.

@@ -46,7 +46,7 @@ Wall time of the whole sign-off on 8 cores: 29 minutes.
 
 ## 2 Against the budget
 
-The plan budgets 299 CPU minutes for every row at three corners, faults included, and aims at 30 minutes on 8 cores. The whole sign-off took 29 minutes of wall time, of which 28 are the spec check, with 199 CPU minutes used in all (`time` of `.ci/run`). The following runs are over their budget, and each has its reason.
+The plan budgets 299 CPU minutes for every row at three corners, faults included, and aims at 30 minutes on 8 cores. The whole sign-off took 29 minutes of wall time, of which 28 are the spec check, with 199 CPU minutes used in all (`time` of `.ci/run`). The `.ci/run` of commit 3c33940 on a clean clone, with the same runs, took 25 minutes in all. The following runs are over their budget, and each has its reason.
 
 | Bench | Over by | Reason |
 |---|---|---|
