@@ -38,6 +38,9 @@ TRIM_TEMP = 27.0
 TRIM_SUPPLY = 1.20
 NOMINAL_CODE = 16
 LSB_AMPS = 10e-6
+TRIM_STEP_AMPS = 1.25e-6
+SENSE_OHMS = 2000.0
+LOAD_OHMS = 50.0
 GATE_MARGIN = 0.15
 
 # Phase lengths. The preamp's inputs both sit on sense_b in auto-zero, so one
@@ -318,13 +321,15 @@ def main():
     lsb_volts = (measured[255] - measured[0]) / 255
     superposition = max(abs(outputs[code] - measured[code]) / lsb_volts for code in (127, 128, 255))
 
-    # one trim step of each cell at the output, from its own comparisons
+    # One trim step of each cell at the output, from its own comparisons. The
+    # nominal resistor values turn sense volts into output volts, so the
+    # corner's rppd spread scales this estimate by up to 9%.
     steps = []
     for cache in records:
         visited = sorted(cache)
         span = visited[-1] - visited[0]
-        ideal = (cache[visited[0]]["ideal"] - cache[visited[-1]]["ideal"]) / span if span else 2.5e-3
-        steps.append(ideal / 2000.0 * 50.0 * 2)
+        sense_step = (cache[visited[0]]["ideal"] - cache[visited[-1]]["ideal"]) / span if span else SENSE_OHMS * TRIM_STEP_AMPS
+        steps.append(sense_step / SENSE_OHMS * 2 * LOAD_OHMS)
     variants = {name: linearity(shifted(outputs, codes["preamp"], codes[name], steps))
                 for name in ("plus", "minus")}
     variants["preamp"] = linearity(outputs)

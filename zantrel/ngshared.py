@@ -97,10 +97,3 @@ class Session:
         if not info or not info.contents.real or info.contents.length < 1:
             raise SessionError(f"ngspice has no vector {name}")
         return info.contents.real[info.contents.length - 1]
-
-    def op(self):
-        lines = self.command("op")
-        if any("Transient op" in line or "transient operating point" in line.lower() for line in lines):
-            # the fallback leaves holding latches undecided, so it is no operating point
-            raise SessionError("the operating point did not converge and fell back to a transient start")
-        return lines
