@@ -90,6 +90,31 @@ def test_step_worst_in_both_orders():
     assert values["settle_ns"] == pytest.approx(expected_settle(60e-12), abs=0.003)
 
 
+def bump(record, start, stop, lsb_count):
+    """Adds a half-sine disturbance of lsb_count LSB peak to the differential output."""
+    time = record["time"]
+    inside = (time >= start) & (time < stop)
+    shape = np.where(inside, np.sin(np.pi * (time - start) / (stop - start)), 0.0)
+    record["outn"] = record["outn"] + shape * lsb_count * LSB_VOLTS / 2
+    record["outp"] = record["outp"] - shape * lsb_count * LSB_VOLTS / 2
+    return record
+
+
+def test_step_reference_ignores_a_disturbance_near_the_old_instant():
+    # 0.45 LSB peaking at 9.55 ns stays in the band, and read as the final
+    # level there it would move the rising settle by 26 ps
+    record = bump(step_record(40e-12, 60e-12), 9.3e-9, 9.8e-9, 0.45)
+    values = step_response.figures(record, DVDD)
+    assert values["settle_rise_ns"] == pytest.approx(expected_settle(40e-12), abs=0.003)
+
+
+def test_step_counts_a_disturbance_outside_the_band():
+    # 1 LSB peak leaves the band from 9.2 + 0.2/6 ns to 9.2 + 0.2 5/6 ns
+    record = bump(step_record(40e-12, 60e-12), 9.2e-9, 9.4e-9, 1.0)
+    values = step_response.figures(record, DVDD)
+    assert values["settle_rise_ns"] == pytest.approx(9.2 + 0.2 * 5 / 6 - 6.525, abs=0.003)
+
+
 def test_step_with_inverted_output_fails():
     record = step_record(40e-12, 40e-12)
     record["outp"], record["outn"] = record["outn"], record["outp"]

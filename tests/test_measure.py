@@ -263,3 +263,27 @@ def test_superpose_keeps_a_major_carry_error():
 def test_superpose_needs_every_weight():
     with pytest.raises(MeasureError, match="needs codes"):
         measure.superpose({0: 0.0, 16: 0.016})
+
+
+def test_quiet_level_skips_a_disturbance():
+    time = np.arange(0, 3e-9, 1e-12)
+    values = np.full_like(time, 0.2)
+    values[(time > 2.0e-9) & (time < 2.6e-9)] += 0.01 * np.sin(time[(time > 2.0e-9) & (time < 2.6e-9)] * 2e10)
+    values[time < 0.5e-9] = 0.0
+    assert measure.quiet_level(time, values, 0.6e-9, 2.99e-9, 0.2e-9) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_quiet_level_picks_the_flat_hold_in_both_orders():
+    time = np.arange(0, 2e-9, 1e-12)
+    ramp_first = np.where(time < 1e-9, time * 1e8, 0.1)
+    flat_first = np.where(time < 1e-9, 0.1, 0.1 + (time - 1e-9) * 1e8)
+    assert measure.quiet_level(time, ramp_first, 0.0, 2e-9, 0.2e-9) == pytest.approx(0.1)
+    assert measure.quiet_level(time, flat_first, 0.0, 2e-9, 0.2e-9) == pytest.approx(0.1)
+
+
+def test_quiet_level_outside_the_record_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.quiet_level(time, np.zeros_like(time), 0.5e-9, 1.5e-9, 0.2e-9)
+    with pytest.raises(MeasureError, match="fit"):
+        measure.quiet_level(time, np.zeros_like(time), 0.5e-9, 0.6e-9, 0.2e-9)

@@ -187,6 +187,30 @@ def settle_time(time, values, edge, final, tolerance):
     return float(time[last] + share * (time[last + 1] - time[last]) - edge)
 
 
+
+def quiet_level(time, values, start, stop, width):
+    """Mean of values over the window of the given width, inside start..stop,
+    whose peak-to-peak is least.
+
+    Windows start every tenth of a width. The level of a held code is read
+    there rather than at a fixed instant, which can fall inside a disturbance.
+    """
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if width <= 0 or stop - start < width:
+        raise MeasureError("the quiet window does not fit between start and stop")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"quiet window {start:.3g}..{stop:.3g} s lies outside the record")
+    best = None
+    for left in np.arange(start, stop - width + width * 1e-6, width / 10):
+        inside = (time >= left) & (time <= left + width)
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError("too few points in a quiet window")
+        spread = np.ptp(values[inside])
+        if best is None or spread < best[0]:
+            best = (spread, float(np.mean(values[inside])))
+    return best[1]
+
 # ------------------------------------------------------------------------------
 # Supply rejection
 # ------------------------------------------------------------------------------
