@@ -4,8 +4,8 @@
 
 .subckt comparator inp inn clk q qb vdda vssa
 
-* The inputs come from offset-storage capacitors clamped to vssa, so the input
-* pair is PMOS and works with its gates near 0 V.
+* The inputs come from offset-storage capacitors clamped to one PMOS diode
+* drop below VDDA, so the PMOS pair starts each decision near gm/ID 8.
 
 * ------------------------------------------------------------------------------
 * Clock on VDDA

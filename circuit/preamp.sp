@@ -80,9 +80,30 @@ xload2n  vdda     an       vssa     rppd  w=1u     l=19.2u
 xcsp     ap       outp     cap_cmim  w=16u  l=16u                  ; 384 fF
 xcsn     an       outn     cap_cmim  w=16u  l=16u
 
-xclp     outp     az       vssa     vssa  sg13_lv_nmos  w=1.2u   l=0.13u   ; scaled with the capacitor, same injected step
-xcln     outn     az       vssa     vssa  sg13_lv_nmos  w=1.2u   l=0.13u
+xclp     outp     az       vcm      vssa  sg13_lv_nmos  w=1.2u   l=0.13u   ; scaled with the capacitor, same injected step
+xcln     outn     az       vcm      vssa  sg13_lv_nmos  w=1.2u   l=0.13u
+xclpp    outp     azq      vcm      vdda  sg13_lv_pmos  w=1.2u   l=0.13u   ; passes vcm where DVDD is low and VDDA high
+xclpn    outn     azq      vcm      vdda  sg13_lv_pmos  w=1.2u   l=0.13u
 xoffp    outp     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u   ; holds the outputs when off
 xoffn    outn     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
+
+* ------------------------------------------------------------------------------
+* Clamp level
+* ------------------------------------------------------------------------------
+* The comparator's PMOS pair starts each decision with its gates at vcm, one
+* diode drop below VDDA, so it runs near gm/ID 8 at every corner. Clamped to
+* vssa it had about 1 V of overdrive at fast and the latch mismatch reached
+* the input with little gain.
+
+xcmsink  vcm      tailg    vssa     vssa  sg13_lv_nmos  w=5u     l=1u      ; 16 uA, a quarter of tail1
+xcmdiode vcm      vcm      vdda     vdda  sg13_lv_pmos  w=6.4u   l=1u      ; 2.4 uA/um, gm/ID 8 at L 1u (tables/gmid_typical.csv), like the pair
+xcmcap   vcm      vssa     cap_cmim  w=12u  l=12u                  ; 216 fF against the clamps' charge
+
+* azq is a fast VDDA-level complement of az for the PMOS clamps. It must rise
+* before azb and azv move the input switches, so its load is strong. It draws
+* current only in auto-zero.
+xazqp    azq      vssa     vdda     vdda  sg13_lv_pmos  w=0.5u   l=0.13u   ; about 60 uA in auto-zero at fast
+xazqn1   azq      az       azqs     vssa  sg13_lv_nmos  w=2u     l=0.13u
+xazqn2   azqs     en       vssa     vssa  sg13_lv_nmos  w=2u     l=0.13u
 
 .ends preamp
