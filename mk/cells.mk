@@ -1,9 +1,10 @@
 # ==============================================================================
 # cells.mk  Block benches of the current cells
 # ==============================================================================
-# The block benches are recorded runs, not sign-off rows, so they run from a
-# small configuration of their own on the locked corners.
+# The block benches are recorded runs, not sign-off rows, so they run from
+# benches/blocks/blocks.toml on the locked corners.
 
+BLOCKS        := benches/blocks/blocks.toml
 CELLS_DIR     := build/cells
 CELLS_BENCHES := cells_unary cells_binary
 CELLS_CORNERS := typical slow fast
@@ -11,38 +12,39 @@ CELLS_SAMPLES ?= 4
 
 .PHONY: cells-check
 
-$(CELLS_DIR)/cells.toml: mk/cells.mk
-	mkdir -p $(CELLS_DIR)
-	printf '%s\n' \
-	  'include = "signoff/zantrel.limits.toml"' \
-	  '[models]' \
-	  'no_liberty = "block benches of the current cells"' \
-	  '[spice]' \
-	  'options = "method=gear klu"' \
-	  '[library]' \
-	  'cells = ["bias", "output_load", "cell_array"]' \
-	  'schematic = "circuit/{cell}.sp"' \
-	  '[[cell]]' \
-	  'name = "cell_array"' \
-	  'schematic = ["circuit/cell_array.sp", "circuit/unary_cell.sp", "circuit/trim_dac.sp", "circuit/binary_cell.sp", "circuit/spare_cell.sp"]' \
-	  '[[bench]]' \
-	  'name = "cells_unary"' \
-	  'deck = "benches/blocks/cells_unary.sp"' \
-	  '[[bench]]' \
-	  'name = "cells_binary"' \
-	  'deck = "benches/blocks/cells_binary.sp"' \
-	  '[[bench]]' \
-	  'name = "cells_mismatch"' \
-	  'deck = "benches/blocks/cells_mismatch.sp"' > $@
-
-cells-check: $(CELLS_DIR)/cells.toml
+cells-check:
 	@for bench in $(CELLS_BENCHES); do \
 	  for corner in $(CELLS_CORNERS); do \
-	    signoff sim $< $$bench --corner $$corner --samples 0 \
+	    signoff sim $(BLOCKS) $$bench --corner $$corner --samples 0 \
 	      --at dvdd=1.08,1.32 --out $(CELLS_DIR)/$$bench.$$corner || exit 1; \
 	  done; \
 	done
 	@for corner in $(CELLS_CORNERS); do \
-	  signoff sim $< cells_mismatch --corner $$corner --samples $(CELLS_SAMPLES) -j 2 \
+	  signoff sim $(BLOCKS) cells_mismatch --corner $$corner --samples $(CELLS_SAMPLES) -j 2 \
 	    --out $(CELLS_DIR)/cells_mismatch.$$corner || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Block budgets from fixed-seed samples
+# ------------------------------------------------------------------------------
+
+BUDGET_BENCHES := cells_mismatch cal_sense cal_offset
+
+.PHONY: budgets
+
+budgets:
+	signoff sim $(BLOCKS) $(BUDGET_BENCHES) -j 4 --out build/budgets
+	$(PYTHON) scripts/block_table.py budgets $(BLOCKS) build/budgets/spec doc/budgets.md
+
+# ------------------------------------------------------------------------------
+# Blocks at the crossed corners
+# ------------------------------------------------------------------------------
+
+CROSSED         := benches/blocks/crossed.toml
+CROSSED_BENCHES := cells_unary cells_binary cal_sense cal_offset
+
+.PHONY: crossed
+
+crossed:
+	signoff sim $(CROSSED) $(CROSSED_BENCHES) -j 4 --out build/crossed
+	$(PYTHON) scripts/block_table.py crossed $(CROSSED) build/crossed/spec doc/crossed.md
