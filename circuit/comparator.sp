@@ -5,7 +5,7 @@
 .subckt comparator inp inn clk q qb vdda vssa
 
 * The inputs come from offset-storage capacitors clamped to one PMOS diode
-* drop below VDDA, so the PMOS pair starts each decision near gm/ID 8.
+* drop below VDDA, so the PMOS pair starts each decision near gm/ID 6.
 
 * ------------------------------------------------------------------------------
 * Clock on VDDA

@@ -80,10 +80,10 @@ xload2n  vdda     an       vssa     rppd  w=1u     l=19.2u
 xcsp     ap       outp     cap_cmim  w=16u  l=16u                  ; 384 fF
 xcsn     an       outn     cap_cmim  w=16u  l=16u
 
-xclp     outp     az       vcm      vssa  sg13_lv_nmos  w=1.2u   l=0.13u   ; scaled with the capacitor, same injected step
-xcln     outn     az       vcm      vssa  sg13_lv_nmos  w=1.2u   l=0.13u
-xclpp    outp     azq      vcm      vdda  sg13_lv_pmos  w=1.2u   l=0.13u   ; passes vcm where DVDD is low and VDDA high
-xclpn    outn     azq      vcm      vdda  sg13_lv_pmos  w=1.2u   l=0.13u
+xclp     outp     az       vcm      vssa  sg13_lv_nmos  w=2.4u   l=0.13u   ; settles 384 fF in 16 ns at slow, where Vgs is DVDD less vcm
+xcln     outn     az       vcm      vssa  sg13_lv_nmos  w=2.4u   l=0.13u
+xclpp    outp     azq      vcm      vdda  sg13_lv_pmos  w=2.4u   l=0.13u   ; passes vcm where DVDD is low and VDDA high
+xclpn    outn     azq      vcm      vdda  sg13_lv_pmos  w=2.4u   l=0.13u
 xoffp    outp     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u   ; holds the outputs when off
 xoffn    outn     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
 
@@ -91,12 +91,13 @@ xoffn    outn     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
 * Clamp level
 * ------------------------------------------------------------------------------
 * The comparator's PMOS pair starts each decision with its gates at vcm, one
-* diode drop below VDDA, so it runs near gm/ID 8 at every corner. Clamped to
+* diode drop below VDDA, so it runs near gm/ID 6 at every corner. Clamped to
 * vssa it had about 1 V of overdrive at fast and the latch mismatch reached
-* the input with little gain.
+* the input with little gain. At gm/ID 8 vcm sat so high at slow that the
+* NMOS clamps did not finish the auto-zero in 16 ns.
 
 xcmsink  vcm      tailg    vssa     vssa  sg13_lv_nmos  w=5u     l=1u      ; 16 uA, a quarter of tail1
-xcmdiode vcm      vcm      vdda     vdda  sg13_lv_pmos  w=6.4u   l=1u      ; 2.4 uA/um, gm/ID 8 at L 1u (tables/gmid_typical.csv), like the pair
+xcmdiode vcm      vcm      vdda     vdda  sg13_lv_pmos  w=3.6u   l=1u      ; 4.4 uA/um, gm/ID 6 at L 1u (tables/gmid_typical.csv), vcm 0.33 V at slow
 xcmcap   vcm      vssa     cap_cmim  w=12u  l=12u                  ; 216 fF against the clamps' charge
 
 * azq is a fast VDDA-level complement of az for the PMOS clamps. It must rise
