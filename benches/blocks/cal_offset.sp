@@ -8,7 +8,11 @@ cal_offset  Preamp and comparator offset referred to the sense nodes
 
 vdda     vdda     0        {vdd}
 vdvdd    dvdd     0        {dvdd}
+* 10 uA through 100 Mohm and 1 pF, as at the macro pin. A bare current source
+* into the bias diode stopped one slow sample with a time step too small.
 iref     vdda     iref     10u
+riref    iref     vdda     100meg
+ciref    iref     0        1p
 xbias    iref     vbn      vbc      vdda     0        bias
 
 * ------------------------------------------------------------------------------

@@ -107,8 +107,8 @@ The systematic -1.75 mV comparator offset with no mismatch was hysteresis: a fal
 ### 3.8 Input switch kicked sense_a at the start of compare
 With 8 um input switches, the falling auto-zero control pulled sense_a down by about 22 mV through the compare switch, and every decision carried about -0.27 mV at the sense nodes. A half-size shorted dummy switch on inn, driven by the same control, cancels it to -0.015 mV at typical, -0.09 mV at fast and +0.25 mV at slow.
 
-### 3.9 Comparator offset at fast (open)
-The comparator's input pair sits at the clamp level (vssa), so at fast its overdrive is about 1 V and the latch mismatch is referred to the input with little gain. Three fixed-seed samples at fast gave -9.75, +6.25 and beyond -16 mV, against 4.7 mV sigma at typical, so the offset at the sense nodes at fast exceeds the 1 mV three-sigma budget. A 32 um2 pair (3.25 mV of hysteresis) and a weak tail (2.25 to 4.75 mV of hysteresis) were tried and rejected. The clamp level or the comparator must change.
+### 3.9 Comparator offset at fast
+The comparator's input pair sat at the clamp level (vssa), so at fast its overdrive was about 1 V and the latch mismatch was referred to the input with little gain. Three fixed-seed samples at fast gave -9.75, +6.25 and beyond -16 mV, against 4.7 mV sigma at typical. A 32 um2 pair (3.25 mV of hysteresis) and a weak tail (2.25 to 4.75 mV of hysteresis) were tried and rejected. The clamps now return the storage capacitors to vcm, one PMOS diode drop below VDDA, so the pair starts every decision near gm/ID 6. In cal_offset at fast (10 fixed-seed samples, preamp and comparator, referred to the sense nodes) the threshold spread fell from a sigma of 0.51 mV with the old clamps to about 0.1 mV.
 
 ### 3.10 Trim gates settled too slowly at slow
 At slow the trim bit gates charged through one 0.3/0.13 um pass device with about 0.1 V of overdrive, so code 24 read +0.62 LSB 24 ns after bit 3 was set against +0.97 LSB settled, and a one-cell trim loop ended at -0.34 LSB. Each bit now has one pass finger per source finger, so every gate settles like bit 0, within 0.1 mV of vbn in 20 ns. The off pass devices leak a little more from vbn, which lowers every cell, the reference and the trim step together by 0.33% at fast.
@@ -128,6 +128,9 @@ XSPICE sets trtol to 1 when a deck holds code models. Raising it to 7 cut the ty
 ### 3.15 Bench input changed on the clock edge
 In a hand bench cal_start rose at the rising edge of cal_clk, and Icarus saw the clock first, so the start was missed. Bench inputs change at the falling edge.
 
+### 3.16 Clamp level too high for the NMOS clamps at slow
+With vcm set by a diode at gm/ID 8 it sat 0.46 V above vssa at slow, so the NMOS clamps had about 0.1 V of overdrive and the PMOS clamps none. The storage capacitors did not finish charging in the 16 ns auto-zero, and in trim_cosim at slow the residual after auto-zero rose from 0.08 mV to 0.72 mV, with one decision against the sign of the current difference. A diode at gm/ID 6 puts vcm at 0.33 V at slow, and clamps of 2.4 um bring the residual back to 0.09 to 0.10 mV (two fixed-seed samples).
+
 ## 4 Benches
 
 ### 4.1 A 2 ps time step made the whole-circuit run 30 minutes long
@@ -144,3 +147,7 @@ Eight nanoseconds of the whole circuit took 194 s at slow against 45 s at typica
 
 ### 4.5 The tester transient stops at the iref pin (open)
 The tester procedure of static_linearity runs its trim phases as one transient, stopped, changed with alter and resumed from Python. At typical and fast every mismatch sample stopped within the first microsecond with a time step too small at the iref pin, on the first step after a resume or in a quiet phase. A 1 pF capacitance at the pin, reltol 1e-4, an iteration limit of 50 at each time point, pins moved in four smaller steps and 10 pF on vbc each moved the point of failure but did not remove it. At slow the trim runs through (146 phases, 623 s), but three of four samples then stop at the check of the switch gates, where the off gates sit 0.18 V above vl 0.95 ns after the clock. Running each decision as its own short transient from the operating point at its trial code avoided the stop but took about 100 s a cell, too slow for 12 runs in CI. Another way to run the tester's decisions is needed, for example a d_cosim tester that searches on the sign of the preamp output within one uninterrupted transient.
+
+### 4.6 Settling referred to a disturbed level
+step_response read the final level of each step at a fixed instant, 50 ps before the next switching edge. At typical that instant lies where the masters have taken the next code and move the held output, so the settling band was centred on a disturbed level. Each held level is now the mean over its quietest 0.2 ns window after the edge, and the settling time still runs from the rising clk edge at the pin to the last exit from the band before the next switch.
+
