@@ -119,3 +119,48 @@ is not built yet the row says so, and the item is in ``signoff/pending``.
        stream into the trim pins and compares each cell's code, counts
        exactly 75 bits and checks that a start during the scan is ignored.
        The ``logic_bench`` row itself comes with the logic flow.
+
+2 Findings on the first whole circuit
+-------------------------------------
+
+The waveforms of ``step_response`` (typical and slow, with the switch gates,
+vl and one driver's internal nodes saved) and the logs of the first whole
+sign-off were read as at a design review. The table gives each finding with
+its failing case, the fix at its cause, and the figure or test that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D4
+     - ``step_response`` read the final level of the rising step at 9.55 ns,
+       inside the disturbance of D3 at typical, so the settling band was
+       centred on a disturbed level.
+     - major
+     - Each held level is the mean over its quietest 0.2 ns window after the
+       switching edge (``measure.quiet_level``). Settling still runs from
+       the rising clk edge at the pin to the last exit from the band before
+       the next switch, so a disturbance outside the band still counts.
+     - ``tests/test_bench_figures.py``: a 0.45 LSB disturbance peaking at
+       9.55 ns leaves the settle time of a 40 ps step unchanged (the old
+       reading moved it by 92 ps), and a 1 LSB one sets it.
+   * - D8
+     - The comparator's PMOS pair sat at the vssa clamp level with about
+       1 V of overdrive at fast, so the latch mismatch reached the input
+       with little gain. In ``cal_offset`` at fast the old clamps gave a
+       threshold sigma of 0.51 mV at the sense nodes (10 fixed-seed
+       samples, -0.80 to +0.80 mV), 1.54 mV at three sigma against 1 mV.
+     - major
+     - The clamps return the storage capacitors to vcm, one PMOS diode drop
+       below VDDA, through NMOS and PMOS clamps, so the pair starts each
+       decision near gm/ID 6 at every corner and the clamps conduct at
+       every pairing of the two supplies.
+     - ``make budgets`` (``doc/budgets.md``): the three-sigma threshold at
+       the sense nodes is within -0.34 to +0.44 mV at the three corners,
+       10 samples each. ``trim_cosim`` at slow keeps an auto-zero residual
+       of 0.09 to 0.10 mV.

@@ -33,6 +33,8 @@ BUDGET_BENCHES := cells_mismatch cal_sense cal_offset
 .PHONY: budgets
 
 budgets:
+	mkdir -p build
+	git describe --always --dirty --exclude '*' > build/budgets.commit
 	signoff sim $(BLOCKS) $(BUDGET_BENCHES) -j 4 --out build/budgets
 	$(PYTHON) scripts/block_table.py budgets $(BLOCKS) build/budgets/spec doc/budgets.md
 
@@ -40,11 +42,15 @@ budgets:
 # Blocks at the crossed corners
 # ------------------------------------------------------------------------------
 
+# A missed row is a result to record, so the page is written either way and
+# make reports the miss as ignored.
 CROSSED         := benches/blocks/crossed.toml
 CROSSED_BENCHES := cells_unary cells_binary cal_sense cal_offset
 
 .PHONY: crossed
 
 crossed:
-	signoff sim $(CROSSED) $(CROSSED_BENCHES) -j 4 --out build/crossed
+	mkdir -p build
+	git describe --always --dirty --exclude '*' > build/crossed.commit
+	-signoff sim $(CROSSED) $(CROSSED_BENCHES) -j 4 --out build/crossed
 	$(PYTHON) scripts/block_table.py crossed $(CROSSED) build/crossed/spec doc/crossed.md

@@ -2,14 +2,15 @@
 # ==============================================================================
 # block_table.py  Block result page from a signoff sim folder
 # ==============================================================================
-"""Writes a documentation page from the table.md that `signoff sim` leaves in
-its spec folder, with the commit and date of the run. The pages are
+"""Writes a documentation page from the table.md and values.csv that
+`signoff sim` leaves in its spec folder, with the commit of the run, which the
+make target writes beside the run folder (build/NAME.commit). The pages are
 generated; edit this script, not the pages.
 """
 
 import argparse
+import csv
 import datetime
-import subprocess
 import sys
 from pathlib import Path
 
@@ -40,15 +41,16 @@ Run: `signoff sim {config} {benches}` on commit {commit} ({state}), {date}.
 """
 
 
-def commit():
-    try:
-        name = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise SystemExit(f"block_table: git failed: {error}") from None
-    return name, "with uncommitted changes" if dirty else "clean"
+def run_commit(spec):
+    """Commit of the run, written by the make target beside the run folder."""
+    path = spec.parent.with_suffix(".commit")
+    if not path.is_file():
+        raise SystemExit(f"block_table: {path} is missing, so the run cannot be named")
+    words = path.read_text().split()
+    if len(words) != 1:
+        raise SystemExit(f"block_table: {path} does not hold one commit name")
+    name = words[0]
+    return name.removesuffix("-dirty"), "with uncommitted changes" if name.endswith("-dirty") else "clean"
 
 
 def main(argv):
@@ -65,10 +67,20 @@ def main(argv):
     if len(rows) < 3:
         raise SystemExit(f"block_table: {table} holds no rows")
     benches = sorted({path.name for path in args.spec.iterdir() if path.is_dir()})
-    name, state = commit()
+    name, state = run_commit(args.spec)
     text = PAGES[args.kind] + TAIL.format(config=args.config, benches=" ".join(benches), commit=name,
                                           state=state, date=datetime.date.today().isoformat())
-    args.page.write_text(text + "\n".join(rows) + "\n")
+    text += "\n".join(rows) + "\n"
+    values = args.spec / "values.csv"
+    if not values.is_file():
+        raise SystemExit(f"block_table: {values} is missing")
+    with values.open() as handle:
+        found = list(csv.DictReader(handle))
+    if not found:
+        raise SystemExit(f"block_table: {values} holds no values")
+    text += "\nEvery value behind the table is listed below.\n\n| Row | Where | Value | Unit |\n|---|---|---|---|\n"
+    text += "".join(f"| {row['row']} | {row['where']} | {float(row['value']):.4g} | {row['unit']} |\n" for row in found)
+    args.page.write_text(text)
     return 0
 
 

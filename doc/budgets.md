@@ -16,3 +16,56 @@ Run: `signoff sim benches/blocks/blocks.toml cal_offset cal_sense cells_mismatch
 | sigma of the 15 untrimmed unary cells, within one sample | at most 3 | 0.18895 | % | slow sample 1 | 0.097508 | 0.18895 | met on the schematic |
 | sense resistor pair mismatch, mean and three sigma over samples | at least -0.31, at most 0.31 | -0.30447 | % | slow, 3sigma of 20 samples | -0.30447 | 0.28902 | met on the schematic |
 | preamp and comparator threshold at the sense nodes after auto-zero, mean and three sigma over samples | at least -1, at most 1 | 0.43911 | mV | fast, 3sigma of 10 samples | -0.33669 | 0.43911 | met on the schematic |
+
+Every value behind the table is listed below.
+
+| Row | Where | Value | Unit |
+|---|---|---|---|
+| unit_sigma | typical sample 1 | 0.4529 | % |
+| unit_sigma | typical sample 2 | 0.4791 | % |
+| unit_sigma | typical sample 3 | 0.5003 | % |
+| unit_sigma | typical sample 4 | 0.5759 | % |
+| unit_sigma | slow sample 1 | 0.5537 | % |
+| unit_sigma | slow sample 2 | 0.5779 | % |
+| unit_sigma | slow sample 3 | 0.6059 | % |
+| unit_sigma | slow sample 4 | 0.7039 | % |
+| unit_sigma | fast sample 1 | 0.3627 | % |
+| unit_sigma | fast sample 2 | 0.3909 | % |
+| unit_sigma | fast sample 3 | 0.406 | % |
+| unit_sigma | fast sample 4 | 0.4619 | % |
+| trim_unit_sigma | typical sample 1 | 1.492 | % |
+| trim_unit_sigma | typical sample 2 | 1.311 | % |
+| trim_unit_sigma | typical sample 3 | 1.565 | % |
+| trim_unit_sigma | typical sample 4 | 1.38 | % |
+| trim_unit_sigma | slow sample 1 | 1.812 | % |
+| trim_unit_sigma | slow sample 2 | 1.578 | % |
+| trim_unit_sigma | slow sample 3 | 1.89 | % |
+| trim_unit_sigma | slow sample 4 | 1.664 | % |
+| trim_unit_sigma | fast sample 1 | 1.206 | % |
+| trim_unit_sigma | fast sample 2 | 1.074 | % |
+| trim_unit_sigma | fast sample 3 | 1.276 | % |
+| trim_unit_sigma | fast sample 4 | 1.128 | % |
+| cell_sigma | typical sample 1 | 0.1576 | % |
+| cell_sigma | typical sample 2 | 0.1337 | % |
+| cell_sigma | typical sample 3 | 0.1364 | % |
+| cell_sigma | typical sample 4 | 0.1186 | % |
+| cell_sigma | slow sample 1 | 0.189 | % |
+| cell_sigma | slow sample 2 | 0.1606 | % |
+| cell_sigma | slow sample 3 | 0.166 | % |
+| cell_sigma | slow sample 4 | 0.143 | % |
+| cell_sigma | fast sample 1 | 0.1304 | % |
+| cell_sigma | fast sample 2 | 0.1099 | % |
+| cell_sigma | fast sample 3 | 0.1092 | % |
+| cell_sigma | fast sample 4 | 0.09751 | % |
+| sense_match | typical, 3sigma of 20 samples | -0.3044 | % |
+| sense_match | typical, 3sigma of 20 samples | 0.289 | % |
+| sense_match | slow, 3sigma of 20 samples | -0.3045 | % |
+| sense_match | slow, 3sigma of 20 samples | 0.289 | % |
+| sense_match | fast, 3sigma of 20 samples | -0.3044 | % |
+| sense_match | fast, 3sigma of 20 samples | 0.2889 | % |
+| comparator_offset | typical, 3sigma of 10 samples | -0.1523 | mV |
+| comparator_offset | typical, 3sigma of 10 samples | 0.07914 | mV |
+| comparator_offset | slow, 3sigma of 10 samples | -0.3036 | mV |
+| comparator_offset | slow, 3sigma of 10 samples | -0.07682 | mV |
+| comparator_offset | fast, 3sigma of 10 samples | -0.3367 | mV |
+| comparator_offset | fast, 3sigma of 10 samples | 0.4391 | mV |
