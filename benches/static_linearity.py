@@ -1,71 +1,101 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# static_linearity.py  Tester trim at 27 C, then the 256-code sweep
+# static_linearity.py  Tester trim at 27 C, then the held-code sweep
 # ==============================================================================
 """Trims every unary cell the way the production tester does, then holds the
-codes and sweeps all 256 codes at the corner's own supply and temperature.
+codes and converts the sweep codes at the corner's own supply and temperature.
 
-Everything runs in one ngspice session, so the mismatch sample of the trim is
-the sample of the sweep. Each trim decision comes from the transistor preamp:
-its output at the end of an auto-zero phase is subtracted from its output at
-the end of the compare phase that follows, which is what the offset storage
-capacitors do. The phases are one transient, stopped and resumed from here,
-because every operating point of the core needs gmin stepping from scratch.
-The code sweep is a second transient with a 2 ns clock, read at the end of
-each code. It converts the codes that fix every cell's weight (0, each unary
-level with the binary cells off, the binary codes at unary levels 0 and 15,
-and 255) and builds the other codes by superposition, with the binary weights
-taken linearly between unary levels 0 and 15 to follow the output voltage.
-Codes 127 and 128 are converted too and compared with the superposition.
+Both transients run in one ngspice session, so the mismatch sample of the
+trim is the sample of the sweep. Every tester pin follows a schedule written
+before the run, and no transient is stopped or resumed. The first transient,
+at 27 C and 1.20 V, reads every cell's cascode current against the reference
+cells at six trim codes, then auto-zeroes the preamp and compares one cell
+twice for its residual offset and the sense resistor values. The decisions
+are computed from those figures. The second transient, at the corner, holds
+the codes and converts the codes that fix every cell's weight and a set of
+check codes, each long enough to settle.
 """
 
 import json
 import os
+import re
+import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from zantrel import measure  # noqa: E402
+from zantrel.measure import MeasureError  # noqa: E402
 from zantrel.ngshared import Session  # noqa: E402
 
 UNARY = 15
 BINARY = 4
 DRIVERS = UNARY + BINARY
+TRIM_BITS = 5
 TRIM_TEMP = 27.0
 TRIM_SUPPLY = 1.20
 NOMINAL_CODE = 16
-LSB_AMPS = 10e-6
-TRIM_STEP_AMPS = 1.25e-6
-SENSE_OHMS = 2000.0
-LOAD_OHMS = 50.0
+UNARY_LSB = 16
 GATE_MARGIN = 0.15
-
-# Phase lengths. The preamp's inputs both sit on sense_b in auto-zero, so one
-# auto-zero phase a cell serves every trial code. A compare phase also lets
-# the trim gates settle after a new trial code (20 ns at the slow corner).
-AUTO_ZERO_NS = 20.0
-COMPARE_NS = 25.0
-# Code n enters at n 2 ns, the clock rises at n 2 + 1.5 ns and the slaves
-# switch it, and it is read 50 ps before the clock falls and the masters open.
-SWEEP_PERIOD_NS = 2.0
-SAMPLE_NS = 1.95
-SWEEP_START_NS = 6000.0
-SWEEP_CODES = sorted({0, 1, 2, 4, 8, 127, 128, 255} | {16 * m for m in range(1, 16)} | {240 + b for b in (1, 2, 4, 8)})
 EDGE_NS = 0.05
 
-# Three-sigma input offset of the comparator latch, referred to the sense
-# nodes. The comparator block bench gives 4.7 mV sigma at typical (10
-# fixed-seed samples) and about 10 mV at fast (3 samples), and the gain from
-# the sense nodes to the comparator is 14 at fast, its lowest, so the fast
-# corner sets the value: 0.7 mV sigma.
+# Comparator latch offset, three sigma, referred to the sense nodes. The
+# comparator bench gives 4.7 mV sigma at typical (10 fixed-seed samples) and
+# about 10 mV at fast (3 samples), and the gain from the sense nodes to the
+# comparator is 14 at fast, its lowest, so the fast corner sets the value.
 COMPARATOR_OFFSET_SENSE = 2.1e-3
+
+# ------------------------------------------------------------------------------
+# Trim schedule
+# ------------------------------------------------------------------------------
+# Every cell starts at code 31 and drops one trim bit a phase. A bit that is
+# turned on charges its gate from vbn, which only iref refills (about 1.5 us),
+# so the chain never turns a bit on in more than one cell at a time.
+CHAIN = (31, 30, 28, 24, 16, 0)
+CHAIN_NS = 40.0
+START_NS = 20.0
+SETTLE_CHECK_NS = 10.0
+
+# One cell is parked and compared twice, one trim step apart, for the preamp's
+# residual offset, its gain and the sense resistor values.
+RESIDUAL_CELL = 7
+RESIDUAL_CODES = (16, 17)
+PARK_NS = 40.0
+AUTO_ZERO_NS = 16.0
+WAIT_NS = 8.0
+COMPARE_NS = 8.0
+
+# ------------------------------------------------------------------------------
+# Code sweep
+# ------------------------------------------------------------------------------
+# Each code is held CODE_NS. The clock rises CLOCK_NS after the data and the
+# code is read at the end of its hold, and again SETTLE_NS earlier.
+SWEEP_START_NS = 20.0
+CODE_NS = 9.0
+CLOCK_NS = 1.0
+CLOCK_HIGH_NS = 1.0
+SETTLE_NS = 3.0
+WEIGHT_CODES = [0, 1, 2, 4, 8] + [16 * m for m in range(1, 16)] + [240 + (1 << j) for j in range(BINARY)] + [255]
+CHECK_CODES = [19, 50, 87, 118, 127, 129, 161, 199, 230]
+SWEEP_CODES = WEIGHT_CODES + CHECK_CODES
+SETTLE_TOLERANCE_LSB = 0.02
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+TRAN_STEP_NS = 0.2
+MAX_STEP_NS = 2.0
+TRIM_RELTOL = 1e-4
+SWEEP_RELTOL = 1e-3
+TEMPERATURE_TOLERANCE_PCT = 0.1
 
 
 # ------------------------------------------------------------------------------
-# Deck
+# Schedules
 # ------------------------------------------------------------------------------
 
 def wanted_states(code):
@@ -73,208 +103,268 @@ def wanted_states(code):
     return [int((code >> 4) > k) for k in range(UNARY)] + [(code >> j) & 1 for j in range(BINARY)]
 
 
-def pwl(levels, period, offset, high):
-    """A 0/high pattern changing at offset + n period, with EDGE_NS edges."""
-    points = [f"0 {levels[0] * high:g}"]
-    for n in range(1, len(levels)):
-        if levels[n] != levels[n - 1]:
-            start = n * period + offset
-            points.append(f"{start:.3f}n {levels[n - 1] * high:g} {start + EDGE_NS:.3f}n {levels[n] * high:g}")
+def pwl(changes, high):
+    """PWL text from (time in ns, level 0 or 1) pairs, each held until the next."""
+    points = [f"0 {changes[0][1] * high:g}"]
+    for (_, before), (start, after) in zip(changes, changes[1:]):
+        if after != before:
+            points.append(f"{start:.3f}n {before * high:g} {start + EDGE_NS:.3f}n {after * high:g}")
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, core, logic):
-    """The core with DC tester pins, and the code sweep as PWL sources that stay
-    at 0 until SWEEP_START_NS, beyond the end of any trim."""
-    codes = [0] + SWEEP_CODES
-    lines = ["static linearity core", f".include {header}", f".include {netlist}", f".include {core}",
-             "vvdda vdda 0 1.2", "iiref 0 iref 10u", "riref iref 0 100meg", "ciref iref 0 1p",
-             "* a pin stepped by the tester can need more than 10 iterations at a time point",
-             ".option itl4=50 reltol=1e-4"]
+def trim_schedule():
+    """Tester pin levels of the first transient and its read instants.
 
-    clock = []
-    for _ in codes:
-        clock += [0, 1]
-    start = SWEEP_START_NS - SWEEP_PERIOD_NS
-    lines += [f"vclock clock_drive 0 {pwl(clock, SWEEP_PERIOD_NS / 2, start + 0.5, logic)}",
-              "rclock clock_drive clk 1k"]
+    Returns pins (name to [(ns, level)]), reads (name to ns) and the stop time.
+    """
+    pins = {}
+    for cell in range(UNARY):
+        for bit in range(TRIM_BITS):
+            pins[f"trim{TRIM_BITS * cell + bit}"] = [(0.0, (CHAIN[0] >> bit) & 1)]
+    pins.update({f"park{k}": [(0.0, int(k >= UNARY))] for k in range(DRIVERS)})
+    pins.update({name: [(0.0, 1)] for name in ("spare_cal", "half", "pre_en")})
+    pins.update({name: [(0.0, 0)] for name in ("az", "cmp_clk")})
+
+    def code(cell, value, at):
+        for bit in range(TRIM_BITS):
+            pins[f"trim{TRIM_BITS * cell + bit}"].append((at, (value >> bit) & 1))
+
+    reads = {}
+    now = START_NS
+    for index, value in enumerate(CHAIN):
+        if index:
+            for cell in range(UNARY):
+                code(cell, value, now)
+        now += CHAIN_NS
+        reads[f"chain{index}"] = now
+        reads[f"chain{index}_early"] = now - SETTLE_CHECK_NS
+
+    # residual offset of the preamp at one parked cell
+    pins[f"park{RESIDUAL_CELL}"].append((now, 1))
+    code(RESIDUAL_CELL, RESIDUAL_CODES[0], now)
+    now += PARK_NS
+    for index, value in enumerate(RESIDUAL_CODES):
+        code(RESIDUAL_CELL, value, now)
+        pins["az"] += [(now, 1), (now + AUTO_ZERO_NS, 0)]
+        now += AUTO_ZERO_NS + WAIT_NS
+        pins["cmp_clk"] += [(now, 1), (now + COMPARE_NS, 0)]
+        reads[f"compare{index}"] = now
+        now += COMPARE_NS
+    return pins, reads, now + 1.0
+
+
+def sweep_schedule(codes):
+    """Data, complement and clock pins of the second transient, read instants and stop."""
     names = [f"u{k}" for k in range(UNARY)] + [f"b{j}" for j in range(BINARY)]
     complements = [f"ub{k}" for k in range(UNARY)] + [f"bb{j}" for j in range(BINARY)]
-    for k in range(DRIVERS):
-        levels = [wanted_states(code)[k] for code in codes]
-        inverse = [0] + [1 - level for level in levels[1:]]
-        lines += [f"vdata{k} data_drive{k} 0 {pwl(levels, SWEEP_PERIOD_NS, start, logic)}",
-                  f"rdata{k} data_drive{k} {names[k]} 1k",
-                  f"vdatab{k} datab_drive{k} 0 {pwl(inverse, SWEEP_PERIOD_NS, start, logic)}",
-                  f"rdatab{k} datab_drive{k} {complements[k]} 1k"]
+    pins = {name: [(0.0, 0)] for name in names + complements + ["clk"]}
+    reads = []
+    for index, code in enumerate(codes):
+        start = SWEEP_START_NS + index * CODE_NS
+        for name, complement, level in zip(names, complements, wanted_states(code)):
+            pins[name].append((start, level))
+            pins[complement].append((start, 1 - level))
+        pins["clk"] += [(start + CLOCK_NS, 1), (start + CLOCK_NS + CLOCK_HIGH_NS, 0)]
+        reads.append(start + CODE_NS - 0.1)
+    return pins, np.array(reads), SWEEP_START_NS + len(codes) * CODE_NS + 1.0
 
-    # trim, park and trim-mode pins: DC levels the tester sets, through 1 kohm
-    for pin, name, level in tester_pins():
-        lines += [f"v{name} drive_{name} 0 {level * 1.2:g}", f"r{name} drive_{name} {pin} 1k"]
-    lines.append("vcompare cmp_clk 0 0")
 
-    # every latch starts at code 0, so no operating point leaves one
-    # metastable for the transient to resolve
-    lines += [f".nodeset v(xanalog.xdriver{k}.s)=0 v(xanalog.xdriver{k}.sb)=1.2"
-              f" v(xanalog.xdriver{k}.m)=0 v(xanalog.xdriver{k}.mb)=1.2" for k in range(DRIVERS + 1)]
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
 
-    ports = " ".join(["vdda 0 iref clk", *names[:UNARY], *complements[:UNARY], *names[UNARY:], *complements[UNARY:],
-                      "outp outn", *[f"park{k}" for k in range(DRIVERS)],
-                      "spare_cal half pre_en az cmp_clk cmp_q", *[f"trim{i}" for i in range(5 * UNARY)]])
-    lines.append(f"xanalog {ports} zantrel_analog")
+def device(path, quantity="ids"):
+    return f"@n.xanalog.xarray.{path}.nsg13_lv_nmos[{quantity}]"
 
-    saves = ["v(outp)", "v(outn)", "v(xanalog.xpreamp.ap)", "v(xanalog.xpreamp.an)",
-             "v(xanalog.sense_a)", "v(xanalog.sense_b)", "v(xanalog.vl)"]
+
+def currents():
+    """Saved device currents: name, vector."""
+    names = [(f"cas{k}", device(f"xunary{k}.xcas")) for k in range(UNARY)]
+    names += [(f"cal{k}", device(f"xunary{k}.xcal")) for k in range(UNARY)]
+    for k in range(UNARY):
+        names += [(f"isw{side}{k}", device(f"xunary{k}.xsw{side}")) for side in ("p", "n")]
+    for j in range(BINARY):
+        names += [(f"bcal{j}", device(f"xbinary{j}.xcal")), (f"bcas{j}", device(f"xbinary{j}.xcas"))]
+        names += [(f"ibsw{side}{j}", device(f"xbinary{j}.xsw{side}")) for side in ("p", "n")]
+    names += [("spare", device("xspare.xcal")), ("halfstep", device("xspare.xhalfon"))]
+    return names
+
+
+def deck(header, netlist, core, pins, gains=None, holds=None, supply=TRIM_SUPPLY):
+    """The analog core with every tester pin driven by a gated schedule.
+
+    Each pin is the sum of its 0/1 schedule through a VCVS, whose gain is the
+    logic level in the transient that plays it and 0 otherwise, and of a DC
+    hold level. The session sets gains and holds with alter.
+    """
+    gains, holds = gains or {}, holds or {}
+    lines = ["static linearity core", f".include {header}", f".include {netlist}", f".include {core}", "",
+             f"vvdda  vdda  0  {supply:g}", "iiref  0  iref  10u", "riref  iref  0  100meg", "ciref  iref  0  1p", ""]
+    for pin, changes in pins.items():
+        lines += [f"vs_{pin}  s_{pin}  0  {pwl(changes, 1.0)}",
+                  f"eg_{pin}  g_{pin}  h_{pin}  s_{pin}  0  {gains.get(pin, 0):g}",
+                  f"vh_{pin}  h_{pin}  0  {holds.get(pin, 0):g}",
+                  f"rp_{pin}  g_{pin}  {pin}  1k"]
+
+    # Every latch holds code 0 at the operating point
+    lines += [f".ic v(xanalog.xdriver{k}.s)=0 v(xanalog.xdriver{k}.sb)={supply:g}"
+              f" v(xanalog.xdriver{k}.m)=0 v(xanalog.xdriver{k}.mb)={supply:g}" for k in range(DRIVERS + 1)]
+
+    names = [f"u{k}" for k in range(UNARY)]
+    complements = [f"ub{k}" for k in range(UNARY)]
+    ports = " ".join(["vdda 0 iref clk", *names, *complements, *[f"b{j}" for j in range(BINARY)],
+                      *[f"bb{j}" for j in range(BINARY)], "outp outn", *[f"park{k}" for k in range(DRIVERS)],
+                      "spare_cal half pre_en az cmp_clk cmp_q", *[f"trim{i}" for i in range(TRIM_BITS * UNARY)]])
+    lines += ["", f"xanalog {ports} zantrel_analog", "cpadp  outp  0  0.5p", "cpadn  outn  0  0.5p", ""]
+
+    saves = ["v(outp)", "v(outn)", "v(xanalog.pre_p)", "v(xanalog.pre_n)", "v(cmp_q)",
+             "v(xanalog.sense_a)", "v(xanalog.sense_b)", "v(xanalog.vl)", "v(xanalog.vbn)", "v(xanalog.vbc)"]
     saves += [f"v(xanalog.{name}{k})" for k in range(UNARY) for name in ("swp", "swn")]
     saves += [f"v(xanalog.{name}{j})" for j in range(BINARY) for name in ("bswp", "bswn")]
-    cells = [f"xunary{k}" for k in range(UNARY)] + [f"xbinary{j}" for j in range(BINARY)]
-    saves += [f"@n.xanalog.xarray.{cell}.{switch}.nsg13_lv_nmos[ids]" for cell in cells for switch in ("xswp", "xswn")]
+    saves += [vector for _, vector in currents()]
     lines += [".save " + " ".join(saves), ".end"]
     return "\n".join(lines) + "\n"
 
 
-def tester_pins():
-    """(pin, source name, level at load) of every DC pin the tester drives."""
-    pins = [(f"trim{i}", f"t{i}", 1 if i % 5 == 4 else 0) for i in range(5 * UNARY)]
-    pins += [(f"park{k}", f"p{k}", 0) for k in range(DRIVERS)]
-    pins += [("spare_cal", "spare", 0), ("half", "half", 0), ("pre_en", "pre", 0), ("az", "az", 0)]
-    return pins
+def gate(session, pins, level):
+    """Plays the schedules of pins at level, or holds them with level 0."""
+    for pin in pins:
+        session.command(f"alter eg_{pin} gain={level:g}")
+
+
+def hold(session, pin, level):
+    session.command(f"alter vh_{pin} dc={level:g}")
+
+
 
 
 # ------------------------------------------------------------------------------
-# Tester
+# Trim from the first transient
 # ------------------------------------------------------------------------------
 
-class Tester:
-    """Sets DC bits between phases of one transient and reads the end of each phase."""
-
-    def __init__(self, session, logic):
-        self.session = session
-        self.logic = logic
-        self.time_ns = 0.0
-        self.running = False
-        self.phases = 0
-
-    def set(self, name, level):
-        self.session.command(f"alter v{name} dc={level * self.logic:g}")
-
-    def run(self, duration_ns):
-        self.time_ns += duration_ns
-        self.session.command("delete all")
-        self.session.command(f"stop when time > {self.time_ns:.4f}n")
-        if self.time_ns >= SWEEP_START_NS:
-            raise measure.MeasureError(f"the trim ran past {SWEEP_START_NS} ns, where the code sweep begins")
-        self.session.command("resume" if self.running else f"tran 20p {SWEEP_START_NS}n 0 1n")
-        self.running = True
-        self.phases += 1
-
-    def value(self, name):
-        return self.session.value(name)
-
-    def trim_code(self, cell, code):
-        for bit in range(5):
-            self.set(f"t{5 * cell + bit}", (code >> bit) & 1)
+def sample(record, name, instants):
+    return measure.sample(record["time"], record[name], np.asarray(instants, float) * 1e-9)
 
 
-def auto_zero(tester):
-    tester.set("az", 1)
-    tester.run(AUTO_ZERO_NS)
-    stored = tester.value("xanalog.xpreamp.ap") - tester.value("xanalog.xpreamp.an")
-    tester.set("az", 0)
-    return stored
+def reference(record, instants):
+    """Binary cells and spare unit in trim mode: sixteen units into sense_b."""
+    return sum(sample(record, f"bcal{j}", instants) for j in range(BINARY)) + sample(record, "spare", instants)
 
 
-def comparison(tester, cell, code, cache, stored):
-    """Preamp step, ideal sense difference and parked current at one trial code."""
-    if code in cache:
-        return cache[code]
-    tester.trim_code(cell, code)
-    tester.run(COMPARE_NS)
-    step = tester.value("xanalog.xpreamp.ap") - tester.value("xanalog.xpreamp.an") - stored
-    sense_a, sense_b = tester.value("xanalog.sense_a"), tester.value("xanalog.sense_b")
-    parked = 0.0
-    for name in [f"xunary{cell}"] + [f"xbinary{j}" for j in range(BINARY)]:
-        for switch in ("xswp", "xswn"):
-            parked += abs(tester.value(f"@n.xanalog.xarray.{name}.{switch}.nsg13_lv_nmos[ids]"))
-    cache[code] = {"step": step, "ideal": sense_a - sense_b, "parked": parked / LSB_AMPS,
-                   "common_mode": 0.5 * (sense_a + sense_b)}
-    return cache[code]
+def chain_levels(record, reads):
+    """Each cell's cascode current over the reference at every chain code, late and early."""
+    late = [reads[f"chain{index}"] for index in range(len(CHAIN))]
+    early = [reads[f"chain{index}_early"] for index in range(len(CHAIN))]
+    levels = {}
+    for name, instants in (("late", late), ("early", early)):
+        ref = reference(record, instants)
+        levels[name] = np.array([sample(record, f"cas{k}", instants) / ref for k in range(UNARY)])
+    half = sample(record, "halfstep", late) / reference(record, late)
+    return levels["late"], levels["early"], float(np.mean(half)), float(np.mean(reference(record, late)))
 
 
-def trim(tester):
-    """Codes of every cell from the preamp, with the comparator offset of each
-    sign added, and from the ideal sign of the sense difference."""
-    codes = {"preamp": [], "plus": [], "minus": [], "ideal": []}
-    records, gains = [], []
-    for j in range(BINARY):
-        tester.set(f"p{UNARY + j}", 1)
-    for name in ("spare", "half", "pre"):
-        tester.set(name, 1)
-    for cell in range(UNARY):
-        tester.set(f"p{cell}", 1)
-        tester.trim_code(cell, NOMINAL_CODE)
-        cache, stored = {}, auto_zero(tester)
-        search = lambda decide: measure.binary_search(lambda code: decide(comparison(tester, cell, code, cache, stored)))
-        codes["preamp"].append(search(lambda c: c["step"] > 0))
-        visited = sorted(cache)
-        low, high = cache[visited[0]], cache[visited[-1]]
-        gain = (high["step"] - low["step"]) / (high["ideal"] - low["ideal"]) if visited[0] != visited[-1] else 10.0
-        offset = COMPARATOR_OFFSET_SENSE * gain
-        codes["plus"].append(search(lambda c: c["step"] > offset))
-        codes["minus"].append(search(lambda c: c["step"] > -offset))
-        codes["ideal"].append(search(lambda c: c["ideal"] > 0))
-        gains.append(gain)
-        records.append(cache)
-        tester.trim_code(cell, codes["preamp"][-1])
-        tester.set(f"p{cell}", 0)
-        print(f"cell {cell} trimmed to {codes['preamp'][-1]} after {tester.phases} phases, "
-              f"{time.process_time():.0f} s", file=sys.stderr, flush=True)
-    for j in range(BINARY):
-        tester.set(f"p{UNARY + j}", 0)
-    for name in ("spare", "half", "pre", "az"):
-        tester.set(name, 0)
-    return codes, records, gains
+def comparisons(record, reads, supply):
+    """Sense and preamp figures at the residual cell's comparisons."""
+    instants = np.array([reads[f"compare{index}"] for index in range(len(RESIDUAL_CODES))]) - 0.1
+    sense_a = sample(record, "sense_a", instants)
+    sense_b = sample(record, "sense_b", instants)
+    into_a = sum(sample(record, f"cal{k}", instants) for k in range(UNARY))
+    into_b = reference(record, instants) + sample(record, "halfstep", instants)
+    parked = [f"iswp{RESIDUAL_CELL}", f"iswn{RESIDUAL_CELL}"] + [f"ibsw{side}{j}" for j in range(BINARY) for side in "pn"]
+    return {
+        "inputs": sense_a - sense_b,
+        "outputs": sample(record, "pre_p", instants) - sample(record, "pre_n", instants),
+        "sense_a_ohms": float(np.mean((supply - sense_a) / into_a)),
+        "sense_b_ohms": float(np.mean((supply - sense_b) / into_b)),
+        "parked": float(np.max(sum(np.abs(sample(record, name, instants)) for name in parked))),
+        "trim_mode_level": float(sample(record, f"cas{RESIDUAL_CELL}", instants[:1])[0] / reference(record, instants[:1])[0]),
+    }
+
+
+def trim(record, reads, supply=TRIM_SUPPLY):
+    """Codes of every cell from the tester's computed decisions, with figures."""
+    late, early, half, unit = chain_levels(record, reads)
+    compared = comparisons(record, reads, supply)
+    residual, gain = measure.residual_offset(compared["inputs"], compared["outputs"])
+    ohms_a, ohms_b = compared["sense_a_ohms"], compared["sense_b_ohms"]
+
+    levels = [measure.code_levels(*measure.chain_weights(CHAIN, late[k])) for k in range(UNARY)]
+    offsets = {"preamp": residual, "plus": residual + COMPARATOR_OFFSET_SENSE,
+               "minus": residual - COMPARATOR_OFFSET_SENSE, "ideal": 0.0}
+    codes, visited = {}, []
+    for name, offset in offsets.items():
+        threshold = (ohms_b * (1 + half) + offset / unit) / ohms_a
+        codes[name] = [measure.tester_code(levels[k], threshold) for k in range(UNARY)]
+    for k in range(UNARY):
+        trial = 0
+        for bit in reversed(range(TRIM_BITS)):
+            visited.append(levels[k][trial | 1 << bit])
+            trial |= ((codes["preamp"][k] >> bit) & 1) << bit
+
+    # sense levels of every computed comparison, for the preamp's input range
+    sense_a = supply - ohms_a * unit * np.array(visited)
+    sense_b = supply - ohms_b * unit * (1 + half)
+    common_mode = 0.5 * (sense_a + sense_b)
+
+    # the chain's own code 16 against the residual cell's trim mode read
+    chain16 = late[RESIDUAL_CELL][CHAIN.index(NOMINAL_CODE)]
+    return {
+        "codes": codes,
+        "levels": [list(map(float, values)) for values in levels],
+        "residues": [float((levels[k][codes["preamp"][k]] - 1) * UNARY_LSB) for k in range(UNARY)],
+        "figures": {
+            "preamp_residual_mv": residual * 1e3,
+            "preamp_gain": gain,
+            "sense_a_ohms": ohms_a,
+            "sense_b_ohms": ohms_b,
+            "half_step_lsb": half * UNARY_LSB,
+            "chain_settle_lsb": measure.worst((late - early) * UNARY_LSB),
+            "trim_mode_difference_lsb": (compared["trim_mode_level"] - chain16) * UNARY_LSB,
+            "parked_current_lsb": compared["parked"] / (unit / UNARY_LSB),
+            "preamp_common_mode_min_v": float(common_mode.min()),
+            "preamp_common_mode_max_v": float(common_mode.max()),
+            "codes_differing_from_ideal": sum(a != b for a, b in zip(codes["preamp"], codes["ideal"])),
+        },
+    }
 
 
 # ------------------------------------------------------------------------------
-# Code sweep
+# Sweep from the second transient
 # ------------------------------------------------------------------------------
 
-def code_sweep(session, supply):
-    """SWEEP_CODES at a 2 ns clock, each read at its end; returns code to output."""
-    session.command("delete all")
-    stop = SWEEP_START_NS + len(SWEEP_CODES) * SWEEP_PERIOD_NS + 1.0
-    session.command(f"tran 20p {stop:.1f}n 0 2n")
-    time_axis = np.array(session.vector("time"))
-    instants = (SWEEP_START_NS + np.arange(len(SWEEP_CODES)) * SWEEP_PERIOD_NS + 0.5 + SAMPLE_NS) * 1e-9
-
-    def read(name):
-        return measure.sample(time_axis, np.array(session.vector(name)), instants)
-
-    outputs = read("outn") - read("outp")
-    low = read("xanalog.vl") + GATE_MARGIN
-    names = [(f"xanalog.swp{k}", f"xanalog.swn{k}") for k in range(UNARY)]
-    names += [(f"xanalog.bswp{j}", f"xanalog.bswn{j}") for j in range(BINARY)]
-    for k, (positive, negative) in enumerate(names):
+def gate_check(record, reads, supply):
+    """Every switch gate at its code's level where the code is read."""
+    low = sample(record, "vl", reads) + GATE_MARGIN
+    pairs = [(f"swp{k}", f"swn{k}") for k in range(UNARY)] + [(f"bswp{j}", f"bswn{j}") for j in range(BINARY)]
+    for k, (positive, negative) in enumerate(pairs):
         wanted = np.array([wanted_states(code)[k] for code in SWEEP_CODES], bool)
-        up, down = read(positive), read(negative)
+        up, down = sample(record, positive, reads), sample(record, negative, reads)
         high = np.where(wanted, up, down)
         other = np.where(wanted, down, up)
         bad = np.nonzero((high < supply - GATE_MARGIN) | (other > low))[0]
         if bad.size:
-            code = SWEEP_CODES[int(bad[0])]
             index = int(bad[0])
-            raise measure.MeasureError(f"code {code}: switch gates of driver {k} do not hold the code "
-                                       f"({high[index]:.3f} V and {other[index]:.3f} V)")
-    return dict(zip(SWEEP_CODES, outputs))
+            raise MeasureError(f"code {SWEEP_CODES[index]}: switch gates of driver {k} do not hold the code "
+                               f"({high[index]:.3f} V and {other[index]:.3f} V)")
 
 
-def shifted(outputs, codes, new_codes, steps):
+def sweep(record, reads):
+    """Outputs of the weight codes, check codes, and the settling of each read."""
+    late = sample(record, "outn", reads) - sample(record, "outp", reads)
+    early = sample(record, "outn", reads - SETTLE_NS) - sample(record, "outp", reads - SETTLE_NS)
+    weights = {code: value for code, value in zip(SWEEP_CODES, late) if code in WEIGHT_CODES}
+    checks = {code: value for code, value in zip(SWEEP_CODES[len(WEIGHT_CODES):], late[len(WEIGHT_CODES):])}
+    checks[255] = weights[255]
+    lsb = (weights[255] - weights[0]) / 255
+    return weights, checks, float(np.max(np.abs(late - early)) / lsb)
+
+
+def shifted(outputs, levels, codes, new_codes, lsb):
     """The transfer curve with the trim codes changed, from each cell's own
-    measured trim step: a unary cell adds its change to every code above it."""
+    computed levels: a unary cell adds its change to every code above it."""
     result = np.array(outputs, float)
     for cell, (old, new) in enumerate(zip(codes, new_codes)):
-        result[np.arange(256) >> 4 > cell] += (new - old) * steps[cell]
+        result[np.arange(256) >> 4 > cell] += (levels[cell][new] - levels[cell][old]) * UNARY_LSB * lsb
     return result
 
 
@@ -283,82 +373,174 @@ def linearity(outputs):
     return {"inl": measure.worst(inl), "dnl": measure.worst(dnl)}
 
 
+def transfer(weights, checks, trimmed):
+    """INL and DNL of the held codes and of the other code sets, with the
+    superposition error added because only the sweep codes are converted."""
+    outputs = measure.superpose(weights)
+    lsb = (weights[255] - weights[0]) / 255
+    errors = {code: float((outputs[code] - value) / lsb) for code, value in checks.items()}
+    superposition = measure.worst(list(errors.values()))
+    codes, levels = trimmed["codes"], trimmed["levels"]
+    variants = {name: linearity(shifted(outputs, levels, codes["preamp"], codes[name], lsb))
+                for name in ("preamp", "plus", "minus")}
+    untrimmed = linearity(shifted(outputs, levels, codes["preamp"], [NOMINAL_CODE] * UNARY, lsb))
+    unary = np.diff([weights[0]] + [weights[16 * m] for m in range(1, 16)]) / lsb
+    return {
+        "inl_lsb": max(v["inl"] for v in variants.values()) + superposition,
+        "dnl_lsb": max(v["dnl"] for v in variants.values()) + superposition,
+        "inl_untrimmed_lsb": untrimmed["inl"] + superposition,
+        "dnl_untrimmed_lsb": untrimmed["dnl"] + superposition,
+        "inl_preamp_only_lsb": variants["preamp"]["inl"] + superposition,
+        "superposition_error_lsb": superposition,
+    }, errors, outputs, unary
+
+
+# ------------------------------------------------------------------------------
+# Temperature check
+# ------------------------------------------------------------------------------
+
+def fresh_point(folder, text, names):
+    """Operating point of the same deck in a new ngspice run: name to value."""
+    path = folder / "static_linearity_fresh.sp"
+    path.write_text(text.replace(".end\n", f".control\noption reltol={SWEEP_RELTOL:g}\nop\n" + "".join(f"print {name}\n" for _, name in names)
+                                 + ".endc\n.end\n"))
+    log = folder / "static_linearity_fresh.log"
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT).returncode
+    output = log.read_text(errors="replace")
+    values = {}
+    for label, name in names:
+        found = re.search(re.escape(name) + r"\s*=\s*([-+0-9.eE]+)", output)
+        if found:
+            values[label] = float(found.group(1))
+    if status != 0 or len(values) != len(names):
+        raise MeasureError(f"the fresh run at the corner failed (exit {status}) or printed no "
+                           f"{', '.join(label for label, _ in names if label not in values)}; see {log.name}")
+    return values
+
+
+def held_level(pin, codes, logic):
+    """Level of a tester pin in the second transient: the trim codes, everything else low."""
+    if pin.startswith("trim"):
+        cell, bit = divmod(int(pin[4:]), TRIM_BITS)
+        return logic * ((codes[cell] >> bit) & 1)
+    return 0.0
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
+def record_of(session, names):
+    record = {"time": session.vector("time")}
+    record.update({name: session.vector(vector) for name, vector in names})
+    return record
+
+
+def voltages():
+    names = [("sense_a", "xanalog.sense_a"), ("sense_b", "xanalog.sense_b"), ("pre_p", "xanalog.pre_p"),
+             ("pre_n", "xanalog.pre_n"), ("vl", "xanalog.vl"), ("vbn", "xanalog.vbn"), ("vbc", "xanalog.vbc"),
+             ("outp", "outp"), ("outn", "outn")]
+    names += [(f"{name}{k}", f"xanalog.{name}{k}") for k in range(UNARY) for name in ("swp", "swn")]
+    names += [(f"{name}{j}", f"xanalog.{name}{j}") for j in range(BINARY) for name in ("bswp", "bswn")]
+    return names
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp, supply, logic = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("TEMP", "VDD", "DVDD"))
-    core = Path(__file__).resolve().parent.parent / "circuit" / "zantrel_analog.sp"
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    trim_pins, trim_reads, trim_stop = trim_schedule()
+    sweep_pins, sweep_reads, sweep_stop = sweep_schedule(SWEEP_CODES)
     path = folder / "static_linearity.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], core, logic))
+    core = ROOT / "circuit/zantrel_analog.sp"
+    path.write_text(deck(header, netlist, core, {**trim_pins, **sweep_pins}))
+    names = voltages() + currents()
 
     started = time.process_time()
     session = Session(folder / "static_linearity.log")
     try:
         session.command(f"source {path}")
+
+        # trim at 27 C and 1.20 V
         session.command(f"option temp={TRIM_TEMP:g}")
         session.command(f"alter vvdda dc={TRIM_SUPPLY:g}")
-        tester = Tester(session, TRIM_SUPPLY)
-        codes, records, gains = trim(tester)
+        gate(session, trim_pins, TRIM_SUPPLY)
+        session.command(f"option reltol={TRIM_RELTOL:g}")
+        session.command(f"tran {TRAN_STEP_NS:g}n {trim_stop:.3f}n 0 {MAX_STEP_NS:g}n")
+        trimmed = trim(record_of(session, names), trim_reads)
+        (folder / "static_linearity_trim.json").write_text(json.dumps(trimmed, indent=1))
+        trim_cpu = time.process_time() - started
+        print(f"trim transient done, {trim_cpu:.0f} s", file=sys.stderr, flush=True)
 
-        # codes held, pins at the corner's DVDD level
+        # codes held, the sweep at the corner
+        codes = trimmed["codes"]["preamp"]
+        gate(session, trim_pins, 0)
+        for pin in trim_pins:
+            hold(session, pin, held_level(pin, codes, logic))
         session.command(f"option temp={temp:g}")
         session.command(f"alter vvdda dc={supply:g}")
-        tester.logic = logic
-        for pin, name, _ in tester_pins():
-            if name.startswith("t"):
-                cell, bit = divmod(int(name[1:]), 5)
-                tester.set(name, (codes["preamp"][cell] >> bit) & 1)
-            else:
-                tester.set(name, 0)
-        measured = code_sweep(session, supply)
+        gate(session, sweep_pins, logic)
+        session.command(f"option reltol={SWEEP_RELTOL:g}")
+        session.command(f"tran {TRAN_STEP_NS:g}n {sweep_stop:.3f}n 0 {MAX_STEP_NS:g}n")
+        record = record_of(session, names)
+        print(f"sweep transient done, {time.process_time() - started:.0f} s", file=sys.stderr, flush=True)
     finally:
         session.flush()
 
-    outputs = measure.superpose(measured)
-    lsb_volts = (measured[255] - measured[0]) / 255
-    superposition = max(abs(outputs[code] - measured[code]) / lsb_volts for code in (127, 128, 255))
+    gate_check(record, sweep_reads, supply)
+    weights, checks, settle = sweep(record, sweep_reads)
+    figures, errors, outputs, unary = transfer(weights, checks, trimmed)
 
-    # One trim step of each cell at the output, from its own comparisons. The
-    # nominal resistor values turn sense volts into output volts, so the
-    # corner's rppd spread scales this estimate by up to 9%.
-    steps = []
-    for cache in records:
-        visited = sorted(cache)
-        span = visited[-1] - visited[0]
-        sense_step = (cache[visited[0]]["ideal"] - cache[visited[-1]]["ideal"]) / span if span else SENSE_OHMS * TRIM_STEP_AMPS
-        steps.append(sense_step / SENSE_OHMS * 2 * LOAD_OHMS)
-    variants = {name: linearity(shifted(outputs, codes["preamp"], codes[name], steps))
-                for name in ("plus", "minus")}
-    variants["preamp"] = linearity(outputs)
-    untrimmed = linearity(shifted(outputs, codes["preamp"], [NOMINAL_CODE] * UNARY, steps))
+    # the same deck run fresh at the corner
+    probes = [("vbn", "v(xanalog.vbn)"), ("cell0", device("xunary0.xcas"))]
+    held = deck(header, netlist, core, {**trim_pins, **sweep_pins}, gains={pin: logic for pin in sweep_pins},
+                holds={pin: held_level(pin, codes, logic) for pin in trim_pins}, supply=supply)
+    fresh = fresh_point(folder, held, probes)
+    in_session = {"vbn": record["vbn"][0], "cell0": record["cas0"][0]}
+    mismatch = {label: abs(in_session[label] / fresh[label] - 1) * 100 for label in fresh}
 
-    figures = {
-        "inl_lsb": max(v["inl"] for v in variants.values()),
-        "dnl_lsb": max(v["dnl"] for v in variants.values()),
-        "inl_untrimmed_lsb": untrimmed["inl"],
-        "dnl_untrimmed_lsb": untrimmed["dnl"],
-        "inl_preamp_only_lsb": variants["preamp"]["inl"],
-        "codes_differing_from_ideal": sum(a != b for a, b in zip(codes["preamp"], codes["ideal"])),
-        "parked_current_lsb": max(c["parked"] for cache in records for c in cache.values()),
-        "preamp_common_mode_min_v": min(c["common_mode"] for cache in records for c in cache.values()),
-        "preamp_common_mode_max_v": max(c["common_mode"] for cache in records for c in cache.values()),
-        "preamp_gain": float(np.median(gains)),
-        "superposition_error_lsb": superposition,
-        "trim_phases": tester.phases,
-        "cpu_s": time.process_time() - started,
-    }
+    figures.update(trimmed["figures"])
+    figures.update({
+        "sweep_settle_lsb": settle,
+        "temperature_check_vbn_pct": mismatch["vbn"],
+        "temperature_check_cell_pct": mismatch["cell0"],
+        "residue_lsb": measure.worst(trimmed["residues"]),
+        "trim_cpu_s": trim_cpu,
+        "cpu_s": time.process_time() - started + child_cpu(),
+    })
     (folder / "static_linearity.json").write_text(json.dumps(
-        {"codes": codes, "figures": figures, "measured": {str(k): v for k, v in measured.items()},
-         "outputs": list(outputs), "trim_steps_v": steps}, indent=1))
+        {"codes": trimmed["codes"], "residues": trimmed["residues"], "levels": trimmed["levels"],
+         "weights": {str(k): v for k, v in weights.items()}, "superposition_errors": errors,
+         "unary_weights_lsb": list(unary), "outputs": list(outputs), "figures": figures,
+         "fresh": fresh, "in_session": in_session}, indent=1))
+
     for name in ("preamp", "plus", "minus", "ideal"):
-        print(f"trim codes {name}: " + " ".join(map(str, codes[name])))
+        print(f"trim codes {name}: " + " ".join(map(str, trimmed["codes"][name])))
+    for cell, residue in enumerate(trimmed["residues"]):
+        print(f"cell{cell}_residue_lsb = {residue:.6g}")
+    for code, error in errors.items():
+        print(f"superposition_error_code{code}_lsb = {error:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if max(mismatch.values()) > TEMPERATURE_TOLERANCE_PCT:
+        raise MeasureError(f"after the temperature change the session differs from a fresh run by "
+                           f"{max(mismatch.values()):.3f}%, more than {TEMPERATURE_TOLERANCE_PCT}%")
+    if settle > SETTLE_TOLERANCE_LSB:
+        raise MeasureError(f"a sweep code moved {settle:.4f} LSB in the last {SETTLE_NS:g} ns of its hold")
     return 0
 
 
+def child_cpu():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"static_linearity: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -26,6 +26,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches.static_linearity import COMPARATOR_OFFSET_SENSE  # noqa: E402
 from zantrel import measure  # noqa: E402
 from zantrel.measure import MeasureError  # noqa: E402
 
@@ -290,6 +291,9 @@ def search_figures(record, search, dvdd):
     sense_a = measure.sample(time, record["sense_a"], compare)
     sense_b = measure.sample(time, record["sense_b"], compare)
     output = measure.sample(time, record["pre_p"], compare) - measure.sample(time, record["pre_n"], compare)
+    residual = az_residual(sense_a - sense_b, output)
+    supply = measure.sample(time, record["vdda"], compare)
+    tester = tester_margins(supply - sense_a, supply - sense_b, sense_cell, sense_reference, residual)
     return {
         "cell": cell,
         "code": code,
@@ -299,9 +303,35 @@ def search_figures(record, search, dvdd):
         "against_sign": against,
         "parked_lsb": float(np.max(parked_current)),
         "common_mode": 0.5 * (sense_a + sense_b),
-        "az_residual_v": az_residual(sense_a - sense_b, output),
+        "az_residual_v": residual,
+        "tester_margins": tester,
+        "kept": kept,
         "decisions": list(zip(sense_cell - sense_reference, sense_a - sense_b, output, kept)),
     }
+
+
+def tester_margins(drop_a, drop_b, cell, reference, residual):
+    """What the tester method decides at each comparison, from currents alone.
+
+    Each sense resistor takes one value for the whole search, the median of
+    its drop over its current, so the decision rests on the cell and reference
+    currents, the resistor values and the preamp's residual offset, as in
+    static_linearity. A positive margin keeps the trial bit.
+    """
+    ohms_a = float(np.median(drop_a / cell))
+    ohms_b = float(np.median(drop_b / reference))
+    return ohms_b * reference - ohms_a * cell + residual
+
+
+def tester_agreement(results):
+    """Cells whose on-chip code the tester method reaches, and differing
+    decisions that lie outside the comparator's three-sigma offset."""
+    matching, outside = 0, 0
+    for result in results:
+        differing = (result["tester_margins"] > 0) != result["kept"]
+        matching += int(not differing.any())
+        outside += int(np.sum(differing & (np.abs(result["tester_margins"]) > COMPARATOR_OFFSET_SENSE)))
+    return matching, outside
 
 
 def az_residual(inputs, outputs):
@@ -310,14 +340,7 @@ def az_residual(inputs, outputs):
     The last two trial codes differ by exactly one trim step, which is the
     known input step that gives the preamp gain.
     """
-    step = inputs[-1] - inputs[-2]
-    if abs(step) < 1e-5:
-        raise MeasureError(f"the last two comparisons differ by {step * 1e3:.4f} mV at the sense nodes, "
-                           "too little to take the preamp gain from")
-    gain = (outputs[-1] - outputs[-2]) / step
-    if not gain > 0:
-        raise MeasureError(f"preamp gain {gain:.3g} from the last two comparisons is not positive")
-    return float(outputs[-1] / gain - inputs[-1])
+    return measure.residual_offset(inputs, outputs)[0]
 
 
 def figures(record, searches, dvdd):
@@ -339,6 +362,8 @@ def figures(record, searches, dvdd):
         "preamp_common_mode_max_v": float(common_mode.max()),
         "az_residual_mv": measure.worst([result["az_residual_v"] for result in results]) * 1e3,
     })
+    values["codes_matching_tester"], values["decisions_against_tester_beyond_offset"] = tester_agreement(results)
+    values["cells_searched"] = len(results)
     return values, results
 
 

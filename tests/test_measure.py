@@ -263,3 +263,89 @@ def test_superpose_keeps_a_major_carry_error():
 def test_superpose_needs_every_weight():
     with pytest.raises(MeasureError, match="needs codes"):
         measure.superpose({0: 0.0, 16: 0.016})
+
+
+# ------------------------------------------------------------------------------
+# Tester trim from cell currents
+# ------------------------------------------------------------------------------
+
+CHAIN = (31, 30, 28, 24, 16, 0)
+BIT_WEIGHTS = np.array([1.2, 2.6, 4.9, 10.3, 19.7])
+
+
+def chain_of(base, weights):
+    return [base + sum(weights[bit] for bit in range(5) if (code >> bit) & 1) for code in CHAIN]
+
+
+def test_chain_weights_known_bits():
+    base, weights = measure.chain_weights(CHAIN, chain_of(140.0, BIT_WEIGHTS))
+    assert base == pytest.approx(140.0)
+    assert weights == pytest.approx(BIT_WEIGHTS)
+    levels = measure.code_levels(base, weights)
+    assert levels[0] == pytest.approx(140.0)
+    assert levels[21] == pytest.approx(140.0 + 1.2 + 4.9 + 19.7)
+    assert levels[31] == pytest.approx(140.0 + BIT_WEIGHTS.sum())
+
+
+def test_chain_weights_in_another_order():
+    chain = (31, 15, 7, 3, 1, 0)
+    levels = [140.0 + sum(BIT_WEIGHTS[bit] for bit in range(5) if (code >> bit) & 1) for code in chain]
+    _, weights = measure.chain_weights(chain, levels)
+    assert weights == pytest.approx(BIT_WEIGHTS)
+
+
+@pytest.mark.parametrize("chain", [(31, 28, 24, 16, 0, 0), (30, 28, 24, 16, 8, 0), (31, 30, 28, 24, 16, 1)])
+def test_chain_must_clear_one_bit_a_step(chain):
+    with pytest.raises(MeasureError):
+        measure.chain_weights(chain, np.arange(6.0))
+
+
+def test_chain_needs_every_level():
+    with pytest.raises(MeasureError, match="needs 6"):
+        measure.chain_weights(CHAIN, [1.0, 2.0])
+    with pytest.raises(MeasureError, match="finite"):
+        measure.chain_weights(CHAIN, [1.0, 2.0, np.nan, 4.0, 5.0, 6.0])
+
+
+@pytest.mark.parametrize("position, code", [(0.3, 17), (1.3, 18), (-0.2, 16)])
+def test_tester_code_lands_below_threshold(position, code):
+    levels = 140.0 + STEP * 1e6 * np.arange(32)
+    threshold = 140.0 + STEP * 1e6 * (17 + position)
+    assert measure.tester_code(levels, threshold) == code
+
+
+def test_tester_code_follows_a_bit_error():
+    # bit 4 runs one step low, so code 16 sits below code 15
+    levels = measure.code_levels(0.0, [1.0, 2.0, 4.0, 8.0, 14.0])
+    assert measure.tester_code(levels, 14.5) == 16
+    assert measure.tester_code(levels, 15.5) == 17
+
+
+def test_tester_code_refuses_garbled_levels():
+    with pytest.raises(MeasureError):
+        measure.tester_code(np.arange(16.0), 3.0)
+    with pytest.raises(MeasureError):
+        measure.tester_code(np.arange(32.0), float("nan"))
+
+
+@pytest.mark.parametrize("offset", [0.4e-3, -0.7e-3])
+def test_residual_offset_known_answer(offset):
+    inputs = np.array([1.3e-3, -1.2e-3])
+    residual, gain = measure.residual_offset(inputs, 22.0 * (inputs + offset))
+    assert residual == pytest.approx(offset, abs=1e-9)
+    assert gain == pytest.approx(22.0)
+
+
+def test_residual_offset_in_both_orders():
+    inputs = np.array([-1.2e-3, 1.3e-3])
+    residual, _ = measure.residual_offset(inputs, 22.0 * (inputs + 0.4e-3))
+    assert residual == pytest.approx(0.4e-3, abs=1e-9)
+
+
+def test_residual_offset_refuses_bad_comparisons():
+    with pytest.raises(MeasureError, match="too little"):
+        measure.residual_offset([1e-3, 1e-3], [0.02, 0.02])
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.residual_offset([1e-3, -1e-3], [-0.02, 0.02])
+    with pytest.raises(MeasureError, match="two or more"):
+        measure.residual_offset([1e-3], [0.02])

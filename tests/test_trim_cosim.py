@@ -97,7 +97,8 @@ def test_codes_and_residues():
     assert values["residue_lsb"] == pytest.approx(0.05, abs=1e-9)
     assert values["settle_drift_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert values["decisions_against_sign"] == 0
-
+    assert values["codes_matching_tester"] == 3
+    assert values["cells_searched"] == 3
 
 
 def test_edge_codes():
@@ -134,6 +135,22 @@ def test_worst_az_residual_in_both_orders():
         rec, searches = record((16, 16, 16), (0.0, 0.0, 0.0), az_offsets=offsets)
         values, _ = trim_cosim.figures(rec, searches, DVDD)
         assert values["az_residual_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_tester_parts_from_a_cell_beyond_half_a_step():
+    # cell 7 sits 1.5 trim steps above code 9, so the tester keeps fewer bits
+    rec, searches = record((21, 9, 30), (0.0, 0.1875, 0.0))
+    values, _ = trim_cosim.figures(rec, searches, DVDD)
+    assert values["codes_matching_tester"] == 2
+    assert values["decisions_against_tester_beyond_offset"] == 1
+
+
+def test_tester_margin_known_answer():
+    # 2 kohm each side, cell 1 uA below the reference, 0.3 mV of residual
+    cell = np.array([160e-6, 161e-6])
+    reference = np.array([161e-6, 161e-6])
+    margins = trim_cosim.tester_margins(cell * 2e3, reference * 2e3, cell, reference, 0.3e-3)
+    assert margins == pytest.approx([2.3e-3, 0.3e-3], abs=1e-9)
 
 
 def test_search_length():

@@ -248,3 +248,66 @@ def residue_lsb(cell_current, reference, lsb):
     if not lsb > 0:
         raise MeasureError(f"LSB {lsb!r} must be positive")
     return (cell_current - reference) / lsb
+
+
+# ------------------------------------------------------------------------------
+# Tester trim from cell currents
+# ------------------------------------------------------------------------------
+
+def chain_weights(chain, levels, bits=TRIM_BITS):
+    """Level at code 0 and the weight of each trim bit, from a descending chain.
+
+    chain starts at the code with every bit set, clears exactly one bit a step
+    and ends at 0; levels holds the cell's level at each code of it.
+    """
+    chain = [int(code) for code in chain]
+    levels = np.asarray(levels, float)
+    if len(chain) != bits + 1 or levels.shape != (bits + 1,):
+        raise MeasureError(f"a chain of {bits} bits needs {bits + 1} codes and levels, got {len(chain)} and {levels.size}")
+    if chain[0] != (1 << bits) - 1 or chain[-1] != 0:
+        raise MeasureError(f"chain {chain} must run from {(1 << bits) - 1} to 0")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("a chain level is not finite")
+    weights = np.zeros(bits)
+    for (before, after), (high, low) in zip(zip(chain, chain[1:]), zip(levels, levels[1:])):
+        cleared = before ^ after
+        if after & ~before or cleared & (cleared - 1):
+            raise MeasureError(f"chain step {before} to {after} does not clear exactly one bit")
+        weights[cleared.bit_length() - 1] = high - low
+    return float(levels[-1]), weights
+
+
+def code_levels(base, weights):
+    """Level of every trim code from its level at code 0 and its bit weights."""
+    codes = np.arange(1 << len(weights))
+    bits = (codes[:, None] >> np.arange(len(weights))) & 1
+    return base + bits @ np.asarray(weights, float)
+
+
+def tester_code(levels, threshold):
+    """The search on computed levels: a trial bit is kept while the level is below threshold."""
+    levels = np.asarray(levels, float)
+    if levels.size != 1 << TRIM_BITS or not np.all(np.isfinite(levels)) or not math.isfinite(threshold):
+        raise MeasureError(f"tester search needs {1 << TRIM_BITS} finite levels and a finite threshold")
+    return binary_search(lambda code: levels[code] < threshold)
+
+
+def residual_offset(inputs, outputs):
+    """Input-referred offset left after auto-zero at the last of two or more comparisons.
+
+    inputs are the sense differences and outputs the preamp outputs at each
+    comparison. The last two inputs must differ, which gives the gain.
+    Returns (offset, gain); a positive offset makes the cell read smaller.
+    """
+    inputs = np.asarray(inputs, float)
+    outputs = np.asarray(outputs, float)
+    if inputs.size < 2 or inputs.shape != outputs.shape:
+        raise MeasureError("residual offset needs two or more comparisons with an output each")
+    step = inputs[-1] - inputs[-2]
+    if abs(step) < 1e-5:
+        raise MeasureError(f"the last two comparisons differ by {step * 1e3:.4f} mV at the sense nodes, "
+                           "too little to take the preamp gain from")
+    gain = (outputs[-1] - outputs[-2]) / step
+    if not gain > 0:
+        raise MeasureError(f"preamp gain {gain:.3g} from the last two comparisons is not positive")
+    return float(outputs[-1] / gain - inputs[-1]), float(gain)
