@@ -2,18 +2,10 @@
 # ==============================================================================
 # static_linearity.py  Tester trim at 27 C, then the held-code sweep
 # ==============================================================================
-"""Trims every unary cell the way the production tester does, then holds the
-codes and converts the sweep codes at the corner's own supply and temperature.
-
-Both transients run in one ngspice session, so the mismatch sample of the
+"""Both transients run in one ngspice session, so the mismatch sample of the
 trim is the sample of the sweep. Every tester pin follows a schedule written
-before the run, and no transient is stopped or resumed. The first transient,
-at 27 C and 1.20 V, reads every cell's cascode current against the reference
-cells at six trim codes, then auto-zeroes the preamp and compares one cell
-twice for its residual offset and the sense resistor values. The decisions
-are computed from those figures. The second transient, at the corner, holds
-the codes and converts the codes that fix every cell's weight and a set of
-check codes, each long enough to settle.
+before the run, because a transient stopped and resumed from Python ends
+with a time step too small at the iref pin.
 """
 
 import json
@@ -52,9 +44,10 @@ COMPARATOR_OFFSET_SENSE = 2.1e-3
 # ------------------------------------------------------------------------------
 # Trim schedule
 # ------------------------------------------------------------------------------
-# Every cell starts at code 31 and drops one trim bit a phase. A bit that is
-# turned on charges its gate from vbn, which only iref refills (about 1.5 us),
-# so the chain never turns a bit on in more than one cell at a time.
+# Every cell starts at code 31 and drops one trim bit a phase, and the cascode
+# currents of all cells are read together against the reference cells. No
+# bit is turned on, because a gate that is turned on charges from vbn, which
+# only iref refills (about 1.5 us).
 CHAIN = (31, 30, 28, 24, 16, 0)
 CHAIN_NS = 40.0
 START_NS = 20.0
@@ -291,10 +284,11 @@ def trim(record, reads, supply=TRIM_SUPPLY):
     levels = [measure.code_levels(*measure.chain_weights(CHAIN, late[k])) for k in range(UNARY)]
     offsets = {"preamp": residual, "plus": residual + COMPARATOR_OFFSET_SENSE,
                "minus": residual - COMPARATOR_OFFSET_SENSE, "ideal": 0.0}
-    codes, visited = {}, []
+    codes, visited, thresholds = {}, [], {}
     for name, offset in offsets.items():
-        threshold = (ohms_b * (1 + half) + offset / unit) / ohms_a
-        codes[name] = [measure.tester_code(levels[k], threshold) for k in range(UNARY)]
+        thresholds[name] = (ohms_b * (1 + half) + offset / unit) / ohms_a
+        codes[name] = [measure.tester_code(levels[k], thresholds[name]) for k in range(UNARY)]
+    codes["nearest"] = [int(np.argmin(np.abs(levels[k] - 1))) for k in range(UNARY)]
     for k in range(UNARY):
         trial = 0
         for bit in reversed(range(TRIM_BITS)):
@@ -324,6 +318,8 @@ def trim(record, reads, supply=TRIM_SUPPLY):
             "preamp_common_mode_min_v": float(common_mode.min()),
             "preamp_common_mode_max_v": float(common_mode.max()),
             "codes_differing_from_ideal": sum(a != b for a, b in zip(codes["preamp"], codes["ideal"])),
+            "codes_not_nearest": sum(a != b for a, b in zip(codes["preamp"], codes["nearest"])),
+            "rounding_point_lsb": (thresholds["preamp"] - 1) * UNARY_LSB,
         },
     }
 
@@ -384,6 +380,7 @@ def transfer(weights, checks, trimmed):
     variants = {name: linearity(shifted(outputs, levels, codes["preamp"], codes[name], lsb))
                 for name in ("preamp", "plus", "minus")}
     untrimmed = linearity(shifted(outputs, levels, codes["preamp"], [NOMINAL_CODE] * UNARY, lsb))
+    nearest = linearity(shifted(outputs, levels, codes["preamp"], codes["nearest"], lsb))
     unary = np.diff([weights[0]] + [weights[16 * m] for m in range(1, 16)]) / lsb
     return {
         "inl_lsb": max(v["inl"] for v in variants.values()) + superposition,
@@ -391,6 +388,7 @@ def transfer(weights, checks, trimmed):
         "inl_untrimmed_lsb": untrimmed["inl"] + superposition,
         "dnl_untrimmed_lsb": untrimmed["dnl"] + superposition,
         "inl_preamp_only_lsb": variants["preamp"]["inl"] + superposition,
+        "inl_nearest_codes_lsb": nearest["inl"] + superposition,
         "superposition_error_lsb": superposition,
     }, errors, outputs, unary
 
@@ -516,7 +514,7 @@ def main():
          "unary_weights_lsb": list(unary), "outputs": list(outputs), "figures": figures,
          "fresh": fresh, "in_session": in_session}, indent=1))
 
-    for name in ("preamp", "plus", "minus", "ideal"):
+    for name in ("preamp", "plus", "minus", "ideal", "nearest"):
         print(f"trim codes {name}: " + " ".join(map(str, trimmed["codes"][name])))
     for cell, residue in enumerate(trimmed["residues"]):
         print(f"cell{cell}_residue_lsb = {residue:.6g}")

@@ -61,13 +61,17 @@ is not built yet the row says so, and the item is in ``signoff/pending``.
      - An ideal comparator in the tester accepts other codes than the
        product's preamp and comparator would.
      - major
-     - ``static_linearity`` decides with the transistor preamp through its
-       auto-zero. An operating point of the core costs about 2,000 Newton
-       iterations, so the auto-zero and compare points are the ends of
-       phases of one transient, and the decision is their difference.
-     - ``static_linearity`` prints the preamp codes, the ideal-sign codes
-       and ``codes_differing_from_ideal``. The comparator latch itself is
-       judged by ``trim_cosim``.
+     - ``static_linearity`` computes each decision from the transistor
+       currents of the cell and the reference cells, the measured sense
+       resistor values and the preamp's residual offset after auto-zero,
+       measured in the same run through the transistor preamp.
+       ``trim_cosim``, which runs the product's search with the transistor
+       preamp and comparator, checks that the tester method reaches the
+       same codes from the currents of its own session.
+     - ``static_linearity`` prints the preamp codes, the ideal-sign codes,
+       ``codes_differing_from_ideal`` and ``preamp_residual_mv``.
+       ``trim_cosim`` prints ``codes_matching_tester`` out of
+       ``cells_searched``.
    * - R6
      - The CI run time did not add up (47 to 73 minutes on 8 cores).
      - major
@@ -98,12 +102,12 @@ is not built yet the row says so, and the item is in ``signoff/pending``.
        alone. A 2.5 mV offset at the sense nodes moves the endpoint INL by
        0.11 LSB (0.88 e for a common error e).
      - major
-     - ``static_linearity`` repeats each search on the same transistor
-       comparisons with the comparator's three-sigma offset (2.1 mV at the
-       sense nodes, from the fast corner) of either sign, trying further
-       codes where a search needs them. The INL of each of those code sets
-       is the measured transfer curve shifted by each changed cell's own
-       measured trim step, and ``inl_lsb`` is the worst of the three. The
+     - ``static_linearity`` repeats each search with the comparator's
+       three-sigma offset (2.1 mV at the sense nodes, from the fast corner)
+       of either sign added to the preamp's residual offset. The INL of each
+       of those code sets is the measured transfer curve shifted by each
+       changed cell's own computed current, and ``inl_lsb`` is the worst of
+       the three plus the superposition error of the curve. The
        plan's common-offset term stays at 0.05 LSB in its own text, which
        is locked. By the case's formula it is 0.88 e, about 0.09 LSB for the
        budgeted comparator and resistor offsets, and the INL row carries it.

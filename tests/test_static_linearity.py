@@ -83,6 +83,8 @@ def test_codes_residues_and_figures():
     assert figures["half_step_lsb"] == pytest.approx(HALF / UNIT * 16, rel=1e-6)
     assert figures["parked_current_lsb"] == pytest.approx(4e-9 / 10e-6, rel=1e-3)
     assert figures["codes_differing_from_ideal"] == 0
+    assert figures["codes_not_nearest"] == 0
+    assert figures["rounding_point_lsb"] == pytest.approx(HALF / UNIT * 16, rel=1e-6)
 
 
 @pytest.mark.parametrize("residual, preamp, plus, minus", [(1e-3, 17, 18, 16), (-1e-3, 16, 17, 15)])
@@ -96,6 +98,16 @@ def test_offsets_move_a_close_decision(residual, preamp, plus, minus):
     assert result["codes"]["plus"][3] == plus
     assert result["codes"]["minus"][3] == minus
     assert result["figures"]["codes_differing_from_ideal"] == int(preamp != 16)
+
+
+def test_offset_rounds_a_cell_away_from_its_nearest_code():
+    # cell 3 at code 17 sits 0.14 of a step above the reference, 0.9 mV below the threshold
+    record, reads = trim_record({3: -0.9e-3}, residual=-1e-3)
+    result = bench.trim(record, reads)
+    assert result["codes"]["nearest"][3] == 17
+    assert result["codes"]["preamp"][3] == 16
+    assert result["figures"]["codes_not_nearest"] == 1
+    assert result["figures"]["rounding_point_lsb"] == pytest.approx((HALF - 1e-3 / OHMS) / UNIT * 16, rel=1e-6)
 
 
 def test_common_sag_cancels():
@@ -131,7 +143,7 @@ def curve(unary_errors):
 
 def trimmed_at(codes):
     levels = [list(1 + (np.arange(32) - 16) * STEP / UNIT) for _ in range(bench.UNARY)]
-    return {"codes": {name: list(codes) for name in ("preamp", "plus", "minus")}, "levels": levels}
+    return {"codes": {name: list(codes) for name in ("preamp", "plus", "minus", "nearest")}, "levels": levels}
 
 
 @pytest.mark.parametrize("first, second", [(0.1, -0.04), (-0.04, 0.1)])
