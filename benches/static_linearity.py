@@ -49,7 +49,7 @@ COMPARATOR_OFFSET_SENSE = 2.1e-3
 # bit is turned on, because a gate that is turned on charges from vbn, which
 # only iref refills (about 1.5 us).
 CHAIN = (31, 30, 28, 24, 16, 0)
-CHAIN_NS = 40.0
+CHAIN_NS = 25.0
 START_NS = 20.0
 SETTLE_CHECK_NS = 10.0
 
@@ -467,7 +467,9 @@ def main():
         gate(session, trim_pins, TRIM_SUPPLY)
         session.command(f"option reltol={TRIM_RELTOL:g}")
         session.command(f"tran {TRAN_STEP_NS:g}n {trim_stop:.3f}n 0 {MAX_STEP_NS:g}n")
-        trimmed = trim(record_of(session, names), trim_reads)
+        trim_record = record_of(session, names)
+        np.savez_compressed(folder / "static_linearity_trim.npz", **trim_record)
+        trimmed = trim(trim_record, trim_reads)
         (folder / "static_linearity_trim.json").write_text(json.dumps(trimmed, indent=1))
         trim_cpu = time.process_time() - started
         print(f"trim transient done, {trim_cpu:.0f} s", file=sys.stderr, flush=True)
@@ -483,6 +485,7 @@ def main():
         session.command(f"option reltol={SWEEP_RELTOL:g}")
         session.command(f"tran {TRAN_STEP_NS:g}n {sweep_stop:.3f}n 0 {MAX_STEP_NS:g}n")
         record = record_of(session, names)
+        np.savez_compressed(folder / "static_linearity_sweep.npz", **record)
         print(f"sweep transient done, {time.process_time() - started:.0f} s", file=sys.stderr, flush=True)
     finally:
         session.flush()

@@ -410,10 +410,12 @@ def main():
     values["cpu_s"] = cpu
 
     for result in results:
-        for index, (difference, sense, output, kept) in enumerate(result["decisions"]):
+        for index, ((difference, sense, output, kept), margin) in enumerate(zip(result["decisions"],
+                                                                               result["tester_margins"])):
             print(f"cell {result['cell']} decision {index}: cell less reference and half step "
                   f"{difference * 1e6:+.3f} uA, sense_a - sense_b {sense * 1e3:+.3f} mV, "
-                  f"preamp {output * 1e3:+.3f} mV, {'kept' if kept else 'cleared'}")
+                  f"preamp {output * 1e3:+.3f} mV, {'kept' if kept else 'cleared'}, "
+                  f"tester margin {margin * 1e3:+.3f} mV")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
