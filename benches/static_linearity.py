@@ -11,6 +11,7 @@ with a time step too small at the iref pin.
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -229,8 +230,6 @@ def hold(session, pin, level):
     session.command(f"alter vh_{pin} dc={level:g}")
 
 
-
-
 # ------------------------------------------------------------------------------
 # Trim from the first transient
 # ------------------------------------------------------------------------------
@@ -400,8 +399,8 @@ def transfer(weights, checks, trimmed):
 def fresh_point(folder, text, names):
     """Operating point of the same deck in a new ngspice run: name to value."""
     path = folder / "static_linearity_fresh.sp"
-    path.write_text(text.replace(".end\n", f".control\noption reltol={SWEEP_RELTOL:g}\nop\n" + "".join(f"print {name}\n" for _, name in names)
-                                 + ".endc\n.end\n"))
+    control = [".control", f"option reltol={SWEEP_RELTOL:g}", "op"] + [f"print {name}" for _, name in names]
+    path.write_text(text.replace(".end\n", "\n".join(control + [".endc", ".end"]) + "\n"))
     log = folder / "static_linearity_fresh.log"
     with open(log, "w") as stream:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
@@ -534,7 +533,6 @@ def main():
 
 
 def child_cpu():
-    import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 

@@ -13,6 +13,9 @@ that tried it. Every code except 0 is tried once, a whole decision after it
 was applied. The residue is read again one cycle earlier to show it had
 settled. After the search, in data mode, the cell is also compared with the
 binary segment scaled to 16 LSB, because the spare unit is idle there.
+Every decision is also taken the way the tester method of static_linearity
+takes it, from the currents of the same comparison, and the cells whose
+on-chip code that method reaches are counted.
 """
 
 import os
