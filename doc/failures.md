@@ -146,7 +146,7 @@ Eight nanoseconds of the whole circuit took 194 s at slow against 45 s at typica
 The tester procedure of static_linearity runs its trim phases as one transient, stopped, changed with alter and resumed from Python. At typical and fast every mismatch sample stopped within the first microsecond with a time step too small at the iref pin, on the first step after a resume or in a quiet phase. A 1 pF capacitance at the pin, reltol 1e-4, an iteration limit of 50 at each time point, pins moved in four smaller steps and 10 pF on vbc each moved the point of failure but did not remove it. At slow the trim runs through (146 phases, 623 s), but three of four samples then stop at the check of the switch gates, where the off gates sit 0.18 V above vl 0.95 ns after the clock. Running each decision as its own short transient from the operating point at its trial code avoided the stop but took about 100 s a cell, too slow for 12 runs in CI. The tester procedure now runs without stopping (4.6).
 
 ### 4.6 Tester decisions from cell currents
-Every tester pin of static_linearity now follows a PWL schedule written before the run, and the session runs two transients that are never stopped: the trim at 27 C and 1.20 V, then the sweep at the corner. Each pin is its schedule through a VCVS, whose gain is altered between the transients, in series with a DC hold source that carries the trim codes in the sweep. The trim transient reads the cascode current of all 15 unary cells against the parked binary cells and spare unit at the six codes of a descending chain (31, 30, 28, 24, 16, 0), which only turns trim bits off and so draws no gate charge from vbn. One parked cell is then compared twice through the preamp, one trim step apart, which gives the preamp's residual offset after auto-zero, its gain and both sense resistor values. The decisions are computed from those figures with the search of the sequencer. All 12 runs of the first set went through, at about 4.5 CPU minutes each.
+Every tester pin of static_linearity now follows a PWL schedule written before the run, and the session runs two transients that are never stopped: the trim at 27 C and 1.20 V, then the sweep at the corner. Each pin is its schedule through a VCVS, whose gain is altered between the transients, in series with a DC hold source that carries the trim codes in the sweep. The trim transient reads the cascode current of all 15 unary cells against the parked binary cells and spare unit at the six codes of a descending chain (31, 30, 28, 24, 16, 0), which only turns trim bits off and so draws no gate charge from vbn. One parked cell is then compared twice through the preamp, one trim step apart, which gives the preamp's residual offset after auto-zero, its gain and both sense resistor values. The decisions are computed from those figures with the search of the sequencer. All 12 runs at the three corners went through, at 4.1 to 5.6 CPU minutes each.
 
 ### 4.7 Latch drivers metastable at the operating point
 The .nodeset of the holding latches is dropped by the gmin stepping that every operating point of the core needs. Both slave nodes of every driver sat at 0.62 V, every switch gate at 1.15 V and every unary cell split its current between outp and outn during the trim. The latches are now set with .ic, which holds them through the operating point.
@@ -155,5 +155,5 @@ The .nodeset of the holding latches is dropped by the gmin stepping that every o
 The code sweep clocked a new code every 2 ns and read it 0.95 ns after its switching edge, inside the 2.9 ns settling of the previous step, so the superposition of cell weights missed the converted codes by 0.24 LSB and the off switch gates still sat 0.18 V above vl at slow. Each code is now held 9 ns and read 7.9 ns after its clock edge, and again 3 ns earlier. The two reads agree within 0.01 LSB, and the superposition misses ten check codes spread over the range by at most 0.01 LSB.
 
 ### 4.9 Trim can leave INL worse than untrimmed
-On the schematic the 14 units of a cell give it a spread of about 0.03 LSB, against a trim step of 0.12 to 0.13 LSB, so the search can only help a cell beyond half a step and otherwise leaves a residue of up to half a step. The search also rounds low. At slow the half-step source gives 0.057 LSB, against half of the 0.13 LSB step from code 15 to code 16, and the sense pair mismatch (0.06% to 0.11%) and the preamp's residual offset (-0.11 mV) take another 0.014 to 0.023 LSB, so the search keeps a code only while the cell sits less than 0.034 to 0.043 LSB above the reference. In slow sample 1 two cells 0.043 and 0.058 LSB above the reference at code 16 ended at code 15, 0.08 to 0.09 LSB below it, and INL with the preamp codes read 0.14 LSB against 0.10 LSB untrimmed. In slow sample 2 the same rounding took it from 0.16 to 0.10 LSB. The earlier reading of 0.75 LSB after trim against 0.60 LSB before also carried the reading error of 4.8, and its figure after trim was the worst of the comparator offset variants, which the untrimmed figure was not. static_linearity prints the rounding point (`rounding_point_lsb`), the cells left off their nearest code (`codes_not_nearest`) and the INL at the nearest codes (`inl_nearest_codes_lsb`). A half-step source that tracks half of bit 0 at every corner would remove the first part of the bias. The comparator's three-sigma offset (2.1 mV, 0.095 LSB) moves the rounding point by more than half a step, which is why every cell moves one code in the offset variants.
+On the schematic the 14 units of a cell give it a spread of about 0.03 LSB, against a trim step of 0.12 to 0.13 LSB, so the search can only help a cell beyond half a step and otherwise leaves a residue of up to half a step. The search also rounds off centre. A code is kept while the cell sits less than the rounding point above the reference, and in the 12 runs that point lay between 0.034 and 0.090 LSB, against half a step (about 0.065 LSB at the step from code 15 to code 16). The half-step source gives 0.057 to 0.059 LSB at slow and 0.063 to 0.066 LSB at fast, and the sense pair mismatch (up to 0.11%) and the preamp's residual offset (-0.07 to -0.15 mV) move the point by up to 0.03 LSB either way. Between 0 and 4 cells a run end off their nearest code. In slow sample 1 two cells 0.043 and 0.058 LSB above the reference at code 16 ended at code 15, 0.08 to 0.09 LSB below it, and INL with the preamp codes read 0.14 LSB against 0.10 LSB untrimmed. In slow sample 2 the same rounding took it from 0.16 to 0.10 LSB. The earlier reading of 0.75 LSB after trim against 0.60 LSB before also carried the reading error of 4.8, and its figure after trim was the worst of the comparator offset variants, which the untrimmed figure was not. static_linearity prints the rounding point (`rounding_point_lsb`), the cells left off their nearest code (`codes_not_nearest`) and the INL at the nearest codes (`inl_nearest_codes_lsb`). A half-step source that tracks half of bit 0 at every corner would remove the part of the bias that follows the corner, and a closer sense pair the part that follows the sample. No circuit was changed for it, because INL stays within 0.21 LSB. The comparator's three-sigma offset (2.1 mV, 0.095 LSB) moves the rounding point by more than half a step, which is why most cells move one code in the offset variants.
 

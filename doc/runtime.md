@@ -44,6 +44,27 @@ Every bench run is one ngspice thread. The table gives the CPU time of each run 
 Total CPU time of the runs: 153 minutes, 12 runs not measured.
 Wall time of the whole sign-off on 8 cores: 29 minutes.
 
+### 1.1 static_linearity with the reworked tester procedure
+
+The tester procedure of static_linearity was reworked after that sign-off (doc/failures.md 4.6), and its 12 runs were repeated alone with `signoff sim signoff/zantrel.toml static_linearity --corner NAME --samples 4 -j 1` on commit 0fc644d (slow samples 1 and 2 on commit 42787b3). Other runs shared the 8 cores at the same time. The trim column is the CPU time up to the end of the trim transient, and the total includes the sweep and the fresh operating point at the corner.
+
+| Bench | Run | Trim CPU minutes | CPU minutes | Budget | |
+|---|---|---|---|---|---|
+| static_linearity | slow_sample_1 | 1.8 | 5.0 | 3 | over |
+| static_linearity | slow_sample_2 | 1.5 | 4.7 | 3 | over |
+| static_linearity | slow_sample_3 | 1.6 | 5.2 | 3 | over |
+| static_linearity | slow_sample_4 | 1.6 | 5.0 | 3 | over |
+| static_linearity | typical_sample_1 | 1.5 | 4.7 | 3 | over |
+| static_linearity | typical_sample_2 | 1.7 | 5.6 | 3 | over |
+| static_linearity | typical_sample_3 | 1.6 | 4.9 | 3 | over |
+| static_linearity | typical_sample_4 | 1.7 | 4.9 | 3 | over |
+| static_linearity | fast_sample_1 | 1.6 | 4.1 | 3 | over |
+| static_linearity | fast_sample_2 | 1.4 | 4.1 | 3 | over |
+| static_linearity | fast_sample_3 | 1.8 | 4.8 | 3 | over |
+| static_linearity | fast_sample_4 | 1.4 | 4.3 | 3 | over |
+
+The 12 runs took 57 CPU minutes in all.
+
 ## 2 Against the budget
 
 The plan budgets 299 CPU minutes for every row at three corners, faults included, and aims at 30 minutes on 8 cores. The whole sign-off took 29 minutes of wall time, of which 28 are the spec check, with 199 CPU minutes used in all (`time` of `.ci/run`). The `.ci/run` of commit 3c33940 on a clean clone, with the same runs, took 25 minutes in all. The following runs are over their budget, and each has its reason.
@@ -52,7 +73,7 @@ The plan budgets 299 CPU minutes for every row at three corners, faults included
 |---|---|---|
 | dac_function | up to 20% | 60 ns of about 2,300 PSP devices take about 3,900 time points; the decoder alone is 994 transistors |
 | ripple_digital | up to 9% | 140 ns of the whole circuit with the data clock running |
-| static_linearity | 3.5 times (slow sample 1) | the tester's trim takes 146 phases of a stopped and resumed transient, about 25 s a cell |
+| static_linearity | 1.4 to 1.9 times | two transients of the whole analog core, 275 ns of trim and 330 ns of held codes, of which the 34 codes of the sweep take about 60% |
 | step_response | 1% at fast | 10.6 ns of the whole circuit at a 5 ps step limit |
 
-The static_linearity runs that stopped early (doc/failures.md 4.5) cost little, so a full set of 12 runs at 10 minutes each would add about 100 CPU minutes and bring the whole sign-off to about 40 minutes on 8 cores.
+The static_linearity runs that stopped early in that sign-off (doc/failures.md 4.5) cost little. The 12 runs of section 1.1 take 57 CPU minutes against 36 in the plan, which adds about 7 minutes to the whole sign-off on 8 cores.
