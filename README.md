@@ -40,7 +40,7 @@ The figures below come from two whole sign-off runs on 8 cores, `signoff run sig
 | sfdr, sfdr_stretch, model_agreement | 52 dBc, 58 dBc, 0.15 LSB | no model yet | | open |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | no logic flow yet | | open |
 
-The inl, dnl and inl_untrimmed rows come from later runs of that bench alone, `signoff sim signoff/zantrel.toml static_linearity --corner NAME --samples 4` at each corner on commit 0fc644d (slow samples 1 and 2 on commit 42787b3, which differs only in how the fresh-run deck is written). The inl and dnl figures are the worst of the three code sets of the comparator offset (the preamp codes, and the codes with 2.1 mV of comparator offset of either sign) plus the superposition error of the transfer curve, which is at most 0.01 LSB. With the preamp codes alone INL is 0.09 to 0.14 LSB. Each run takes 4.1 to 5.6 CPU minutes (`doc/runtime.md`). Trim moves few codes on the schematic, and can leave INL worse than untrimmed, because a cell's spread (about 0.03 LSB) is well below a trim step (doc/failures.md 4.9).
+The inl, dnl and inl_untrimmed rows come from later runs of that bench alone, `signoff sim signoff/zantrel.toml static_linearity --corner NAME --samples 4` at each corner on commit 0fc644d (slow sample 2 on commit 42787b3, whose static_linearity differs only in how the fresh-run deck is written). The inl and dnl figures are the worst of the three code sets of the comparator offset (the preamp codes, and the codes with 2.1 mV of comparator offset of either sign) plus the superposition error of the transfer curve, which is at most 0.01 LSB. With the preamp codes alone INL is 0.09 to 0.14 LSB. Each run takes 4.1 to 5.6 CPU minutes (`doc/runtime.md`). Trim moves few codes on the schematic, and can leave INL worse than untrimmed, because a cell's spread (about 0.03 LSB) is well below a trim step (doc/failures.md 4.9).
 
 The runs also printed figures that the design review asked for. The current of the parked cells reaching the outputs during a comparison is below 1e-7 LSB (static_linearity and trim_cosim, against 0.01 LSB). In trim_cosim the preamp's input common mode spans 0.73 V at slow to 1.04 V at fast, inside its 0.69 V to 1.07 V range, and in static_linearity it spans 0.83 V to 0.92 V over every computed comparison. The preamp and ideal-sign trim codes differ in at most two cells of a run. After the change from 27 C to the corner's temperature in one session, vbn and the current of cell 0 agree with a fresh run at the corner within 0.04%. In trim_cosim the on-chip search reaches the codes of the tester method in TC_MATCH. Under DVDD ripple the switching instants of cell 7 and of the 8-LSB cell move by at most 0.62 ps over a ripple period, against the 30 ps budget. The CPU time of every run is in `doc/runtime.md`.
 

@@ -46,7 +46,7 @@ Wall time of the whole sign-off on 8 cores: 29 minutes.
 
 ### 1.1 static_linearity with the reworked tester procedure
 
-The tester procedure of static_linearity was reworked after that sign-off (doc/failures.md 4.6), and its 12 runs were repeated alone with `signoff sim signoff/zantrel.toml static_linearity --corner NAME --samples 4 -j 1` on commit 0fc644d (slow samples 1 and 2 on commit 42787b3). Other runs shared the 8 cores at the same time. The trim column is the CPU time up to the end of the trim transient, and the total includes the sweep and the fresh operating point at the corner.
+The tester procedure of static_linearity was reworked after that sign-off (doc/failures.md 4.6), and its 12 runs were repeated alone with `signoff sim signoff/zantrel.toml static_linearity --corner NAME --samples 4 -j 1` on commit 0fc644d (slow sample 2 on commit 42787b3). Other runs shared the 8 cores at the same time. The trim column is the CPU time up to the end of the trim transient, and the total includes the sweep and the fresh operating point at the corner.
 
 | Bench | Run | Trim CPU minutes | CPU minutes | Budget | |
 |---|---|---|---|---|---|
