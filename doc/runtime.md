@@ -63,7 +63,7 @@ The tester procedure of static_linearity was reworked after that sign-off (doc/f
 | static_linearity | fast_sample_3 | 1.8 | 4.8 | 3 | over |
 | static_linearity | fast_sample_4 | 1.4 | 4.3 | 3 | over |
 
-The 12 runs took 57 CPU minutes in all.
+The 12 runs took 57 CPU minutes in all. The CPU time rises with the load on the shared cores: the typical run without mismatch took 4.4 CPU minutes on a quieter machine, and trim_cosim runs of the same period took 7.5 to 8.5 CPU minutes with the deck that took 4.6 to 5.5 in the sign-off.
 
 ## 2 Against the budget
 
