@@ -36,11 +36,12 @@ UNARY_LSB = 16
 GATE_MARGIN = 0.15
 EDGE_NS = 0.05
 
-# Comparator latch offset, three sigma, referred to the sense nodes. The
-# comparator bench gives 4.7 mV sigma at typical (10 fixed-seed samples) and
-# about 10 mV at fast (3 samples), and the gain from the sense nodes to the
-# comparator is 14 at fast, its lowest, so the fast corner sets the value.
-COMPARATOR_OFFSET_SENSE = 2.1e-3
+# Comparator offset, three sigma, referred to the sense nodes. cal_offset
+# gives the preamp and comparator threshold within -0.34 mV to +0.44 mV at
+# three sigma over 10 fixed-seed samples at each corner (doc/budgets.md), and
+# the widest end is taken for both signs. The preamp's own residual is
+# measured in the run as well, so this counts it twice.
+COMPARATOR_OFFSET_SENSE = 0.44e-3
 
 # ------------------------------------------------------------------------------
 # Trim schedule

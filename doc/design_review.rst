@@ -153,6 +153,50 @@ its failing case, the fix at its cause, and the figure or test that shows it.
      - ``tests/test_bench_figures.py``: a 0.45 LSB disturbance peaking at
        9.55 ns leaves the settle time of a 40 ps step unchanged (the old
        reading moved it by 92 ps), and a 1 LSB one sets it.
+   * - D5
+     - ``static_linearity`` stopped in 11 of 12 runs: its tester transient,
+       stopped and resumed from Python, failed with a time step too small at
+       the iref pin (typical, fast) or at the gate check (slow), so the main
+       figure was unmeasured.
+     - blocking
+     - Every tester pin follows a schedule written before the run, and the
+       session runs two transients that are never stopped. The trim
+       transient reads every cell's current against the binary cells and
+       the spare unit at once, and the decisions are computed from those
+       currents, the measured sense resistors, the preamp's residual offset
+       after auto-zero and the comparator's three-sigma offset of either
+       sign.
+     - ``static_linearity`` gives a figure in all 12 runs, 4.1 to 5.6 CPU
+       minutes each (``doc/runtime.md``). ``trim_cosim`` prints
+       ``codes_matching_tester``: the on-chip search reached the tester's
+       code in 3 of 3 cells in all six runs.
+   * - D6
+     - The one finished run read INL 0.75 LSB after trim against 0.60 LSB
+       before, with a superposition error of 0.24 LSB.
+     - major
+     - Codes were read 0.95 ns after their edge, inside the settling, and the
+       latch drivers started metastable (``.nodeset`` is dropped by gmin
+       stepping, so ``.ic`` is used). Each code is now held 9 ns and read
+       twice, 3 ns apart. The superposition error is added to INL and DNL.
+       The comparison was unequal too: the figure after trim was the worst
+       of the offset variants and the one before was not. On the schematic a
+       cell spreads by about 0.03 LSB against a trim step of 0.12 LSB, so
+       trim can leave INL a little worse by rounding (``doc/failures.md``
+       4.9).
+     - ``static_linearity`` prints each cell's residue, the superposition
+       error at 10 codes (at most 0.010 LSB), the two reads of each code (at
+       most 0.009 LSB apart), ``rounding_point_lsb``, ``codes_not_nearest``
+       and ``inl_nearest_codes_lsb``.
+   * - D7
+     - The temperature change inside one ngspice session was not shown to
+       act on the PSP devices.
+     - major
+     - After the change to the corner's temperature the bench compares vbn
+       and the current of cell 0 with a fresh ngspice run of the same deck
+       at that temperature, and fails beyond 0.1%.
+     - ``static_linearity`` prints ``temperature_check_vbn_pct`` and
+       ``temperature_check_cell_pct``; the session
+       and the fresh run agree within 0.04% in all 12 runs.
    * - D8
      - The comparator's PMOS pair sat at the vssa clamp level with about
        1 V of overdrive at fast, so the latch mismatch reached the input
