@@ -274,18 +274,20 @@ def search_figures(record, search, dvdd):
     sense_reference = sense_unit + current(record, ["halfon_spare"], compare)
     against = int(np.sum((sense_cell < sense_reference) != kept))
 
-    # Residue in trim mode at the comparison that tried the found code, and one
-    # cycle earlier to show it had settled
-    trials = [(code >> bit | 1) << bit for bit in reversed(range(TRIM_BITS))]
-    if code not in trials:
-        raise MeasureError(f"cell {cell} ended on code 0, which is never tried, so its residue cannot be read")
-    instants = compare[trials.index(code)] - np.array([PERIOD, 0.0])
-    reference = [f"cal_b{index}" for index in range(BINARY)] + ["cal_spare"]
-    residues = (current(record, [f"cal_u{cell}"], instants) - current(record, reference, instants)) / LSB_AMPS
-
     # Data mode after the search, against the binary segment scaled to 16 LSB
     binary = current(record, [f"cas_b{index}" for index in range(BINARY)], [search["read"]])
     data = (current(record, [f"cas_u{cell}"], [search["read"]]) - binary * UNARY_LSB / BINARY_LSB) / LSB_AMPS
+
+    # Residue in trim mode at the comparison that tried the found code, and one
+    # cycle earlier to show it had settled. The search never tries code 0, so
+    # a cell that ends there is read in data mode.
+    trials = [(code >> bit | 1) << bit for bit in reversed(range(TRIM_BITS))]
+    if code in trials:
+        instants = compare[trials.index(code)] - np.array([PERIOD, 0.0])
+        reference = [f"cal_b{index}" for index in range(BINARY)] + ["cal_spare"]
+        residues = (current(record, [f"cal_u{cell}"], instants) - current(record, reference, instants)) / LSB_AMPS
+    else:
+        residues = np.array([data[0], data[0]])
 
     switches = [f"swp_u{cell}", f"swn_u{cell}"]
     switches += [f"{side}_b{index}" for index in range(BINARY) for side in ("swp", "swn")]

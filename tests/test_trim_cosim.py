@@ -108,10 +108,13 @@ def test_edge_codes():
     assert values["cell7_residue_lsb"] == pytest.approx(-0.04, abs=1e-9)
 
 
-def test_code_zero_has_no_trim_mode_residue():
-    rec, searches = record((0, 1, 31), (0.0, 0.0, 0.0))
-    with pytest.raises(MeasureError, match="code 0"):
-        trim_cosim.figures(rec, searches, DVDD)
+def test_code_zero_is_read_in_data_mode():
+    # the search never tries code 0, so a cell far too strong is read after it
+    rec, searches = record((0, 1, 31), (0.05, 0.0, 0.0))
+    values, _ = trim_cosim.figures(rec, searches, DVDD)
+    assert values["cell0_code"] == 0
+    assert values["cell0_residue_lsb"] == pytest.approx(values["cell0_residue_data_lsb"])
+    assert values["cell0_residue_lsb"] == pytest.approx(0.05, abs=1e-6)
 
 
 def test_comparison_figures():
