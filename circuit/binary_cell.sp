@@ -11,7 +11,6 @@ xcas     cs       vbc   tail  vssa  sg13_lv_nmos  w=3u   l=0.5u  ng=1
 xswp     outp     swp   cs    vssa  sg13_lv_nmos  w=1u   l=0.2u  ng=1
 xswn     outn     swn   cs    vssa  sg13_lv_nmos  w=1u   l=0.2u  ng=1
 xcal     sense_b  cal   cs    vssa  sg13_lv_nmos  w=1u   l=0.2u  ng=1
-cwire    cs       vssa  1f    ; estimated wire load
 .ends binary_cell1
 
 .subckt binary_cell2 outp outn sense_b swp swn cal vbn vbc vdda vssa
@@ -21,7 +20,6 @@ xcas     cs       vbc   tail  vssa  sg13_lv_nmos  w=6u   l=0.5u  ng=2
 xswp     outp     swp   cs    vssa  sg13_lv_nmos  w=2u   l=0.2u  ng=2
 xswn     outn     swn   cs    vssa  sg13_lv_nmos  w=2u   l=0.2u  ng=2
 xcal     sense_b  cal   cs    vssa  sg13_lv_nmos  w=2u   l=0.2u  ng=2
-cwire    cs       vssa  1f    ; estimated wire load
 .ends binary_cell2
 
 .subckt binary_cell4 outp outn sense_b swp swn cal vbn vbc vdda vssa
@@ -33,7 +31,6 @@ xcas     cs       vbc   tail  vssa  sg13_lv_nmos  w=12u  l=0.5u  ng=4
 xswp     outp     swp   cs    vssa  sg13_lv_nmos  w=4u   l=0.2u  ng=4
 xswn     outn     swn   cs    vssa  sg13_lv_nmos  w=4u   l=0.2u  ng=4
 xcal     sense_b  cal   cs    vssa  sg13_lv_nmos  w=4u   l=0.2u  ng=4
-cwire    cs       vssa  2f    ; estimated wire load
 .ends binary_cell4
 
 .subckt binary_cell8 outp outn sense_b swp swn cal vbn vbc vdda vssa
@@ -49,5 +46,4 @@ xcas     cs       vbc   tail  vssa  sg13_lv_nmos  w=24u  l=0.5u  ng=8
 xswp     outp     swp   cs    vssa  sg13_lv_nmos  w=8u   l=0.2u  ng=8
 xswn     outn     swn   cs    vssa  sg13_lv_nmos  w=8u   l=0.2u  ng=8
 xcal     sense_b  cal   cs    vssa  sg13_lv_nmos  w=8u   l=0.2u  ng=8
-cwire    cs       vssa  3f    ; estimated wire load
 .ends binary_cell8

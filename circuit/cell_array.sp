@@ -54,16 +54,4 @@ xdummybottom  vssa vssa vssa vssa sg13_lv_nmos w=252u l=5.6u ng=144
 xdummyleft    vssa vssa vssa vssa sg13_lv_nmos w=224u l=5.6u ng=128
 xdummyright   vssa vssa vssa vssa sg13_lv_nmos w=224u l=5.6u ng=128
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Ideal capacitors sized for a core about 230 um on a side. They are removed
-* once the array is drawn and extracted.
-cwireoutp     outp     vssa  70f
-cwireoutn     outn     vssa  70f
-cwiresensea   sense_a  vssa  45f
-cwiresenseb   sense_b  vssa  45f
-cwirevbn      vbn      vssa  115f
-cwirevbc      vbc      vssa  115f
-
 .ends cell_array

@@ -36,6 +36,4 @@ xcal     sense_a  cal   cs    vssa  sg13_lv_nmos  w=16u  l=0.2u  ng=16
 * L 0.2 um rather than minimum because the reverse short-channel effect
 * puts Vt 0.1 V higher at 0.13 um, which costs the cs node its headroom.
 
-cwire    cs       vssa  4f    ; estimated wire load
-
 .ends unary_cell
