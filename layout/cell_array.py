@@ -305,6 +305,11 @@ def unit_places():
 def systematic_inl(places, gradient):
     """Worst INL in LSB of the DAC whose unit at (x, y) um carries
     1 + gradient(x, y). The 2 LSB of trim in each unary cell carry none."""
+    wanted = {("unary", k): UNARY_UNITS for k in range(UNARY)} | {("binary", j): 1 << j for j in range(BINARY)}
+    for owner, count in wanted.items():
+        if len(places.get(owner, ())) != count:
+            raise ValueError(f"{owner} has {len(places.get(owner, ()))} unit sites, not {count}")
+
     def total(owner):
         return sum(1.0 + gradient(x, y) for x, y in places[owner])
 
