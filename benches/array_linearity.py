@@ -60,7 +60,10 @@ def deck(header, netlist):
              f"voutp outp 0 {TRIM_SUPPLY - OUTPUT_DROP:g}",
              f"voutn outn 0 {TRIM_SUPPLY - OUTPUT_DROP:g}",
              f"vsensea sense_a 0 {TRIM_SUPPLY - SENSE_DROP:g}",
-             f"vsenseb sense_b 0 {TRIM_SUPPLY - SENSE_DROP:g}"]
+             f"vsenseb sense_b 0 {TRIM_SUPPLY - SENSE_DROP:g}",
+             "* Without a start near the bias levels, every point with a trim bit set",
+             "* fails direct Newton and takes gmin stepping, 9 s instead of 1 s.",
+             ".nodeset v(vbn)=0.36 v(vbc)=0.64"]
     lines += [f"v{pin} {pin} 0 0" for pin in SWITCHES + LOGIC]
     lines += ["xarray " + " ".join(PORTS) + " cell_array", ".end"]
     return "\n".join(lines) + "\n"
@@ -77,6 +80,7 @@ class Bench:
         self.session = session
         self.supply = TRIM_SUPPLY
         self.logic = TRIM_SUPPLY
+        self.levels = {}
         self.points = 0
 
     def corner(self, temp, supply, logic):
@@ -88,10 +92,11 @@ class Bench:
 
     def pins(self, high):
         """Drives every switch and logic pin, high where named in high."""
-        for pin in SWITCHES:
-            self.session.command(f"alter v{pin} dc={self.supply if pin in high else 0:g}")
-        for pin in LOGIC:
-            self.session.command(f"alter v{pin} dc={self.logic if pin in high else 0:g}")
+        for pin in SWITCHES + LOGIC:
+            level = (self.supply if pin in SWITCHES else self.logic) if pin in high else 0.0
+            if self.levels.get(pin) != level:
+                self.session.command(f"alter v{pin} dc={level:g}")
+                self.levels[pin] = level
 
     def currents(self):
         """Currents drawn from outp and sense_a, sense_b, in amperes."""
