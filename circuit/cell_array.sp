@@ -48,10 +48,13 @@ xspare   sense_b spare_cal half vbn vbc vdda vssa spare_cell
 * Dummy ring
 * ------------------------------------------------------------------------------
 * Each edge of dummy unit sites is one instance, because dummies carry no
-* current and need no mismatch of their own.
-xdummytop     vssa vssa vssa vssa sg13_lv_nmos w=252u l=5.6u ng=144
-xdummybottom  vssa vssa vssa vssa sg13_lv_nmos w=252u l=5.6u ng=144
-xdummyleft    vssa vssa vssa vssa sg13_lv_nmos w=224u l=5.6u ng=128
-xdummyright   vssa vssa vssa vssa sg13_lv_nmos w=224u l=5.6u ng=128
+* current and need no mismatch of their own. The corner sites belong to the
+* top and bottom edges. The inner instance is the one spare site inside the
+* array and the three spare rows of the half-step site.
+xdummytop     vssa vssa vssa vssa sg13_lv_nmos w=280u  l=5.6u ng=160
+xdummybottom  vssa vssa vssa vssa sg13_lv_nmos w=280u  l=5.6u ng=160
+xdummyleft    vssa vssa vssa vssa sg13_lv_nmos w=224u  l=5.6u ng=128
+xdummyright   vssa vssa vssa vssa sg13_lv_nmos w=224u  l=5.6u ng=128
+xdummyinner   vssa vssa vssa vssa sg13_lv_nmos w=24.5u l=5.6u ng=14
 
 .ends cell_array
