@@ -496,22 +496,15 @@ SHARED = ["outp", "outn", "sense_a", "sense_b", "vbn", "vbc", "vdda", "vssa"]
 
 def draw(canvas):
     array_lanes, array_top = draw_array(canvas)
-    array_nets = {}
-    for lane in array_lanes:
-        array_nets[lane] = list(dict.fromkeys(["vssa", "vbn"] + [net for net, _ in canvas.bars[lane]]))
-        if not any(net == "vbn" for net, _ in canvas.bars[lane]):
-            array_nets[lane].remove("vbn")
+    array_nets = {lane: list(dict.fromkeys(["vssa"] + [net for net, _ in canvas.bars[lane]])) for lane in array_lanes}
 
+    # a bus for every net of more than one lane, and for the shared ports
     slices = [unary_slice(k) for k in range(UNARY)] + [binary_slice(j) for j in range(BINARY)] + [spare_slice()]
-    nets_of_slices = [slice_nets(devices) for devices, _ in slices]
-    internal = set()
-    for nets, (_, ports) in zip(nets_of_slices, slices):
+    lanes_of = defaultdict(int)
+    for nets in list(array_nets.values()) + [slice_nets(devices) for devices, _ in slices]:
         for net in nets:
-            if net not in SHARED and net not in ports and not any(net in lane_nets for lane_nets in array_nets.values()):
-                internal.add(net)
-    bus_nets = list(dict.fromkeys(SHARED + [net for nets in array_nets.values() for net in nets]
-                                  + [net for nets in nets_of_slices for net in nets if net not in internal]))
-    bus_nets = [net for net in bus_nets if not any(net in ports for _, ports in slices)]
+            lanes_of[net] += 1
+    bus_nets = [net for net, count in lanes_of.items() if count > 1 or net in SHARED]
     bus_y = {net: array_top + 1.0 + index * TRACK_PITCH for index, net in enumerate(bus_nets)}
     drop_y = array_top + 1.0 + len(bus_nets) * TRACK_PITCH + 0.6
     slice_y = drop_y + 0.8
