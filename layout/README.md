@@ -41,13 +41,21 @@ A linear gradient cancels exactly in every unary cell. What remains comes from t
 
 ## 4 Checks
 
-`signoff/cell_array.toml` holds the drawn array to the kit's KLayout DRC deck, matches Magic's extraction against the schematic with Netgen, and runs array_linearity on the extracted netlist. The results are in the following table.
+`signoff/cell_array.toml` holds the drawn array to the kit's KLayout DRC deck, matches Magic's extraction against the schematic with Netgen, and runs array_linearity on the extracted netlist. The last whole run (`signoff run signoff/cell_array.toml -j 2`) ended in SIGNOFF PASS with the results in the following table.
 
 | Check | Result | CPU time |
 |---|---|---|
-| drc | no violation | 32 s alone |
+| drc | no violation | 32 to 45 s alone |
 | lvs | match | 16 s |
 | pex | 4,580 devices, 6,688 capacitors | 16 s |
-| dnl | see below | about 175 s a run |
+| dnl | 0.039 to 0.072 LSB (limit 0.5 LSB), worst at slow sample 1 | 181 to 200 s a run |
 
-array_linearity trims each unary cell at 27 C and 1.20 V by a binary search on its cal-switch current against that of the binary cells, the spare unit and the half step, then weighs every cell into outp at the corner with the codes held. The outputs and sense nodes are held by voltage sources at their working levels and the bias is the schematic bias block, so each weight is one operating point (95 a run).
+array_linearity trims each unary cell at 27 C and 1.20 V by a binary search on its cal-switch current against that of the binary cells, the spare unit and the half step, then weighs every cell into outp at the corner with the codes held. The outputs and sense nodes are held by voltage sources at their working levels and the bias is the schematic bias block, so each weight is one operating point (95 a run). Every run found code 16 in every cell, because the spread of the cell currents (about 0.2 uA) is well inside half a trim step.
+
+The figures of each run are listed in the following table. The schematic gives 0.040 and 0.064 LSB for the two slow samples in 31 to 43 s a run.
+
+| Corner | Sample 1 DNL | Sample 2 DNL | Sample 1 INL | Sample 2 INL |
+|---|---|---|---|---|
+| typical | 0.060 LSB | 0.049 LSB | 0.075 LSB | 0.056 LSB |
+| slow | 0.072 LSB | 0.061 LSB | 0.090 LSB | 0.066 LSB |
+| fast | 0.039 LSB | 0.050 LSB | 0.055 LSB | 0.050 LSB |
