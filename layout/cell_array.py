@@ -274,6 +274,7 @@ def assign_units():
     singles = [("binary", 0), ("spare",), ("half",), ("dummy",)]
     for (_, first, second), (one, two) in zip(pairs[:2], (singles[:2], singles[2:])):
         owners[first], owners[second] = one, two
+    # the binary pair of each band
     rounds = [("binary", 3), ("binary", 2), ("binary", 3), ("binary", 1), ("binary", 3), ("binary", 2), ("binary", 3)]
     rest = pairs[2:]
     for band, extra in enumerate(rounds):
@@ -291,7 +292,7 @@ def site_pitch():
 
 
 def unit_places():
-    """{owner: [(x, y)]} of unit site centres in um, trim fingers apart."""
+    """{owner: [(x, y)]} of the unit site centres in um, trim sites left out."""
     places = defaultdict(list)
     for (column, row), owner in assign_units().items():
         places[owner].append(((column - (COLUMNS - 1) / 2) * COLUMN_PITCH, (row - (ROWS - 1) / 2) * site_pitch()))

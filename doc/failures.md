@@ -146,7 +146,7 @@ Eight nanoseconds of the whole circuit took 194 s at slow against 45 s at typica
 The tester procedure of static_linearity runs its trim phases as one transient, stopped, changed with alter and resumed from Python. At typical and fast every mismatch sample stopped within the first microsecond with a time step too small at the iref pin, on the first step after a resume or in a quiet phase. A 1 pF capacitance at the pin, reltol 1e-4, an iteration limit of 50 at each time point, pins moved in four smaller steps and 10 pF on vbc each moved the point of failure but did not remove it. At slow the trim runs through (146 phases, 623 s), but three of four samples then stop at the check of the switch gates, where the off gates sit 0.18 V above vl 0.95 ns after the clock. Running each decision as its own short transient from the operating point at its trial code avoided the stop but took about 100 s a cell, too slow for 12 runs in CI. Another way to run the tester's decisions is needed, for example a d_cosim tester that searches on the sign of the preamp output within one uninterrupted transient.
 
 ### 4.6 Operating points of the extracted array took 5 to 9 s each
-The extracted array holds 4,580 finger devices and 6,688 capacitors, and an operating point with the default sparse solver took 4.8 s of analysis (33 Newton iterations). With `.option klu` it takes 1.5 s, and a nodeset of vbn and vbc near their working levels lets every point with a trim bit set converge by direct Newton (about 20 iterations) instead of gmin stepping (9 s). A run of array_linearity, 95 operating points, then takes 180 to 200 CPU seconds.
+The extracted array holds 4,580 finger devices and 6,688 capacitors, and an operating point with the default sparse solver took 4.8 s of analysis (33 Newton iterations). With `.option klu` it takes 1.5 s, and a nodeset of vbn and vbc near their working levels lets every point with a trim bit set converge by direct Newton (about 20 iterations) instead of gmin stepping (9 s). A run of array_linearity, 95 operating points, then takes 180 to 235 CPU seconds.
 
 ## 5 Layout
 

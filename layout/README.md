@@ -45,10 +45,10 @@ A linear gradient cancels exactly in every unary cell. What remains comes from t
 
 | Check | Result | CPU time |
 |---|---|---|
-| drc | no violation | 32 to 45 s alone |
+| drc | no violation | 32 to 45 s alone, 226 to 262 s beside the simulations |
 | lvs | match | 16 s |
 | pex | 4,580 devices, 6,688 capacitors | 16 s |
-| dnl | 0.039 to 0.072 LSB (limit 0.5 LSB), worst at slow sample 1 | 181 to 200 s a run |
+| dnl | 0.039 to 0.072 LSB (limit 0.5 LSB), worst at slow sample 1 | 181 to 234 s a run |
 
 array_linearity trims each unary cell at 27 C and 1.20 V by a binary search on its cal-switch current against that of the binary cells, the spare unit and the half step, then weighs every cell into outp at the corner with the codes held. The outputs and sense nodes are held by voltage sources at their working levels and the bias is the schematic bias block, so each weight is one operating point (95 a run). Every run found code 16 in every cell, because the spread of the cell currents (about 0.2 uA) is well inside half a trim step.
 
