@@ -2,8 +2,6 @@
 * zantrel_analog.sp  Zantrel analog core on VDDA
 * ==============================================================================
 
-.include cell_array_wires.sp
-
 .subckt zantrel_analog vdda vssa iref clk
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 ub0 ub1 ub2 ub3 ub4 ub5 ub6 ub7
 + ub8 ub9 ub10 ub11 ub12 ub13 ub14 b0 b1 b2 b3 bb0 bb1 bb2 bb3 outp outn
@@ -68,7 +66,6 @@ xarray outp outn sense_a sense_b
 + trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
 + trim60 trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 trim70 trim71
 + trim72 trim73 trim74 vbn vbc vdda vssa cell_array
-xwires outp outn sense_a sense_b vbn vbc vssa cell_array_wires
 xload  outp outn vdda             output_load
 xsense sense_a sense_b vdda       sense
 
