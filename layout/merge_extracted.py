@@ -13,10 +13,10 @@ named after the first unit. Shorted dummies are dropped and every wire
 capacitor and resistor is kept as extracted.
 
 The kit's delvto and factuo mismatch scale with 1/sqrt(m l w), so a merged
-instance keeps the Pelgrom sigma of its summed area. Its dw and dl mismatch
-are absolute per instance, which gives a merged device a smaller relative
-width and length spread than the fingers or units it replaces (4 nm on 196 um
-for the units of a unary cell, against 14 draws on 14 um in the schematic).
+instance keeps the Pelgrom sigma of its summed area. Its dw and dl draws are
+absolute per instance, so the merge changes their share: a unary cell gets
+one dl draw on 5.6 um in place of 14, and one dw draw on 196 um in place of
+14 on 14 um, about 3% more spread of its current at typical.
 """
 
 import argparse

@@ -21,7 +21,7 @@ The whole DAC is hand-written SPICE at transistor level on the kit's sg13_lv dev
 
 ## 2 Results
 
-Every row of the specification is listed with its figure and the run that made it. "Schematic" means the transistor schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+Every row of the specification is listed with its figure and the run that made it. "Schematic" means the transistor schematic with junction areas and estimated wire loads of the array. The current-cell array is now drawn, and the benches simulate its merged extraction (layout/README.md, section 5) in place of the schematic array and its estimates. The figures in the table below were taken before that change. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 The figures below come from two whole sign-off runs on 8 cores, `signoff run signoff/zantrel.toml` on commit 62335ff and again by `.ci/run` on a clean clone of commit 3c33940 with the locked files beside it, which changed only the pending list and documents, gave the same figures and ended in SIGNOFF OPEN. Every figure is from the transistor schematic. Each row's corners and mismatch samples are those of the locked limits.
 

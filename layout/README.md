@@ -59,3 +59,43 @@ The figures of each run are listed in the following table. The schematic gives 0
 | typical | 0.060 LSB | 0.049 LSB | 0.075 LSB | 0.056 LSB |
 | slow | 0.072 LSB | 0.061 LSB | 0.090 LSB | 0.066 LSB |
 | fast | 0.039 LSB | 0.050 LSB | 0.055 LSB | 0.050 LSB |
+
+## 5 Extracted netlist of the whole circuit
+
+Magic's extraction holds one MOS instance for every drawn finger, 4,580 in all, of which 590 are shorted dummies. A PSP device costs about 22 us a time step, so the whole-circuit benches would take two to three times longer on it. `make extracted` (part of `make all`) runs `signoff extract signoff/cell_array.toml cell_array` and then `layout/merge_extracted.py`, which writes `build/extracted/cell_array_merged.spice` with the same subcircuit and port order. signoff/zantrel.toml names that file as the array's `extracted` netlist, and signoff checks that it matches the schematic and holds at least half of Magic's capacitance each time it builds a bench.
+
+The merge is made as follows:
+
+- A finger with all four terminals on one net is dropped.
+- Fingers with the same model, L, gate and bulk and the same pair of drain and source nets, in either order, become one instance with the summed w, ng and junction areas, turned to the schematic's drain.
+- Each instance takes the dotted name of the schematic device whose nets and L it matches (`xunary3.xcas`, `xunary3.xtrim.xbit2.xsource`). The 14 units of a unary cell share all their nets and become `xunary3.xunit0`, and the units of a binary cell become `xbinary{j}.xunit0`.
+- Every extracted capacitor is kept.
+
+The script stops with an error where a group matches no schematic device, matches devices of more than one kind, differs from them in width by more than 1%, or where a schematic device is left without fingers. ngspice keeps the dots of an instance name, so a probe written for the schematic, such as `@n.xanalog.xarray.xunary3.xcas.nsg13_lv_nmos[ids]`, reaches the merged device.
+
+The following table compares the netlists.
+
+| Netlist | MOS instances | Capacitors |
+|---|---|---|
+| Schematic | 689 | none (estimates of 460 fF on six nets, now removed) |
+| Magic's extraction | 4,580 | 6,665 |
+| Merged | 478 | 6,665 |
+
+Note that the kit draws delvto and factuo with a sigma of 1/sqrt(m l w), so a merged instance keeps the Pelgrom spread of its summed area, and the total current of a unary cell has the same spread from these terms as the 14 separate units of the schematic. The dw and dl draws are absolute for each instance, and the merge changes their share. A merged unary cell has one dl draw on its 5.6 um length where the schematic has 14, and one dw draw on 196 um where the schematic has 14 on 14 um. At typical (gm/ID 11.4) this makes the spread of the cell current 0.140% instead of 0.136%, about 3% larger.
+
+## 6 Whole-circuit runs on the merged netlist
+
+The runs in the following table were made at typical with `signoff sim`, on the merged extraction and, in the same session, on the schematic array (`--schematic`, which still holds the wire estimates). The machine was shared, so CPU times vary by about 10% from run to run. Deck benches give ngspice's analysis time (`analysis_s`) and command benches the CPU time of their own process (`cpu_s`).
+
+| Bench | Array | Figures | CPU time |
+|---|---|---|---|
+| step_response | schematic | settle_rise 2.89 ns, settle_fall 0.87 ns, LSB 1.003 mV | 177 s |
+| step_response | merged | no figure: the fall's record ends outside the band (doc/failures.md 5.4) | 177 s |
+| step_response | merged, outp to vbc and outn to sense_a removed | settle_rise 2.90 ns, settle_fall 0.89 ns | 190 s |
+| trim_cosim | schematic | residue 0.016 and 0.022 LSB, auto-zero residual 0.06 and 0.04 mV | 437 and 443 s |
+| trim_cosim | merged | residue 0.012 and 1.03 LSB, auto-zero residual 1.2 and 24.7 mV | 504 and 519 s |
+| trim_cosim | merged, outp to vbc and outn to sense_a removed | residue 0.012 and 1.03 LSB, auto-zero residual 1.1 and 24.9 mV | 528 and 539 s |
+
+Every current probe of trim_cosim (cas, cal, swp and swn of each cell, the spare's cal and halfon) resolved on the merged netlist, and the parked current stayed at 2e-8 LSB. The merged netlist costs about the same as the schematic array in step_response and 15% more in trim_cosim. dac_function, ripple_digital, ripple_analog and static_linearity have not been run on it yet.
+
+The last Metal4 buses are stacked in the order vbc, outp, outn, sense_a, vdda, sense_b, so the outputs and the sense nodes see unequal coupling: outp to vbc 79 fF, outp to outn 56 fF and outn to sense_a 49 fF, with 199 fF in all on sense_a against 29 fF on sense_b. Removing the two largest of these moved neither bench, but the order should still put a supply between every signal bus and vbc.
