@@ -158,3 +158,9 @@ The poly comb of a single 0.13 um finger was only as wide as the gate, so its 0.
 
 ### 5.3 Tie via at the end of the tap Metal1
 In the slices a tap stops 0.3 um inside the lane, where the first track and its Via1 sit, so the via had no Metal1 end cap (V1.c1, 100 errors). Every tie via now has a Metal1 pad of its own.
+
+### 5.4 Slow tail of the step on the extracted array (open)
+On the merged extraction at typical, step_response holds the rise from code 0 to 255 at 1 to 2 LSB above its final value from 7.3 ns to 8.3 ns, where the schematic array is within 0.5 LSB by 7.8 ns. The fall is still moving by 0.55 LSB in the last 50 ps of the record, so the bench gives no figure. The extraction puts 0.65 to 0.82 pF of wiring on each unary tail node, mostly to vbn and to the tails of other cells, and about 230 fF on each output against the 70 fF estimate. A run with the two largest bus couplings removed (outp to vbc 79 fF, outn to sense_a 49 fF) kept the slow tail, so these are not its cause. The tail-node wiring has not been tried as the cause yet.
+
+### 5.5 Auto-zero residual of the preamp on the extracted array (open)
+trim_cosim on the merged extraction at typical left 1.2 mV and 24.7 mV of input-referred residual after auto-zero in its two samples, against 0.04 to 0.06 mV in four samples on the schematic array. In sample 2 the first decision for cells 0 and 14 went against the sign, both were trimmed to code 7 and the residue was 1.03 LSB against 0.25. The settle drift of the sense difference was also 10 to 30 times that of the schematic array. Removing the outp to vbc and outn to sense_a couplings changed none of these figures. The extraction puts 199 fF on sense_a against 29 fF on sense_b, and that imbalance has not been tried as the cause yet. Note that the merged array has fewer instances than the schematic, so the mismatch draws of the blocks after it in the netlist differ from those of the schematic runs.

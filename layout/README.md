@@ -93,9 +93,10 @@ The runs in the following table were made at typical with `signoff sim`, on the 
 | step_response | merged | no figure: the fall's record ends outside the band (doc/failures.md 5.4) | 177 s |
 | step_response | merged, outp to vbc and outn to sense_a removed | settle_rise 2.90 ns, settle_fall 0.89 ns | 190 s |
 | trim_cosim | schematic | residue 0.016 and 0.022 LSB, auto-zero residual 0.06 and 0.04 mV | 437 and 443 s |
+| trim_cosim | schematic, seed 7 | residue 0.040 and 0.082 LSB, auto-zero residual 0.05 and 0.06 mV | 524 and 530 s |
 | trim_cosim | merged | residue 0.012 and 1.03 LSB, auto-zero residual 1.2 and 24.7 mV | 504 and 519 s |
 | trim_cosim | merged, outp to vbc and outn to sense_a removed | residue 0.012 and 1.03 LSB, auto-zero residual 1.1 and 24.9 mV | 528 and 539 s |
 
-Every current probe of trim_cosim (cas, cal, swp and swn of each cell, the spare's cal and halfon) resolved on the merged netlist, and the parked current stayed at 2e-8 LSB. The merged netlist costs about the same as the schematic array in step_response and 15% more in trim_cosim. dac_function, ripple_digital, ripple_analog and static_linearity have not been run on it yet.
+Every current probe of trim_cosim (cas, cal, swp and swn of each cell, the spare's cal and halfon) resolved on the merged netlist, and the parked current stayed at 2e-8 LSB. The merged netlist costs about the same CPU time as the schematic array in both benches, since the trim_cosim runs on the schematic took 437 to 530 s. The auto-zero residual is 20 to 500 times that of the schematic array in both samples, and sample 2 misses trim_search (doc/failures.md 5.5). dac_function, ripple_digital, ripple_analog and static_linearity have not been run on it yet.
 
 The last Metal4 buses are stacked in the order vbc, outp, outn, sense_a, vdda, sense_b, so the outputs and the sense nodes see unequal coupling: outp to vbc 79 fF, outp to outn 56 fF and outn to sense_a 49 fF, with 199 fF in all on sense_a against 29 fF on sense_b. Removing the two largest of these moved neither bench, but the order should still put a supply between every signal bus and vbc.
