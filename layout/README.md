@@ -85,7 +85,7 @@ Note that the kit draws delvto and factuo with a sigma of 1/sqrt(m l w), so a me
 
 ## 6 Whole-circuit runs on the merged netlist
 
-The runs in the following table were made at typical with `signoff sim`, on the merged extraction and, in the same session, on the schematic array (`--schematic`, which still holds the wire estimates). The machine was shared, so CPU times vary by about 10% from run to run. Deck benches give ngspice's analysis time (`analysis_s`) and command benches the CPU time of their own process (`cpu_s`).
+The runs in the following table were made at typical with `signoff sim`, on the merged extraction and on the schematic array (`--schematic`, which still holds the wire estimates). The machine was shared, so CPU times of the same run vary by up to 20%. Deck benches give ngspice's analysis time (`analysis_s`) and command benches the CPU time of their own process (`cpu_s`).
 
 | Bench | Array | Figures | CPU time |
 |---|---|---|---|
