@@ -48,22 +48,13 @@ xspare   sense_b spare_cal half vbn vbc vdda vssa spare_cell
 * Dummy ring
 * ------------------------------------------------------------------------------
 * Each edge of dummy unit sites is one instance, because dummies carry no
-* current and need no mismatch of their own.
-xdummytop     vssa vssa vssa vssa sg13_lv_nmos w=252u l=5.6u ng=144
-xdummybottom  vssa vssa vssa vssa sg13_lv_nmos w=252u l=5.6u ng=144
-xdummyleft    vssa vssa vssa vssa sg13_lv_nmos w=224u l=5.6u ng=128
-xdummyright   vssa vssa vssa vssa sg13_lv_nmos w=224u l=5.6u ng=128
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Ideal capacitors sized for a core about 230 um on a side. They are removed
-* once the array is drawn and extracted.
-cwireoutp     outp     vssa  70f
-cwireoutn     outn     vssa  70f
-cwiresensea   sense_a  vssa  45f
-cwiresenseb   sense_b  vssa  45f
-cwirevbn      vbn      vssa  115f
-cwirevbc      vbc      vssa  115f
+* current and need no mismatch of their own. The corner sites belong to the
+* top and bottom edges. The inner instance is the one spare site inside the
+* array and the three spare rows of the half-step site.
+xdummytop     vssa vssa vssa vssa sg13_lv_nmos w=280u  l=5.6u ng=160
+xdummybottom  vssa vssa vssa vssa sg13_lv_nmos w=280u  l=5.6u ng=160
+xdummyleft    vssa vssa vssa vssa sg13_lv_nmos w=224u  l=5.6u ng=128
+xdummyright   vssa vssa vssa vssa sg13_lv_nmos w=224u  l=5.6u ng=128
+xdummyinner   vssa vssa vssa vssa sg13_lv_nmos w=24.5u l=5.6u ng=14
 
 .ends cell_array

@@ -88,8 +88,10 @@ def test_codes_residues_and_figures():
 
 
 @pytest.mark.parametrize("residual, preamp, plus, minus", [(1e-3, 17, 18, 16), (-1e-3, 16, 17, 15)])
-def test_offsets_move_a_close_decision(residual, preamp, plus, minus):
-    # cell 3 at code 17 sits 0.5 mV above the threshold
+def test_offsets_move_a_close_decision(residual, preamp, plus, minus, monkeypatch):
+    # cell 3 at code 17 sits 0.5 mV above the threshold, and a 2.1 mV
+    # comparator offset moves it one code either way
+    monkeypatch.setattr(bench, "COMPARATOR_OFFSET_SENSE", 2.1e-3)
     record, reads = trim_record({3: 0.5e-3}, residual=residual)
     result = bench.trim(record, reads)
     assert result["figures"]["preamp_residual_mv"] == pytest.approx(residual * 1e3, abs=1e-6)
