@@ -45,7 +45,8 @@ budgets:
 # A missed row is a result to record, so the page is written either way and
 # make reports the miss as ignored.
 CROSSED         := benches/blocks/crossed.toml
-CROSSED_BENCHES := cells_unary cells_binary cal_sense cal_offset
+CROSSED_BENCHES := cells_unary cells_binary cal_sense cal_offset cal_trim_loop \
+                   switching_driver switching_park switching_decoder
 
 .PHONY: crossed
 
