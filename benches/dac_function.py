@@ -21,6 +21,9 @@ SWITCH_EDGE_NS = 2.6
 SAMPLE_NS = 3.6
 FIRST_CODE = 4
 POWER_FROM_NS = 4.0
+PERIOD_NS = 1.0
+GATES = ([f"swp{k}" for k in range(15)] + [f"swn{k}" for k in range(15)]
+         + [f"bswp{k}" for k in range(4)] + [f"bswn{k}" for k in range(4)])
 
 
 def figures(record, codes, vdd, dvdd):
@@ -44,12 +47,59 @@ def figures(record, codes, vdd, dvdd):
     }
 
 
+def switching_figures(record, switching, codes, dvdd):
+    """Switch gate fall, movement of vl, and the move of a held output while
+    the masters take the next code. A code held for three cycles is compared
+    with its own previous cycle, where the masters took the same code."""
+    time = record["time"]
+    if switching["time"].shape != time.shape or np.any(switching["time"] != time):
+        raise measure.MeasureError("switching record is not on the time points of the output record")
+    rising = measure.crossings(time, record["clk"], dvdd / 2, rising=True)
+    falling = measure.crossings(time, record["clk"], dvdd / 2, rising=False)
+    start = (FIRST_CODE + SWITCH_EDGE_NS - 0.5) * 1e-9
+    edges = rising[rising > start]
+    falls = [measure.gate_fall_times(time, switching[gate], switching["vl"], edges) for gate in GATES]
+    falls = np.concatenate(falls)
+    if falls.size == 0:
+        raise measure.MeasureError("no switch gate fell")
+
+    active = time >= start
+    vl_pp = np.ptp(switching["vl"][active])
+
+    output = record["outn"] - record["outp"]
+    indices = [n for n in range(FIRST_CODE, len(codes)) if n + SAMPLE_NS <= time[-1] * 1e9]
+    _, lsb = measure.endpoint_errors([codes[n] for n in indices],
+                                     measure.sample(time, output, np.array([n + SAMPLE_NS for n in indices]) * 1e-9))
+    held = [n for n in range(2, len(codes) - 1)
+            if codes[n - 2] == codes[n - 1] == codes[n] != codes[n + 1] and n + SAMPLE_NS <= time[-1] * 1e9]
+    stops = np.array([n + SAMPLE_NS for n in held]) * 1e-9
+    starts = []
+    for stop in stops:
+        before = falling[(falling < stop) & (falling > stop - 1e-9)]
+        if before.size != 1:
+            raise measure.MeasureError(f"no single falling clock edge in the cycle before {stop * 1e9:.2f} ns")
+        starts.append(before[0])
+    feedthrough = measure.held_moves(time, output, starts, stops) / lsb
+    moves = measure.held_moves(time, output, starts, stops, period=PERIOD_NS * 1e-9) / lsb
+    return {
+        "gate_fall_ps": falls.max() * 1e12,
+        "vl_pp_mv": vl_pp * 1e3,
+        "held_move_lsb": moves.max(),
+        "held_clock_move_lsb": feedthrough.max(),
+        "held_codes_checked": len(held),
+    }
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     record = measure.read_columns(folder / "dac_function.dat", ["outp", "outn", "clk", "i_vdda", "i_dvdd"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
-    for name, value in figures(record, patterns.dac_function(), vdd, dvdd).items():
+    switching = measure.read_columns(folder / "switching.dat", ["vl"] + GATES)
+    codes = patterns.dac_function()
+    values = figures(record, codes, vdd, dvdd)
+    values.update(switching_figures(record, switching, codes, dvdd))
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"analysis_s = {measure.analysis_seconds(folder / 'run.log'):.1f}")
     return 0

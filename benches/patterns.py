@@ -22,9 +22,12 @@ SEED = 2026
 
 
 def dac_function():
+    """Every random code is held for three cycles one time in four, so that
+    the masters take the same code and then another under a settled output."""
     rng = random.Random(SEED)
-    codes = [0, 0, 0, 0, 255, 0, 127, 128, 255, 0]
-    codes += [rng.randrange(256) for _ in range(50)]
+    codes = [0, 0, 0, 0, 255, 255, 255, 0, 0, 0, 127, 128, 255, 0]
+    for index in range(46):
+        codes.append(codes[-1] if index % 4 in (2, 3) else rng.randrange(256))
     return codes
 
 

@@ -53,8 +53,67 @@ def test_function_late_output_is_caught():
     shift = int(1e-9 / 5e-12)
     record["outn"] = np.concatenate((np.full(shift, record["outn"][0]), record["outn"][:-shift]))
     record["outp"] = -record["outn"]
-    with pytest.raises(MeasureError, match="not positive"):
-        dac_function.figures(record, codes, 1.2, 1.2)
+    values = dac_function.figures(record, codes, 1.2, 1.2)
+    assert values["max_error_lsb"] > 50
+
+
+def switching_record(record, codes, fall_tau=50e-12):
+    """Each unary gate pair follows the thermometer code with an exponential fall to vl 0.4 V."""
+    time = record["time"]
+    switching = {"time": time, "vl": np.full_like(time, 0.4)}
+    for gate in dac_function.GATES:
+        switching[gate] = np.full_like(time, 0.4)
+    for k in range(15):
+        level = 0.4
+        on = np.zeros_like(time)
+        for n, code in enumerate(codes):
+            on[time >= (n + 2.75) * 1e-9] = 1.0 if (code >> 4) > k else 0.0
+        for name, state in ((f"swp{k}", on), (f"swn{k}", 1 - on)):
+            gate = np.full_like(time, level)
+            falls = np.nonzero(np.diff(state) < 0)[0]
+            gate[state > 0] = 1.2
+            for index in falls:
+                after = (time > time[index]) & (state == 0)
+                stop = np.nonzero(~after[index + 1:])[0]
+                span = slice(index + 1, index + 1 + (stop[0] if stop.size else time.size))
+                gate[span] = 0.4 + 0.8 * np.exp(-(time[span] - time[index]) / fall_tau)
+            switching[name] = gate
+    return switching
+
+
+def test_switching_figures_known_bump_and_fall():
+    codes = patterns.dac_function()
+    record = function_record(codes)
+    held = next(n for n in range(20, len(codes) - 1) if codes[n - 2] == codes[n - 1] == codes[n] != codes[n + 1])
+    time = record["time"]
+    bump = (time > (held + 3.3) * 1e-9) & (time < (held + 3.4) * 1e-9)
+    clock_bump = sum(np.exp(-((time - (n + 3.225) * 1e-9) / 20e-12) ** 2) for n in range(len(codes)))
+    for sign in (1, -1):
+        moved = dict(record)
+        moved["outn"] = record["outn"] + (sign * bump * 0.4 + clock_bump * 0.15) * LSB_VOLTS
+        values = dac_function.switching_figures(moved, switching_record(record, codes), codes, DVDD)
+        assert values["held_move_lsb"] == pytest.approx(0.4, rel=0.01)
+        assert values["held_clock_move_lsb"] == pytest.approx(0.4, rel=0.01)
+    assert values["gate_fall_ps"] == pytest.approx(225 + 50 * np.log(0.8 / 0.02), abs=6)
+    assert values["vl_pp_mv"] == 0.0
+
+
+def test_switching_figures_clock_feedthrough_alone():
+    codes = patterns.dac_function()
+    record = function_record(codes)
+    time = record["time"]
+    clock_bump = sum(np.exp(-((time - (n + 3.225) * 1e-9) / 20e-12) ** 2) for n in range(len(codes)))
+    record["outn"] = record["outn"] + clock_bump * 0.15 * LSB_VOLTS
+    values = dac_function.switching_figures(record, switching_record(record, codes), codes, DVDD)
+    assert values["held_move_lsb"] < 1e-6
+    assert values["held_clock_move_lsb"] == pytest.approx(0.15, rel=0.01)
+
+
+def test_switching_figures_without_held_window_fails():
+    codes = [0, 255] * 30
+    record = function_record(codes)
+    with pytest.raises(MeasureError, match="no held window"):
+        dac_function.switching_figures(record, switching_record(record, codes), codes, DVDD)
 
 
 # ------------------------------------------------------------------------------

@@ -263,3 +263,87 @@ def test_superpose_keeps_a_major_carry_error():
 def test_superpose_needs_every_weight():
     with pytest.raises(MeasureError, match="needs codes"):
         measure.superpose({0: 0.0, 16: 0.016})
+
+
+# ------------------------------------------------------------------------------
+# Switch gates and held outputs
+# ------------------------------------------------------------------------------
+
+def falling_gate(tau, delay=50e-12, rail=0.4):
+    """Gate high until edge 1 ns plus delay, then an exponential fall to the rail."""
+    time = np.arange(0, 4e-9, 1e-12)
+    gate = np.full_like(time, 1.2)
+    after = time >= 1e-9 + delay
+    gate[after] = rail + 0.8 * np.exp(-(time[after] - 1e-9 - delay) / tau)
+    return time, gate, np.full_like(time, rail)
+
+
+@pytest.mark.parametrize("tau", [50e-12, 100e-12])
+def test_gate_fall_known_time_constant(tau):
+    time, gate, rail = falling_gate(tau)
+    falls = measure.gate_fall_times(time, gate, rail, [1e-9, 2e-9, 3e-9])
+    assert falls.tolist() == pytest.approx([50e-12 + tau * np.log(0.8 / 0.02)], abs=2e-12)
+
+
+def test_gate_fall_follows_a_moving_rail():
+    time, gate, rail = falling_gate(50e-12)
+    rail = rail + 0.05 * (time > 2.5e-9)
+    gate = gate + 0.05 * (time > 2.5e-9)
+    falls = measure.gate_fall_times(time, gate, rail, [1e-9, 2e-9, 3e-9])
+    assert falls[0] == pytest.approx(50e-12 + 50e-12 * np.log(40), abs=2e-12)
+
+
+def test_gate_fall_ignores_a_rising_gate():
+    time, gate, rail = falling_gate(50e-12)
+    assert measure.gate_fall_times(time, gate[::-1], rail, [1e-9, 2e-9, 3e-9]).size == 0
+
+
+def test_gate_fall_unsettled_gives_the_low_interval():
+    time, gate, rail = falling_gate(2e-9)
+    falls = measure.gate_fall_times(time, gate, rail, [1e-9, 2e-9, 3e-9])
+    assert falls[0] == pytest.approx(2e-9, abs=2e-12)
+
+
+def test_gate_fall_records_differ_fails():
+    time, gate, rail = falling_gate(50e-12)
+    with pytest.raises(MeasureError, match="differ"):
+        measure.gate_fall_times(time, gate[:-1], rail[:-1], [1e-9, 2e-9])
+
+
+def test_held_move_known_bump_both_signs():
+    time = np.arange(0, 3e-9, 1e-12)
+    output = np.full_like(time, 0.1)
+    output[(time > 1.2e-9) & (time < 1.4e-9)] += 2e-3
+    output[(time > 2.2e-9) & (time < 2.3e-9)] -= 3e-3
+    moves = measure.held_moves(time, output, [1e-9, 2e-9], [1.5e-9, 2.5e-9])
+    assert moves.tolist() == pytest.approx([2e-3, 3e-3], rel=1e-6)
+
+
+def test_held_move_counts_a_step_at_the_window_end():
+    time = np.arange(0, 3e-9, 1e-12)
+    output = 0.1 + 1e-3 * (time > 1.45e-9)
+    moves = measure.held_moves(time, output, [1e-9], [1.5e-9])
+    assert moves[0] == pytest.approx(1e-3)
+
+
+def test_held_move_window_outside_record_fails():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.held_moves(time, np.zeros_like(time), [2.8e-9], [3.2e-9])
+
+
+def test_held_move_cancels_what_repeats_every_period():
+    time = np.arange(0, 3e-9, 1e-12)
+    output = np.full_like(time, 0.1)
+    for cycle in (0.0, 1e-9):
+        output[(time > 1.2e-9 + cycle) & (time < 1.3e-9 + cycle)] += 2e-3
+    output[(time > 2.35e-9) & (time < 2.4e-9)] -= 0.5e-3
+    moves = measure.held_moves(time, output, [2e-9], [2.5e-9], period=1e-9)
+    assert moves[0] == pytest.approx(0.5e-3, rel=1e-6)
+    assert measure.held_moves(time, output, [2e-9], [2.5e-9])[0] == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_held_move_earlier_window_outside_record_fails():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.held_moves(time, np.zeros_like(time), [0.5e-9], [0.9e-9], period=1e-9)

@@ -187,6 +187,63 @@ def settle_time(time, values, edge, final, tolerance):
     return float(time[last] + share * (time[last + 1] - time[last]) - edge)
 
 
+def gate_fall_times(time, gate, rail, edges, tolerance=0.02, swing=0.3):
+    """Time from each switching edge until a falling switch gate stays within
+    tolerance of the low rail.
+
+    A gate falls in the cycle from edges[k] to edges[k + 1] when it starts more
+    than swing above the rail and has dropped by half of swing at the next
+    edge, so a slow gate is counted too. The band is searched until the edge
+    at which the gate next rises, so a gate that never settles in its low
+    interval gives the whole interval.
+    """
+    time = np.asarray(time, float)
+    height = np.asarray(gate, float) - np.asarray(rail, float)
+    edges = np.asarray(edges, float)
+    if height.shape != time.shape:
+        raise MeasureError("gate and rail records differ in length from time")
+    if edges.size < 2:
+        raise MeasureError("fewer than two switching edges")
+    at_edges = np.interp(edges, time, height)
+    times = []
+    rises = np.nonzero(np.diff(at_edges) > swing / 2)[0]
+    for k in range(edges.size - 1):
+        if not (at_edges[k] > swing and at_edges[k + 1] < at_edges[k] - swing / 2):
+            continue
+        later = rises[rises > k]
+        end = edges[later[0]] if later.size else edges[-1]
+        inside = (time >= edges[k]) & (time <= end)
+        outside = np.nonzero(inside & (height > tolerance))[0]
+        times.append(time[outside[-1]] - edges[k] if outside.size else 0.0)
+    return np.array(times)
+
+
+def held_moves(time, output, starts, stops, period=None):
+    """Largest excursion of output in each window from its value at the start.
+
+    With a period, each window is compared with the same window one period
+    earlier, so that what repeats every cycle (clock feedthrough) cancels and
+    only what differs between the two cycles is left.
+    """
+    time = np.asarray(time, float)
+    output = np.asarray(output, float)
+    moves = []
+    for start, stop in zip(starts, stops):
+        first = start - (period or 0.0)
+        if not (time[0] <= first and start < stop <= time[-1]):
+            raise MeasureError(f"window {first:.4g}..{stop:.4g} s lies outside the record")
+        inside = time[(time > start) & (time < stop)]
+        points = np.concatenate(([start], inside, [stop]))
+        excursion = np.interp(points, time, output) - np.interp(start, time, output)
+        if period:
+            earlier = points - period
+            excursion -= np.interp(earlier, time, output) - np.interp(first, time, output)
+        moves.append(np.max(np.abs(excursion)))
+    if not moves:
+        raise MeasureError("no held window")
+    return np.array(moves)
+
+
 # ------------------------------------------------------------------------------
 # Supply rejection
 # ------------------------------------------------------------------------------
