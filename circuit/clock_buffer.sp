@@ -17,27 +17,27 @@ xpkeepa  inn   ck    vdda  vdda  sg13_lv_pmos  w=2u    l=0.13u ; keeper, off whi
 xpkeepb  inn   ck    vdda  vdda  sg13_lv_pmos  w=2u    l=0.13u
 
 * ck level, outputs shorted
-xncka    ck    inn   vssa  vssa  sg13_lv_nmos  w=3u    l=0.13u ; four of 3u/6u drive 20 footers, the ckb level and wire
-xpcka    ck    inn   vdda  vdda  sg13_lv_pmos  w=6u    l=0.13u
-xnckb    ck    inn   vssa  vssa  sg13_lv_nmos  w=3u    l=0.13u
-xpckb    ck    inn   vdda  vdda  sg13_lv_pmos  w=6u    l=0.13u
-xnckc    ck    inn   vssa  vssa  sg13_lv_nmos  w=3u    l=0.13u
-xpckc    ck    inn   vdda  vdda  sg13_lv_pmos  w=6u    l=0.13u
-xnckd    ck    inn   vssa  vssa  sg13_lv_nmos  w=3u    l=0.13u
-xpckd    ck    inn   vdda  vdda  sg13_lv_pmos  w=6u    l=0.13u
+xncka    ck    inn   vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u ; four of 4u/8u drive 40 slave clock gates, the ckb level and wire
+xpcka    ck    inn   vdda  vdda  sg13_lv_pmos  w=8u    l=0.13u
+xnckb    ck    inn   vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
+xpckb    ck    inn   vdda  vdda  sg13_lv_pmos  w=8u    l=0.13u
+xnckc    ck    inn   vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
+xpckc    ck    inn   vdda  vdda  sg13_lv_pmos  w=8u    l=0.13u
+xnckd    ck    inn   vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
+xpckd    ck    inn   vdda  vdda  sg13_lv_pmos  w=8u    l=0.13u
 
 * ckb level, outputs shorted
 * ckb is taken from ck, so the masters close after the slaves open and open
 * after the slaves close. The overlap at the rising edge is covered by the
 * hold margin of the DVDD launch.
-xnckba   ckb   ck    vssa  vssa  sg13_lv_nmos  w=2u    l=0.13u
-xpckba   ckb   ck    vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
-xnckbb   ckb   ck    vssa  vssa  sg13_lv_nmos  w=2u    l=0.13u
-xpckbb   ckb   ck    vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
-xnckbc   ckb   ck    vssa  vssa  sg13_lv_nmos  w=2u    l=0.13u
-xpckbc   ckb   ck    vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
-xnckbd   ckb   ck    vssa  vssa  sg13_lv_nmos  w=2u    l=0.13u
-xpckbd   ckb   ck    vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
+xnckba   ckb   ck    vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
+xpckba   ckb   ck    vdda  vdda  sg13_lv_pmos  w=8u    l=0.13u
+xnckbb   ckb   ck    vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
+xpckbb   ckb   ck    vdda  vdda  sg13_lv_pmos  w=8u    l=0.13u
+xnckbc   ckb   ck    vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
+xpckbc   ckb   ck    vdda  vdda  sg13_lv_pmos  w=8u    l=0.13u
+xnckbd   ckb   ck    vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
+xpckbd   ckb   ck    vdda  vdda  sg13_lv_pmos  w=8u    l=0.13u
 
 * Estimated wire load of each phase across 20 drivers
 cwireck  ck    vssa  40f

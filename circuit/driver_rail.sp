@@ -7,19 +7,21 @@
 * Reference from vbn
 xref     pref  vbn   vssa  vssa  sg13_lv_nmos  w=14u  l=5.6u ng=8 ; one unit source, 10 uA, same fingers as the cells
 xpdiode  pref  pref  vdda  vdda  sg13_lv_pmos  w=2u   l=1u     ; gm/ID 6 at L 1u (tables/gmid_typical.csv)
-xpmain   vl    pref  vdda  vdda  sg13_lv_pmos  w=112u l=1u  ng=8 ; 560 uA into the replica
+xpmain   vl    pref  vdda  vdda  sg13_lv_pmos  w=448u l=1u  ng=32 ; 2.24 mA into the replica
 xpshift  shift pref  vdda  vdda  sg13_lv_pmos  w=2u   l=1u     ; 10 uA through the level shift
 
 * Replica and level shift
-* The drivers' pull-downs return about 290 uA to vl when 19 of them toggle
-* every cycle, so the replica carries twice that to keep the rise small.
+* Every falling switch gate ends its edge on vl, so the replica sets how fast
+* the rail recovers from a code's charge. At 2.56 mA its gm is about 15 mS at
+* typical, which with the decoupling gives a time constant near 1.3 ns.
 * The replica runs near its zero temperature coefficient point (0.50 V) and
 * the shift resistor takes 0.1 V off its gate, so vl holds near 0.4 V at every
 * corner. The rppd tolerance partly cancels the replica's process shift.
-xreplica vl    shift vssa  vssa  sg13_lv_nmos  w=80u  l=2u  ng=8 ; 640 uA, gm/ID 6 at L 2u (tables/gmid_typical.csv)
+xreplica vl    shift vssa  vssa  sg13_lv_nmos  w=320u l=2u  ng=32 ; 2.56 mA, gm/ID 6 at L 2u (tables/gmid_typical.csv)
 xrshift  shift vl    vssa  rppd          w=0.5u l=19u          ; about 10 kohm
 
 * Decoupling
-xdecap   vl    vssa  cap_cmim      w=80u  l=80u                 ; about 9.6 pF, 30 mV of ripple from one cycle's charge
+xdecapa  vl    vssa  cap_cmim      w=80u  l=80u                 ; about 9.6 pF each
+xdecapb  vl    vssa  cap_cmim      w=80u  l=80u
 
 .ends driver_rail

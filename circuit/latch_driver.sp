@@ -7,36 +7,57 @@
 * Master, transparent while ck is low
 * d and db are DVDD levels, so the write stacks must win against the
 * cross-coupled pair with DVDD at 1.08 V and VDDA at 1.32 V.
-xmd      mb    d     mfoot vssa  sg13_lv_nmos  w=1u    l=0.13u ; 27 uA/um at Vgs 0.71 V, slow (tables/gmid_slow.csv)
-xmdb     m     db    mfoot vssa  sg13_lv_nmos  w=1u    l=0.13u
-xmfoot   mfoot ckb   vssa  vssa  sg13_lv_nmos  w=1.5u  l=0.13u ; small, it loads ckb in 20 drivers
-xmpm     m     mb    vdda  vdda  sg13_lv_pmos  w=0.3u  l=0.13u ; weak, so the stack wins by about 3:1
+xmd      mb    d     mfoot vssa  sg13_lv_nmos  w=1.6u  l=0.13u ; 27 uA/um at Vgs 0.71 V, slow (tables/gmid_slow.csv)
+xmdb     m     db    mfoot vssa  sg13_lv_nmos  w=1.6u  l=0.13u
+xmfoot   mfoot ckb   vssa  vssa  sg13_lv_nmos  w=2.4u  l=0.13u ; small, it loads ckb in 20 drivers
+xmpm     m     mb    vdda  vdda  sg13_lv_pmos  w=0.5u  l=0.13u ; weak, so the stack wins by about 3:1
 xmnm     m     mb    vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u ; holds only
-xmpmb    mb    m     vdda  vdda  sg13_lv_pmos  w=0.3u  l=0.13u
+xmpmb    mb    m     vdda  vdda  sg13_lv_pmos  w=0.5u  l=0.13u
 xmnmb    mb    m     vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u
 
+* Master buffers
+* The keepers raise the master's high node slowly, so the slave is driven
+* through small inverters that load m and mb lightly. Their threshold is set
+* low, so they turn on the slow rising edge early.
+xbmp     mo    m     vdda  vdda  sg13_lv_pmos  w=1.2u  l=0.13u ; 0.5/1 um stage takes 79 ps into 10 fF at slow (tables/delay_slow.csv)
+xbmn     mo    m     vssa  vssa  sg13_lv_nmos  w=1.2u  l=0.13u
+xbmbp    mbo   mb    vdda  vdda  sg13_lv_pmos  w=1.2u  l=0.13u
+xbmbn    mbo   mb    vssa  vssa  sg13_lv_nmos  w=1.2u  l=0.13u
+
 * Slave, transparent while ck is high
-xsm      sb    m     sfoot vssa  sg13_lv_nmos  w=4u    l=0.13u ; pulls sb and the output gates below VDDA less Vtp in 90 ps at slow
-xsmb     s     mb    sfoot vssa  sg13_lv_nmos  w=4u    l=0.13u
-xsfoot   sfoot ck    vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u ; sets the clock-to-output delay
-xspq     s     sb    vdda  vdda  sg13_lv_pmos  w=0.6u  l=0.13u ; holds only, 36 uA/um at slow against 85 for the stack (tables/gmid_slow.csv)
-xsnq     s     sb    vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u
-xspqb    sb    s     vdda  vdda  sg13_lv_pmos  w=0.6u  l=0.13u
-xsnqb    sb    s     vssa  vssa  sg13_lv_nmos  w=0.3u  l=0.13u
+* The clocked devices sit next to sb and s, so the off devices keep the master
+* nodes away from the held nodes while the masters take the next code.
+xsck     sb    ck    sx    vssa  sg13_lv_nmos  w=4u    l=0.13u ; pulls sb and the output gates below VDDA less Vtp in 90 ps at slow
+xsm      sx    mbo   vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
+xsckb    s     ck    sxb   vssa  sg13_lv_nmos  w=4u    l=0.13u
+xsmb     sxb   mo    vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
+xspck    sb    ckb   spx   vdda  sg13_lv_pmos  w=4u    l=0.13u ; drives the rising node too, so s and sb both move in about 60 ps at slow
+xspm     spx   mbo   vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
+xspckb   s     ckb   spxb  vdda  sg13_lv_pmos  w=4u    l=0.13u
+xspmb    spxb  mo    vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
+xspq     s     sb    vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u ; holds against clock feedthrough, a quarter of the stack
+xsnq     s     sb    vssa  vssa  sg13_lv_nmos  w=0.5u  l=0.13u
+xspqb    sb    s     vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
+xsnqb    sb    s     vssa  vssa  sg13_lv_nmos  w=0.5u  l=0.13u
 
 * Output stage
-* Each output is an inverter from vh to vl driven by the slave node, with a
-* PMOS beside the NMOS pull-down. The PMOS takes the gate down fast while it
-* is high, where the NMOS has only VDDA less vl of drive (0.66 V at slow), and
-* the NMOS finishes the edge at vl, below the PMOS threshold. Both return to
-* vl, so the low level never drifts below it.
-xpup     swp   sb    vh    vdda  sg13_lv_pmos  w=2.5u  l=0.13u ; over 71 uA/um at slow (tables/gmid_slow.csv), 25 fF load
-xpdownn  swp   sb    vl    vssa  sg13_lv_nmos  w=2u    l=0.13u ; weaker than the pull-up, raises the crossing
-xpdownp  swp   s     vl    vdda  sg13_lv_pmos  w=1.5u  l=0.13u
-xnup     swn   s     vh    vdda  sg13_lv_pmos  w=2.5u  l=0.13u
-xndownn  swn   s     vl    vssa  sg13_lv_nmos  w=2u    l=0.13u
-xndownp  swn   sb    vl    vdda  sg13_lv_pmos  w=1.5u  l=0.13u
-xhead    vh    cal   vdda  vdda  sg13_lv_pmos  w=6u    l=0.13u ; shared, one output rises at a time
+* Each output is an inverter from vh to vl driven by the slave node. The
+* pull-down gate is s or sb, which rises one clock level after the other slave
+* node falls, so each falling gate starts late and the crossing is raised.
+* A PMOS to vssa, turned on one inverter later, takes most of the edge's
+* charge away from vl. It stops near its threshold above vssa, and the NMOS
+* finishes the edge at vl.
+xpup     swp   sb    vh    vdda  sg13_lv_pmos  w=4u    l=0.13u ; over 71 uA/um at slow (tables/gmid_slow.csv), 45 fF load
+xpdownn  swp   sb    vl    vssa  sg13_lv_nmos  w=6u    l=0.26u ; 12 uA/um at Vgs 0.56 V against 3 at L 0.13u, slow (tables/mos_slow.csv)
+xpdownp  swp   sbd   vssa  vdda  sg13_lv_pmos  w=2u    l=0.13u
+xnup     swn   s     vh    vdda  sg13_lv_pmos  w=4u    l=0.13u
+xndownn  swn   s     vl    vssa  sg13_lv_nmos  w=6u    l=0.26u
+xndownp  swn   sd    vssa  vdda  sg13_lv_pmos  w=2u    l=0.13u
+xhead    vh    cal   vdda  vdda  sg13_lv_pmos  w=10u   l=0.13u ; shared, one output rises at a time
+xsdp     sd    s     vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u ; 0.5/1 um stage takes 52 ps into 5 fF at slow (tables/delay_slow.csv)
+xsdn     sd    s     vssa  vssa  sg13_lv_nmos  w=1u    l=0.13u
+xsbdp    sbd   sb    vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
+xsbdn    sbd   sb    vssa  vssa  sg13_lv_nmos  w=1u    l=0.13u
 
 * Park
 * park is a DVDD level. The ratioed stage lets it reach only an NMOS gate and

@@ -78,8 +78,23 @@ The falling edge of clk reached ckb 426 ps late at slow, because the input node 
 ### 2.10 Slave cross-coupled pair fought the write stack
 With 1.2 um cross-coupled PMOS against a 3 um stack the falling slave node took 95 ps to pass VDDA less Vtp at slow. With 0.6 um PMOS and a 4 um stack, clk to crossing at slow fell from 339 ps to 308 ps.
 
-### 2.11 Master feedthrough into the held output (open)
-When the masters open on the falling clock edge and take the next code, the output of the held code moves by up to about 1.5 LSB for a few hundred picoseconds, by an amount that depends on the codes. The settled code error of dac_function is read at the next switching edge at the pin, after this has died away. The disturbance is a dynamic error that the model's SFDR will have to carry, and its path (master nodes through the slave's write devices into the output inverters) is not cut yet.
+### 2.11 Master feedthrough into the held output
+When the masters open on the falling clock edge and take the next code, the output of the held code moved by up to about 2.5 LSB for a few hundred picoseconds, by an amount that depended on the codes. The slave's write devices had the master nodes on their gates and a shared clocked foot below them, so a master node that rose while the slave held both coupled through the gate-drain capacitance and shared the floating foot's charge with the held node. Each slave branch now has its own clocked device next to the held node, with the data device below it, and the data devices are driven by small inverters from the master nodes. Section 2.16 gives what remains.
+
+### 2.12 Switch gate pull-down with no overdrive at slow
+At ss, 1.08 V and -40 C the NMOS pull-down to vl at L 0.13 um has a threshold of 0.52 V plus the body effect of its source at vl (0.44 V), so VDDA less vl leaves it about 40 mV of overdrive. The gate fell to about 0.9 V through the PMOS beside it and then took about 1 ns to reach vl, and dac_function at slow read -2.4 LSB after upward steps. The pull-downs are now 6/0.26 um, where the threshold is 90 mV lower and the current at 0.56 V is four times that of L 0.13 um.
+
+### 2.13 Slave high node raised by its keeper
+With the stronger pull-downs on s and sb, the slave's rising node took about 450 ps at slow to rise through its 0.6 um keeper, and the falling switch gate waited for it. The slave is now a clocked inverter on each side, with PMOS pull-ups clocked by ckb, so both nodes are driven.
+
+### 2.14 Master high node loaded by the slave
+The clocked PMOS pull-ups put 8 um of gate on each master node, which rises only through its keeper, and m took about 800 ps at slow, later than the rising clock edge. The master nodes now drive the slave through 1.2/1.2 um inverters with a low threshold, and the master keepers and write devices were scaled up together (0.5 um against 1.6 um).
+
+### 2.15 Low crossing point after the faster pull-downs
+With PMOS pull-downs on the same slave node as the opposite pull-up, the falling gate started with the rising one, both switches of a cell were nearly off at the crossing, and the common-source node dipped by 100 mV. The unit sources' drain node followed by 22 mV and recovered with a time constant near 300 ps, which left about 1.5 LSB in the settled output at slow. The pull-downs now start from the slave node that rises one clock level later, and the PMOS to vssa is driven one inverter after that, so the crossing is raised.
+
+### 2.16 The drivers' charge moved vl
+Every falling gate returned its charge to vl. At typical vl stepped from 0.33 V to 0.375 V when the code went from 0 to 255, and in a block bench with all cells toggling every second cycle it rose 100 mV at slow. The PMOS pull-downs now return most of the charge to vssa, and the rail carries 2.3 mA in a replica four times as wide with 19 pF of decoupling.
 
 ## 3 Calibration
 
