@@ -27,7 +27,8 @@ xlbuf    lclk  lin dvdd 0 sg13g2_buf_4
 vdat     datsrc 0 pwl(0 0 {2n+skew} 0 {2.05n+skew} {dvdd} {4n+skew} {dvdd} {4.05n+skew} 0)
 rdat     datsrc datin 1k
 vrstn    rstn  0 pwl(0 0 0.3n 0 0.35n {dvdd})
-xflop    d db  lclk datin rstn dvdd 0 sg13g2_dfrbp_1
+xflop    d lclk datin rstn dvdd 0 sg13g2_dfrbpq_1
+xinv     db d dvdd 0 sg13g2_inv_1
 cwired   d     0 8f  ; estimated wire load, 50 um
 cwiredb  db    0 8f  ; estimated wire load, 50 um
 
@@ -142,6 +143,29 @@ repeat 15
   * Next skew
   let phase = $phase
   if phase eq 0
+    let half_a = v(vdda)[10]/2
+    meas tran t_launch_rise when v(lclk)=$&half_d rise=2
+    meas tran t_launch_fall when v(lclk)=$&half_d rise=4
+    meas tran t_d_rise when v(d)=$&half_d rise=1 td=1n
+    meas tran t_db_fall when v(db)=$&half_d fall=1 td=1n
+    meas tran t_d_fall when v(d)=$&half_d fall=1 td=1n
+    meas tran t_db_rise when v(db)=$&half_d rise=1 td=1n
+    meas tran t_a_fall when v(clk)=$&half_d fall=3
+    meas tran t_close when v(ckb)=$&half_a fall=1 td=$&t_a
+    meas tran t_open when v(ckb)=$&half_a rise=1 td=$&t_a_fall
+    let arrival = vector(4)
+    let arrival[0] = t_d_rise - t_launch_rise
+    let arrival[1] = t_db_fall - t_launch_rise
+    let arrival[2] = t_d_fall - t_launch_fall
+    let arrival[3] = t_db_rise - t_launch_fall
+    let arrival_low = vecmin(arrival)
+    let arrival_high = vecmax(arrival)
+    set arrival_min = $&arrival_low
+    set arrival_max = $&arrival_high
+    set close_at = $&t_close
+    set close_from = $&t_a
+    set open_at = $&t_open
+    set open_from = $&t_a_fall
     set ref_rise = $&delay_rise
     set ref_fall = $&delay_fall
     set setup_x_rise = $&x_rise
@@ -211,5 +235,20 @@ if hold_fall_ps gt hold_rise_ps
 end
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
+
+* Data arrival at d and db from the launch edge, master closing after the
+* rising edge of the clk pin and opening after its falling edge
+let arrival_min_ps = $arrival_min*1e12
+let arrival_max_ps = $arrival_max*1e12
+let close_ps = ($close_at - $close_from)*1e12
+let open_ps = ($open_at - $open_from)*1e12
+let setup_margin_ps = 1000 - setup_ps - arrival_max_ps
+let hold_margin_ps = arrival_min_ps - hold_ps
+echo "arrival_min_ps = $&arrival_min_ps"
+echo "arrival_max_ps = $&arrival_max_ps"
+echo "close_ps = $&close_ps"
+echo "open_ps = $&open_ps"
+echo "setup_margin_ps = $&setup_margin_ps"
+echo "hold_margin_ps = $&hold_margin_ps"
 .endc
 .end
