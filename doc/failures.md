@@ -79,7 +79,7 @@ The falling edge of clk reached ckb 426 ps late at slow, because the input node 
 With 1.2 um cross-coupled PMOS against a 3 um stack the falling slave node took 95 ps to pass VDDA less Vtp at slow. With 0.6 um PMOS and a 4 um stack, clk to crossing at slow fell from 339 ps to 308 ps.
 
 ### 2.11 Master feedthrough into the held output
-When the masters open on the falling clock edge and take the next code, the output of the held code moved by up to about 2.5 LSB for a few hundred picoseconds, by an amount that depended on the codes. The slave's write devices had the master nodes on their gates and a shared clocked foot below them, so a master node that rose while the slave held both coupled through the gate-drain capacitance and shared the floating foot's charge with the held node. Each slave branch now has its own clocked device next to the held node, with the data device below it, and the data devices are driven by small inverters from the master nodes. Section 2.16 gives what remains.
+When the masters open on the falling clock edge and take the next code, the output of the held code moved by up to about 2.5 LSB for a few hundred picoseconds, by an amount that depended on the codes. The slave's write devices had the master nodes on their gates and a shared clocked foot below them, so a master node that rose while the slave held both coupled through the gate-drain capacitance and shared the floating foot's charge with the held node. Each slave branch now has its own clocked device next to the held node, with the data device below it, and the data devices are driven by small inverters from the master nodes. What remains is the clock feedthrough of 2.17.
 
 ### 2.12 Switch gate pull-down with no overdrive at slow
 At ss, 1.08 V and -40 C the NMOS pull-down to vl at L 0.13 um has a threshold of 0.52 V plus the body effect of its source at vl (0.44 V), so VDDA less vl leaves it about 40 mV of overdrive. The gate fell to about 0.9 V through the PMOS beside it and then took about 1 ns to reach vl, and dac_function at slow read -2.4 LSB after upward steps. The pull-downs are now 6/0.26 um, where the threshold is 90 mV lower and the current at 0.56 V is four times that of L 0.13 um.
@@ -95,6 +95,12 @@ With PMOS pull-downs on the same slave node as the opposite pull-up, the falling
 
 ### 2.16 The drivers' charge moved vl
 Every falling gate returned its charge to vl. At typical vl stepped from 0.33 V to 0.375 V when the code went from 0 to 255, and in a block bench with all cells toggling every second cycle it rose 100 mV at slow. The PMOS pull-downs now return most of the charge to vssa, and the rail carries 2.3 mA in a replica four times as wide with 19 pF of decoupling.
+
+### 2.17 Clock feedthrough into the held output (open)
+With the clocked devices next to s and sb, the falling ck and rising ckb edges kick the held slave nodes, and the output stage passes a few millivolts of that to the on switch gates. The common-source nodes follow, and the held output moves by about 0.9 LSB at slow for about 200 ps after each falling clock edge, the same in every cycle with the same code. It has died away before the next switching edge, where the settled code error is read, so dac_function prints it (`held_clock_move_lsb`) apart from the master feedthrough. It is a dynamic error that the model's SFDR will have to carry.
+
+### 2.18 Full scale drifts at fast (open)
+With the latch driver of 2.12 to 2.16, dac_function at fast reads 0.82 LSB (DVDD 1.08 V) and 0.81 LSB (DVDD 1.32 V), against 0.07 to 0.09 LSB at slow and typical. The error is a gain error that builds up over the random part of the pattern, while vl rises from 0.29 V to 0.41 V, and a code held for three cycles drifts by about 0.15 LSB. vbn moved by 0.13 mV and the gate of the rail's main mirror by 2.4 mV, so the bias is not the path. Eight reference units and 2.4 pF on that gate were tried and changed nothing. The off switches sit about 0.43 V below their common-source node at fast, so their leakage is far too small. The cause is not found yet.
 
 ## 3 Calibration
 

@@ -1,0 +1,59 @@
+# Zantrel switching path
+
+The switching path turns each retimed code bit into the gate levels of one current cell's switches. A clock buffer on VDDA gives ck and ckb to 20 latch drivers (15 unary, 4 binary and a dummy), and a shared driver rail gives the low level vl of every switch gate. Every device is an sg13_lv MOS, rppd or cap_cmim of the kit.
+
+## 1 Latch driver
+
+Each driver is a master-slave latch on VDDA followed by an output stage that swings a switch gate between VDDA and vl. The master is transparent while ck is low and the slave while ck is high, so a code is captured on the rising edge and reaches the switches within the same cycle. The stages are listed in the following table.
+
+| Stage | Devices | Notes |
+|---|---|---|
+| Master | NMOS write pair on d and db over a foot on ckb, cross-coupled keepers | d and db are DVDD levels and reach only NMOS gates. The write devices win against the keepers by about 3:1 at DVDD 1.08 V and VDDA 1.32 V. |
+| Master buffers | one 1.2/1.2 um inverter on each master node | The keepers raise the master's high node slowly, so the slave is not hung on m and mb directly. |
+| Slave | one clocked inverter on each side (NMOS on ck, PMOS on ckb), weak keepers | The clocked devices sit next to the held nodes s and sb, so the master buffers are cut off from them while the masters take the next code. |
+| Output stage | PMOS pull-up from vh, NMOS pull-down 6/0.26 um to vl, PMOS 2/0.13 um to vssa | The pull-downs are driven by the slave node that rises last, and the PMOS one inverter later, so each falling gate starts after the rising one and the crossing point is raised. |
+| Park | NMOS pull-downs to vl on park, ratioed inverter to the cal gate | A parked driver holds both switch gates at vl and the cal gate at VDDA. |
+
+At the slow corner (ss, 1.08 V, -40 C) the NMOS pull-down to vl has VDDA less vl, about 0.65 V, of gate drive. At L 0.13 um its threshold is 0.52 V plus about 60 mV of body effect, which left the falling gate a tail of about 1 ns. At L 0.26 um the threshold is 0.43 V, and a 6 um device in triode with 0.16 V of overdrive has about 0.8 kohm, which gives a time constant near 40 ps with the 50 fF of a unary switch gate. The PMOS to vssa takes the gate from VDDA to about 0.65 V, and only the rest of the edge's charge reaches vl.
+
+## 2 Driver rail
+
+vl is set by a replica NMOS near its zero temperature coefficient point with an rppd level shift, fed from a PMOS mirror of the bias current. The replica carries about 2.3 mA (gm near 15 mS at typical) and vl has 19 pF of cap_cmim decoupling, so a code's charge is returned with a time constant near 1.3 ns.
+
+Every off switch gate sits on vl. At the fast corner (ff, 1.32 V, 105 C) the common-source node of a cell is about 0.83 V and vl about 0.40 V, so the off switch has about -0.43 V of gate-source voltage and leaks a few picoamperes. A change of vl by 50 mV changes that leakage by a factor of about three, which is far below 0.01 LSB.
+
+## 3 Master timing with the supplies apart
+
+The data reach d and db from the decoder's DVDD flops, while ck and ckb come from the VDDA clock buffer, and ckb is taken from ck. The master closes when ckb falls after the rising edge of clk and opens when ckb rises after its falling edge. The block bench `switching_setup` drives one driver from a DVDD flop and a clk pin buffer, with the other 19 drivers as clock loads. It measures the data arrival at d and db from the launching edge and the master's closing and opening at the driver, and it finds by bisection how long before and after the clk pin edge the data must be stable (setup and hold). The margins are the setup and hold requirements taken against the arrival of data launched by the clk edge itself. `make switching-setup` runs it at the slow and fast process with one supply at each end of its range.
+
+The results are given in the following table. Arrival is counted from the launching clk edge, closing from the rising and opening from the falling clk edge at the pin, and setup and hold from the capturing edge.
+
+| Process | VDDA (V) | DVDD (V) | Arrival, earliest (ps) | Arrival, latest (ps) | Master closes (ps) | Master opens (ps) | Setup (ps) | Hold (ps) | Setup margin (ps) | Hold margin (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 1.08 | 1.32 | 169 | 248 | 144 | 303 | 228 | 87 | 524 | 82 |
+| ss | 1.32 | 1.08 | 284 | 413 | 176 | 166 | 196 | 55 | 391 | 230 |
+| ff | 1.08 | 1.32 | 129 | 180 | 101 | 186 | 163 | 67 | 657 | 62 |
+| ff | 1.32 | 1.08 | 181 | 251 | 119 | 125 | 140 | 50 | 608 | 131 |
+
+The table comes from the four runs that `make switching-setup` makes, run two at a time, on the circuit of commit c8dc4da (about 5 minutes each). The runs with VDDA 1.08 V at ff and VDDA 1.32 V at ss were made with eight reference units in the driver rail (2.18), which were taken out again and do not touch the clock or data path. Every margin is positive. The smallest hold margin, 62 ps, is at ff with VDDA 1.08 V and DVDD 1.32 V, where the data arrive early and the master closes late. The setup margin is at least 391 ps.
+
+## 4 Switching figures of dac_function
+
+dac_function prints three figures of the switching path beside the settled code error. `gate_fall_ps` is the time from the rising clk edge at the pin until the slowest falling switch gate stays within 20 mV of vl. `vl_pp_mv` is the peak-to-peak movement of vl over the code pattern. `held_move_lsb` is the largest move of the output of a code held for three cycles during the cycle in which the masters take a different code, compared with the cycle before, in which they took the same code. The move with the clock feedthrough left in is printed as `held_clock_move_lsb`. The following table gives the figures of the runs named below it.
+
+| Corner | DVDD (V) | max_error_lsb | gate_fall_ps | vl_pp_mv | held_move_lsb | held_clock_move_lsb | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| slow | 1.08 | 0.085 | 649 | 40.2 | 0.083 | 0.95 | 495 |
+| slow | 1.32 | 0.047 | 616 | 39.2 | 0.068 | 0.94 | 538 |
+| typical | 1.08 | 0.070 | 421 | 63.4 | 0.056 | 0.86 | 463 |
+| typical | 1.32 | 0.065 | 364 | 59.7 | 0.055 | 0.87 | 480 |
+| fast | 1.08 | 0.820 | 318 | 116.7 | 0.070 | 0.67 | 474 |
+| fast | 1.32 | 0.808 | 280 | 116.8 | 0.059 | 0.70 | 528 |
+
+The figures come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical,fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da. The settled code error meets 0.5 LSB at slow and typical. At fast it does not, because vl rises from 0.29 V to 0.41 V over the random part of the pattern and the full scale falls with it, by about 0.6% at the top of that rise. In a probe run at fast vbn moved by 0.13 mV and the gate of the rail's main mirror by 2.4 mV, so neither carries it, and the cause is still open.
+
+## 5 Effect of vl on the output
+
+The block bench `switching_output` switches the analog core between codes 0, 15, 240 and 255 and runs twice, first with the driver rail alone and then with vl held at the first run's mean through a 1 mohm source. `vl_effect_lsb` is the largest difference between the two runs at the sampling instants, less its mean, in LSB. `make switching-output` runs it at the three corners.
+
+RESULTS_VL
