@@ -97,7 +97,7 @@ With PMOS pull-downs on the same slave node as the opposite pull-up, the falling
 Every falling gate returned its charge to vl. At typical vl stepped from 0.33 V to 0.375 V when the code went from 0 to 255, and in a block bench with all cells toggling every second cycle it rose 100 mV at slow. The PMOS pull-downs now return most of the charge to vssa, and the rail carries 2.3 mA in a replica four times as wide with 19 pF of decoupling.
 
 ### 2.17 Clock feedthrough into the held output (open)
-With the clocked devices next to s and sb, the falling ck and rising ckb edges kick the held slave nodes, and the output stage passes a few millivolts of that to the on switch gates. The common-source nodes follow, and the held output moves by about 0.9 LSB at slow for about 200 ps after each falling clock edge, the same in every cycle with the same code. It has died away before the next switching edge, where the settled code error is read, so dac_function prints it (`held_clock_move_lsb`) apart from the master feedthrough. It is a dynamic error that the model's SFDR will have to carry.
+With the clocked devices next to s and sb, the falling ck and rising ckb edges kick the held slave nodes, and the output stage passes a few millivolts of that to the on switch gates. The common-source nodes follow, and the held output moves by about 0.9 LSB at slow and typical for about 200 ps after each falling clock edge, the same in every cycle with the same code. The rising clock edge gives a similar kick about 200 ps after the pin edge. Both have died away by the next switching edge, where the settled code error is read, so dac_function prints the move (`held_clock_move_lsb`) apart from the master feedthrough. In step_response at typical the output is within about 1 LSB of its final level 0.6 ns after the pin edge, but these kicks take it outside the 0.5 LSB band in every later cycle, so the settling row reads 2.8 ns. The kick into s and sb must be made smaller, or the output stage must pass less of it, before the settling row can be met.
 
 ### 2.18 Full scale drifts at fast (open)
 With the latch driver of 2.12 to 2.16, dac_function at fast reads 0.82 LSB (DVDD 1.08 V) and 0.81 LSB (DVDD 1.32 V), against 0.07 to 0.09 LSB at slow and typical. The error is a gain error that builds up over the random part of the pattern, while vl rises from 0.29 V to 0.41 V, and a code held for three cycles drifts by about 0.15 LSB. vbn moved by 0.13 mV and the gate of the rail's main mirror by 2.4 mV, so the bias is not the path. Eight reference units and 2.4 pF on that gate were tried and changed nothing. The off switches sit about 0.43 V below their common-source node at fast, so their leakage is far too small. The cause is not found yet.

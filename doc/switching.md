@@ -56,4 +56,4 @@ The figures come from `signoff sim signoff/zantrel.toml dac_function --corner sl
 
 The block bench `switching_output` switches the analog core between codes 0, 15, 240 and 255 and runs twice, first with the driver rail alone and then with vl held at the first run's mean through a 1 mohm source. `vl_effect_lsb` is the largest difference between the two runs at the sampling instants, less its mean, in LSB. `make switching-output` runs it at the three corners.
 
-RESULTS_VL
+At typical, with vl moving 61.5 mV peak to peak in the first run, `vl_effect_lsb` is 0.012 LSB (238 s of analysis printed at the end of the deck), well under the 0.1 LSB allowed for the movement of vl. The slow and fast corners of this bench have not been run on the final circuit.
