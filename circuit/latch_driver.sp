@@ -27,11 +27,11 @@ xbmbn    mbo   mb    vssa  vssa  sg13_lv_nmos  w=1.2u  l=0.13u
 * Slave, transparent while ck is high
 * The clocked devices sit next to sb and s, so the off devices keep the master
 * nodes away from the held nodes while the masters take the next code.
-xsck     sb    ck    sx    vssa  sg13_lv_nmos  w=4u    l=0.13u ; pulls sb and the output gates below VDDA less Vtp in 90 ps at slow
+xsck     sb    ck    sx    vssa  sg13_lv_nmos  w=4u    l=0.13u ; two in series, 85 uA/um each at slow (tables/gmid_slow.csv)
 xsm      sx    mbo   vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
 xsckb    s     ck    sxb   vssa  sg13_lv_nmos  w=4u    l=0.13u
 xsmb     sxb   mo    vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
-xspck    sb    ckb   spx   vdda  sg13_lv_pmos  w=4u    l=0.13u ; drives the rising node too, so s and sb both move in about 60 ps at slow
+xspck    sb    ckb   spx   vdda  sg13_lv_pmos  w=4u    l=0.13u ; drives the rising node, so the keepers stay weak
 xspm     spx   mbo   vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
 xspckb   s     ckb   spxb  vdda  sg13_lv_pmos  w=4u    l=0.13u
 xspmb    spxb  mo    vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
