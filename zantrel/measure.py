@@ -244,7 +244,6 @@ def held_moves(time, output, starts, stops, period=None):
     return np.array(moves)
 
 
-
 def quiet_level(time, values, start, stop, width):
     """Mean of values over the window of the given width, inside start..stop,
     whose peak-to-peak is least.
