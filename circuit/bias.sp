@@ -21,4 +21,14 @@ xtap    iref  vbc   vssa  rppd  w=1u  l=4u    ; no DC, keeps the cascode gate li
 xcas    vbn   vbc   node  vssa  sg13_lv_nmos  w=3u   l=0.5u  ng=1  ; 3.3 uA/um like every cell cascode, gm/ID 15 (tables/gmid_typical.csv, L 0.5u)
 xunit   node  vbn   vssa  vssa  sg13_lv_nmos  w=14u  l=5.6u  ng=8  ; one unit source, gm/ID 11.4 and Vdsat 0.17 V at typical
 
+* ------------------------------------------------------------------------------
+* Cascode gate decoupling
+* ------------------------------------------------------------------------------
+* vbc is fed through the shift resistor, so alone it recovers in about 40 ns.
+* The cascode gates of every cell couple the common-source nodes into it, and
+* a move of all of them together (0.49 V to 0.82 V when the drivers resolve)
+* lifted vbc by 90 mV. At fast the units sit near triode and the cell current
+* follows vbc by about 0.4% per 10 mV.
+xdecap  vbc   vssa  cap_cmim  w=80u  l=80u  ; about 9.6 pF against 1.5 pF of cascode gates
+
 .ends bias
