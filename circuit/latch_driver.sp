@@ -41,23 +41,37 @@ xspqb    sb    s     vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
 xsnqb    sb    s     vssa  vssa  sg13_lv_nmos  w=0.5u  l=0.13u
 
 * Output stage
-* Each output is an inverter from vh to vl driven by the slave node. The
-* pull-down gate is s or sb, which rises one clock level after the other slave
-* node falls, so each falling gate starts late and the crossing is raised.
+* Each output is an inverter from vh to vl. Its gates are the slave nodes
+* buffered twice, so the clock kick on the held s and sb (tens of mV) reaches
+* them a few hundred times smaller. The pull-down gate follows the slave node
+* that rises one clock level after the other falls, so each falling gate
+* starts late and the crossing is raised.
 * A PMOS to vssa, turned on one inverter later, takes most of the edge's
 * charge away from vl. It stops near its threshold above vssa, and the NMOS
 * finishes the edge at vl.
-xpup     swp   sb    vh    vdda  sg13_lv_pmos  w=4u    l=0.13u ; over 71 uA/um at slow (tables/gmid_slow.csv), 45 fF load
-xpdownn  swp   sb    vl    vssa  sg13_lv_nmos  w=6u    l=0.26u ; 12 uA/um at Vgs 0.56 V against 3 at L 0.13u, slow (tables/mos_slow.csv)
-xpdownp  swp   sbd   vssa  vdda  sg13_lv_pmos  w=2u    l=0.13u
-xnup     swn   s     vh    vdda  sg13_lv_pmos  w=4u    l=0.13u
-xndownn  swn   s     vl    vssa  sg13_lv_nmos  w=6u    l=0.26u
-xndownp  swn   sd    vssa  vdda  sg13_lv_pmos  w=2u    l=0.13u
+xpup     swp   sbb   vh    vdda  sg13_lv_pmos  w=4u    l=0.13u ; over 71 uA/um at slow (tables/gmid_slow.csv), 45 fF load
+xpdownn  swp   sbb   vl    vssa  sg13_lv_nmos  w=6u    l=0.26u ; 12 uA/um at Vgs 0.56 V against 3 at L 0.13u, slow (tables/mos_slow.csv)
+xpdownp  swp   sbbd  vssa  vdda  sg13_lv_pmos  w=2u    l=0.13u
+xnup     swn   sbuf  vh    vdda  sg13_lv_pmos  w=4u    l=0.13u
+xndownn  swn   sbuf  vl    vssa  sg13_lv_nmos  w=6u    l=0.26u
+xndownp  swn   sbufd vssa  vdda  sg13_lv_pmos  w=2u    l=0.13u
 xhead    vh    cal   vdda  vdda  sg13_lv_pmos  w=10u   l=0.13u ; shared, one output rises at a time
+
+* Output stage buffers
+* The held output moved by 0.9 LSB for 200 ps after every clock edge when the
+* stage hung on s and sb directly (step_response settled in 2.9 ns at typical).
 xsdp     sd    s     vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u ; 0.5/1 um stage takes 52 ps into 5 fF at slow (tables/delay_slow.csv)
 xsdn     sd    s     vssa  vssa  sg13_lv_nmos  w=1u    l=0.13u
 xsbdp    sbd   sb    vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
 xsbdn    sbd   sb    vssa  vssa  sg13_lv_nmos  w=1u    l=0.13u
+xsbufp   sbuf  sd    vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u ; drives the 4u and 6u output gates like the slave did
+xsbufn   sbuf  sd    vssa  vssa  sg13_lv_nmos  w=2u    l=0.13u
+xsbbp    sbb   sbd   vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
+xsbbn    sbb   sbd   vssa  vssa  sg13_lv_nmos  w=2u    l=0.13u
+xsbufdp  sbufd sbuf  vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
+xsbufdn  sbufd sbuf  vssa  vssa  sg13_lv_nmos  w=1u    l=0.13u
+xsbbdp   sbbd  sbb   vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
+xsbbdn   sbbd  sbb   vssa  vssa  sg13_lv_nmos  w=1u    l=0.13u
 
 * Park
 * park is a DVDD level. The ratioed stage lets it reach only an NMOS gate and
