@@ -28,7 +28,7 @@ xunit   node  vbn   vssa  vssa  sg13_lv_nmos  w=14u  l=5.6u  ng=8  ; one unit so
 * The cascode gates of every cell couple the common-source nodes into it, and
 * a move of all of them together (0.49 V to 0.82 V when the drivers resolve)
 * lifted vbc by 90 mV. At fast the units sit near triode and the cell current
-* follows vbc by about 0.4% per 10 mV.
+* follows vbc by about 0.2% per 10 mV.
 xdecap  vbc   vssa  cap_cmim  w=80u  l=80u  ; about 9.6 pF against 1.5 pF of cascode gates
 
 .ends bias

@@ -42,10 +42,10 @@ xsnqb    sb    s     vssa  vssa  sg13_lv_nmos  w=0.5u  l=0.13u
 
 * Output stage
 * Each output is an inverter from vh to vl. Its gates are the slave nodes
-* buffered twice, so the clock kick on the held s and sb (tens of mV) reaches
-* them a few hundred times smaller. The pull-down gate follows the slave node
-* that rises one clock level after the other falls, so each falling gate
-* starts late and the crossing is raised.
+* buffered twice, because the clock kick on the held s and sb (50 to 90 mV)
+* passes only weakly through two inverters. The pull-down gate follows the
+* slave node that rises one clock level after the other falls, so each
+* falling gate starts late and the crossing is raised.
 * A PMOS to vssa, turned on one inverter later, takes most of the edge's
 * charge away from vl. It stops near its threshold above vssa, and the NMOS
 * finishes the edge at vl.
@@ -58,13 +58,13 @@ xndownp  swn   sbufd vssa  vdda  sg13_lv_pmos  w=2u    l=0.13u
 xhead    vh    cal   vdda  vdda  sg13_lv_pmos  w=10u   l=0.13u ; shared, one output rises at a time
 
 * Output stage buffers
-* The held output moved by 0.9 LSB for 200 ps after every clock edge when the
-* stage hung on s and sb directly (step_response settled in 2.9 ns at typical).
+* With the stage on s and sb directly, the on switch gate moved by about 4 mV
+* after every clock edge, and by 0.04 mV with these buffers (typical).
 xsdp     sd    s     vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u ; 0.5/1 um stage takes 52 ps into 5 fF at slow (tables/delay_slow.csv)
 xsdn     sd    s     vssa  vssa  sg13_lv_nmos  w=1u    l=0.13u
 xsbdp    sbd   sb    vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
 xsbdn    sbd   sb    vssa  vssa  sg13_lv_nmos  w=1u    l=0.13u
-xsbufp   sbuf  sd    vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u ; drives the 4u and 6u output gates like the slave did
+xsbufp   sbuf  sd    vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u ; four times 0.5/1 um, about 66 ps into 30 fF at slow (tables/delay_slow.csv)
 xsbufn   sbuf  sd    vssa  vssa  sg13_lv_nmos  w=2u    l=0.13u
 xsbbp    sbb   sbd   vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
 xsbbn    sbb   sbd   vssa  vssa  sg13_lv_nmos  w=2u    l=0.13u

@@ -96,11 +96,11 @@ With PMOS pull-downs on the same slave node as the opposite pull-up, the falling
 ### 2.16 The drivers' charge moved vl
 Every falling gate returned its charge to vl. At typical vl stepped from 0.33 V to 0.375 V when the code went from 0 to 255, and in a block bench with all cells toggling every second cycle it rose 100 mV at slow. The PMOS pull-downs now return most of the charge to vssa, and the rail carries 2.3 mA in a replica four times as wide with 19 pF of decoupling.
 
-### 2.17 Clock feedthrough into the held output (open)
-With the clocked devices next to s and sb, the falling ck and rising ckb edges kick the held slave nodes, and the output stage passes a few millivolts of that to the on switch gates. The common-source nodes follow, and the held output moves by about 0.9 LSB at slow and typical for about 200 ps after each falling clock edge, the same in every cycle with the same code. The rising clock edge gives a similar kick about 200 ps after the pin edge. Both have died away by the next switching edge, where the settled code error is read, so dac_function prints the move (`held_clock_move_lsb`) apart from the master feedthrough. In step_response at typical the output is within about 1 LSB of its final level 0.6 ns after the pin edge, but these kicks take it outside the 0.5 LSB band in every later cycle, so the settling row reads 2.8 ns. The kick into s and sb must be made smaller, or the output stage must pass less of it, before the settling row can be met.
+### 2.17 Clock feedthrough into the held output
+With the clocked devices next to s and sb, the falling ck and rising ckb edges kick the held slave nodes by 50 to 90 mV, and the output stage, whose gates were s and sb, passed a few millivolts of that to the on switch gates through its gate-drain capacitance. The common-source nodes followed, and the held output moved by about 0.9 LSB at slow and typical for about 200 ps after each clock edge, so step_response at typical settled in 2.8 ns. Keepers of twice the width halved the kick on s and sb but left the on gate moving by 3.9 mV peak to peak and the settling at 2.78 ns. The output stage is now driven from s and sb buffered twice, with the PMOS to vssa one inverter after that, so the order of the edges and the raised crossing are kept. In a probe run of step_response at typical the on gate of a held code now moves by 0.04 mV peak to peak and its common-source node by 0.02 mV, and the step settles in 0.72 ns.
 
-### 2.18 Full scale drifts at fast (open)
-With the latch driver of 2.12 to 2.16, dac_function at fast reads 0.82 LSB (DVDD 1.08 V) and 0.81 LSB (DVDD 1.32 V), against 0.07 to 0.09 LSB at slow and typical. The error is a gain error that builds up over the random part of the pattern, while vl rises from 0.29 V to 0.41 V, and a code held for three cycles drifts by about 0.15 LSB. vbn moved by 0.13 mV and the gate of the rail's main mirror by 2.4 mV, so the bias is not the path. Eight reference units and 2.4 pF on that gate were tried and changed nothing. The off switches sit about 0.43 V below their common-source node at fast, so their leakage is far too small. The cause is not found yet.
+### 2.18 Full scale drifts at fast
+With the latch driver of 2.12 to 2.16, dac_function at fast read 0.82 LSB (DVDD 1.08 V) and 0.81 LSB (DVDD 1.32 V), a gain error that grew over the pattern while vl rose from 0.29 V to 0.41 V. vl was not the path. The operating point leaves the drivers halfway, with the common-source nodes near 0.49 V, and when the drivers resolve in the first nanosecond every common-source node rises to 0.82 V together. Through the cascode gates this lifted vbc from 0.551 V to 0.645 V, and vbc, fed only through the bias shift resistor, fell back with a time constant near 40 ns. At fast the units sit near triode, so the cascode current of a unary cell fell by 0.8% (164.3 uA to 162.9 uA) while vbc fell from 0.614 V to 0.575 V between 8 ns and 60 ns. A probe run at fast with vl held at 0.35 V by a source resolved the drivers at its operating point, and there vbc stayed at 0.551 V and the cascode current within 0.1%. vbc now has 9.6 pF of cap_cmim to vssa, about six times the cascode gate load, and dac_function at fast reads 0.039 LSB (DVDD 1.08 V) and 0.034 LSB (DVDD 1.32 V). With vbc held, the full-scale step at typical overshoots by about 4.4 LSB instead of 2.4 LSB, and with the output stage of that commit the falling step took 0.95 ns instead of 0.81 ns to stay within 0.5 LSB.
 
 ## 3 Calibration
 

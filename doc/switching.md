@@ -11,7 +11,8 @@ Each driver is a master-slave latch on VDDA followed by an output stage that swi
 | Master | NMOS write pair on d and db over a foot on ckb, cross-coupled keepers | d and db are DVDD levels and reach only NMOS gates. The write devices win against the keepers by about 3:1 at DVDD 1.08 V and VDDA 1.32 V. |
 | Master buffers | one 1.2/1.2 um inverter on each master node | The keepers raise the master's high node slowly, so the slave is not hung on m and mb directly. |
 | Slave | one clocked inverter on each side (NMOS on ck, PMOS on ckb), weak keepers | The clocked devices sit next to the held nodes s and sb, so the master buffers are cut off from them while the masters take the next code. |
-| Output stage | PMOS pull-up from vh, NMOS pull-down 6/0.26 um to vl, PMOS 2/0.13 um to vssa | The pull-downs are driven by the slave node that rises last, and the PMOS one inverter later, so each falling gate starts after the rising one and the crossing point is raised. |
+| Output buffers | two inverters after each slave node, the second 4/2 um, and a 1/1 um inverter after that | The output stage hangs on these, so the clock kick on the held s and sb does not reach the switch gates. |
+| Output stage | PMOS pull-up from vh, NMOS pull-down 6/0.26 um to vl, PMOS 2/0.13 um to vssa | The pull-downs follow the slave node that rises last, and the PMOS one inverter later, so each falling gate starts after the rising one and the crossing point is raised. |
 | Park | NMOS pull-downs to vl on park, ratioed inverter to the cal gate | A parked driver holds both switch gates at vl and the cal gate at VDDA. |
 
 At the slow corner (ss, 1.08 V, -40 C) the NMOS pull-down to vl has VDDA less vl, about 0.65 V, of gate drive. At L 0.13 um its threshold is 0.52 V plus about 60 mV of body effect, which left the falling gate a tail of about 1 ns. At L 0.26 um the threshold is 0.43 V, and a 6 um device in triode with 0.16 V of overdrive has about 0.8 kohm, which gives a time constant near 40 ps with the 50 fF of a unary switch gate. The PMOS to vssa takes the gate from VDDA to about 0.65 V, and only the rest of the edge's charge reaches vl.
@@ -47,13 +48,25 @@ dac_function prints three figures of the switching path beside the settled code 
 | slow | 1.32 | 0.047 | 616 | 39.2 | 0.068 | 0.94 | 538 |
 | typical | 1.08 | 0.070 | 421 | 63.4 | 0.056 | 0.86 | 463 |
 | typical | 1.32 | 0.065 | 364 | 59.7 | 0.055 | 0.87 | 480 |
-| fast | 1.08 | 0.820 | 318 | 116.7 | 0.070 | 0.67 | 474 |
-| fast | 1.32 | 0.808 | 280 | 116.8 | 0.059 | 0.70 | 528 |
+| fast | 1.08 | 0.039 | 318 | 116.2 | 0.070 | 0.74 | 533 |
+| fast | 1.32 | 0.034 | 280 | 116.4 | 0.059 | 0.75 | 577 |
 
-The figures come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical,fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da. The settled code error meets 0.5 LSB at slow and typical. At fast it does not, because vl rises from 0.29 V to 0.41 V over the random part of the pattern and the full scale falls with it, by about 0.6% at the top of that rise. In a probe run at fast vbn moved by 0.13 mV and the gate of the rail's main mirror by 2.4 mV, so neither carries it, and the cause is still open.
+The slow and typical rows come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da. The fast rows come from `signoff sim signoff/zantrel.toml dac_function --corner fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit 66c168f, which adds the decoupling of vbc (2.18). The slow and typical rows have not been rerun with it. The settled code error meets 0.5 LSB at every corner in these runs. At fast it read 0.82 LSB on the circuit of commit c8dc4da, because the common-source nodes of every cell rose together when the drivers resolved from the operating point, and the cascode gate line took about 40 ns to recover from that kick. vl moves over the pattern too, but it is not the path. In a probe run at fast with vl held at 0.35 V by a source, the drivers resolved at the operating point, vbc stayed at 0.551 V and the cascode current of a unary cell stayed within 0.1%.
 
 ## 5 Effect of vl on the output
 
 The block bench `switching_output` switches the analog core between codes 0, 15, 240 and 255 and runs twice, first with the driver rail alone and then with vl held at the first run's mean through a 1 mohm source. `vl_effect_lsb` is the largest difference between the two runs at the sampling instants, less its mean, in LSB. `make switching-output` runs it at the three corners.
 
 At typical, with vl moving 61.5 mV peak to peak in the first run, `vl_effect_lsb` is 0.012 LSB (238 s of analysis printed at the end of the deck), well under the 0.1 LSB allowed for the movement of vl. The slow and fast corners of this bench have not been run on the final circuit.
+
+## 6 Settling of a full-scale step
+
+step_response switches the whole circuit between codes 0 and 255 and reads the time from the rising clk edge at the pin until the output last enters the 0.5 LSB band around each held level. The ck and ckb edges kick the held slave nodes by 50 to 90 mV in every cycle. With the output stage on s and sb directly, the on switch gates moved by about 4 mV, and the held output left the band for about 200 ps after every clock edge. With the buffered output stage the on gate of a held code moves by 0.04 mV peak to peak in a probe run at typical. The results are given in the following table.
+
+| Corner | settle_rise_ns | settle_fall_ns | settle_ns | CPU (s) |
+|---|---|---|---|---|
+| typical, commit c8dc4da | 2.81 | 0.81 | 2.81 | 203 |
+| typical, commit 66c168f | 2.89 | 0.95 | 2.89 | 236 |
+| slow, commit 66c168f | not measured | not measured | not measured | 238 |
+
+The runs are `signoff sim signoff/zantrel.toml step_response --corner typical --samples 0` and the same with `--corner slow`. At slow the record ended outside the band, so the reader gave no value.
