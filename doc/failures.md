@@ -102,6 +102,9 @@ With the clocked devices next to s and sb, the falling ck and rising ckb edges k
 ### 2.18 Full scale drifts at fast
 With the latch driver of 2.12 to 2.16, dac_function at fast read 0.82 LSB (DVDD 1.08 V) and 0.81 LSB (DVDD 1.32 V), a gain error that grew over the pattern while vl rose from 0.29 V to 0.41 V. vl was not the path. The operating point leaves the drivers halfway, with the common-source nodes near 0.49 V, and when the drivers resolve in the first nanosecond every common-source node rises to 0.82 V together. Through the cascode gates this lifted vbc from 0.551 V to 0.645 V, and vbc, fed only through the bias shift resistor, fell back with a time constant near 40 ns. At fast the units sit near triode, so the cascode current of a unary cell fell by 0.8% (164.3 uA to 162.9 uA) while vbc fell from 0.614 V to 0.575 V between 8 ns and 60 ns. A probe run at fast with vl held at 0.35 V by a source resolved the drivers at its operating point, and there vbc stayed at 0.551 V and the cascode current within 0.1%. vbc now has 9.6 pF of cap_cmim to vssa, about six times the cascode gate load, and dac_function at fast reads 0.039 LSB (DVDD 1.08 V) and 0.034 LSB (DVDD 1.32 V). With vbc held, the full-scale step at typical overshoots by about 4.4 LSB instead of 2.4 LSB, and with the output stage of that commit the falling step took 0.95 ns instead of 0.81 ns to stay within 0.5 LSB.
 
+### 2.19 Full scale 38% high at fast with DVDD 1.32 V (open)
+With the output buffers of 2.17, dac_function at fast with DVDD 1.32 V reads 0.735 LSB and 12.8 mW, and the full-scale current is 38% above that of the DVDD 1.08 V run (an LSB of 1.265 mV against 0.917 mV). The operating point of that run has every switch gate at vl, so the common-source nodes start near vssa instead of halfway, and the VDDA current rises from 8.2 mA to 8.6 mA over the pattern. The cell currents are set from the operating point onwards, which points to vbc held away from its DC level by its new 9.6 pF (2.18), now with a recovery time constant near 300 ns. vbc and the cascode currents were not saved in that run, so this is not confirmed. The same run with DVDD 1.08 V and both runs on the circuit before the output buffers are correct.
+
 ## 3 Calibration
 
 ### 3.1 300 um2 per sense resistor missed the match

@@ -48,10 +48,14 @@ dac_function prints three figures of the switching path beside the settled code 
 | slow | 1.32 | 0.047 | 616 | 39.2 | 0.068 | 0.94 | 538 |
 | typical | 1.08 | 0.070 | 421 | 63.4 | 0.056 | 0.86 | 463 |
 | typical | 1.32 | 0.065 | 364 | 59.7 | 0.055 | 0.87 | 480 |
-| fast | 1.08 | 0.039 | 318 | 116.2 | 0.070 | 0.74 | 533 |
-| fast | 1.32 | 0.034 | 280 | 116.4 | 0.059 | 0.75 | 577 |
+| fast | 1.08 | 0.038 | 342 | 74.4 | 0.002 | 0.003 | 578 |
+| fast | 1.32 | 0.735 | 297 | 91.6 | 0.001 | 0.010 | 644 |
 
-The slow and typical rows come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da. The fast rows come from `signoff sim signoff/zantrel.toml dac_function --corner fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit 66c168f, which adds the decoupling of vbc (2.18). The slow and typical rows have not been rerun with it. The settled code error meets 0.5 LSB at every corner in these runs. At fast it read 0.82 LSB on the circuit of commit c8dc4da, because the common-source nodes of every cell rose together when the drivers resolved from the operating point, and the cascode gate line took about 40 ns to recover from that kick. vl moves over the pattern too, but it is not the path. In a probe run at fast with vl held at 0.35 V by a source, the drivers resolved at the operating point, vbc stayed at 0.551 V and the cascode current of a unary cell stayed within 0.1%.
+The slow and typical rows come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da and have not been rerun. The fast rows come from `signoff sim signoff/zantrel.toml dac_function --corner fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit 3a15b7b, which adds the decoupling of vbc (2.18) and the output buffers (2.17). On the circuit of commit 66c168f, with the decoupling alone, the same command gave 0.039 LSB and 0.034 LSB, 10.7 mW and 11.1 mW, and a held clock move of 0.74 and 0.75 LSB.
+
+The settled code error at fast read 0.82 LSB on the circuit of commit c8dc4da, because the common-source nodes of every cell rose together when the drivers resolved from the operating point, and the cascode gate line took about 40 ns to recover from that kick (2.18). vl moves over the pattern too, but it is not the path. In a probe run at fast with vl held at 0.35 V by a source, the drivers resolved at the operating point, vbc stayed at 0.551 V and the cascode current of a unary cell stayed within 0.1%.
+
+On the circuit of commit 3a15b7b the run at fast with DVDD 1.32 V reads 0.735 LSB and 12.8 mW, with an LSB of 1.265 mV instead of 0.917 mV (2.19). The held clock move is below 0.011 LSB at fast with both supplies.
 
 ## 5 Effect of vl on the output
 
@@ -68,5 +72,7 @@ step_response switches the whole circuit between codes 0 and 255 and reads the t
 | typical, commit c8dc4da | 2.81 | 0.81 | 2.81 | 203 |
 | typical, commit 66c168f | 2.89 | 0.95 | 2.89 | 236 |
 | slow, commit 66c168f | not measured | not measured | not measured | 238 |
+| typical, commit 4b68bcf | 0.72 | 0.70 | 0.72 | 232 |
+| slow, commit 4b68bcf | not measured | not measured | not measured | 240 |
 
-The runs are `signoff sim signoff/zantrel.toml step_response --corner typical --samples 0` and the same with `--corner slow`. At slow the record ended outside the band, so the reader gave no value.
+The runs are `signoff sim signoff/zantrel.toml step_response --corner typical --samples 0` and the same with `--corner slow`. At slow the record ended outside the band, so the reader gave no value. On the circuit of commit 4b68bcf the output of the falling step at slow is still 0.5 LSB outside the band 0.6 ns after the edge, where the record ends, so the settling row is open at slow. The fast corner was not run.
