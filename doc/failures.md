@@ -97,7 +97,7 @@ With PMOS pull-downs on the same slave node as the opposite pull-up, the falling
 Every falling gate returned its charge to vl. At typical vl stepped from 0.33 V to 0.375 V when the code went from 0 to 255, and in a block bench with all cells toggling every second cycle it rose 100 mV at slow. The PMOS pull-downs now return most of the charge to vssa, and the rail carries 2.3 mA in a replica four times as wide with 19 pF of decoupling.
 
 ### 2.17 Clock feedthrough into the held output
-With the clocked devices next to s and sb, the falling ck and rising ckb edges kick the held slave nodes by 50 to 90 mV, and the output stage, whose gates were s and sb, passed a few millivolts of that to the on switch gates through its gate-drain capacitance. The common-source nodes followed, and the held output moved by about 0.9 LSB at slow and typical for about 200 ps after each clock edge, so step_response at typical settled in 2.8 ns. Keepers of twice the width halved the kick on s and sb but left the on gate moving by 3.9 mV peak to peak and the settling at 2.78 ns. The output stage is now driven from s and sb buffered twice, with the PMOS to vssa one inverter after that, so the order of the edges and the raised crossing are kept. In a probe run of step_response at typical the on gate of a held code now moves by 0.04 mV peak to peak and its common-source node by 0.02 mV, and the step settles in 0.72 ns.
+With the clocked devices next to s and sb, the falling ck and rising ckb edges kick the held slave nodes by 50 to 90 mV, and the output stage, whose gates were s and sb, passed a few millivolts of that to the on switch gates through its gate-drain capacitance. The common-source nodes followed, and the held output moved by about 0.9 LSB at slow and typical for about 200 ps after each clock edge, so step_response at typical settled in 2.8 ns. Keepers of twice the width halved the kick on s and sb but left the on gate moving by 3.9 mV peak to peak and the settling at 2.78 ns. The output stage is now driven from s and sb buffered twice, with the PMOS to vssa one inverter after that, so the order of the edges and the raised crossing are kept. In a probe run of step_response at typical the on gate of a held code now moves by 0.04 mV peak to peak and its common-source node by 0.02 mV, and the step settles in 0.72 ns. At slow the falling step is still outside the band when the record ends, 0.6 ns after the edge, so settling at slow stays open.
 
 ### 2.18 Full scale drifts at fast
 With the latch driver of 2.12 to 2.16, dac_function at fast read 0.82 LSB (DVDD 1.08 V) and 0.81 LSB (DVDD 1.32 V), a gain error that grew over the pattern while vl rose from 0.29 V to 0.41 V. vl was not the path. The operating point leaves the drivers halfway, with the common-source nodes near 0.49 V, and when the drivers resolve in the first nanosecond every common-source node rises to 0.82 V together. Through the cascode gates this lifted vbc from 0.551 V to 0.645 V, and vbc, fed only through the bias shift resistor, fell back with a time constant near 40 ns. At fast the units sit near triode, so the cascode current of a unary cell fell by 0.8% (164.3 uA to 162.9 uA) while vbc fell from 0.614 V to 0.575 V between 8 ns and 60 ns. A probe run at fast with vl held at 0.35 V by a source resolved the drivers at its operating point, and there vbc stayed at 0.551 V and the cascode current within 0.1%. vbc now has 9.6 pF of cap_cmim to vssa, about six times the cascode gate load, and dac_function at fast reads 0.039 LSB (DVDD 1.08 V) and 0.034 LSB (DVDD 1.32 V). With vbc held, the full-scale step at typical overshoots by about 4.4 LSB instead of 2.4 LSB, and with the output stage of that commit the falling step took 0.95 ns instead of 0.81 ns to stay within 0.5 LSB.
