@@ -78,8 +78,32 @@ The falling edge of clk reached ckb 426 ps late at slow, because the input node 
 ### 2.10 Slave cross-coupled pair fought the write stack
 With 1.2 um cross-coupled PMOS against a 3 um stack the falling slave node took 95 ps to pass VDDA less Vtp at slow. With 0.6 um PMOS and a 4 um stack, clk to crossing at slow fell from 339 ps to 308 ps.
 
-### 2.11 Master feedthrough into the held output (open)
-When the masters open on the falling clock edge and take the next code, the output of the held code moves by up to about 1.5 LSB for a few hundred picoseconds, by an amount that depends on the codes. The settled code error of dac_function is read at the next switching edge at the pin, after this has died away. The disturbance is a dynamic error that the model's SFDR will have to carry, and its path (master nodes through the slave's write devices into the output inverters) is not cut yet.
+### 2.11 Master feedthrough into the held output
+When the masters open on the falling clock edge and take the next code, the output of the held code moved by up to about 2.5 LSB for a few hundred picoseconds, by an amount that depended on the codes. The slave's write devices had the master nodes on their gates and a shared clocked foot below them, so a master node that rose while the slave held both coupled through the gate-drain capacitance and shared the floating foot's charge with the held node. Each slave branch now has its own clocked device next to the held node, with the data device below it, and the data devices are driven by small inverters from the master nodes. What remains is the clock feedthrough of 2.17.
+
+### 2.12 Switch gate pull-down with no overdrive at slow
+At ss, 1.08 V and -40 C the NMOS pull-down to vl at L 0.13 um has a threshold of 0.52 V plus the body effect of its source at vl (0.44 V), so VDDA less vl leaves it about 40 mV of overdrive. The gate fell to about 0.9 V through the PMOS beside it and then took about 1 ns to reach vl, and dac_function at slow read -2.4 LSB after upward steps. The pull-downs are now 6/0.26 um, where the threshold is 90 mV lower and the current at 0.56 V is four times that of L 0.13 um.
+
+### 2.13 Slave high node raised by its keeper
+With the stronger pull-downs on s and sb, the slave's rising node took about 450 ps at slow to rise through its 0.6 um keeper, and the falling switch gate waited for it. The slave is now a clocked inverter on each side, with PMOS pull-ups clocked by ckb, so both nodes are driven.
+
+### 2.14 Master high node loaded by the slave
+The clocked PMOS pull-ups put 8 um of gate on each master node, which rises only through its keeper, and m took about 800 ps at slow, later than the rising clock edge. The master nodes now drive the slave through 1.2/1.2 um inverters with a low threshold, and the master keepers and write devices were scaled up together (0.5 um against 1.6 um).
+
+### 2.15 Low crossing point after the faster pull-downs
+With PMOS pull-downs on the same slave node as the opposite pull-up, the falling gate started with the rising one, both switches of a cell were nearly off at the crossing, and the common-source node dipped by 100 mV. The unit sources' drain node followed by 22 mV and recovered with a time constant near 300 ps, which left about 1.5 LSB in the settled output at slow. The pull-downs now start from the slave node that rises one clock level later, and the PMOS to vssa is driven one inverter after that, so the crossing is raised.
+
+### 2.16 The drivers' charge moved vl
+Every falling gate returned its charge to vl. At typical vl stepped from 0.33 V to 0.375 V when the code went from 0 to 255, and in a block bench with all cells toggling every second cycle it rose 100 mV at slow. The PMOS pull-downs now return most of the charge to vssa, and the rail carries 2.3 mA in a replica four times as wide with 19 pF of decoupling.
+
+### 2.17 Clock feedthrough into the held output
+With the clocked devices next to s and sb, the falling ck and rising ckb edges kick the held slave nodes by 50 to 90 mV, and the output stage, whose gates were s and sb, passed a few millivolts of that to the on switch gates through its gate-drain capacitance. The common-source nodes followed, and the held output moved by about 0.9 LSB at slow and typical for about 200 ps after each clock edge, so step_response at typical settled in 2.8 ns. Keepers of twice the width halved the kick on s and sb but left the on gate moving by 3.9 mV peak to peak and the settling at 2.78 ns. The output stage is now driven from s and sb buffered twice, with the PMOS to vssa one inverter after that, so the order of the edges and the raised crossing are kept. In a probe run of step_response at typical the on gate of a held code now moves by 0.04 mV peak to peak and its common-source node by 0.02 mV, and the step settles in 0.72 ns. At slow the falling step is still outside the band when the record ends, 0.6 ns after the edge, so settling at slow stays open.
+
+### 2.18 Full scale drifts at fast
+With the latch driver of 2.12 to 2.16, dac_function at fast read 0.82 LSB (DVDD 1.08 V) and 0.81 LSB (DVDD 1.32 V), a gain error that grew over the pattern while vl rose from 0.29 V to 0.41 V. vl was not the path. The operating point leaves the drivers halfway, with the common-source nodes near 0.49 V, and when the drivers resolve in the first nanosecond every common-source node rises to 0.82 V together. Through the cascode gates this lifted vbc from 0.551 V to 0.645 V, and vbc, fed only through the bias shift resistor, fell back with a time constant near 40 ns. At fast the units sit near triode, so the cascode current of a unary cell fell by 0.8% (164.3 uA to 162.9 uA) while vbc fell from 0.614 V to 0.575 V between 8 ns and 60 ns. A probe run at fast with vl held at 0.35 V by a source resolved the drivers at its operating point, and there vbc stayed at 0.551 V and the cascode current within 0.1%. vbc now has 9.6 pF of cap_cmim to vssa, about six times the cascode gate load, and dac_function at fast reads 0.039 LSB (DVDD 1.08 V) and 0.034 LSB (DVDD 1.32 V). With vbc held, the full-scale step at typical overshoots by about 4.4 LSB instead of 2.4 LSB, and with the output stage of that commit the falling step took 0.95 ns instead of 0.81 ns to stay within 0.5 LSB.
+
+### 2.19 Full scale 38% high at fast with DVDD 1.32 V (open)
+With the output buffers of 2.17, dac_function at fast with DVDD 1.32 V reads 0.735 LSB and 12.8 mW, and the full-scale current is 38% above that of the DVDD 1.08 V run (an LSB of 1.265 mV against 0.917 mV). The operating point of that run has every switch gate at vl, so the common-source nodes start near vssa instead of halfway, and the VDDA current rises from 8.2 mA to 8.6 mA over the pattern. The cell currents are set from the operating point onwards, which points to vbc held away from its DC level by its new 9.6 pF (2.18), now with a recovery time constant near 300 ns. vbc and the cascode currents were not saved in that run, so this is not confirmed. The same run with DVDD 1.08 V and both runs on the circuit before the output buffers are correct.
 
 ## 3 Calibration
 

@@ -1,0 +1,78 @@
+# Zantrel switching path
+
+The switching path turns each retimed code bit into the gate levels of one current cell's switches. A clock buffer on VDDA gives ck and ckb to 20 latch drivers (15 unary, 4 binary and a dummy), and a shared driver rail gives the low level vl of every switch gate. Every device is an sg13_lv MOS, rppd or cap_cmim of the kit.
+
+## 1 Latch driver
+
+Each driver is a master-slave latch on VDDA followed by an output stage that swings a switch gate between VDDA and vl. The master is transparent while ck is low and the slave while ck is high, so a code is captured on the rising edge and reaches the switches within the same cycle. The stages are listed in the following table.
+
+| Stage | Devices | Notes |
+|---|---|---|
+| Master | NMOS write pair on d and db over a foot on ckb, cross-coupled keepers | d and db are DVDD levels and reach only NMOS gates. The write devices win against the keepers by about 3:1 at DVDD 1.08 V and VDDA 1.32 V. |
+| Master buffers | one 1.2/1.2 um inverter on each master node | The keepers raise the master's high node slowly, so the slave is not hung on m and mb directly. |
+| Slave | one clocked inverter on each side (NMOS on ck, PMOS on ckb), weak keepers | The clocked devices sit next to the held nodes s and sb, so the master buffers are cut off from them while the masters take the next code. |
+| Output buffers | two inverters after each slave node, the second 4/2 um, and a 1/1 um inverter after that | The output stage hangs on these, so the clock kick on the held s and sb does not reach the switch gates. |
+| Output stage | PMOS pull-up from vh, NMOS pull-down 6/0.26 um to vl, PMOS 2/0.13 um to vssa | The pull-downs follow the slave node that rises last, and the PMOS one inverter later, so each falling gate starts after the rising one and the crossing point is raised. |
+| Park | NMOS pull-downs to vl on park, ratioed inverter to the cal gate | A parked driver holds both switch gates at vl and the cal gate at VDDA. |
+
+At the slow corner (ss, 1.08 V, -40 C) the NMOS pull-down to vl has VDDA less vl, about 0.65 V, of gate drive. At L 0.13 um its threshold is 0.52 V plus about 60 mV of body effect, which left the falling gate a tail of about 1 ns. At L 0.26 um the threshold is 0.43 V, and a 6 um device in triode with 0.16 V of overdrive has about 0.8 kohm, which gives a time constant near 40 ps with the 50 fF of a unary switch gate. The PMOS to vssa takes the gate from VDDA to about 0.65 V, and only the rest of the edge's charge reaches vl.
+
+## 2 Driver rail
+
+vl is set by a replica NMOS near its zero temperature coefficient point with an rppd level shift, fed from a PMOS mirror of the bias current. The replica carries about 2.3 mA (gm near 15 mS at typical) and vl has 19 pF of cap_cmim decoupling, so a code's charge is returned with a time constant near 1.3 ns.
+
+Every off switch gate sits on vl. At the fast corner (ff, 1.32 V, 105 C) the common-source node of a cell is about 0.83 V and vl about 0.40 V, so the off switch has about -0.43 V of gate-source voltage and leaks a few picoamperes. A change of vl by 50 mV changes that leakage by a factor of about three, which is far below 0.01 LSB.
+
+## 3 Master timing with the supplies apart
+
+The data reach d and db from the decoder's DVDD flops, while ck and ckb come from the VDDA clock buffer, and ckb is taken from ck. The master closes when ckb falls after the rising edge of clk and opens when ckb rises after its falling edge. The block bench `switching_setup` drives one driver from a DVDD flop and a clk pin buffer, with the other 19 drivers as clock loads. It measures the data arrival at d and db from the launching edge and the master's closing and opening at the driver, and it finds by bisection how long before and after the clk pin edge the data must be stable (setup and hold). The margins are the setup and hold requirements taken against the arrival of data launched by the clk edge itself. `make switching-setup` runs it at the slow and fast process with one supply at each end of its range.
+
+The results are given in the following table. Arrival is counted from the launching clk edge, closing from the rising and opening from the falling clk edge at the pin, and setup and hold from the capturing edge.
+
+| Process | VDDA (V) | DVDD (V) | Arrival, earliest (ps) | Arrival, latest (ps) | Master closes (ps) | Master opens (ps) | Setup (ps) | Hold (ps) | Setup margin (ps) | Hold margin (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 1.08 | 1.32 | 169 | 248 | 144 | 303 | 228 | 87 | 524 | 82 |
+| ss | 1.32 | 1.08 | 284 | 413 | 176 | 166 | 196 | 55 | 391 | 230 |
+| ff | 1.08 | 1.32 | 129 | 180 | 101 | 186 | 163 | 67 | 657 | 62 |
+| ff | 1.32 | 1.08 | 181 | 251 | 119 | 125 | 140 | 50 | 608 | 131 |
+
+The table comes from the four runs that `make switching-setup` makes, run two at a time, on the circuit of commit c8dc4da (about 5 minutes each). The runs with VDDA 1.08 V at ff and VDDA 1.32 V at ss were made with eight reference units in the driver rail (2.18), which were taken out again and do not touch the clock or data path. Every margin is positive. The smallest hold margin, 62 ps, is at ff with VDDA 1.08 V and DVDD 1.32 V, where the data arrive early and the master closes late. The setup margin is at least 391 ps.
+
+## 4 Switching figures of dac_function
+
+dac_function prints three figures of the switching path beside the settled code error. `gate_fall_ps` is the time from the rising clk edge at the pin until the slowest falling switch gate stays within 20 mV of vl. `vl_pp_mv` is the peak-to-peak movement of vl over the code pattern. `held_move_lsb` is the largest move of the output of a code held for three cycles during the cycle in which the masters take a different code, compared with the cycle before, in which they took the same code. The move with the clock feedthrough left in is printed as `held_clock_move_lsb`. The following table gives the figures of the runs named below it.
+
+| Corner | DVDD (V) | max_error_lsb | gate_fall_ps | vl_pp_mv | held_move_lsb | held_clock_move_lsb | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| slow | 1.08 | 0.085 | 649 | 40.2 | 0.083 | 0.95 | 495 |
+| slow | 1.32 | 0.047 | 616 | 39.2 | 0.068 | 0.94 | 538 |
+| typical | 1.08 | 0.070 | 421 | 63.4 | 0.056 | 0.86 | 463 |
+| typical | 1.32 | 0.065 | 364 | 59.7 | 0.055 | 0.87 | 480 |
+| fast | 1.08 | 0.038 | 342 | 74.4 | 0.002 | 0.003 | 578 |
+| fast | 1.32 | 0.735 | 297 | 91.6 | 0.001 | 0.010 | 644 |
+
+The slow and typical rows come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da and have not been rerun. The fast rows come from `signoff sim signoff/zantrel.toml dac_function --corner fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit 3a15b7b, which adds the decoupling of vbc (2.18) and the output buffers (2.17). On the circuit of commit 66c168f, with the decoupling alone, the same command gave 0.039 LSB and 0.034 LSB, 10.7 mW and 11.1 mW, and a held clock move of 0.74 and 0.75 LSB.
+
+The settled code error at fast read 0.82 LSB on the circuit of commit c8dc4da, because the common-source nodes of every cell rose together when the drivers resolved from the operating point, and the cascode gate line took about 40 ns to recover from that kick (2.18). vl moves over the pattern too, but it is not the path. In a probe run at fast with vl held at 0.35 V by a source, the drivers resolved at the operating point, vbc stayed at 0.551 V and the cascode current of a unary cell stayed within 0.1%.
+
+On the circuit of commit 3a15b7b the run at fast with DVDD 1.32 V reads 0.735 LSB and 12.8 mW, with an LSB of 1.265 mV instead of 0.917 mV (2.19). The held clock move is below 0.011 LSB at fast with both supplies.
+
+## 5 Effect of vl on the output
+
+The block bench `switching_output` switches the analog core between codes 0, 15, 240 and 255 and runs twice, first with the driver rail alone and then with vl held at the first run's mean through a 1 mohm source. `vl_effect_lsb` is the largest difference between the two runs at the sampling instants, less its mean, in LSB. `make switching-output` runs it at the three corners.
+
+At typical, with vl moving 61.5 mV peak to peak in the first run, `vl_effect_lsb` is 0.012 LSB (238 s of analysis printed at the end of the deck), well under the 0.1 LSB allowed for the movement of vl. The slow and fast corners of this bench have not been run on the final circuit.
+
+## 6 Settling of a full-scale step
+
+step_response switches the whole circuit between codes 0 and 255 and reads the time from the rising clk edge at the pin until the output last enters the 0.5 LSB band around each held level. The ck and ckb edges kick the held slave nodes by 50 to 90 mV in every cycle. With the output stage on s and sb directly, the on switch gates moved by about 4 mV, and the held output left the band for about 200 ps after every clock edge. With the buffered output stage the on gate of a held code moves by 0.04 mV peak to peak in a probe run at typical. The results are given in the following table.
+
+| Corner | settle_rise_ns | settle_fall_ns | settle_ns | CPU (s) |
+|---|---|---|---|---|
+| typical, commit c8dc4da | 2.81 | 0.81 | 2.81 | 203 |
+| typical, commit 66c168f | 2.89 | 0.95 | 2.89 | 236 |
+| slow, commit 66c168f | not measured | not measured | not measured | 238 |
+| typical, commit 4b68bcf | 0.72 | 0.70 | 0.72 | 232 |
+| slow, commit 4b68bcf | not measured | not measured | not measured | 240 |
+
+The runs are `signoff sim signoff/zantrel.toml step_response --corner typical --samples 0` and the same with `--corner slow`. At slow the record ended outside the band, so the reader gave no value. On the circuit of commit 4b68bcf the output of the falling step at slow is still 0.5 LSB outside the band 0.6 ns after the edge, where the record ends, so the settling row is open at slow. The fast corner was not run.
