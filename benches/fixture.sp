@@ -75,3 +75,31 @@ xcore vdda 0 dvdd 0 iref clk rst_n
 
 cpadp outp 0 0.5p
 cpadn outn 0 0.5p
+
+* ------------------------------------------------------------------------------
+* Latch drivers at code 0
+* ------------------------------------------------------------------------------
+* clk is low at the start, so every slave holds and the operating point would
+* leave it halfway. Both switches of each cell then start half on, and the
+* common-source nodes kick vbc when the drivers resolve. Code 0 sets s low.
+
+.ic v(xcore.xanalog.xdriver0.s)=0 v(xcore.xanalog.xdriver0.sb)={vdd}
+.ic v(xcore.xanalog.xdriver1.s)=0 v(xcore.xanalog.xdriver1.sb)={vdd}
+.ic v(xcore.xanalog.xdriver2.s)=0 v(xcore.xanalog.xdriver2.sb)={vdd}
+.ic v(xcore.xanalog.xdriver3.s)=0 v(xcore.xanalog.xdriver3.sb)={vdd}
+.ic v(xcore.xanalog.xdriver4.s)=0 v(xcore.xanalog.xdriver4.sb)={vdd}
+.ic v(xcore.xanalog.xdriver5.s)=0 v(xcore.xanalog.xdriver5.sb)={vdd}
+.ic v(xcore.xanalog.xdriver6.s)=0 v(xcore.xanalog.xdriver6.sb)={vdd}
+.ic v(xcore.xanalog.xdriver7.s)=0 v(xcore.xanalog.xdriver7.sb)={vdd}
+.ic v(xcore.xanalog.xdriver8.s)=0 v(xcore.xanalog.xdriver8.sb)={vdd}
+.ic v(xcore.xanalog.xdriver9.s)=0 v(xcore.xanalog.xdriver9.sb)={vdd}
+.ic v(xcore.xanalog.xdriver10.s)=0 v(xcore.xanalog.xdriver10.sb)={vdd}
+.ic v(xcore.xanalog.xdriver11.s)=0 v(xcore.xanalog.xdriver11.sb)={vdd}
+.ic v(xcore.xanalog.xdriver12.s)=0 v(xcore.xanalog.xdriver12.sb)={vdd}
+.ic v(xcore.xanalog.xdriver13.s)=0 v(xcore.xanalog.xdriver13.sb)={vdd}
+.ic v(xcore.xanalog.xdriver14.s)=0 v(xcore.xanalog.xdriver14.sb)={vdd}
+.ic v(xcore.xanalog.xdriver15.s)=0 v(xcore.xanalog.xdriver15.sb)={vdd}
+.ic v(xcore.xanalog.xdriver16.s)=0 v(xcore.xanalog.xdriver16.sb)={vdd}
+.ic v(xcore.xanalog.xdriver17.s)=0 v(xcore.xanalog.xdriver17.sb)={vdd}
+.ic v(xcore.xanalog.xdriver18.s)=0 v(xcore.xanalog.xdriver18.sb)={vdd}
+.ic v(xcore.xanalog.xdriver19.s)=0 v(xcore.xanalog.xdriver19.sb)={vdd}

@@ -32,7 +32,7 @@ def dac_function():
 
 
 def step_response():
-    return [0] * 4 + [255] * 3 + [0] * 3
+    return [0] * 4 + [255] * 3 + [0] * 4
 
 
 def ripple_digital():
