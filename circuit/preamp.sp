@@ -13,7 +13,7 @@
 xenbp    enb      vssa     vdda     vdda  sg13_lv_pmos  w=0.15u  l=2u      ; weak load, a few uA with en high
 xenbn    enb      en       vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 
-xazbp    azb      vssa     vdda     vdda  sg13_lv_pmos  w=0.3u   l=0.5u    ; about 10 uA in auto-zero, sets the 2 ns release
+xazbp    azb      vssa     vdda     vdda  sg13_lv_pmos  w=0.3u   l=0.5u    ; about 10 uA in auto-zero, azb rises 0.3 to 0.6 ns after az falls
 xazbn1   azb      az       azbs     vssa  sg13_lv_nmos  w=1u     l=0.13u
 xazbn2   azbs     en       vssa     vssa  sg13_lv_nmos  w=1u     l=0.13u
 
@@ -70,8 +70,9 @@ xload2n  vdda     an       vssa     rppd  w=1u     l=19.2u
 * ap and an carry the amplified input plus offset. At an operating point the
 * stored offset is ap - an in auto-zero, and a decision is the change of
 * ap - an from the auto-zero point to the compare point.
-* The clamps take az itself, so they open before the slower azb and azv move
-* the input switches and no part of the input step is stored.
+* The clamps take azc and azq, which follow az within about 0.1 ns, so they
+* open before the slower azb and azv move the input switches and no part of
+* the input step is stored.
 * The capacitors are sized well above the comparator input (about 45 fF), so
 * 89% of ap - an reaches the comparator, against 55% with 96 fF. The second
 * stage runs 96 uA into 5 kohm so that they still settle within the 16 ns
@@ -80,9 +81,9 @@ xload2n  vdda     an       vssa     rppd  w=1u     l=19.2u
 xcsp     ap       outp     cap_cmim  w=16u  l=16u                  ; 384 fF
 xcsn     an       outn     cap_cmim  w=16u  l=16u
 
-xclp     outp     az       vcm      vssa  sg13_lv_nmos  w=2.4u   l=0.13u   ; settles 384 fF in 16 ns at slow, where Vgs is DVDD less vcm
-xcln     outn     az       vcm      vssa  sg13_lv_nmos  w=2.4u   l=0.13u
-xclpp    outp     azq      vcm      vdda  sg13_lv_pmos  w=2.4u   l=0.13u   ; passes vcm where DVDD is low and VDDA high
+xclp     outp     azc      vcm      vssa  sg13_lv_nmos  w=2.4u   l=0.13u   ; Vgs is one diode drop, 0.6 to 0.75 V at every supply pairing
+xcln     outn     azc      vcm      vssa  sg13_lv_nmos  w=2.4u   l=0.13u
+xclpp    outp     azq      vcm      vdda  sg13_lv_pmos  w=2.4u   l=0.13u   ; helps where vcm is high, at fast
 xclpn    outn     azq      vcm      vdda  sg13_lv_pmos  w=2.4u   l=0.13u
 xoffp    outp     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u   ; holds the outputs when off
 xoffn    outn     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
@@ -97,14 +98,19 @@ xoffn    outn     enb      vssa     vssa  sg13_lv_nmos  w=0.3u   l=0.13u
 * NMOS clamps did not finish the auto-zero in 16 ns.
 
 xcmsink  vcm      tailg    vssa     vssa  sg13_lv_nmos  w=5u     l=1u      ; 16 uA, a quarter of tail1
-xcmdiode vcm      vcm      vdda     vdda  sg13_lv_pmos  w=3.6u   l=1u      ; 4.4 uA/um, gm/ID 6 at L 1u (tables/gmid_typical.csv), vcm 0.33 V at slow
+xcmdiode vcm      vcm      vdda     vdda  sg13_lv_pmos  w=3.6u   l=1u      ; 4.4 uA/um, gm/ID 6 at L 1u (tables/gmid_typical.csv), vcm 0.41 V at slow
 xcmcap   vcm      vssa     cap_cmim  w=12u  l=12u                  ; 216 fF against the clamps' charge
 
-* azq is a fast VDDA-level complement of az for the PMOS clamps. It must rise
-* before azb and azv move the input switches, so its load is strong. It draws
-* current only in auto-zero.
+* azq is a fast VDDA-level complement of az for the PMOS clamps, and azc its
+* inverse for the NMOS clamps. An NMOS clamp on az itself had only DVDD less
+* vcm of drive, which is below its threshold at ss with VDDA 1.32 V and DVDD
+* 1.08 V. Both must move before azb and azv switch the inputs, so the load of
+* azq is strong. It draws current only in auto-zero, and with en low both
+* clamps are off.
 xazqp    azq      vssa     vdda     vdda  sg13_lv_pmos  w=0.5u   l=0.13u   ; about 60 uA in auto-zero at fast
 xazqn1   azq      az       azqs     vssa  sg13_lv_nmos  w=2u     l=0.13u
 xazqn2   azqs     en       vssa     vssa  sg13_lv_nmos  w=2u     l=0.13u
+xazcp    azc      azq      vdda     vdda  sg13_lv_pmos  w=1u     l=0.13u   ; 5 fF of clamp gates, tens of ps
+xazcn    azc      azq      vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 
 .ends preamp

@@ -212,3 +212,78 @@ its failing case, the fix at its cause, and the figure or test that shows it.
        the sense nodes is within -0.34 to +0.44 mV at the three corners,
        10 samples each. ``trim_cosim`` at slow keeps an auto-zero residual
        of 0.09 to 0.10 mV.
+
+3 Review of the revised switching path and comparator clamp
+-----------------------------------------------------------
+
+The latch driver, the driver rail and the clamp level of the trim comparator
+changed topology after the first whole circuit. A reader who had only the
+specification and the new circuit files worked failing cases through them by
+hand and with small decks of their own at the worst corners. The table gives
+the findings and what became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At ss, -40 C, VDDA 1.32 V and DVDD 1.08 V vcm sits at 0.635 V. The
+       NMOS clamp on az has 0.45 V of gate drive against a 0.52 V threshold,
+       and the PMOS clamp on azq (low level 0.11 V) 0.52 V against 0.52 V,
+       so the storage capacitors settle with a time constant of 234 ns
+       against a 16 ns auto-zero phase.
+     - major
+     - The NMOS clamps take azc, a VDDA-level inverse of azq, so their gate
+       drive is one diode drop (0.6 to 0.75 V) at every pairing of the
+       supplies.
+     - ``make crossed``: ``trim_loop`` and ``comparator_offset`` at
+       ``slow_cold_high`` with DVDD 1.08 V (``doc/crossed.md``).
+   * - A2
+     - The 10 kohm shift resistor into the 4.8 pF gate of the rail replica
+       puts a pole inside the loop that holds vl. The impedance of vl
+       peaked at about 490 ohm near 20 MHz against 64 ohm at low frequency
+       (damping about 0.2), so switching activity near 20 MHz could move vl
+       by about 140 mV.
+     - major
+     - A 9.6 pF bypass from vl to the replica's gate lets the gate follow vl
+       at high frequency. The specification asks for each loop's stability
+       to be shown, so the rail has a row of the project's own.
+     - ``switching_rail_ac`` in ``benches/blocks/blocks.toml`` (row
+       ``rail_damping``): the peak is 1.36 to 1.42 times the low-frequency
+       impedance at the three corners, 72 to 110 ohm.
+   * - A3
+     - With every code toggling, VDDA alone draws about 11.3 mW at typical,
+       so power at 1 GS/s is close to the 12 mW limit.
+     - major
+     - None in the circuit. The power row is defined on pseudo-random codes,
+       which toggle about half the drivers.
+     - ``dac_function`` at typical (row ``power``), figure in the README.
+   * - A4
+     - With en low and az high the NMOS clamps tie the outputs to vcm while
+       the off pull-downs hold them at vssa, and about 96 uA flows.
+     - minor
+     - azq is gated by en, and the NMOS clamps now take azc from it, so
+       both clamps are off while en is low.
+     - Circuit change in ``circuit/preamp.sp``; no run of that state.
+   * - A5
+     - Comments disagreed with the circuit: the rail current (2.56 mA
+       written, 2.15 mA simulated), vcm at slow (0.33 V written, 0.41 V
+       simulated) and the release of azb (2 ns written, 0.34 to 0.57 ns
+       simulated).
+     - minor
+     - The comments give the simulated values.
+     - None needed.
+
+The reader found the following sound: the master is written against its
+keepers and the slave passes and holds each code at ss with VDDA 1.08 V and
+DVDD 1.32 V and at ff with the supplies the other way round; the held switch
+gates do not follow the 70 to 85 mV clock kick on s and sb through the
+output buffers; the two switch gates of a cell cross at 0.94 to 1.10 V; an off
+switch stays off at ff and 105 C; park reaches vl and the cal gate VDDA at ss
+with DVDD 1.08 V; the clamps open 10 to 110 ps after az falls, before azb and
+azv move the input switches.
