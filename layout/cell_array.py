@@ -4,14 +4,16 @@
 # ==============================================================================
 """Draws cell_array as rows of finger devices joined by metal bars and tracks.
 
-Every device is a row of fingers with three Metal2 bars across its lane: the
-sources below the active, the drains over it and the gates above the poly
-comb. Each lane (an array column or a peripheral slice) has one Metal3 track
-for every net that it uses, and a via2 joins a bar to the track of its own
-net. Nets that leave a lane run on Metal4 buses between the array and the
-slices, reached by the array's tracks directly and by the slices through
-Metal5.
+Every device is a row of fingers. Its sources and drains are joined by Metal2
+bars and its gates by a Metal1 strip over the poly comb, and each of these
+runs only as far as the Metal3 track of its net, except supply bars, which
+cross the whole lane. Each lane (an array column or a peripheral slice) has
+one track for every net that it uses. Nets that leave a lane run on Metal4
+buses between the array and the slices, reached by the array's tracks
+directly and by the slices through Metal5. The bias lines, the outputs and
+the sense nodes have a vssa track or bus on either side.
 """
+
 
 import argparse
 import math
@@ -88,7 +90,7 @@ class Canvas:
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.bars = defaultdict(list)       # lane: [(net, y)]
+        self.bars = defaultdict(list)       # lane: [(net, y, x0, x1, layer)]
         self.ties = defaultdict(list)       # lane: [(net, y)]
 
     def box(self, layer, x0, y0, x1, y1):
@@ -154,27 +156,27 @@ def device_row(canvas, lane, x, y, fingers, width, length, source, drain, gate, 
                max(gates[-1] + length, centres[-1] + 0.15), poly_bar + 0.36)
     for centre in centres:
         canvas.box(CONT, centre - 0.08, poly_bar + 0.1, centre + 0.08, poly_bar + 0.26)
-    canvas.box(METAL1, centres[0] - 0.25, poly_bar + 0.05, centres[-1] + 0.25, poly_bar + 0.31)
-    middle = (centres[0] + centres[-1]) / 2
-    canvas.cut(VIA1, middle, poly_bar + 0.18)
-    canvas.box(METAL2, lane_x0, poly_bar + 0.03, lane_x1, poly_bar + 0.33)
+    comb = (centres[0] - 0.25, centres[-1] + 0.25)
 
     # diffusion contacts, stubs and bars
     count = int((pad - 0.14 - 0.16) / 0.36 + 1e-9) + 1
     first = bottom + (pad - (count - 1) * 0.36 - 0.16) / 2
     drain_y = bottom + pad / 2
+    sources, drains = [], []
     for index, (_, _, contact) in enumerate(diffusions):
         for n in range(count):
             canvas.box(CONT, contact - 0.08, first + n * 0.36, contact + 0.08, first + n * 0.36 + 0.16)
         if index % 2 == 0:
             canvas.box(METAL1, contact - 0.105, y + 0.005, contact + 0.105, bottom + pad - 0.02)
             canvas.cut(VIA1, contact, y + 0.15)
+            sources.append(contact)
         else:
             canvas.box(METAL1, contact - 0.105, bottom - 0.12, contact + 0.105, bottom + pad + 0.02)
             canvas.cut(VIA1, contact, drain_y)
-    canvas.box(METAL2, lane_x0, y, lane_x1, y + 0.3)
-    canvas.box(METAL2, lane_x0, drain_y - 0.15, lane_x1, drain_y + 0.15)
-    canvas.bars[lane] += [(source, y + 0.15), (drain, drain_y), (gate, poly_bar + 0.18)]
+            drains.append(contact)
+    canvas.bars[lane] += [(source, y + 0.15, min(sources), max(sources), METAL2),
+                          (drain, drain_y, min(drains), max(drains), METAL2),
+                          (gate, poly_bar + 0.18, comb[0], comb[1], METAL1)]
     return poly_bar + 0.36
 
 
@@ -207,28 +209,59 @@ def tap_row(canvas, lanes, x0, x1, y, net, well=False):
 # Tracks and buses
 # ------------------------------------------------------------------------------
 
+def track_order(nets):
+    """Track names across a lane, with a vssa shield on each side of every
+    guarded net. vssa comes first, then the guarded nets."""
+    guarded = [net for net in nets if net in GUARDED]
+    others = [net for net in nets if net not in GUARDED and net != "vssa"]
+    order = ["vssa"]
+    for net in guarded:
+        order += [net, "vssa"]
+    return order + others
+
+
 def draw_tracks(canvas, lane, nets, reach):
-    """One Metal3 track per net, joined to its bars and ties. reach[net] is
-    a y that the track must also get to. Returns {net: x}."""
+    """Metal3 tracks in track_order, joined to their bars and ties. reach[net]
+    is a y that the tracks of net must also get to. Returns {net: [x]}."""
     lane_x0, lane_x1 = lane
-    places = {net: lane_x0 + 0.3 + index * TRACK_PITCH for index, net in enumerate(nets)}
-    if places and max(places.values()) > lane_x1 - 0.3:
-        raise SystemExit(f"cell_array: lane at {lane_x0:g} um needs {len(nets)} tracks, more than it holds")
+    order = track_order(nets)
+    places = defaultdict(list)
+    for index, net in enumerate(order):
+        places[net].append(lane_x0 + 0.3 + index * TRACK_PITCH)
+    if lane_x0 + 0.3 + (len(order) - 1) * TRACK_PITCH > lane_x1 - 0.3:
+        raise SystemExit(f"cell_array: lane at {lane_x0:g} um needs {len(order)} tracks, more than it holds")
     spans = defaultdict(list)
-    for net, y in canvas.bars[lane]:
-        if net in places:
-            canvas.cut(VIA2, places[net], y)
-            spans[net].append(y)
+    for net, y, left, right, layer in canvas.bars[lane]:
+        if net not in places:
+            continue
+        if net in SUPPLIES and layer == METAL2:
+            # supply bars run across the lane and meet every track of their net
+            canvas.box(METAL2, lane_x0, y - 0.15, lane_x1, y + 0.15)
+            xs = places[net]
+        else:
+            xs = [min(places[net], key=lambda x: abs(x - (left + right) / 2))]
+        for x in xs:
+            if layer == METAL1:
+                canvas.box(METAL1, min(left, x - 0.25), y - 0.13, max(right, x + 0.25), y + 0.13)
+                canvas.cut(VIA1, x, y)
+                canvas.box(METAL2, x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+            else:
+                start, end = min(left, x) - 0.15, max(right, x) + 0.15
+                grow = max(0.0, 0.6 - (end - start)) / 2
+                canvas.box(METAL2, start - grow, y - 0.15, end + grow, y + 0.15)
+            canvas.cut(VIA2, x, y)
+            spans[x].append(y)
     for net, y in canvas.ties[lane]:
-        x = places[net]
-        canvas.box(METAL1, x - 0.15, y - 0.13, x + 0.15, y + 0.13)
-        canvas.cut(VIA1, x, y)
-        canvas.box(METAL2, x - 0.3, y - 0.15, x + 0.3, y + 0.15)
-        canvas.cut(VIA2, x, y)
-        spans[net].append(y)
-    for net, x in places.items():
-        ends = spans[net] + ([reach[net]] if net in reach else [])
-        canvas.box(METAL3, x - TRACK_W / 2, min(ends) - 0.15, x + TRACK_W / 2, max(ends) + 0.15)
+        for x in places[net]:
+            canvas.box(METAL1, x - 0.15, y - 0.13, x + 0.15, y + 0.13)
+            canvas.cut(VIA1, x, y)
+            canvas.box(METAL2, x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+            canvas.cut(VIA2, x, y)
+            spans[x].append(y)
+    for net, xs in places.items():
+        for x in xs:
+            ends = spans[x] + ([reach[net]] if net in reach else [])
+            canvas.box(METAL3, x - TRACK_W / 2, min(ends) - 0.15, x + TRACK_W / 2, max(ends) + 0.15)
     return places
 
 
@@ -460,7 +493,7 @@ def slice_nets(devices):
 
 def slice_width(devices):
     widest = max(device_width(*device[:3]) for device in devices if device[0] not in ("tap", "well"))
-    return snap(max(widest + 0.6, len(slice_nets(devices)) * TRACK_PITCH + 0.3))
+    return snap(max(widest + 0.6, len(track_order(slice_nets(devices))) * TRACK_PITCH + 0.3))
 
 
 def draw_slice(canvas, x0, y0, devices):
@@ -493,11 +526,13 @@ def draw_slice(canvas, x0, y0, devices):
 # ------------------------------------------------------------------------------
 
 SHARED = ["outp", "outn", "sense_a", "sense_b", "vbn", "vbc", "vdda", "vssa"]
+SUPPLIES = ["vssa", "vdda"]
+GUARDED = ["vbn", "vbc", "outp", "outn", "sense_a", "sense_b"]
 
 
 def draw(canvas):
     array_lanes, array_top = draw_array(canvas)
-    array_nets = {lane: list(dict.fromkeys(["vssa"] + [net for net, _ in canvas.bars[lane]])) for lane in array_lanes}
+    array_nets = {lane: list(dict.fromkeys(["vssa"] + [bar[0] for bar in canvas.bars[lane]])) for lane in array_lanes}
 
     # a bus for every net of more than one lane, and for the shared ports
     slices = [unary_slice(k) for k in range(UNARY)] + [binary_slice(j) for j in range(BINARY)] + [spare_slice()]
@@ -506,8 +541,11 @@ def draw(canvas):
         for net in nets:
             lanes_of[net] += 1
     bus_nets = [net for net, count in lanes_of.items() if count > 1 or net in SHARED]
-    bus_y = {net: array_top + 1.0 + index * TRACK_PITCH for index, net in enumerate(bus_nets)}
-    drop_y = array_top + 1.0 + len(bus_nets) * TRACK_PITCH + 0.6
+    bus_rows = track_order(bus_nets)
+    bus_y = defaultdict(list)
+    for index, net in enumerate(bus_rows):
+        bus_y[net].append(array_top + 1.0 + index * TRACK_PITCH)
+    drop_y = array_top + 1.0 + len(bus_rows) * TRACK_PITCH + 0.6
     slice_y = drop_y + 0.8
 
     # slices, centred over the array
@@ -520,37 +558,42 @@ def draw(canvas):
         x = lane[1] + LANE_GAP
     slice_top = max(top for _, top, _, _ in placed)
 
-    # array tracks up to their buses
+    # array tracks up to their buses, vssa through every shield bus
     spans = defaultdict(list)
     for lane in array_lanes:
-        places = draw_tracks(canvas, lane, array_nets[lane], {net: bus_y[net] for net in array_nets[lane]})
-        for net, x in places.items():
-            canvas.cut(VIA3, x, bus_y[net])
-            spans[net].append(x)
+        places = draw_tracks(canvas, lane, array_nets[lane], {net: max(bus_y[net]) for net in array_nets[lane]})
+        for net, xs in places.items():
+            for x in xs:
+                for y in bus_y[net]:
+                    canvas.cut(VIA3, x, y)
+                spans[net].append(x)
 
     # slice tracks, down to the buses through Metal5, ports at the top
     for lane, top, nets, ports in placed:
         reach = {net: drop_y for net in nets if net in bus_y}
         reach.update({net: slice_top + 0.5 for net in ports})
         places = draw_tracks(canvas, lane, nets, reach)
-        for net, x in places.items():
-            if net in ports:
-                canvas.label(METAL3_TEXT, net, x, slice_top + 0.4)
-            elif net in bus_y:
-                canvas.cut(VIA3, x, drop_y)
-                canvas.box(METAL4, x - 0.15, drop_y - 0.25, x + 0.15, drop_y + 0.25)
-                canvas.cut(VIA4, x, drop_y)
-                canvas.box(METAL5, x - 0.15, bus_y[net] - 0.15, x + 0.15, drop_y + 0.15)
-                canvas.cut(VIA4, x, bus_y[net])
-                spans[net].append(x)
+        for net, xs in places.items():
+            for x in xs:
+                if net in ports:
+                    canvas.label(METAL3_TEXT, net, x, slice_top + 0.4)
+                elif net in bus_y:
+                    y = min(bus_y[net])
+                    canvas.cut(VIA3, x, drop_y)
+                    canvas.box(METAL4, x - 0.15, drop_y - 0.25, x + 0.15, drop_y + 0.25)
+                    canvas.cut(VIA4, x, drop_y)
+                    canvas.box(METAL5, x - 0.15, y - 0.15, x + 0.15, drop_y + 0.15)
+                    canvas.cut(VIA4, x, y)
+                    spans[net].append(x)
 
     # buses
-    for net, y in bus_y.items():
+    for net, ys in bus_y.items():
         if not spans[net]:
             raise SystemExit(f"cell_array: bus {net} reaches no track")
-        canvas.box(METAL4, min(spans[net]) - 0.3, y - 0.15, max(spans[net]) + 0.3, y + 0.15)
+        for y in ys:
+            canvas.box(METAL4, min(spans[net]) - 0.3, y - 0.15, max(spans[net]) + 0.3, y + 0.15)
         if net in SHARED:
-            canvas.label(METAL4_TEXT, net, min(spans[net]) - 0.15, y)
+            canvas.label(METAL4_TEXT, net, min(spans[net]) - 0.15, ys[0])
     canvas.label(SUBSTRATE_TEXT, "vssa", 0.5, 0.5)
     return slice_top
 

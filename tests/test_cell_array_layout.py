@@ -102,3 +102,20 @@ def test_trim_bits_follow_the_pin_order():
     codes[2] = 5
     codes[14] = 16
     assert array_linearity.trim_bits(codes) == {"trim10", "trim12", "trim74"}
+
+
+# ------------------------------------------------------------------------------
+# Track order
+# ------------------------------------------------------------------------------
+
+def test_guarded_tracks_have_vssa_on_both_sides():
+    nets = ["vssa", "tail3", "vbn", "tail4", "outp", "gate3_0", "sense_a"]
+    order = cell_array.track_order(nets)
+    assert order == ["vssa", "vbn", "vssa", "outp", "vssa", "sense_a", "vssa", "tail3", "tail4", "gate3_0"]
+    for index, net in enumerate(order):
+        if net in cell_array.GUARDED:
+            assert order[index - 1] == order[index + 1] == "vssa"
+
+
+def test_unguarded_lane_has_one_vssa_track():
+    assert cell_array.track_order(["tail1", "vssa", "tail2"]) == ["vssa", "tail1", "tail2"]
