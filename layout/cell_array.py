@@ -14,7 +14,6 @@ directly and by the slices through Metal5. The bias lines, the outputs and
 the sense nodes have a vssa track or bus on either side.
 """
 
-
 import argparse
 import math
 import sys
@@ -222,7 +221,8 @@ def track_order(nets):
 
 def draw_tracks(canvas, lane, nets, reach):
     """Metal3 tracks in track_order, joined to their bars and ties. reach[net]
-    is a y that the tracks of net must also get to. Returns {net: [x]}."""
+    holds the y values that the tracks of net must also get to. Returns
+    {net: [x]}."""
     lane_x0, lane_x1 = lane
     order = track_order(nets)
     places = defaultdict(list)
@@ -260,7 +260,7 @@ def draw_tracks(canvas, lane, nets, reach):
             spans[x].append(y)
     for net, xs in places.items():
         for x in xs:
-            ends = spans[x] + ([reach[net]] if net in reach else [])
+            ends = spans[x] + reach.get(net, [])
             canvas.box(METAL3, x - TRACK_W / 2, min(ends) - 0.15, x + TRACK_W / 2, max(ends) + 0.15)
     return places
 
@@ -488,6 +488,10 @@ def slice_nets(devices):
             nets.append("vdda")
         elif device[0] != "tap":
             nets += [net for net in device[3:6] if net not in nets]
+    # a sense node track is matched by a dummy track of the other node
+    for one, other in (("sense_a", "sense_b"), ("sense_b", "sense_a")):
+        if one in nets and other not in nets:
+            nets.append(other)
     return list(dict.fromkeys(nets))
 
 
@@ -561,7 +565,7 @@ def draw(canvas):
     # array tracks up to their buses, vssa through every shield bus
     spans = defaultdict(list)
     for lane in array_lanes:
-        places = draw_tracks(canvas, lane, array_nets[lane], {net: max(bus_y[net]) for net in array_nets[lane]})
+        places = draw_tracks(canvas, lane, array_nets[lane], {net: [max(bus_y[net])] for net in array_nets[lane]})
         for net, xs in places.items():
             for x in xs:
                 for y in bus_y[net]:
@@ -570,8 +574,11 @@ def draw(canvas):
 
     # slice tracks, down to the buses through Metal5, ports at the top
     for lane, top, nets, ports in placed:
-        reach = {net: drop_y for net in nets if net in bus_y}
-        reach.update({net: slice_top + 0.5 for net in ports})
+        reach = {net: [drop_y] for net in nets if net in bus_y}
+        reach.update({net: [slice_top + 0.5] for net in ports})
+        sense = [bar[1] for bar in canvas.bars[lane] if bar[0] in ("sense_a", "sense_b")]
+        for net in ("sense_a", "sense_b"):
+            reach[net] += sense
         places = draw_tracks(canvas, lane, nets, reach)
         for net, xs in places.items():
             for x in xs:

@@ -119,3 +119,12 @@ def test_guarded_tracks_have_vssa_on_both_sides():
 
 def test_unguarded_lane_has_one_vssa_track():
     assert cell_array.track_order(["tail1", "vssa", "tail2"]) == ["vssa", "tail1", "tail2"]
+
+
+def test_sense_tracks_come_in_pairs():
+    unary, _ = cell_array.unary_slice(2)
+    binary, _ = cell_array.binary_slice(1)
+    for devices in (unary, binary):
+        nets = cell_array.slice_nets(devices)
+        assert "sense_a" in nets and "sense_b" in nets
+    assert "sense_a" not in cell_array.slice_nets(binary[:2])
