@@ -545,7 +545,10 @@ def draw(canvas):
         for net in nets:
             lanes_of[net] += 1
     bus_nets = [net for net, count in lanes_of.items() if count > 1 or net in SHARED]
-    bus_rows = track_order(bus_nets)
+    # vbn at the bottom, the nets of the slices alone at the top
+    lower = track_order([net for net in bus_nets if net in ("vssa", "vbn") or net not in GUARDED])
+    upper = track_order(["vssa"] + [net for net in bus_nets if net in GUARDED and net != "vbn"])
+    bus_rows = lower + upper
     bus_y = defaultdict(list)
     for index, net in enumerate(bus_rows):
         bus_y[net].append(array_top + 1.0 + index * TRACK_PITCH)
