@@ -4,21 +4,38 @@ The current-cell array is drawn by `layout/cell_array.py`, a gdstk script that p
 
 ## 1 Floorplan
 
-The unit sources sit in an array of 18 by 16 unit sites with a ring of dummy sites. The cascodes, switches and trim logic of each cell are stacked in a slice of their own above the array, and the nets that join the two run on buses between them. The cell measures 286.6 um by 359.6 um.
+The unit sources sit in an array of 18 by 16 unit sites with a ring of dummy sites. The cascodes, switches and trim logic of each cell are stacked in a slice of their own above the array, and the nets that join the two run on buses between them. The slices are wider than the array, so the cell measures 364.8 um by 363.8 um.
 
 The following table lists the regions from the bottom up.
 
 | Region | Height | Contents |
 |---|---|---|
 | Array | 243 um | 20 x 18 sites of 13.2 um x 13.44 um, the outer ring dummies |
-| Buses | about 65 um | one Metal4 bus a net: tails, trim gates, vbn, vbc, vssa, vdda, outp, outn, sense_a, sense_b |
-| Slices | about 50 um | 15 unary slices of 16.5 um, four binary slices and the spare slice |
+| Buses | about 67 um | one Metal4 bus a net (tails, trim gates, vbn, vbc, vdda, outp, outn, sense_a, sense_b) and vssa shields |
+| Slices | about 53 um | 15 unary slices of 20.7 um, four binary slices of 9.9 um and the spare slice |
 
 ![sites of cell_array](../doc/cell_array_floorplan.png)
 
 ## 2 Devices and wiring
 
-A unit site holds four rows of two fingers (1.75 um x 5.6 um), which make the eight fingers of one unit, above a substrate tie that spans the array. Every device, in the array and in the slices, is a row of fingers with three Metal2 bars across its lane: sources below the active, drains over it and gates above the poly comb. A lane (an array column or a slice) has a vertical Metal3 track for each net it uses, and a via2 joins each bar to the track of its own net. Array tracks rise to their buses, and slice tracks reach them through Metal5.
+A unit site holds four rows of two fingers (1.75 um x 5.6 um), which make the eight fingers of one unit, above a substrate tie that spans the array. Every device, in the array and in the slices, is a row of fingers. A lane (an array column or a slice) has a vertical Metal3 track for each net it uses. The sources below the active and the drains over it are joined by Metal2 bars, and the gate contacts by a Metal1 strip above the poly comb. Each bar or strip runs from its device only as far as the track of its own net, so it crosses as few other tracks as possible. Only vssa bars cross the whole lane. Array tracks rise to their buses, and slice tracks reach them through Metal5.
+
+vbn, vbc, outp, outn, sense_a and sense_b have a vssa track on either side in every lane and a vssa bus on either side in the bus stack. vbn and its shields lie at the bottom of the stack, next to the array. The other five nets come from the slices alone and lie at the top, next to the slices, so their Metal5 drops are short and cross no other bus. Each slice holds a track of both sense nodes, one of them a dummy of the same length, so sense_a and sense_b carry matched wiring.
+
+The coupling that the extraction leaves on these nets is listed in the following table, before and after the shields.
+
+| Capacitance | Unshielded | Shielded |
+|---|---|---|
+| all tails to vbn | 2,563 fF | 486 fF |
+| trim pins to vbn | 319 fF | 16 fF |
+| outp to vbc | 79 fF | 2.9 fF |
+| outp to outn | 56 fF | 1.8 fF |
+| outn to sense_a | 49 fF | 1.3 fF |
+| sense_a, total | 199 fF | 293 fF |
+| sense_b, total | 29 fF | 228 fF |
+| outp, total | 236 fF | 282 fF |
+
+The 65 fF left between the sense nodes comes from the cal switches, 15 on sense_a against six on sense_b, whose drains lie beside their common-source nodes.
 
 The trim fingers of a cell fill four sites. Part a holds bit 0 (one finger), bit 1 and bit 2, part b bit 3, and parts c and d bit 4, so each row has one gate net. The half-step finger (0.875 um) is the first row of its own site, whose other rows are dummies.
 
@@ -45,20 +62,20 @@ A linear gradient cancels exactly in every unary cell. What remains comes from t
 
 | Check | Result | CPU time |
 |---|---|---|
-| drc | no violation | 32 to 45 s alone, 226 to 262 s beside the simulations |
-| lvs | match | 16 s |
-| pex | 4,580 devices, 6,688 capacitors | 16 s |
-| dnl | 0.039 to 0.072 LSB (limit 0.5 LSB), worst at slow sample 1 | 181 to 234 s a run |
+| drc | no violation | 38 s |
+| lvs | match, 689 devices and 142 ports | 19 s |
+| pex | 4,580 devices, 6,523 capacitors (19.9 pF) | 19 s |
+| dnl | 0.042 to 0.082 LSB (limit 0.5 LSB), worst at slow sample 1 | 190 to 239 s a run |
 
-array_linearity trims each unary cell at 27 C and 1.20 V by a binary search on its cal-switch current against that of the binary cells, the spare unit and the half step, then weighs every cell into outp at the corner with the codes held. The outputs and sense nodes are held by voltage sources at their working levels and the bias is the schematic bias block, so each weight is one operating point (95 a run). Every run found code 16 in every cell, because the spread of the cell currents (about 0.2 uA) is well inside half a trim step.
+array_linearity trims each unary cell at 27 C and 1.20 V by a binary search on its cal-switch current against that of the binary cells, the spare unit and the half step, then weighs every cell into outp at the corner with the codes held. The outputs and sense nodes are held by voltage sources at their working levels and the bias is the schematic bias block, so each weight is one operating point (95 a run). The spread of the cell currents (about 0.2 uA) is well inside half a trim step, so every cell found code 16 or 17. Sample 2 found code 16 in every cell, and sample 1 found code 17 in three to five cells.
 
 The figures of each run are listed in the following table. The schematic gives 0.040 and 0.064 LSB for the two slow samples in 31 to 43 s a run.
 
 | Corner | Sample 1 DNL | Sample 2 DNL | Sample 1 INL | Sample 2 INL |
 |---|---|---|---|---|
-| typical | 0.060 LSB | 0.049 LSB | 0.075 LSB | 0.056 LSB |
-| slow | 0.072 LSB | 0.061 LSB | 0.090 LSB | 0.066 LSB |
-| fast | 0.039 LSB | 0.050 LSB | 0.055 LSB | 0.050 LSB |
+| typical | 0.066 LSB | 0.043 LSB | 0.091 LSB | 0.066 LSB |
+| slow | 0.082 LSB | 0.052 LSB | 0.121 LSB | 0.080 LSB |
+| fast | 0.078 LSB | 0.042 LSB | 0.074 LSB | 0.057 LSB |
 
 ## 5 Extracted netlist of the whole circuit
 
@@ -78,25 +95,29 @@ The following table compares the netlists.
 | Netlist | MOS instances | Capacitors |
 |---|---|---|
 | Schematic | 689 | none (estimates of 460 fF on six nets, now removed) |
-| Magic's extraction | 4,580 | 6,665 |
-| Merged | 478 | 6,665 |
+| Magic's extraction | 4,580 | 6,523 |
+| Merged | 478 | 6,523 |
 
 Note that the kit draws delvto and factuo with a sigma of 1/sqrt(m l w), so a merged instance keeps the Pelgrom spread of its summed area, and the total current of a unary cell has the same spread from these terms as the 14 separate units of the schematic. The dw and dl draws are absolute for each instance, and the merge changes their share. A merged unary cell has one dl draw on its 5.6 um length where the schematic has 14, and one dw draw on 196 um where the schematic has 14 on 14 um. At typical (gm/ID 11.4) this makes the spread of the cell current 0.140% instead of 0.136%, about 3% larger.
 
 ## 6 Whole-circuit runs on the merged netlist
 
-The runs in the following table were made at typical with `signoff sim`, on the merged extraction and on the schematic array (`--schematic`, which still holds the wire estimates). The machine was shared, so CPU times of the same run vary by up to 20%. Deck benches give ngspice's analysis time (`analysis_s`) and command benches the CPU time of their own process (`cpu_s`).
+The runs in the following table were made at typical with `signoff sim`, on the merged extraction and on the schematic array (`--schematic`, which still holds the wire estimates). The first drawing had no shields and a bus stack that ended vbc, outp, outn, sense_a, vdda, sense_b. "Capacitors deleted" rows ran a copy of the merged netlist with the named capacitors taken out. The machine was shared, so CPU times of the same run vary by up to 20%. Deck benches give ngspice's analysis time (`analysis_s`) and command benches the CPU time of their own process (`cpu_s`).
 
 | Bench | Array | Figures | CPU time |
 |---|---|---|---|
 | step_response | schematic | settle_rise 2.89 ns, settle_fall 0.87 ns, LSB 1.003 mV | 177 s |
-| step_response | merged | no figure: the fall's record ends outside the band (doc/failures.md 5.4) | 177 s |
-| step_response | merged, outp to vbc and outn to sense_a removed | settle_rise 2.90 ns, settle_fall 0.89 ns | 190 s |
+| step_response | first drawing | no figure, the fall's record ends outside the band | 177 s |
+| step_response | first drawing, outp to vbc and outn to sense_a deleted | settle_rise 2.90 ns, settle_fall 0.89 ns | 190 s |
+| step_response | first drawing, vbn to every signal net deleted | no figure, the fall's record ends outside the band | 219 s |
+| step_response | shielded | no figure, the fall's record ends outside the band | 202 s |
+| step_response | shielded, bus shields deleted | no figure, the fall's record ends outside the band | not read |
+| step_response | shielded, swp and swn to every signal net deleted | settle_rise 2.90 ns, settle_fall 0.87 ns, LSB 1.002 mV | 204 s |
 | trim_cosim | schematic | residue 0.016 and 0.022 LSB, auto-zero residual 0.06 and 0.04 mV | 437 and 443 s |
 | trim_cosim | schematic, seed 7 | residue 0.040 and 0.082 LSB, auto-zero residual 0.05 and 0.06 mV | 524 and 530 s |
-| trim_cosim | merged | residue 0.012 and 1.03 LSB, auto-zero residual 1.2 and 24.7 mV | 504 and 519 s |
-| trim_cosim | merged, outp to vbc and outn to sense_a removed | residue 0.012 and 1.03 LSB, auto-zero residual 1.1 and 24.9 mV | 528 and 539 s |
+| trim_cosim | first drawing | residue 0.012 and 1.03 LSB, auto-zero residual 1.2 and 24.7 mV | 504 and 519 s |
+| trim_cosim | first drawing, outp to vbc and outn to sense_a deleted | residue 0.012 and 1.03 LSB, auto-zero residual 1.1 and 24.9 mV | 528 and 539 s |
+| trim_cosim | shielded, sense tracks not yet matched | residue 0.012 and 0.113 LSB, auto-zero residual 0.89 and 0.37 mV | 477 and 484 s |
+| trim_cosim | shielded | residue 0.012 and 0.113 LSB, auto-zero residual 0.47 and 0.27 mV | 483 and 497 s |
 
-Every current probe of trim_cosim (cas, cal, swp and swn of each cell, the spare's cal and halfon) resolved on the merged netlist, and the parked current stayed at 2e-8 LSB. The merged netlist costs about the same CPU time as the schematic array in both benches, since the trim_cosim runs on the schematic took 437 to 530 s. The auto-zero residual is 20 to 500 times that of the schematic array in both samples, and sample 2 misses trim_search (doc/failures.md 5.5). dac_function, ripple_digital, ripple_analog and static_linearity have not been run on it yet.
-
-The last Metal4 buses are stacked in the order vbc, outp, outn, sense_a, vdda, sense_b, so the outputs and the sense nodes see unequal coupling: outp to vbc 79 fF, outp to outn 56 fF and outn to sense_a 49 fF, with 199 fF in all on sense_a against 29 fF on sense_b. Removing the two largest of these moved neither bench, but the order should still put a supply between every signal bus and vbc.
+Every current probe of trim_cosim (cas, cal, swp and swn of each cell, the spare's cal and halfon) resolved on the merged netlist, and the parked current stayed at 2e-8 LSB. On the shielded drawing both samples meet trim_search, and the settle drift of the sense difference is 7e-5 LSB. The auto-zero residual is still 5 to 10 times that of the schematic array. In sample 2 the first decision of cells 7 and 14 went against the sign, where the sense difference was 0.5 mV below what the cell currents give, and the search recovered from it in both. On the shielded drawing step_response still gives no figure. The fall ends 0.5 LSB from its value 50 ps earlier, and it settles like the schematic array once the 323 fF between the switch gates and other signal nets is deleted, of which 96 fF lies between swp and swn, whose tracks are now side by side in every slice (doc/failures.md 5.4). Note that the merged array has fewer instances than the schematic, so the mismatch draws of the blocks after it differ from those of the schematic runs. dac_function, ripple_digital, ripple_analog and static_linearity have not been run on the merged netlist yet.
