@@ -10,12 +10,13 @@ runs only as far as the Metal3 track of its net, except supply bars, which
 cross the whole lane. Each lane (an array column or a peripheral slice) has
 one track for every net that it uses. Nets that leave a lane run on Metal4
 buses between the array and the slices, reached by the array's tracks
-directly and by the slices through Metal5. The bias lines, the outputs and
-the sense nodes have a vssa track or bus on either side.
+directly and by the slices through Metal5. The bias lines, the outputs, the
+sense nodes and the switch gates have a vssa track or bus on either side.
 """
 
 import argparse
 import math
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -211,8 +212,8 @@ def tap_row(canvas, lanes, x0, x1, y, net, well=False):
 def track_order(nets):
     """Track names across a lane, with a vssa shield on each side of every
     guarded net. vssa comes first, then the guarded nets."""
-    guarded = [net for net in nets if net in GUARDED]
-    others = [net for net in nets if net not in GUARDED and net != "vssa"]
+    guarded = [net for net in nets if is_guarded(net)]
+    others = [net for net in nets if not is_guarded(net) and net != "vssa"]
     order = ["vssa"]
     for net in guarded:
         order += [net, "vssa"]
@@ -532,6 +533,10 @@ def draw_slice(canvas, x0, y0, devices):
 SHARED = ["outp", "outn", "sense_a", "sense_b", "vbn", "vbc", "vdda", "vssa"]
 SUPPLIES = ["vssa", "vdda"]
 GUARDED = ["vbn", "vbc", "outp", "outn", "sense_a", "sense_b"]
+
+
+def is_guarded(net):
+    return net in GUARDED or re.fullmatch(r"b?sw[pn]\d+", net) is not None
 
 
 def draw(canvas):

@@ -113,7 +113,7 @@ def test_guarded_tracks_have_vssa_on_both_sides():
     order = cell_array.track_order(nets)
     assert order == ["vssa", "vbn", "vssa", "outp", "vssa", "sense_a", "vssa", "tail3", "tail4", "gate3_0"]
     for index, net in enumerate(order):
-        if net in cell_array.GUARDED:
+        if cell_array.is_guarded(net):
             assert order[index - 1] == order[index + 1] == "vssa"
 
 
@@ -128,3 +128,8 @@ def test_sense_tracks_come_in_pairs():
         nets = cell_array.slice_nets(devices)
         assert "sense_a" in nets and "sense_b" in nets
     assert "sense_a" not in cell_array.slice_nets(binary[:2])
+
+
+def test_switch_gates_are_shielded_from_each_other():
+    order = cell_array.track_order(["vssa", "cs3", "swp3", "swn3", "cal3"])
+    assert order == ["vssa", "swp3", "vssa", "swn3", "vssa", "cs3", "cal3"]

@@ -159,8 +159,8 @@ The poly comb of a single 0.13 um finger was only as wide as the gate, so its 0.
 ### 5.3 Tie via at the end of the tap Metal1
 In the slices a tap stops 0.3 um inside the lane, where the first track and its Via1 sit, so the via had no Metal1 end cap (V1.c1, 100 errors). Every tie via now has a Metal1 pad of its own.
 
-### 5.4 Slow tail of the step on the extracted array (open)
-On the merged extraction at typical, step_response held the rise from code 0 to 255 at 1 to 2 LSB above its final value until 8.3 ns, and the fall was still moving by 0.55 LSB at the end of the record, so the bench gave no figure. The Metal4 buses were stacked vbc, outp, outn, sense_a, so outp had 79 fF to vbc, which is held only through the bias's 28 kohm shift resistor. With the outp to vbc and outn to sense_a capacitors deleted from the merged netlist the bench settled in 2.90 ns (rise) and 0.89 ns (fall), against 2.89 ns and 0.87 ns on the schematic array. Deleting every capacitor between vbn and a signal net (3.4 pF, mostly tails and trim pins) left the fall outside the band. Every bias, output and sense line is now drawn with a vssa track or bus on either side, and outp to vbc is down to 2.9 fF. The fall still ends outside the band on that drawing. It settles in 0.87 ns once the 323 fF between swp or swn and other signal nets is deleted, and deleting the 1.2 pF between the shields and the guarded nets does not help. The shields moved the guarded tracks to the left of each slice, so the swp and swn tracks now lie side by side (96 fF, against 32 fF before). A vssa track between them has not been drawn or run yet.
+### 5.4 Slow tail of the step on the extracted array
+On the merged extraction at typical, step_response held the rise from code 0 to 255 at 1 to 2 LSB above its final value until 8.3 ns, and the fall was still moving by 0.55 LSB at the end of the record, so the bench gave no figure. The Metal4 buses were stacked vbc, outp, outn, sense_a, so outp had 79 fF to vbc, which is held only through the bias's 28 kohm shift resistor. With the outp to vbc and outn to sense_a capacitors deleted from the merged netlist the bench settled in 2.90 ns (rise) and 0.89 ns (fall), against 2.89 ns and 0.87 ns on the schematic array. Deleting every capacitor between vbn and a signal net (3.4 pF, mostly tails and trim pins) left the fall outside the band. Every bias, output and sense line is now drawn with a vssa track or bus on either side, and outp to vbc is down to 2.9 fF. The fall still ends outside the band on that drawing. It settles in 0.87 ns once the 323 fF between swp or swn and other signal nets is deleted, and deleting the 1.2 pF between the shields and the guarded nets does not help. The shields moved the guarded tracks to the left of each slice, so the swp and swn tracks now lie side by side (96 fF, against 32 fF before). The switch gates now have a vssa track on either side as well (80 fF to other signal nets), and the bench settles in 2.90 ns (rise) and 0.89 ns (fall).
 
 ### 5.5 Auto-zero residual of the preamp on the extracted array
 trim_cosim on the merged extraction at typical left 1.2 mV and 24.7 mV of input-referred residual after auto-zero, against 0.04 to 0.06 mV on the schematic array, and in sample 2 cells 0 and 14 were trimmed to code 7 (residue 1.03 LSB against 0.25). The extraction put 319 fF between the trim pins and vbn, because the vbn track of each slice lay beside a trim-pin track, and 2.3 pF between the tails and vbn, from vbn and tail tracks side by side in every column and from Metal2 bars that crossed the whole lane under every track. vbn is fed through the 28 kohm shift resistor, so each trim bit that toggled moved the current of every cell and the preamp's bias for tens of nanoseconds. The bias lines are now shielded by vssa tracks, a bar runs only as far as the track of its own net, and a gate joins its track through a Metal1 strip, which brought trim pins to vbn to 16 fF and tails to vbn to 0.49 pF. On that drawing trim_cosim gave residues of 0.012 and 0.113 LSB and residuals of 0.37 and 0.89 mV. sense_a then carried 544 fF and sense_b 139 fF. Each slice now holds a dummy track of the other sense node, and the output and sense buses lie at the top of the bus stack, so their Metal5 drops are short (sense_a 293 fF, sense_b 228 fF).

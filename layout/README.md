@@ -4,7 +4,7 @@ The current-cell array is drawn by `layout/cell_array.py`, a gdstk script that p
 
 ## 1 Floorplan
 
-The unit sources sit in an array of 18 by 16 unit sites with a ring of dummy sites. The cascodes, switches and trim logic of each cell are stacked in a slice of their own above the array, and the nets that join the two run on buses between them. The slices are wider than the array, so the cell measures 364.8 um by 363.8 um.
+The unit sources sit in an array of 18 by 16 unit sites with a ring of dummy sites. The cascodes, switches and trim logic of each cell are stacked in a slice of their own above the array, and the nets that join the two run on buses between them. The slices are wider than the array, so the cell measures 387.6 um by 363.8 um.
 
 The following table lists the regions from the bottom up.
 
@@ -12,7 +12,7 @@ The following table lists the regions from the bottom up.
 |---|---|---|
 | Array | 243 um | 20 x 18 sites of 13.2 um x 13.44 um, the outer ring dummies |
 | Buses | about 67 um | one Metal4 bus a net (tails, trim gates, vbn, vbc, vdda, outp, outn, sense_a, sense_b) and vssa shields |
-| Slices | about 53 um | 15 unary slices of 20.7 um, four binary slices of 9.9 um and the spare slice |
+| Slices | about 53 um | 15 unary slices of 21.9 um, four binary slices of 11.1 um and the spare slice |
 
 ![sites of cell_array](../doc/cell_array_floorplan.png)
 
@@ -20,7 +20,7 @@ The following table lists the regions from the bottom up.
 
 A unit site holds four rows of two fingers (1.75 um x 5.6 um), which make the eight fingers of one unit, above a substrate tie that spans the array. Every device, in the array and in the slices, is a row of fingers. A lane (an array column or a slice) has a vertical Metal3 track for each net it uses. The sources below the active and the drains over it are joined by Metal2 bars, and the gate contacts by a Metal1 strip above the poly comb. Each bar or strip runs from its device only as far as the track of its own net, so it crosses as few other tracks as possible. Only vssa bars cross the whole lane. Array tracks rise to their buses, and slice tracks reach them through Metal5.
 
-vbn, vbc, outp, outn, sense_a and sense_b have a vssa track on either side in every lane and a vssa bus on either side in the bus stack. vbn and its shields lie at the bottom of the stack, next to the array. The other five nets come from the slices alone and lie at the top, next to the slices, so their Metal5 drops are short and cross no other bus. Each slice holds a track of both sense nodes, one of them a dummy of the same length, so sense_a and sense_b carry matched wiring.
+vbn, vbc, outp, outn, sense_a, sense_b and the switch gates (swp, swn) have a vssa track on either side in every lane and a vssa bus on either side in the bus stack. vbn and its shields lie at the bottom of the stack, next to the array. The other five nets come from the slices alone and lie at the top, next to the slices, so their Metal5 drops are short and cross no other bus. Each slice holds a track of both sense nodes, one of them a dummy of the same length, so sense_a and sense_b carry matched wiring.
 
 The coupling that the extraction leaves on these nets is listed in the following table, before and after the shields.
 
@@ -95,8 +95,8 @@ The following table compares the netlists.
 | Netlist | MOS instances | Capacitors |
 |---|---|---|
 | Schematic | 689 | none (estimates of 460 fF on six nets, now removed) |
-| Magic's extraction | 4,580 | 6,523 |
-| Merged | 478 | 6,523 |
+| Magic's extraction | 4,580 | 6,179 |
+| Merged | 478 | 6,179 |
 
 Note that the kit draws delvto and factuo with a sigma of 1/sqrt(m l w), so a merged instance keeps the Pelgrom spread of its summed area, and the total current of a unary cell has the same spread from these terms as the 14 separate units of the schematic. The dw and dl draws are absolute for each instance, and the merge changes their share. A merged unary cell has one dl draw on its 5.6 um length where the schematic has 14, and one dw draw on 196 um where the schematic has 14 on 14 um. At typical (gm/ID 11.4) this makes the spread of the cell current 0.140% instead of 0.136%, about 3% larger.
 
@@ -113,6 +113,7 @@ The runs in the following table were made at typical with `signoff sim`, on the 
 | step_response | shielded | no figure, the fall's record ends outside the band | 202 s |
 | step_response | shielded, bus shields deleted | no figure, the fall's record ends outside the band | not read |
 | step_response | shielded, swp and swn to every signal net deleted | settle_rise 2.90 ns, settle_fall 0.87 ns, LSB 1.002 mV | 204 s |
+| step_response | shielded, switch gates shielded too | settle_rise 2.90 ns, settle_fall 0.89 ns, LSB 1.003 mV | 215 s |
 | trim_cosim | schematic | residue 0.016 and 0.022 LSB, auto-zero residual 0.06 and 0.04 mV | 437 and 443 s |
 | trim_cosim | schematic, seed 7 | residue 0.040 and 0.082 LSB, auto-zero residual 0.05 and 0.06 mV | 524 and 530 s |
 | trim_cosim | first drawing | residue 0.012 and 1.03 LSB, auto-zero residual 1.2 and 24.7 mV | 504 and 519 s |
@@ -120,4 +121,4 @@ The runs in the following table were made at typical with `signoff sim`, on the 
 | trim_cosim | shielded, sense tracks not yet matched | residue 0.012 and 0.113 LSB, auto-zero residual 0.89 and 0.37 mV | 477 and 484 s |
 | trim_cosim | shielded | residue 0.012 and 0.113 LSB, auto-zero residual 0.47 and 0.27 mV | 483 and 497 s |
 
-Every current probe of trim_cosim (cas, cal, swp and swn of each cell, the spare's cal and halfon) resolved on the merged netlist, and the parked current stayed at 2e-8 LSB. On the shielded drawing both samples meet trim_search, and the settle drift of the sense difference is 7e-5 LSB. The auto-zero residual is still 5 to 10 times that of the schematic array. In sample 2 the first decision of cells 7 and 14 went against the sign, where the sense difference was 0.5 mV below what the cell currents give, and the search recovered from it in both. On the shielded drawing step_response still gives no figure. The fall ends 0.5 LSB from its value 50 ps earlier, and it settles like the schematic array once the 323 fF between the switch gates and other signal nets is deleted, of which 96 fF lies between swp and swn, whose tracks are now side by side in every slice (doc/failures.md 5.4). Note that the merged array has fewer instances than the schematic, so the mismatch draws of the blocks after it differ from those of the schematic runs. dac_function, ripple_digital, ripple_analog and static_linearity have not been run on the merged netlist yet.
+Every current probe of trim_cosim (cas, cal, swp and swn of each cell, the spare's cal and halfon) resolved on the merged netlist, and the parked current stayed at 2e-8 LSB. On the shielded drawing both samples meet trim_search, and the settle drift of the sense difference is 7e-5 LSB. The auto-zero residual is still 5 to 10 times that of the schematic array. In sample 2 the first decision of cells 7 and 14 went against the sign, where the sense difference was 0.5 mV below what the cell currents give, and the search recovered from it in both. With the bias, output and sense lines shielded, the swp and swn tracks lay side by side in every slice and the fall of step_response still ended outside the band. With vssa tracks beside the switch gates too (switch gates to other signal nets 80 fF, against 323 fF) it settles like the schematic array (doc/failures.md 5.4). The trim_cosim rows and the array sign-off of section 4 were run before the switch-gate shields were added. On the final drawing DRC, LVS and the extraction pass and step_response was run. Note that the merged array has fewer instances than the schematic, so the mismatch draws of the blocks after it differ from those of the schematic runs. dac_function, ripple_digital, ripple_analog and static_linearity have not been run on the merged netlist yet.
