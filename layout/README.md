@@ -27,15 +27,15 @@ The coupling that the extraction leaves on these nets is listed in the following
 | Capacitance | Unshielded | Shielded |
 |---|---|---|
 | all tails to vbn | 2,563 fF | 486 fF |
-| trim pins to vbn | 319 fF | 16 fF |
+| trim pins to vbn | 319 fF | 15 fF |
 | outp to vbc | 79 fF | 2.9 fF |
-| outp to outn | 56 fF | 1.8 fF |
-| outn to sense_a | 49 fF | 1.3 fF |
-| sense_a, total | 199 fF | 293 fF |
-| sense_b, total | 29 fF | 228 fF |
-| outp, total | 236 fF | 282 fF |
+| outp to outn | 56 fF | 1.6 fF |
+| outn to sense_a | 49 fF | 0.9 fF |
+| sense_a, total | 199 fF | 298 fF |
+| sense_b, total | 29 fF | 237 fF |
+| outp, total | 236 fF | 292 fF |
 
-The 65 fF left between the sense nodes comes from the cal switches, 15 on sense_a against six on sense_b, whose drains lie beside their common-source nodes.
+The 61 fF left between the sense nodes comes from the cal switches, 15 on sense_a against six on sense_b, whose drains lie beside their common-source nodes.
 
 The trim fingers of a cell fill four sites. Part a holds bit 0 (one finger), bit 1 and bit 2, part b bit 3, and parts c and d bit 4, so each row has one gate net. The half-step finger (0.875 um) is the first row of its own site, whose other rows are dummies.
 
