@@ -102,3 +102,34 @@ def test_trim_bits_follow_the_pin_order():
     codes[2] = 5
     codes[14] = 16
     assert array_linearity.trim_bits(codes) == {"trim10", "trim12", "trim74"}
+
+
+# ------------------------------------------------------------------------------
+# Track order
+# ------------------------------------------------------------------------------
+
+def test_guarded_tracks_have_vssa_on_both_sides():
+    nets = ["vssa", "tail3", "vbn", "tail4", "outp", "gate3_0", "sense_a"]
+    order = cell_array.track_order(nets)
+    assert order == ["vssa", "vbn", "vssa", "outp", "vssa", "sense_a", "vssa", "tail3", "tail4", "gate3_0"]
+    for index, net in enumerate(order):
+        if cell_array.is_guarded(net):
+            assert order[index - 1] == order[index + 1] == "vssa"
+
+
+def test_unguarded_lane_has_one_vssa_track():
+    assert cell_array.track_order(["tail1", "vssa", "tail2"]) == ["vssa", "tail1", "tail2"]
+
+
+def test_sense_tracks_come_in_pairs():
+    unary, _ = cell_array.unary_slice(2)
+    binary, _ = cell_array.binary_slice(1)
+    for devices in (unary, binary):
+        nets = cell_array.slice_nets(devices)
+        assert "sense_a" in nets and "sense_b" in nets
+    assert "sense_a" not in cell_array.slice_nets(binary[:2])
+
+
+def test_switch_gates_are_shielded_from_each_other():
+    order = cell_array.track_order(["vssa", "cs3", "swp3", "swn3", "cal3"])
+    assert order == ["vssa", "swp3", "vssa", "swn3", "vssa", "cs3", "cal3"]
