@@ -141,6 +141,46 @@ its failing case, the fix at its cause, and the figure or test that shows it.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - At slow the falling switch gate fell to about 0.9 V at once and took
+       about 1 ns more to reach vl, because the NMOS pull-down at L 0.13 um
+       had about 40 mV of overdrive. Its tail fed the output through the
+       switch's gate-drain capacitance, and ``function`` read 1.03 and
+       2.43 LSB at slow.
+     - blocking
+     - The pull-downs to vl are 6/0.26 um, whose threshold is 90 mV lower,
+       and a PMOS to vssa one inverter later takes most of the charge. The
+       slave is a clocked inverter on each side, so its rising node is
+       driven rather than raised by a keeper (``doc/failures.md`` 2.12 to
+       2.15).
+     - ``dac_function`` prints ``gate_fall_ps``, from the rising clk edge at
+       the pin until the slowest falling gate stays within 20 mV of vl, at
+       every corner (``doc/switching.md`` section 4).
+   * - D2
+     - vl stepped from 0.33 V to 0.375 V when the code went from 0 to 255
+       and recovered over several nanoseconds, so a code-dependent error
+       reached both outputs through the off switches' gate-drain
+       capacitance.
+     - major
+     - The PMOS pull-downs return most of each edge's charge to vssa, and
+       the rail carries about 2.2 mA with 19 pF of decoupling and a damped
+       loop (A2).
+     - ``dac_function`` prints ``vl_pp_mv``. ``switching_output`` runs the
+       core twice, once with vl held at its mean, and the difference is
+       0.012 LSB at typical with 61.5 mV of vl movement, against 0.1 LSB.
+   * - D3
+     - When the masters opened on the falling clock edge and took the next
+       code, the held output moved by up to 2.5 LSB, through the master
+       nodes and the slave's write devices into the held nodes.
+     - major
+     - The slave's clocked devices sit next to its held nodes, so the off
+       devices cut the master off while it takes the next code, and the
+       master reaches the slave only through its own buffers. The clock
+       edges still kick the held nodes by 50 to 90 mV, so the output stage
+       hangs on two buffers after the slave (``doc/failures.md`` 2.17).
+     - ``dac_function`` prints ``held_move_lsb`` (a code held for three
+       cycles, the cycle in which the masters take another code against
+       the one before) and ``held_clock_move_lsb``, against 0.25 LSB.
    * - D4
      - ``step_response`` read the final level of the rising step at 9.55 ns,
        inside the disturbance of D3 at typical, so the settling band was
@@ -212,6 +252,17 @@ its failing case, the fix at its cause, and the figure or test that shows it.
        the sense nodes is within -0.34 to +0.44 mV at the three corners,
        10 samples each. ``trim_cosim`` at slow keeps an auto-zero residual
        of 0.09 to 0.10 mV.
+   * - D9
+     - The setup and hold margins at the latch driver inputs were not
+       measured where the two supplies differ, and ckb is derived from ck.
+     - major
+     - None needed: every margin is positive.
+     - ``make switching-setup`` (``doc/switching.md`` section 3): at ss and
+       ff with VDDA 1.08 V and DVDD 1.32 V and the other way round, the
+       least setup margin is 391 ps and the least hold margin 62 ps (ff,
+       VDDA 1.08 V, DVDD 1.32 V), measured on commit c8dc4da. The later
+       changes add buffers after the slave and decoupling on vbc, and touch
+       neither the master nor the clock buffer; the bench was not rerun.
 
 3 Review of the revised switching path and comparator clamp
 -----------------------------------------------------------
