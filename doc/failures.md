@@ -102,8 +102,11 @@ With the clocked devices next to s and sb, the falling ck and rising ckb edges k
 ### 2.18 Full scale drifts at fast
 With the latch driver of 2.12 to 2.16, dac_function at fast read 0.82 LSB (DVDD 1.08 V) and 0.81 LSB (DVDD 1.32 V), a gain error that grew over the pattern while vl rose from 0.29 V to 0.41 V. vl was not the path. The operating point leaves the drivers halfway, with the common-source nodes near 0.49 V, and when the drivers resolve in the first nanosecond every common-source node rises to 0.82 V together. Through the cascode gates this lifted vbc from 0.551 V to 0.645 V, and vbc, fed only through the bias shift resistor, fell back with a time constant near 40 ns. At fast the units sit near triode, so the cascode current of a unary cell fell by 0.8% (164.3 uA to 162.9 uA) while vbc fell from 0.614 V to 0.575 V between 8 ns and 60 ns. A probe run at fast with vl held at 0.35 V by a source resolved the drivers at its operating point, and there vbc stayed at 0.551 V and the cascode current within 0.1%. vbc now has 9.6 pF of cap_cmim to vssa, about six times the cascode gate load, and dac_function at fast reads 0.039 LSB (DVDD 1.08 V) and 0.034 LSB (DVDD 1.32 V). With vbc held, the full-scale step at typical overshoots by about 4.4 LSB instead of 2.4 LSB, and with the output stage of that commit the falling step took 0.95 ns instead of 0.81 ns to stay within 0.5 LSB.
 
-### 2.19 Full scale 38% high at fast with DVDD 1.32 V (open)
-With the output buffers of 2.17, dac_function at fast with DVDD 1.32 V reads 0.735 LSB and 12.8 mW, and the full-scale current is 38% above that of the DVDD 1.08 V run (an LSB of 1.265 mV against 0.917 mV). The operating point of that run has every switch gate at vl, so the common-source nodes start near vssa instead of halfway, and the VDDA current rises from 8.2 mA to 8.6 mA over the pattern. The cell currents are set from the operating point onwards, which points to vbc held away from its DC level by its new 9.6 pF (2.18), now with a recovery time constant near 300 ns. vbc and the cascode currents were not saved in that run, so this is not confirmed. The same run with DVDD 1.08 V and both runs on the circuit before the output buffers are correct.
+### 2.19 Full scale 38% high at fast with DVDD 1.32 V
+With the output buffers of 2.17, dac_function at fast with DVDD 1.32 V read 0.735 LSB and 12.8 mW, and the full-scale current was 38% above that of the DVDD 1.08 V run. Its operating point had every switch gate at vl, so the common-source nodes started near vssa, and vbc, now with 9.6 pF and a recovery time constant near 300 ns, started far from its DC level. The operating point of a master-slave driver is not unique, because clk is low at the start and every slave holds. The transient benches now set every slave to code 0, the first code of every pattern, with .ic on s and sb (benches/fixture.sp), so the cells start in their steady state. On the schematic array dac_function at fast with DVDD 1.32 V then reads 0.024 LSB and 11.2 mW, and at slow with DVDD 1.08 V 0.20 LSB (`signoff sim signoff/zantrel.toml dac_function --schematic`, commit 625680b).
+
+### 2.20 Settling at slow and on the extracted array (open)
+Three versions of the switching path have missed the settling row. The first, with PMOS pull-downs and then NMOS pull-downs to vl (2.8, 2.11), left the falling gate tail and the master feedthrough in the held output, and settled in 2.9 ns. The second, with clocked slave inverters and late pull-downs (2.12 to 2.16), passed the clock kick on the slave nodes to the switch gates, and settled in 2.8 ns. The third buffers the output stage twice (2.17). On the schematic array it settles in 0.71 ns at typical and 0.63 ns at fast but 0.93 ns at slow (`signoff sim signoff/zantrel.toml step_response --schematic`, commit 625680b), and on the merged extraction of the drawn array in 0.87 ns at typical, 0.78 ns at fast and 1.07 ns at slow (the same without `--schematic`, commit c01d1eb). At slow the switch gates cross about 560 ps after the clk pin edge, which leaves 240 ps for the output's 220 ps of settling, and the drawn array's wiring on the switch gates and common-source nodes adds about 150 ps. A shorter path from the clk pin to the switches at slow (fewer stages after the slave, or a faster clock buffer) is the next step.
 
 ## 3 Calibration
 

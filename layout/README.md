@@ -102,7 +102,7 @@ Note that the kit draws delvto and factuo with a sigma of 1/sqrt(m l w), so a me
 
 ## 6 Whole-circuit runs on the merged netlist
 
-The runs in the following table were made at typical with `signoff sim`, on the merged extraction and on the schematic array (`--schematic`, which still holds the wire estimates). The first drawing had no shields and a bus stack that ended vbc, outp, outn, sense_a, vdda, sense_b. "Capacitors deleted" rows ran a copy of the merged netlist with the named capacitors taken out. The machine was shared, so CPU times of the same run vary by up to 20%. Deck benches give ngspice's analysis time (`analysis_s`) and command benches the CPU time of their own process (`cpu_s`).
+The runs in the following table were made at typical with `signoff sim`, on the merged extraction and on the schematic array (`--schematic`, which still holds the wire estimates). They were made with the latch driver that preceded the rework of `doc/switching.md`, so their settling figures are those of that driver; the README gives the whole circuit's figures on the merged extraction with the present driver. The first drawing had no shields and a bus stack that ended vbc, outp, outn, sense_a, vdda, sense_b. "Capacitors deleted" rows ran a copy of the merged netlist with the named capacitors taken out. The machine was shared, so CPU times of the same run vary by up to 20%. Deck benches give ngspice's analysis time (`analysis_s`) and command benches the CPU time of their own process (`cpu_s`).
 
 | Bench | Array | Figures | CPU time |
 |---|---|---|---|
