@@ -21,32 +21,41 @@ The whole DAC is hand-written SPICE at transistor level on the kit's sg13_lv dev
 
 ## 2 Results
 
-Every row of the specification is listed with its figure and the run that made it. "Schematic" means the transistor schematic with junction areas and estimated wire loads of the array. The current-cell array is now drawn, and the benches simulate its merged extraction (layout/README.md, section 5) in place of the schematic array and its estimates. The figures in the table below were taken before that change. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+Every row of the specification is listed with its figure and the run that made it. The current-cell array is drawn (`layout/README.md`), and every whole-circuit bench simulates its extraction: Magic's extraction with the capacitance of every wire, in which the parallel fingers of each schematic device are merged into one instance (`layout/merge_extracted.py`), so the figures below marked "extracted" come from the drawn array with the rest of the circuit on its schematic. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures below come from two whole sign-off runs on 8 cores, `signoff run signoff/zantrel.toml` on commit 62335ff and again by `.ci/run` on a clean clone of commit 3c33940 with the locked files beside it, which changed only the pending list and documents, gave the same figures and ended in SIGNOFF OPEN. Every figure is from the transistor schematic. Each row's corners and mismatch samples are those of the locked limits.
+The figures come from one run of `.ci/run` on a clean clone of commit eb87319 with the locked files beside it, on 8 cores, which ended in SIGNOFF OPEN for `zantrel.toml` and SIGNOFF PASS for `cell_array.toml`. Each row's corners and mismatch samples are those of the locked limits.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| function_typical | at most 0.5 LSB | 0.345 LSB | typical | met |
-| function | at most 0.5 LSB | 0.33 to 0.45 LSB at typical and fast, 1.03 LSB (DVDD 1.08 V) and 2.43 LSB (DVDD 1.32 V) at slow | every corner, DVDD 1.08 V and 1.32 V | missed at slow |
-| power | at most 12 mW | 6.83 mW | typical | met |
-| inl | at most 0.6 LSB | 0.14 to 0.18 LSB at slow, 0.13 to 0.21 LSB at typical, 0.14 to 0.17 LSB at fast | 4 samples a corner | met |
-| dnl | at most 0.5 LSB | 0.15 to 0.19 LSB at slow, 0.15 to 0.18 LSB at typical, 0.17 to 0.18 LSB at fast | 4 samples a corner | met |
-| inl_untrimmed | reported | 0.10 to 0.16 LSB at slow, 0.09 to 0.14 LSB at typical, 0.09 to 0.12 LSB at fast | 4 samples a corner | reported |
-| settling | at most 0.8 ns | 2.88 ns typical, 2.90 ns fast, not settled within the record at slow | every corner | missed |
-| trim_search | at most 0.25 LSB | 0.009 to 0.027 LSB | 2 samples a corner | met |
-| ripple_digital | at most 0.5 LSB | 0.0026 to 0.0045 LSB | every corner | met |
-| ripple_analog | at most 0.5 LSB | 0.0010 to 0.0013 LSB | every corner | met |
-| sfdr, sfdr_stretch, model_agreement | 52 dBc, 58 dBc, 0.15 LSB | no model yet | | open |
-| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | no logic flow yet | | open |
+The table below gives each row.
 
-The inl, dnl and inl_untrimmed rows come from later runs of that bench alone, `signoff sim signoff/zantrel.toml static_linearity --corner NAME --samples 4` at each corner on commit 0fc644d (slow sample 2 on commit 42787b3, whose static_linearity differs only in how the fresh-run deck is written). The inl and dnl figures are the worst of the three code sets of the comparator offset (the preamp codes, and the codes with 2.1 mV of comparator offset of either sign) plus the superposition error of the transfer curve, which is at most 0.01 LSB. With the preamp codes alone INL is 0.09 to 0.14 LSB. Each run takes 4.1 to 5.6 CPU minutes (`doc/runtime.md`). Trim moves few codes on the schematic, and can leave INL worse than untrimmed, because a cell's spread (about 0.03 LSB) is well below a trim step (doc/failures.md 4.9).
+| Row | Limit | Figure | Where | From | Status |
+|---|---|---|---|---|---|
+| function_typical | at most 0.5 LSB | 0.21 LSB | typical | extracted | met |
+| function | at most 0.5 LSB | 0.12 to 0.24 LSB at typical and fast, 0.33 LSB (DVDD 1.32 V) and 1.07 LSB (DVDD 1.08 V) at slow | every corner, DVDD 1.08 V and 1.32 V | extracted | missed at slow |
+| power | at most 12 mW | 9.34 mW | typical | extracted | met |
+| inl | at most 0.6 LSB | 0.11 to 0.34 LSB at typical and fast, SLOWINL at slow | 4 samples a corner | extracted | missed at slow |
+| dnl | at most 0.5 LSB | 0.08 to 0.25 LSB at typical and fast, SLOWDNL at slow | 4 samples a corner | extracted | missed at slow |
+| inl_untrimmed | reported | 0.04 to 0.22 LSB at typical and fast, SLOWUNT at slow | 4 samples a corner | extracted | reported |
+| settling | at most 0.8 ns | 0.87 ns typical, 1.07 ns slow, 0.78 ns fast | every corner | extracted | missed at typical and slow |
+| trim_search | at most 0.25 LSB | TRIMFIG | 2 samples a corner | extracted | TRIMSTAT |
+| ripple_digital | at most 0.5 LSB | RDFIG | every corner | extracted | RDSTAT |
+| ripple_analog | at most 0.5 LSB | RAFIG | every corner | extracted | RASTAT |
+| dnl of the array alone (cell_array.toml) | at most 0.5 LSB | 0.048 to 0.080 LSB | 2 samples a corner | extracted | met |
+| sfdr, sfdr_stretch, model_agreement | 52 dBc, 58 dBc, 0.15 LSB | no model yet | | | open |
+| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | no logic flow yet | | | open |
 
-The runs also printed figures that the design review asked for. The current of the parked cells reaching the outputs during a comparison is below 1e-7 LSB (static_linearity and trim_cosim, against 0.01 LSB). In trim_cosim the preamp's input common mode spans 0.73 V at slow to 1.04 V at fast, inside its 0.69 V to 1.07 V range, and in static_linearity it spans 0.83 V to 0.92 V over every computed comparison. The preamp and ideal-sign trim codes differ in at most two cells of a run. After the change from 27 C to the corner's temperature in one session, vbn and the current of cell 0 agree with a fresh run at the corner within 0.04%. In trim_cosim (run alone on commit 0fc644d at every corner) the on-chip search of cells 0, 7 and 14 reaches the codes of the tester method in every run, from the currents of its own session (`codes_matching_tester`), and the trim_search residue is 0.009 to 0.027 LSB. Under DVDD ripple the switching instants of cell 7 and of the 8-LSB cell move by at most 0.62 ps over a ripple period, against the 30 ps budget. The CPU time of every run is in `doc/runtime.md`.
+On the schematic array, with the same circuit, the rows of the drawn array's figures read as follows (`signoff sim ... --schematic`, commits 625680b and 0fc644d): function 0.02 LSB at fast with DVDD 1.32 V and 0.20 LSB at slow with DVDD 1.08 V, settling 0.71 ns at typical, 0.63 ns at fast and 0.93 ns at slow, and inl 0.13 to 0.21 LSB and dnl 0.15 to 0.19 LSB at every corner. The drawn array's wiring costs about 150 ps of settling, which takes typical over the limit and slow further over it (doc/failures.md 2.20), and at slow it slows the trim gates so that the tester's reads of the trim chain have not settled in one sample (doc/failures.md 5.7).
 
-The differential output of the whole circuit at the typical corner is shown below against the ideal code levels. The plot is generated by `scripts/plot_output.py` from the typical run of dac_function in the sign-off of commit 62335ff.
+The run printed figures that the design review asked for, at every corner. The slowest falling switch gate comes within 20 mV of vl 307 to 749 ps after the clk pin edge (`gate_fall_ps`), vl moves by 25 to 54 mV peak to peak over the dac_function pattern (`vl_pp_mv`), and a held output moves by at most 0.031 LSB while the masters take another code (`held_move_lsb`, against 0.25 LSB). In static_linearity the superposition error is at most 0.003 LSB, the two reads of each code differ by at most 0.001 LSB, and vbn and cell 0 agree with a fresh run at the corner's temperature within 0.03%. The CPU time of every run is in `doc/runtime.md`.
+
+The block budgets (unit and trim unit sigma, cell sigma, sense pair, preamp and comparator threshold) are met at the three corners with fixed-seed samples (`doc/budgets.md`), and the rail loop's damping row of the project's own is met (`benches/blocks/blocks.toml`). Each block's shortest bench was also run at the crossings of the specified ranges (`doc/crossed.md`). The unit sources keep less than the plan's 50 mV above Vdsat at the fast corners, which is listed in `signoff/pending`.
+
+The differential output of the whole circuit at the typical corner is shown below against the ideal code levels. The plot is generated by `scripts/plot_output.py` from the typical run of dac_function in the sign-off of commit 62335ff, with the first switching path and the schematic array.
 
 ![dac_function at typical](doc/dac_function_typical.png)
+
+The drawn array's unit sites are shown below, generated by `make layout`.
+
+![cell_array floorplan](doc/cell_array_floorplan.png)
 
 ## 3 Ports
 

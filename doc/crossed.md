@@ -8,7 +8,7 @@ against the opposite corner of the passives. Rows where logic meets VDDA run
 with DVDD at 1.08 V and 1.32 V. Every figure is from the transistor schematic.
 These runs are outside CI.
 
-Run: `signoff sim benches/blocks/crossed.toml cal_offset cal_sense cells_binary cells_unary` on commit f3d0893 (with uncommitted changes), 2026-12-20.
+Run: `signoff sim benches/blocks/crossed.toml cal_offset cal_sense cal_trim_loop cells_binary cells_unary switching_decoder switching_driver switching_park` on commit 30dab2c (clean), 2026-12-20.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -20,6 +20,12 @@ Run: `signoff sim benches/blocks/crossed.toml cal_offset cal_sense cells_binary 
 | 8-LSB cell cascode Vds above Vdsat | at least 50 | 136.42 | mV | slow_passives_bcs | 136.42 | 347.6 | met on the schematic |
 | sense_a with a nominal cell, inside the preamp's input range | at least 0.69, at most 1.07 | 0.78741 | V | fast_hot_low | 0.78741 | 0.9714 | met on the schematic |
 | preamp and comparator threshold at the sense nodes, no mismatch | at least -1, at most 1 | -0.2195 | mV | slow_cold_high dvdd=1.32 | -0.2195 | 0.0732 | met on the schematic |
+| one-cell search through the sequencer in d_cosim, residue against the reference | at least -0.25, at most 0.25 | 0.014719 | LSB | fast_passives_wcs dvdd=1.08 | 0.0056949 | 0.014719 | met on the schematic |
+| clk pin to switch crossing, rising data, within the plan's 300 ps of clock, latch and switch | at most 300 | 453.69 | ps | slow_passives_bcs dvdd=1.08 | 207.92 | 453.69 | missed on the schematic |
+| clk pin to switch crossing, falling data | at most 300 | 453.66 | ps | slow_passives_bcs dvdd=1.08 | 207.91 | 453.66 | missed on the schematic |
+| parked cell current reaching the outputs, clock stopped high, last code 1 | at most 0.01 | 0.0002037 | LSB | fast_passives_wcs dvdd=1.32 | -0.00081302 | 0.0002037 | met on the schematic |
+| parked cell current reaching the outputs, clock stopped low, last code 0 | at most 0.01 | 0.0002037 | LSB | fast_passives_wcs dvdd=1.32 | -0.0008124 | 0.0002037 | met on the schematic |
+| wrong thermometer or binary outputs of the synthesised decoder at 1 GHz | at most 0 | 0 |  | slow_cold_high | 0 | 0 | met on the schematic |
 
 Every value behind the table is listed below.
 
@@ -53,7 +59,7 @@ Every value behind the table is listed below.
 | sense_level | fast_hot_low | 0.7874 | V |
 | sense_level | fast_passives_wcs | 0.963 | V |
 | sense_level | slow_passives_bcs | 0.7942 | V |
-| comparator_offset | slow_cold_high dvdd=1.08 | -0.0732 | mV |
+| comparator_offset | slow_cold_high dvdd=1.08 | -0.1463 | mV |
 | comparator_offset | slow_cold_high dvdd=1.32 | -0.2195 | mV |
 | comparator_offset | fast_hot_low dvdd=1.08 | -0 | mV |
 | comparator_offset | fast_hot_low dvdd=1.32 | 0.0732 | mV |
@@ -61,3 +67,47 @@ Every value behind the table is listed below.
 | comparator_offset | fast_passives_wcs dvdd=1.32 | -0 | mV |
 | comparator_offset | slow_passives_bcs dvdd=1.08 | -0.1463 | mV |
 | comparator_offset | slow_passives_bcs dvdd=1.32 | -0.1463 | mV |
+| trim_loop | slow_cold_high dvdd=1.08 | 0.01037 | LSB |
+| trim_loop | slow_cold_high dvdd=1.32 | 0.009055 | LSB |
+| trim_loop | fast_hot_low dvdd=1.08 | 0.01163 | LSB |
+| trim_loop | fast_hot_low dvdd=1.32 | 0.009538 | LSB |
+| trim_loop | fast_passives_wcs dvdd=1.08 | 0.01472 | LSB |
+| trim_loop | fast_passives_wcs dvdd=1.32 | 0.01222 | LSB |
+| trim_loop | slow_passives_bcs dvdd=1.08 | 0.007156 | LSB |
+| trim_loop | slow_passives_bcs dvdd=1.32 | 0.005695 | LSB |
+| driver_delay_up | slow_cold_high dvdd=1.08 | 337.2 | ps |
+| driver_delay_up | slow_cold_high dvdd=1.32 | 271.8 | ps |
+| driver_delay_up | fast_hot_low dvdd=1.08 | 290.4 | ps |
+| driver_delay_up | fast_hot_low dvdd=1.32 | 266.4 | ps |
+| driver_delay_up | fast_passives_wcs dvdd=1.08 | 239.7 | ps |
+| driver_delay_up | fast_passives_wcs dvdd=1.32 | 207.9 | ps |
+| driver_delay_up | slow_passives_bcs dvdd=1.08 | 453.7 | ps |
+| driver_delay_up | slow_passives_bcs dvdd=1.32 | 406.2 | ps |
+| driver_delay_down | slow_cold_high dvdd=1.08 | 337.2 | ps |
+| driver_delay_down | slow_cold_high dvdd=1.32 | 271.7 | ps |
+| driver_delay_down | fast_hot_low dvdd=1.08 | 290.4 | ps |
+| driver_delay_down | fast_hot_low dvdd=1.32 | 266.4 | ps |
+| driver_delay_down | fast_passives_wcs dvdd=1.08 | 239.7 | ps |
+| driver_delay_down | fast_passives_wcs dvdd=1.32 | 207.9 | ps |
+| driver_delay_down | slow_passives_bcs dvdd=1.08 | 453.7 | ps |
+| driver_delay_down | slow_passives_bcs dvdd=1.32 | 406.2 | ps |
+| park_leak_high | slow_cold_high dvdd=1.08 | -0.0008045 | LSB |
+| park_leak_high | slow_cold_high dvdd=1.32 | 4.411e-05 | LSB |
+| park_leak_high | fast_hot_low dvdd=1.08 | 0.0001455 | LSB |
+| park_leak_high | fast_hot_low dvdd=1.32 | 0.0001649 | LSB |
+| park_leak_high | fast_passives_wcs dvdd=1.08 | 0.0001824 | LSB |
+| park_leak_high | fast_passives_wcs dvdd=1.32 | 0.0002037 | LSB |
+| park_leak_high | slow_passives_bcs dvdd=1.08 | -0.000813 | LSB |
+| park_leak_high | slow_passives_bcs dvdd=1.32 | 3.143e-05 | LSB |
+| park_leak_low | slow_cold_high dvdd=1.08 | -0.0008045 | LSB |
+| park_leak_low | slow_cold_high dvdd=1.32 | 4.411e-05 | LSB |
+| park_leak_low | fast_hot_low dvdd=1.08 | 0.0001455 | LSB |
+| park_leak_low | fast_hot_low dvdd=1.32 | 0.0001649 | LSB |
+| park_leak_low | fast_passives_wcs dvdd=1.08 | 0.0001824 | LSB |
+| park_leak_low | fast_passives_wcs dvdd=1.32 | 0.0002037 | LSB |
+| park_leak_low | slow_passives_bcs dvdd=1.08 | -0.0008124 | LSB |
+| park_leak_low | slow_passives_bcs dvdd=1.32 | 3.143e-05 | LSB |
+| decoder_errors | slow_cold_high | 0 |  |
+| decoder_errors | fast_hot_low | 0 |  |
+| decoder_errors | fast_passives_wcs | 0 |  |
+| decoder_errors | slow_passives_bcs | 0 |  |
