@@ -16,27 +16,14 @@ build/gen/decoder.sp: build/gen/decoder.json scripts/decoder_netlist.py
 # ------------------------------------------------------------------------------
 # Data-to-clock skew sweep at slow
 # ------------------------------------------------------------------------------
-# The sweep is a recorded run, not a sign-off row, so it has its own small
-# configuration on the locked corners.
+# The sweep is a recorded run, not a sign-off row, so it runs from the small
+# configuration of the switching benches (mk/switching.mk).
 
 SKEW_DIR := build/skew_sweep
 
 .PHONY: skew-sweep
 
-skew-sweep:
-	mkdir -p $(SKEW_DIR)
-	printf '%s\n' \
-	  'include = "signoff/zantrel.limits.toml"' \
-	  '[models]' \
-	  'no_liberty = "block bench of the switching path"' \
-	  '[spice]' \
-	  'options = "method=gear"' \
-	  '[library]' \
-	  'cells = ["bias", "driver_rail", "clock_buffer", "latch_driver", "unary_cell", "trim_dac"]' \
-	  'schematic = "circuit/{cell}.sp"' \
-	  '[[bench]]' \
-	  'name = "switching_skew"' \
-	  'deck = "benches/blocks/switching_skew.sp"' > $(SKEW_DIR)/skew.toml
-	signoff sim $(SKEW_DIR)/skew.toml switching_skew --corner slow --samples 0 --out $(SKEW_DIR)/run
+skew-sweep: build/switching/setup.toml
+	signoff sim $< switching_skew --corner slow --samples 0 --out $(SKEW_DIR)/run
 	grep '^skew_row' $(SKEW_DIR)/run/spec/switching_skew/slow/run.log | cut -c 9- > build/skew_sweep.txt
 	cat build/skew_sweep.txt

@@ -40,7 +40,10 @@ $(SWITCHING_DIR)/setup.toml: mk/switching.mk
 	  'schematic = "circuit/{cell}.sp"' \
 	  '[[bench]]' \
 	  'name = "switching_setup"' \
-	  'deck = "benches/blocks/switching_setup.sp"' > $@
+	  'deck = "benches/blocks/switching_setup.sp"' \
+	  '[[bench]]' \
+	  'name = "switching_skew"' \
+	  'deck = "benches/blocks/switching_skew.sp"' > $@
 
 switching-output: $(SWITCHING_DIR)/switching.toml
 	@for corner in $(SWITCHING_CORNERS); do \
