@@ -211,7 +211,10 @@ its failing case, the fix at its cause, and the figure or test that shows it.
        extracted array slow sample 4 stops at the temperature check of D7
        (``doc/failures.md`` 5.7). ``trim_cosim`` prints
        ``codes_matching_tester``: the on-chip search reached the tester's
-       code in 3 of 3 cells in all six runs.
+       code in 3 of 3 cells in all six runs on the schematic array.
+       On the extracted array it does so at typical and fast, and in 0 and
+       1 of 3 cells at slow, where the tester's chain reads had not
+       settled (``doc/failures.md`` 5.7).
    * - D6
      - The one finished run read INL 0.75 LSB after trim against 0.60 LSB
        before, with a superposition error of 0.24 LSB.
