@@ -208,8 +208,8 @@ its failing case, the fix at its cause, and the figure or test that shows it.
        sign.
      - ``static_linearity`` gives a figure in all 12 runs on the schematic
        array, 4.1 to 5.6 CPU minutes each (``doc/runtime.md``). On the
-       extracted array slow sample 4 stops at the temperature check of D7
-       (``doc/failures.md`` 5.7). ``trim_cosim`` prints
+       extracted array six of the eleven runs that finished stop at the
+       temperature check of D7 (``doc/failures.md`` 5.8). ``trim_cosim`` prints
        ``codes_matching_tester``: the on-chip search reached the tester's
        code in 3 of 3 cells in all six runs on the schematic array.
        On the extracted array it does so at typical and fast, and in 0 and
@@ -242,8 +242,9 @@ its failing case, the fix at its cause, and the figure or test that shows it.
      - ``static_linearity`` prints ``temperature_check_vbn_pct`` and
        ``temperature_check_cell_pct``; the session
        and the fresh run agree within 0.04% in all 12 runs on the schematic
-       array. On the extracted array cell 0 disagreed by 2,471% in slow
-       sample 4, and the check stopped that run (``doc/failures.md`` 5.7).
+       array. On the extracted array cell 0 disagreed by 0.11% to 2,471% in six
+       runs while vbn agreed, and the check stopped those runs
+       (``doc/failures.md`` 5.8).
    * - D8
      - The comparator's PMOS pair sat at the vssa clamp level with about
        1 V of overdrive at fast, so the latch mismatch reached the input

@@ -32,9 +32,9 @@ The table below gives each row.
 | function_typical | at most 0.5 LSB | 0.21 LSB | typical | extracted | met |
 | function | at most 0.5 LSB | 0.12 to 0.24 LSB at typical and fast, 0.33 LSB (DVDD 1.32 V) and 1.07 LSB (DVDD 1.08 V) at slow | every corner, DVDD 1.08 V and 1.32 V | extracted | missed at slow |
 | power | at most 12 mW | 9.34 mW | typical | extracted | met |
-| inl | at most 0.6 LSB | 0.11 to 0.34 LSB at typical and fast, 0.98 and 0.99 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | missed at slow |
-| dnl | at most 0.5 LSB | 0.08 to 0.25 LSB at typical and fast, 1.01 and 0.91 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | missed at slow |
-| inl_untrimmed | reported | 0.04 to 0.22 LSB at typical and fast, 0.53 and 0.50 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | reported |
+| inl | at most 0.6 LSB | 0.11 to 0.34 LSB in typical samples 1, 3, 4 and fast sample 1; 0.98 and 0.99 LSB in slow samples 2 and 3; six runs stopped at the temperature check | 4 samples a corner | extracted | missed at slow, not measured in six runs |
+| dnl | at most 0.5 LSB | 0.08 to 0.25 LSB in the same four runs; 1.01 and 0.91 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | missed at slow, not measured in six runs |
+| inl_untrimmed | reported | 0.04 to 0.22 LSB at typical and fast, 0.50 and 0.53 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | reported |
 | settling | at most 0.8 ns | 0.87 ns typical, 1.07 ns slow, 0.78 ns fast | every corner | extracted | missed at typical and slow |
 | trim_search | at most 0.25 LSB | 0.025 to 0.060 LSB | 2 samples a corner | extracted | met |
 | ripple_digital | at most 0.5 LSB | RDFIG | every corner | extracted | RDSTAT |
@@ -45,7 +45,7 @@ The table below gives each row.
 
 On the schematic array, with the same circuit, the rows of the drawn array's figures read as follows (`signoff sim ... --schematic`, commits 625680b and 0fc644d): function 0.02 LSB at fast with DVDD 1.32 V and 0.20 LSB at slow with DVDD 1.08 V, settling 0.71 ns at typical, 0.63 ns at fast and 0.93 ns at slow, and inl 0.13 to 0.21 LSB and dnl 0.15 to 0.19 LSB at every corner. The drawn array's wiring costs about 150 ps of settling, which takes typical over the limit and slow further over it (doc/failures.md 2.20), and at slow it slows the trim gates so that the tester's reads of the trim chain have not settled in one sample (doc/failures.md 5.7).
 
-The run printed figures that the design review asked for, at every corner. The slowest falling switch gate comes within 20 mV of vl 307 to 749 ps after the clk pin edge (`gate_fall_ps`), vl moves by 25 to 54 mV peak to peak over the dac_function pattern (`vl_pp_mv`), and a held output moves by at most 0.031 LSB while the masters take another code (`held_move_lsb`, against 0.25 LSB). In trim_cosim the on-chip search reaches the code that the tester method takes from the same session's currents in 3 of 3 cells at typical and fast, and in 0 and 1 of 3 at slow, where the tester's reads of the trim chain had not settled (doc/failures.md 5.7). In static_linearity the superposition error is at most 0.003 LSB, the two reads of each code differ by at most 0.001 LSB, and vbn and cell 0 agree with a fresh run at the corner's temperature within 0.03%. The CPU time of every run is in `doc/runtime.md`.
+The run printed figures that the design review asked for, at every corner. The slowest falling switch gate comes within 20 mV of vl 307 to 749 ps after the clk pin edge (`gate_fall_ps`), vl moves by 25 to 54 mV peak to peak over the dac_function pattern (`vl_pp_mv`), and a held output moves by at most 0.031 LSB while the masters take another code (`held_move_lsb`, against 0.25 LSB). In trim_cosim the on-chip search reaches the code that the tester method takes from the same session's currents in 3 of 3 cells at typical and fast, and in 0 and 1 of 3 at slow, where the tester's reads of the trim chain had not settled (doc/failures.md 5.7). In static_linearity the superposition error is at most 0.003 LSB, the two reads of each code differ by at most 0.001 LSB, and vbn agrees with a fresh run at the corner's temperature within 0.13%, but in six runs the current of cell 0 in the fresh run differs by 0.11% to 2,471%, so the check stopped those runs (doc/failures.md 5.8). The CPU time of every run is in `doc/runtime.md`.
 
 The block budgets (unit and trim unit sigma, cell sigma, sense pair, preamp and comparator threshold) are met at the three corners with fixed-seed samples (`doc/budgets.md`), and the rail loop's damping row of the project's own is met (`benches/blocks/blocks.toml`). Each block's shortest bench was also run at the crossings of the specified ranges (`doc/crossed.md`). The unit sources keep less than the plan's 50 mV above Vdsat at the fast corners, which is listed in `signoff/pending`.
 
