@@ -23,7 +23,7 @@ The whole DAC is hand-written SPICE at transistor level on the kit's sg13_lv dev
 
 Every row of the specification is listed with its figure and the run that made it. The current-cell array is drawn (`layout/README.md`), and every whole-circuit bench simulates its extraction: Magic's extraction with the capacitance of every wire, in which the parallel fingers of each schematic device are merged into one instance (`layout/merge_extracted.py`), so the figures below marked "extracted" come from the drawn array with the rest of the circuit on its schematic. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from one run of `.ci/run` on a clean clone of commit eb87319 with the locked files beside it, on 8 cores, which ended in SIGNOFF OPEN for `zantrel.toml` and SIGNOFF PASS for `cell_array.toml`. Each row's corners and mismatch samples are those of the locked limits.
+The figures come from one run of `.ci/run` on a clean clone of commit eb87319 with the locked files beside it, on 8 cores. Its `cell_array.toml` ended in SIGNOFF PASS, with the layout fault caught by lvs. Its `zantrel.toml` was still running its ripple and fault runs when this page was written, so those figures and its verdict are not given here. The commits after eb87319 change only documents, the pending list and make targets outside CI. Each row's corners and mismatch samples are those of the locked limits.
 
 The table below gives each row.
 
@@ -37,8 +37,8 @@ The table below gives each row.
 | inl_untrimmed | reported | 0.04 to 0.22 LSB at typical and fast, 0.50 and 0.53 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | reported |
 | settling | at most 0.8 ns | 0.87 ns typical, 1.07 ns slow, 0.78 ns fast | every corner | extracted | missed at typical and slow |
 | trim_search | at most 0.25 LSB | 0.025 to 0.060 LSB | 2 samples a corner | extracted | met |
-| ripple_digital | at most 0.5 LSB | RDFIG | every corner | extracted | RDSTAT |
-| ripple_analog | at most 0.5 LSB | RAFIG | every corner | extracted | RASTAT |
+| ripple_digital | at most 0.5 LSB | 0.0003 LSB at typical; slow and fast had not finished when this table was written | every corner | extracted | met at typical |
+| ripple_analog | at most 0.5 LSB | had not finished when this table was written (0.0010 to 0.0013 LSB with the first switching path on the schematic array, commit 62335ff) | every corner | extracted | not read |
 | dnl of the array alone (cell_array.toml) | at most 0.5 LSB | 0.048 to 0.080 LSB | 2 samples a corner | extracted | met |
 | sfdr, sfdr_stretch, model_agreement | 52 dBc, 58 dBc, 0.15 LSB | no model yet | | | open |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | no logic flow yet | | | open |
