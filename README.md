@@ -37,8 +37,8 @@ The table below gives each row.
 | inl_untrimmed | reported | 0.04 to 0.22 LSB at typical and fast, 0.50 and 0.53 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | reported |
 | settling | at most 0.8 ns | 0.87 ns typical, 1.07 ns slow, 0.78 ns fast | every corner | extracted | missed at typical and slow |
 | trim_search | at most 0.25 LSB | 0.025 to 0.060 LSB | 2 samples a corner | extracted | met |
-| ripple_digital | at most 0.5 LSB | 0.0003 LSB at typical; slow and fast had not finished when this table was written | every corner | extracted | met at typical |
-| ripple_analog | at most 0.5 LSB | had not finished when this table was written (0.0010 to 0.0013 LSB with the first switching path on the schematic array, commit 62335ff) | every corner | extracted | not read |
+| ripple_digital | at most 0.5 LSB | 0.0003 LSB at typical, 0.0002 LSB at slow; fast had not finished when this table was written | every corner | extracted | met at typical and slow |
+| ripple_analog | at most 0.5 LSB | 0.0010 LSB at slow; typical and fast had not finished when this table was written | every corner | extracted | met at slow |
 | dnl of the array alone (cell_array.toml) | at most 0.5 LSB | 0.048 to 0.080 LSB | 2 samples a corner | extracted | met |
 | sfdr, sfdr_stretch, model_agreement | 52 dBc, 58 dBc, 0.15 LSB | no model yet | | | open |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | no logic flow yet | | | open |
