@@ -23,7 +23,7 @@ The whole DAC is hand-written SPICE at transistor level on the kit's sg13_lv dev
 
 Every row of the specification is listed with its figure and the run that made it. The current-cell array is drawn (`layout/README.md`), and every whole-circuit bench simulates its extraction: Magic's extraction with the capacitance of every wire, in which the parallel fingers of each schematic device are merged into one instance (`layout/merge_extracted.py`), so the figures below marked "extracted" come from the drawn array with the rest of the circuit on its schematic. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from one run of `.ci/run` on a clean clone of commit eb87319 with the locked files beside it, on 8 cores. Its `cell_array.toml` ended in SIGNOFF PASS, with the layout fault caught by lvs. Its `zantrel.toml` was still running its ripple and fault runs when this page was written, so those figures and its verdict are not given here. The commits after eb87319 change only documents, the pending list and make targets outside CI. Each row's corners and mismatch samples are those of the locked limits.
+The figures come from one run of `.ci/run` on a clean clone of commit eb87319 with the locked files beside it, on 8 cores. Its `cell_array.toml` ended in SIGNOFF PASS, with the layout fault caught by lvs. Its `zantrel.toml` spec check took 3,816 s and failed on function, inl and dnl, which were not yet in `signoff/pending` at that commit and are listed there now; the run of the planted comparator fault was still going when this page was written, so its verdict is not given here. The commits after eb87319 change only documents, the pending list and make targets outside CI. Each row's corners and mismatch samples are those of the locked limits.
 
 The table below gives each row.
 
@@ -32,13 +32,13 @@ The table below gives each row.
 | function_typical | at most 0.5 LSB | 0.21 LSB | typical | extracted | met |
 | function | at most 0.5 LSB | 0.12 to 0.24 LSB at typical and fast, 0.33 LSB (DVDD 1.32 V) and 1.07 LSB (DVDD 1.08 V) at slow | every corner, DVDD 1.08 V and 1.32 V | extracted | missed at slow |
 | power | at most 12 mW | 9.34 mW | typical | extracted | met |
-| inl | at most 0.6 LSB | 0.11 to 0.34 LSB in typical samples 1, 3, 4 and fast sample 1; 0.98 and 0.99 LSB in slow samples 2 and 3; six runs stopped at the temperature check | 4 samples a corner | extracted | missed at slow, not measured in six runs |
-| dnl | at most 0.5 LSB | 0.08 to 0.25 LSB in the same four runs; 1.01 and 0.91 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | missed at slow, not measured in six runs |
+| inl | at most 0.6 LSB | 0.11 to 0.34 LSB in typical samples 1, 3, 4 and fast sample 1; 0.98 and 0.99 LSB in slow samples 2 and 3; six runs stopped at the temperature check and slow sample 1 at its operating point | 4 samples a corner | extracted | missed at slow, not measured in seven runs |
+| dnl | at most 0.5 LSB | 0.08 to 0.25 LSB in the same four runs; 1.01 and 0.91 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | missed at slow, not measured in seven runs |
 | inl_untrimmed | reported | 0.04 to 0.22 LSB at typical and fast, 0.50 and 0.53 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | reported |
 | settling | at most 0.8 ns | 0.87 ns typical, 1.07 ns slow, 0.78 ns fast | every corner | extracted | missed at typical and slow |
 | trim_search | at most 0.25 LSB | 0.025 to 0.060 LSB | 2 samples a corner | extracted | met |
-| ripple_digital | at most 0.5 LSB | 0.0003 LSB at typical, 0.0002 LSB at slow; fast had not finished when this table was written | every corner | extracted | met at typical and slow |
-| ripple_analog | at most 0.5 LSB | 0.0010 LSB at slow; typical and fast had not finished when this table was written | every corner | extracted | met at slow |
+| ripple_digital | at most 0.5 LSB | 0.0002 to 0.0007 LSB | every corner | extracted | met |
+| ripple_analog | at most 0.5 LSB | 0.0007 to 0.0010 LSB | every corner | extracted | met |
 | dnl of the array alone (cell_array.toml) | at most 0.5 LSB | 0.048 to 0.080 LSB | 2 samples a corner | extracted | met |
 | sfdr, sfdr_stretch, model_agreement | 52 dBc, 58 dBc, 0.15 LSB | no model yet | | | open |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | no logic flow yet | | | open |

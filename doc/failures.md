@@ -217,4 +217,4 @@ Cutting the bars back to their own tracks left 42 bars of a single contact short
 In the sign-off on the merged extraction, static_linearity at slow sample 3 read INL 0.99 LSB and DNL 0.91 LSB, and its untrimmed INL 0.50 LSB. The tester reads every cell at trim codes 31, 30, 28, 24, 16 and 0 in turn, and its check of those reads (`chain_settle_lsb`) gave 1.56 LSB: the trim gates had not settled when they were read. The drawn trim gate tracks add wiring to vbn and to each other, and at slow the pass devices charge them with about 0.1 V of overdrive (1.14, 3.10). The tester then trims from wrong weights, and five cells end on codes 7 to 10. The same bench meets both rows at typical and fast on the extracted array and at every corner on the schematic array. Longer chain phases in the tester, and less trim gate wiring to vbn in the drawing, are the next steps; the on-chip search has the same settling to meet within its cal_clk cycles.
 
 ### 5.8 Temperature check of static_linearity fails on the extracted array (open)
-In the sign-off on the merged extraction, six of the eleven static_linearity runs that finished (typical sample 2, fast samples 2 to 4, slow samples 2 and 4) stopped at the bench's own check of the temperature change. vbn agreed with the fresh run at the corner within 0.13%, but the current of cell 0 differed by 0.11% at fast sample 2 and by 64% to 2,471% in the others, so the fresh operating point, not the session, left cell 0 in another state. On the schematic array the same check passed in all 12 runs within 0.04%. The check stops the run, as it should, and its figures are not judged. The fresh deck's operating point on the merged netlist is the next thing to look at.
+In the sign-off on the merged extraction, six of the eleven static_linearity runs that finished (typical sample 2, fast samples 2 to 4, slow samples 2 and 4) stopped at the bench's own check of the temperature change. vbn agreed with the fresh run at the corner within 0.13%, but the current of cell 0 differed by 0.11% at fast sample 2 and by 64% to 2,471% in the others, so the fresh operating point, not the session, left cell 0 in another state. On the schematic array the same check passed in all 12 runs within 0.04%. The check stops the run, as it should, and its figures are not judged. The fresh deck's operating point on the merged netlist is the next thing to look at. Slow sample 1 stopped earlier, at the operating point of its trim transient, with a time step too small at the iref pin, the stop of 4.5 that the uninterrupted transients had removed on the schematic array.
