@@ -13,11 +13,11 @@ Every bench run is one ngspice thread. The table gives the CPU time of each run 
 | dac_function | typical | 11.6 | 5 | over |
 | dac_function | typical_dvdd_1.08 | 11.3 | 5 | over |
 | dac_function | typical_dvdd_1.32 | 12.3 | 5 | over |
-| ripple_analog | fast | not measured | 12 | |
-| ripple_analog | slow | not measured | 12 | |
-| ripple_analog | typical | not measured | 12 | |
-| ripple_digital | fast | not measured | 12 | |
-| ripple_digital | slow | not measured | 12 | |
+| ripple_analog | fast | 21.0 | 12 | over |
+| ripple_analog | slow | 19.6 | 12 | over |
+| ripple_analog | typical | 20.0 | 12 | over |
+| ripple_digital | fast | 25.4 | 12 | over |
+| ripple_digital | slow | 22.1 | 12 | over |
 | ripple_digital | typical | 24.0 | 12 | over |
 | static_linearity | fast_sample_1 | 7.5 | 3 | over |
 | static_linearity | fast_sample_2 | 7.2 | 3 | over |
@@ -41,7 +41,7 @@ Every bench run is one ngspice thread. The table gives the CPU time of each run 
 | trim_cosim | typical_sample_1 | 11.2 | 6 | over |
 | trim_cosim | typical_sample_2 | 11.0 | 6 | over |
 
-Total CPU time of the runs: 295 minutes, 6 runs not measured.
+Total CPU time of the runs: 403 minutes, 1 runs not measured.
 
 Every run is about twice its budget. The reworked latch driver adds buffers and clocked devices to each of the 20 drivers, the bias and rail nodes carry more capacitance, and the merged extraction adds about 6,200 wiring capacitors to the array. The sign-off of `signoff/cell_array.toml` (DRC, LVS, extraction, six array_linearity runs and the layout fault) took about 8 minutes of wall time before it.
 
@@ -112,7 +112,7 @@ The 12 runs took 57 CPU minutes in all. The CPU time rises with the load on the 
 
 ## 3 Against the budget
 
-The sign-off of section 1 is about twice the plan's budget in every bench. `.ci/run` started at 05:29, `signoff run signoff/zantrel.toml` at about 05:38, and the spec check was still running its ripple runs at 06:35, when this page was written, with the six runs of the comparator fault still to come. So the whole CI takes more than an hour on 8 cores, against the 30-minute aim. The ripple runs (about 24 CPU minutes each) and dac_function (about 12) are the first to cut, for example by shorter records started from a steady operating point, which the code-0 start of the latch drivers now allows.
+The sign-off of section 1 is about twice the plan's budget in every bench. `.ci/run` started at 05:29, `signoff run signoff/zantrel.toml` at about 05:38, and its spec check took 3,816 s of wall time; the six runs of the comparator fault were still going at 06:45, when this page was written. So the whole CI takes more than 80 minutes on 8 cores, against the 30-minute aim. The ripple runs (about 24 CPU minutes each) and dac_function (about 12) are the first to cut, for example by shorter records started from a steady operating point, which the code-0 start of the latch drivers now allows.
 
 The rest of this section is about the earlier run of section 2.
 
