@@ -23,7 +23,7 @@ The whole DAC is hand-written SPICE at transistor level on the kit's sg13_lv dev
 
 Every row of the specification is listed with its figure and the run that made it. The current-cell array is drawn (`layout/README.md`), and every whole-circuit bench simulates its extraction: Magic's extraction with the capacitance of every wire, in which the parallel fingers of each schematic device are merged into one instance (`layout/merge_extracted.py`), so the figures below marked "extracted" come from the drawn array with the rest of the circuit on its schematic. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from one run of `.ci/run` on a clean clone of commit eb87319 with the locked files beside it, on 8 cores. Its `cell_array.toml` ended in SIGNOFF PASS, with the layout fault caught by lvs. Its `zantrel.toml` spec check took 3,816 s and failed on function, inl and dnl, which were not yet in `signoff/pending` at that commit and are listed there now; the run of the planted comparator fault was still going when this page was written, so its verdict is not given here. The commits after eb87319 change only documents, the pending list and make targets outside CI. Each row's corners and mismatch samples are those of the locked limits.
+The figures come from one run of `.ci/run` on a clean clone of commit eb87319 with the locked files beside it, on 8 cores. Its `cell_array.toml` ended in SIGNOFF PASS, with the layout fault caught by lvs. Its `zantrel.toml` spec check took 3,816 s and failed on function, inl and dnl, which were not yet in `signoff/pending` at that commit and are listed there now; the planted comparator fault was caught on trim_search at every corner. The whole `.ci/run` took 81.5 minutes, and with the rows now listed the same runs end in SIGNOFF OPEN. The commits after eb87319 change only documents, the pending list and make targets outside CI. Each row's corners and mismatch samples are those of the locked limits.
 
 The table below gives each row.
 

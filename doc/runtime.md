@@ -112,7 +112,7 @@ The 12 runs took 57 CPU minutes in all. The CPU time rises with the load on the 
 
 ## 3 Against the budget
 
-The sign-off of section 1 is about twice the plan's budget in every bench. `.ci/run` started at 05:29, `signoff run signoff/zantrel.toml` at about 05:38, and its spec check took 3,816 s of wall time; the six runs of the comparator fault were still going at 06:45, when this page was written. So the whole CI takes more than 80 minutes on 8 cores, against the 30-minute aim. The ripple runs (about 24 CPU minutes each) and dac_function (about 12) are the first to cut, for example by shorter records started from a steady operating point, which the code-0 start of the latch drivers now allows.
+The sign-off of section 1 is about twice the plan's budget in every bench. `.ci/run` started at 05:29, `signoff run signoff/zantrel.toml` at about 05:38, and its spec check took 3,816 s of wall time; the six runs of the comparator fault took 692 s more, and the whole `.ci/run` took 81.5 minutes of wall time and 481 CPU minutes on 8 cores, against the 30-minute aim. The ripple runs (about 24 CPU minutes each) and dac_function (about 12) are the first to cut, for example by shorter records started from a steady operating point, which the code-0 start of the latch drivers now allows.
 
 The rest of this section is about the earlier run of section 2.
 
