@@ -36,11 +36,11 @@ def step_response():
 
 
 def ripple_digital():
-    return [0] * 3 + [255] * 2 + [0] * 2 + [127, 128] * 67
+    return [0] * 3 + [255] * 2 + [0] * 2 + [127, 128] * 57
 
 
 def ripple_analog():
-    return [0] * 3 + [255] * 2 + [0] * 2 + [128] * 133
+    return [0] * 3 + [255] * 2 + [0] * 2 + [128] * 113
 
 
 BENCHES = {

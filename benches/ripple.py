@@ -14,7 +14,7 @@ from zantrel import measure  # noqa: E402
 
 COLUMNS = ["outp", "outn", "clk", "swp7", "swn7", "bswp3", "bswn3"]
 PATTERN_PERIOD = 2e-9
-WINDOW = (40e-9, 140e-9)
+WINDOW = (20e-9, 120e-9)
 # codes 255 and 0, read at the switching edges that end them
 FULL_SCALE_AT = 7.6e-9
 ZERO_AT = 9.6e-9

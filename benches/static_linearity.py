@@ -49,9 +49,12 @@ COMPARATOR_OFFSET_SENSE = 0.44e-3
 # Every cell starts at code 31 and drops one trim bit a phase, and the cascode
 # currents of all cells are read together against the reference cells. No
 # bit is turned on, because a gate that is turned on charges from vbn, which
-# only iref refills (about 1.5 us).
+# only iref refills (about 1.5 us). A bit that is turned off keeps its gate
+# at vbn until the weak pull-up of its ratioed inverter lifts the clamp gate
+# (about 17 ns at slow), and the 16-finger bit then discharges through the
+# clamp by about 30 ns, so each phase lasts 50 ns.
 CHAIN = (31, 30, 28, 24, 16, 0)
-CHAIN_NS = 25.0
+CHAIN_NS = 50.0
 START_NS = 20.0
 SETTLE_CHECK_NS = 10.0
 
@@ -68,12 +71,14 @@ COMPARE_NS = 8.0
 # Code sweep
 # ------------------------------------------------------------------------------
 # Each code is held CODE_NS. The clock rises CLOCK_NS after the data and the
-# code is read at the end of its hold, and again SETTLE_NS earlier.
+# code is read at the end of its hold, and again SETTLE_NS earlier. On the
+# extracted array every sweep code read 4.9 ns after its clock edge was within
+# 0.002 LSB of its reading 3 ns later, at all three corners.
 SWEEP_START_NS = 20.0
-CODE_NS = 9.0
+CODE_NS = 6.0
 CLOCK_NS = 1.0
 CLOCK_HIGH_NS = 1.0
-SETTLE_NS = 3.0
+SETTLE_NS = 2.0
 WEIGHT_CODES = [0, 1, 2, 4, 8] + [16 * m for m in range(1, 16)] + [240 + (1 << j) for j in range(BINARY)] + [255]
 CHECK_CODES = [19, 50, 87, 118, 127, 129, 161, 199, 230]
 SWEEP_CODES = WEIGHT_CODES + CHECK_CODES
@@ -87,6 +92,7 @@ MAX_STEP_NS = 2.0
 TRIM_RELTOL = 1e-4
 SWEEP_RELTOL = 1e-3
 TEMPERATURE_TOLERANCE_PCT = 0.1
+RSHUNT_OHMS = 1e12
 
 
 # ------------------------------------------------------------------------------
@@ -398,9 +404,16 @@ def transfer(weights, checks, trimmed):
 # ------------------------------------------------------------------------------
 
 def fresh_point(folder, text, names):
-    """Operating point of the same deck in a new ngspice run: name to value."""
+    """Operating point of the same deck in a new ngspice run: name to value.
+
+    It is the first point of a transient, as in the session, so that the .ic
+    lines hold every latch driver at code 0; a plain op ignores them and may
+    settle a holding latch in another state.
+    """
     path = folder / "static_linearity_fresh.sp"
-    control = [".control", f"option reltol={SWEEP_RELTOL:g}", "op"] + [f"print {name}" for _, name in names]
+    control = [".control", f"option rshunt={RSHUNT_OHMS:g}", f"option reltol={SWEEP_RELTOL:g}", "tran 1p 2p"]
+    for index, (_, name) in enumerate(names):
+        control += [f"let probe_{index} = {name}", f"print probe_{index}[0]"]
     path.write_text(text.replace(".end\n", "\n".join(control + [".endc", ".end"]) + "\n"))
     log = folder / "static_linearity_fresh.log"
     with open(log, "w") as stream:
@@ -408,8 +421,8 @@ def fresh_point(folder, text, names):
                                 stderr=subprocess.STDOUT).returncode
     output = log.read_text(errors="replace")
     values = {}
-    for label, name in names:
-        found = re.search(re.escape(name) + r"\s*=\s*([-+0-9.eE]+)", output)
+    for index, (label, _) in enumerate(names):
+        found = re.search(rf"probe_{index}\[0\]\s*=\s*([-+0-9.eE]+)", output)
         if found:
             values[label] = float(found.group(1))
     if status != 0 or len(values) != len(names):
@@ -461,7 +474,10 @@ def main():
     try:
         session.command(f"source {path}")
 
-        # trim at 27 C and 1.20 V
+        # trim at 27 C and 1.20 V. A shunt of 1 Tohm on every node (at most
+        # 1.3 pA, 1e-6 of a unit) lets the operating point of the drawn array
+        # converge at slow, where gmin and source stepping both failed.
+        session.command(f"option rshunt={RSHUNT_OHMS:g}")
         session.command(f"option temp={TRIM_TEMP:g}")
         session.command(f"alter vvdda dc={TRIM_SUPPLY:g}")
         gate(session, trim_pins, TRIM_SUPPLY)
