@@ -22,10 +22,10 @@ xsource  tail  gate  vssa  vssa  sg13_lv_nmos  w={1.75u*fingers}  l=5.6u  ng={fi
 * every bit's gate to 0.1 mV of vbn in 20 ns at slow. L stays at the minimum,
 * whose Vt is highest hot, for the least leakage from vbn.
 xpass    vbn   t     gate  vssa  sg13_lv_nmos  w={0.3u*fingers}  l=0.13u  ng={fingers}
-xclamp   gate  tb    vssa  vssa  sg13_lv_nmos  w=0.3u   l=0.13u
+xclamp   gate  tb    vssa  vssa  sg13_lv_nmos  w={0.3u*fingers}  l=0.13u  ng={fingers}  ; one clamp finger per source finger empties the gate in about 1 ns
 xinvn    tb    t     vssa  vssa  sg13_lv_nmos  w=0.3u   l=0.13u
 * t is a DVDD level, so the complement is made with a ratioed NMOS inverter
-* and no PMOS ever sees t at its gate. The pull-up draws 0.85 uA at fast
-* while its bit is set.
-xinvp    tb    vssa  vdda  vdda  sg13_lv_pmos  w=0.15u  l=8u
+* and no PMOS ever sees t at its gate. The pull-up charges about 10 fF of
+* drawn tb wiring, which at L 8 um held the clamp off for 17 ns after t fell.
+xinvp    tb    vssa  vdda  vdda  sg13_lv_pmos  w=0.15u  l=2u
 .ends trim_bit

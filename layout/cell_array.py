@@ -447,14 +447,14 @@ def unary_slice(k):
         fingers = 1 << bit
         gate, trim, inverse = f"gate{k}_{bit}", f"trim{5 * k + bit}", f"tb{k}_{bit}"
         devices += [(fingers, 0.3, 0.13, gate, "vbn", trim),
-                    (1, 0.3, 0.13, "vssa", gate, inverse),
+                    (fingers, 0.3, 0.13, "vssa", gate, inverse),
                     (1, 0.3, 0.13, "vssa", inverse, trim)]
         if bit in (1, 3):
             devices.append(("tap",))
     devices.append(("tap",))
     devices.append(("well",))
     for bit in range(TRIM_BITS):
-        devices.append((1, 0.15, 8.0, "vdda", f"tb{k}_{bit}", "vssa", "pmos"))
+        devices.append((1, 0.15, 2.0, "vdda", f"tb{k}_{bit}", "vssa", "pmos"))
     ports = [f"swp{k}", f"swn{k}", f"cal{k}"] + [f"trim{5 * k + bit}" for bit in range(TRIM_BITS)]
     return devices, ports
 
