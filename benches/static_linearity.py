@@ -49,12 +49,11 @@ COMPARATOR_OFFSET_SENSE = 0.44e-3
 # Every cell starts at code 31 and drops one trim bit a phase, and the cascode
 # currents of all cells are read together against the reference cells. No
 # bit is turned on, because a gate that is turned on charges from vbn, which
-# only iref refills (about 1.5 us). A bit that is turned off keeps its gate
-# at vbn until the weak pull-up of its ratioed inverter lifts the clamp gate
-# (about 17 ns at slow), and the 16-finger bit then discharges through the
-# clamp by about 30 ns, so each phase lasts 50 ns.
+# only iref refills (about 1.5 us). A bit that is turned off is within 1% of
+# its final current 3.3 ns after its pin at slow (cal_trim_bit), and each
+# phase is read 20 and 30 ns after its change.
 CHAIN = (31, 30, 28, 24, 16, 0)
-CHAIN_NS = 50.0
+CHAIN_NS = 30.0
 START_NS = 20.0
 SETTLE_CHECK_NS = 10.0
 

@@ -9,8 +9,6 @@ cal_trim_bit  Turn-off of the largest trim bit
 * fast), which the search must beat between turning a bit off and its next
 * comparison (four cal_clk cycles, 32 ns).
 
-.include $ROOT/circuit/trim_dac.sp
-
 vdda     vdda     0        {vdd}
 iref     vdda     iref     10u
 xbias    iref     vbn      vbc      vdda     0        bias

@@ -217,7 +217,7 @@ trim_cosim on the merged extraction at typical left 1.2 mV and 24.7 mV of input-
 Cutting the bars back to their own tracks left 42 bars of a single contact shorter than the Metal2 minimum area of 0.144 um2 (M2.d). A bar is now at least 0.6 um long.
 
 ### 5.7 Trim chain unsettled on the extracted array
-In the sign-off on the merged extraction, static_linearity at slow sample 3 read INL 0.99 LSB and DNL 0.91 LSB, and its untrimmed INL 0.50 LSB. The tester reads every cell at trim codes 31, 30, 28, 24, 16 and 0 in turn, and its check of those reads (`chain_settle_lsb`) gave 1.56 LSB. The same check gave 1.98 LSB at typical, where it did no visible harm because the cells there sit close to code 16. The cause is in the trim bit, not in the drawn wiring: when a bit is turned off its pass device opens at once, but its clamp to vssa is driven by a ratioed inverter whose 0.15/8 um pull-up needs about 17 ns at slow to lift the clamp gate, and the gate of the 16-finger bit then discharges through the 0.3/0.13 um clamp by about 30 ns after the pin edge. Until then the source fingers keep their gates at vbn. The chain phases of 25 ns were read before the change had finished. Each phase now lasts 50 ns, and in `signoff sim signoff/zantrel.toml static_linearity --corner slow --samples 4` (commit 27ef05e, extracted array) `chain_settle_lsb` is 0.0006 to 0.0008 LSB, the trim codes are 15 to 17, and INL reads 0.12 to 0.16 LSB and DNL 0.09 to 0.15 LSB; at fast 0.0001 LSB and INL 0.11 to 0.17 LSB. The on-chip search compares four cal_clk cycles (32 ns) after it turns a bit off, which at slow is close to this delay; trim_search was met at every corner, and trim_cosim reads each residue again one cycle earlier to show that it had settled. A stronger pull-up or a clamp on a DVDD-level complement would make the bit turn off in a few nanoseconds, at the cost of static current or 75 more trim wires; neither is needed while the trim codes are static.
+In the sign-off on the merged extraction, static_linearity at slow sample 3 read INL 0.99 LSB and DNL 0.91 LSB, and its untrimmed INL 0.50 LSB. The tester reads every cell at trim codes 31, 30, 28, 24, 16 and 0 in turn, and its check of those reads (`chain_settle_lsb`) gave 1.56 LSB. The same check gave 1.98 LSB at typical, where it did no visible harm because the cells there sit close to code 16. The cause is in the trim bit, not in the drawn wiring: when a bit is turned off its pass device opens at once, but its clamp to vssa is driven by a ratioed inverter whose 0.15/8 um pull-up needs about 17 ns at slow to lift the clamp gate, and the gate of the 16-finger bit then discharges through the 0.3/0.13 um clamp by about 30 ns after the pin edge. Until then the source fingers keep their gates at vbn. The chain phases of 25 ns were read before the change had finished. With phases of 50 ns the same bench read `chain_settle_lsb` 0.0006 to 0.0008 LSB at slow, trim codes 15 to 17, INL 0.12 to 0.16 LSB and DNL 0.09 to 0.15 LSB in four samples (`signoff sim signoff/zantrel.toml static_linearity --corner slow --samples 4`, commit 27ef05e, extracted array), and 0.0002 LSB with INL 0.11 to 0.16 LSB at typical. The trim bit itself was then made to turn off in a few nanoseconds (3.17), because the on-chip search has only 32 ns between turning a bit off and its next comparison, and the tester's phases are now 30 ns, read 20 and 30 ns after each change.
 
 ### 5.8 Temperature check of static_linearity failed on the extracted array
 In the sign-off on the merged extraction, six of the eleven static_linearity runs that finished stopped at the bench's own check of the temperature change: vbn agreed with the fresh run at the corner within 0.13%, but the current of cell 0 differed by 0.11% to 2,471%. The fresh run took a plain `op`, which ignores the `.ic` lines that hold every latch driver at code 0, so a holding slave could settle in another state there, while the session's transients apply them. The fresh run now takes the first point of a transient, as the session does, and session and fresh run agree within 0.000003% (vbn and cell 0) in every run at the three corners (commit 27ef05e). Slow sample 1 stopped earlier, at the operating point of its trim transient: gmin stepping, source stepping and the transient operating point all failed with a time step too small at iref. A shunt of 1 Tohm from every node to ground (`option rshunt`, at most 1.3 pA, a millionth of a unit) lets it converge, and the session and the fresh run both use it.
