@@ -28,7 +28,7 @@ cells-check:
 # Block budgets from fixed-seed samples
 # ------------------------------------------------------------------------------
 
-BUDGET_BENCHES := cells_mismatch cal_sense cal_offset
+BUDGET_BENCHES := cells_mismatch cal_sense cal_offset cal_trim_bit switching_driver
 
 .PHONY: budgets
 
