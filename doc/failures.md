@@ -105,8 +105,20 @@ With the latch driver of 2.12 to 2.16, dac_function at fast read 0.82 LSB (DVDD 
 ### 2.19 Full scale 38% high at fast with DVDD 1.32 V
 With the output buffers of 2.17, dac_function at fast with DVDD 1.32 V read 0.735 LSB and 12.8 mW, and the full-scale current was 38% above that of the DVDD 1.08 V run. Its operating point had every switch gate at vl, so the common-source nodes started near vssa, and vbc, now with 9.6 pF and a recovery time constant near 300 ns, started far from its DC level. The operating point of a master-slave driver is not unique, because clk is low at the start and every slave holds. The transient benches now set every slave to code 0, the first code of every pattern, with .ic on s and sb (benches/fixture.sp), so the cells start in their steady state. On the schematic array dac_function at fast with DVDD 1.32 V then reads 0.024 LSB and 11.2 mW, and at slow with DVDD 1.08 V 0.20 LSB (`signoff sim signoff/zantrel.toml dac_function --schematic`, commit 625680b).
 
-### 2.20 Settling at slow and on the extracted array (open)
-Three versions of the switching path have missed the settling row. The first, with PMOS pull-downs and then NMOS pull-downs to vl (2.8, 2.11), left the falling gate tail and the master feedthrough in the held output, and settled in 2.9 ns. The second, with clocked slave inverters and late pull-downs (2.12 to 2.16), passed the clock kick on the slave nodes to the switch gates, and settled in 2.8 ns. The third buffers the output stage twice (2.17). On the schematic array it settles in 0.71 ns at typical and 0.63 ns at fast but 0.93 ns at slow (`signoff sim signoff/zantrel.toml step_response --schematic`, commit 625680b), and on the merged extraction of the drawn array in 0.87 ns at typical, 0.78 ns at fast and 1.07 ns at slow (the same without `--schematic`, commit c01d1eb). At slow the switch gates cross about 560 ps after the clk pin edge, which leaves 240 ps for the output's 220 ps of settling, and the drawn array's wiring on the switch gates and common-source nodes adds about 150 ps. A shorter path from the clk pin to the switches at slow (fewer stages after the slave, or a faster clock buffer) is the next step.
+### 2.20 Settling at slow and on the extracted array
+Three versions of the switching path have missed the settling row. The first, with PMOS pull-downs and then NMOS pull-downs to vl (2.8, 2.11), left the falling gate tail and the master feedthrough in the held output, and settled in 2.9 ns. The second, with clocked slave inverters and late pull-downs (2.12 to 2.16), passed the clock kick on the slave nodes to the switch gates, and settled in 2.8 ns. The third buffers the output stage twice (2.17). On the schematic array it settles in 0.71 ns at typical and 0.63 ns at fast but 0.93 ns at slow (`signoff sim signoff/zantrel.toml step_response --schematic`, commit 625680b), and on the merged extraction of the drawn array in 0.87 ns at typical, 0.78 ns at fast and 1.07 ns at slow (the same without `--schematic`, commit c01d1eb). At slow the switch gates cross about 560 ps after the clk pin edge, which leaves 240 ps for the output's 220 ps of settling, and the drawn array's wiring on the switch gates and common-source nodes adds about 150 ps. A shorter path from the clk pin to the switches at slow (fewer stages after the slave, or a faster clock buffer) was the next step. Resizing the clock levels and the driver's buffers and output stage closed it without a change of topology (2.21 to 2.23).
+
+### 2.21 Wider clock levels opened the masters late
+Four ck and four ckb inverters with 12 um PMOS and 6 um NMOS instead of 8 um and 4 um, and input devices of 9 um instead of 6 um, moved the rising ck from 198 ps to 164 ps and the falling ckb from 320 ps to 250 ps after the clk pin at slow. The wider ck level loads inn, which rises only through the always-on loads after the falling clk edge, so the masters opened 56 ps later, and mo, which follows the slow rise of the master's high node, fell only 40 ps before ckb. Settling at slow improved only from 1.07 ns to 1.05 ns, because the output's tail of 2.23 stayed. The loads are now 2.5 um, which brings the opening of the masters back to its old time, and mo falls 107 ps before ckb.
+
+### 2.22 Faster output buffers alone
+Buffers after the slave of 2/1.5 um, 6/3 um and 2/2 um (PMOS/NMOS, against 1/1 um, 4/2 um and 1/1 um), with 3 um PMOS to vssa, moved the falling switch gate at slow from 613 ps to 597 ps and the rising one from 545 ps to 512 ps after the clk pin, but settling only from 1.07 ns to 1.05 ns. The edges were not what held the output (2.23).
+
+### 2.23 Slow finish of the rising switch gate
+The rising switch gate is charged through its 4 um pull-up in series with the 10 um head, and at slow it was still 130 mV short of VDDA when the falling gate crossed, with vh drooping by 67 mV. The common-source node of a cell follows the rising gate, so it dipped 59 mV below its level and recovered with the gate, and the output overshot by 5.7 LSB and took another 320 ps to enter the band for good. A 6 um pull-up behind a 14 um head alone gave 0.88 ns at slow, and together with 2.21 and 2.22 0.84 ns. The pull-ups are now 8 um behind a 20 um head, the buffers after the slave 3/2 um, 8/4 um and 2/3 um (PMOS/NMOS), and the PMOS to vssa 4 um. At slow the rising gate crosses at 438 ps and the falling one at 538 ps, the common-source node dips by 16 mV and vh by 58 mV, and the overshoot is below 0.2 LSB. These figures come from ngspice on the deck of `signoff sim signoff/zantrel.toml step_response --corner slow` with the inner nodes saved and the sizes edited (commit 15d180e), and agree with the bench on the circuit of commit f424af7. There `signoff sim signoff/zantrel.toml step_response` reads 0.54 ns at typical, 0.74 ns at slow and 0.42 ns at fast, and the figures of 2.21 and 2.22 come from the same kind of run.
+
+### 2.24 Wider slave and output stage beyond the present sizes
+Two further steps from the sizes of 2.23 made settling at slow worse. Slave stacks of 5 um instead of 4 um loaded ck and ckb, which then switched 8 and 18 ps later, and settling rose from 0.74 ns to 0.75 ns. Pull-ups of 10 um behind a 24 um head, with 10/5 um second buffers, gave 0.76 ns, because the larger gates of the output stage slowed the buffers more than the stage gained, and the switch gates crossed 6 to 7 ps later. Both were left out (the same kind of run as 2.23, on commit f424af7).
 
 ## 3 Calibration
 

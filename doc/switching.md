@@ -11,8 +11,8 @@ Each driver is a master-slave latch on VDDA followed by an output stage that swi
 | Master | NMOS write pair on d and db over a foot on ckb, cross-coupled keepers | d and db are DVDD levels and reach only NMOS gates. The write devices win against the keepers by about 3:1 at DVDD 1.08 V and VDDA 1.32 V. |
 | Master buffers | one 1.2/1.2 um inverter on each master node | The keepers raise the master's high node slowly, so the slave is not hung on m and mb directly. |
 | Slave | one clocked inverter on each side (NMOS on ck, PMOS on ckb), weak keepers | The clocked devices sit next to the held nodes s and sb, so the master buffers are cut off from them while the masters take the next code. |
-| Output buffers | two inverters after each slave node, the second 4/2 um, and a 1/1 um inverter after that | The output stage hangs on these, so the clock kick on the held s and sb does not reach the switch gates. |
-| Output stage | PMOS pull-up from vh, NMOS pull-down 6/0.26 um to vl, PMOS 2/0.13 um to vssa | The pull-downs follow the slave node that rises last, and the PMOS one inverter later, so each falling gate starts after the rising one and the crossing point is raised. |
+| Output buffers | two inverters after each slave node, 3/2 um and 8/4 um (PMOS/NMOS), and a 2/3 um inverter after that | The output stage hangs on these, so the clock kick on the held s and sb does not reach the switch gates. |
+| Output stage | PMOS pull-up 8/0.13 um from a 20/0.13 um head at vh, NMOS pull-down 6/0.26 um to vl, PMOS 4/0.13 um to vssa | The pull-downs follow the slave node that rises last, and the PMOS one inverter later, so each falling gate starts after the rising one and the crossing point is raised. |
 | Park | NMOS pull-downs to vl on park, ratioed inverter to the cal gate | A parked driver holds both switch gates at vl and the cal gate at VDDA. |
 
 At the slow corner (ss, 1.08 V, -40 C) the NMOS pull-down to vl has VDDA less vl, about 0.65 V, of gate drive. At L 0.13 um its threshold is 0.52 V plus about 60 mV of body effect, which left the falling gate a tail of about 1 ns. At L 0.26 um the threshold is 0.43 V, and a 6 um device in triode with 0.16 V of overdrive has about 0.8 kohm, which gives a time constant near 40 ps with the 50 fF of a unary switch gate. The PMOS to vssa takes the gate from VDDA to about 0.65 V, and only the rest of the edge's charge reaches vl.
@@ -38,6 +38,8 @@ The results are given in the following table. Arrival is counted from the launch
 
 The table comes from the four runs that `make switching-setup` makes, run two at a time, on the circuit of commit c8dc4da (about 5 minutes each). The runs with VDDA 1.08 V at ff and VDDA 1.32 V at ss were made with eight reference units in the driver rail (2.18), which were taken out again and do not touch the clock or data path. Every margin is positive. The smallest hold margin, 62 ps, is at ff with VDDA 1.08 V and DVDD 1.32 V, where the data arrive early and the master closes late. The setup margin is at least 391 ps.
 
+The wider clock levels of commit f424af7 (doc/failures.md 2.21) were checked at the two corners with the smallest margins. At ff with VDDA 1.08 V and DVDD 1.32 V the master closes at 90 ps and opens at 196 ps, and the hold margin is 74 ps and the setup margin 660 ps. At ss with VDDA 1.32 V and DVDD 1.08 V the master closes at 164 ps and opens at 174 ps, and the hold margin is 238 ps and the setup margin 382 ps. These are the runs `signoff sim build/switching/setup.toml switching_setup --corner fast --samples 0 --at vdd=1.08` and `--corner slow --samples 0 --at vdd=1.32` of `make switching-setup` (about 4 minutes each). The other two rows have not been rerun.
+
 ## 4 Switching figures of dac_function
 
 dac_function prints three figures of the switching path beside the settled code error. `gate_fall_ps` is the time from the rising clk edge at the pin until the slowest falling switch gate stays within 20 mV of vl. `vl_pp_mv` is the peak-to-peak movement of vl over the code pattern. `held_move_lsb` is the largest move of the output of a code held for three cycles during the cycle in which the masters take a different code, compared with the cycle before, in which they took the same code. The move with the clock feedthrough left in is printed as `held_clock_move_lsb`. The following table gives the figures of the runs named below it.
@@ -50,8 +52,13 @@ dac_function prints three figures of the switching path beside the settled code 
 | typical | 1.32 | 0.065 | 364 | 59.7 | 0.055 | 0.87 | 480 |
 | fast | 1.08 | 0.038 | 342 | 74.4 | 0.002 | 0.003 | 578 |
 | fast | 1.32 | 0.735 | 297 | 91.6 | 0.001 | 0.010 | 644 |
+| slow, commit f424af7 | 1.08 | 0.069 | 669 | 24.7 | 0.004 | 0.005 | 432 |
+| slow, commit f424af7 | 1.32 | 0.038 | 613 | 24.2 | 0.006 | 0.005 | 455 |
+| typical, commit f424af7 | 1.08 | 0.046 | 423 | 39.7 | 0.005 | 0.004 | 489 |
+| typical, commit f424af7 | 1.20 | 0.036 | 391 | 38.8 | 0.004 | 0.004 | 523 |
+| typical, commit f424af7 | 1.32 | 0.035 | 372 | 38.8 | 0.004 | 0.004 | 491 |
 
-The slow and typical rows come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da and have not been rerun. The fast rows come from `signoff sim signoff/zantrel.toml dac_function --corner fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit 3a15b7b, which adds the decoupling of vbc (2.18) and the output buffers (2.17). On the circuit of commit 66c168f, with the decoupling alone, the same command gave 0.039 LSB and 0.034 LSB, 10.7 mW and 11.1 mW, and a held clock move of 0.74 and 0.75 LSB.
+The slow and typical rows come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da and have not been rerun. The rows of commit f424af7 come from `signoff sim signoff/zantrel.toml dac_function --corner slow` and the same with `--corner typical`, which run the corner's own DVDD and both ends. Power at typical with DVDD 1.20 V is 9.99 mW on that commit. The fast rows come from `signoff sim signoff/zantrel.toml dac_function --corner fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit 3a15b7b, which adds the decoupling of vbc (2.18) and the output buffers (2.17). On the circuit of commit 66c168f, with the decoupling alone, the same command gave 0.039 LSB and 0.034 LSB, 10.7 mW and 11.1 mW, and a held clock move of 0.74 and 0.75 LSB.
 
 The settled code error at fast read 0.82 LSB on the circuit of commit c8dc4da, because the common-source nodes of every cell rose together when the drivers resolved from the operating point, and the cascode gate line took about 40 ns to recover from that kick (2.18). vl moves over the pattern too, but it is not the path. In a probe run at fast with vl held at 0.35 V by a source, the drivers resolved at the operating point, vbc stayed at 0.551 V and the cascode current of a unary cell stayed within 0.1%.
 
@@ -74,5 +81,12 @@ step_response switches the whole circuit between codes 0 and 255 and reads the t
 | slow, commit 66c168f | not measured | not measured | not measured | 238 |
 | typical, commit 4b68bcf | 0.72 | 0.70 | 0.72 | 232 |
 | slow, commit 4b68bcf | not measured | not measured | not measured | 240 |
+| typical, commit 15d180e, extracted array | 0.87 | 0.84 | 0.87 | 191 |
+| slow, commit 15d180e, extracted array | 1.07 | 1.05 | 1.07 | 198 |
+| typical, commit f424af7, extracted array | 0.52 | 0.54 | 0.54 | 210 |
+| slow, commit f424af7, extracted array | 0.74 | 0.74 | 0.74 | 211 |
+| fast, commit f424af7, extracted array | 0.41 | 0.42 | 0.42 | 188 |
 
 The runs are `signoff sim signoff/zantrel.toml step_response --corner typical --samples 0` and the same with `--corner slow`. At slow the record ended outside the band, so the reader gave no value. On the circuit of commit 4b68bcf the output of the falling step at slow is still 0.5 LSB outside the band 0.6 ns after the edge, where the record ends, so the settling row is open at slow. The fast corner was not run.
+
+The rows on the extracted array come from `signoff sim signoff/zantrel.toml step_response --corner typical`, and the same with `--corner slow` and `--corner fast`, with one ngspice thread each. On the circuit of commit 15d180e the rising gate finished its edge slowly through the pull-up and the head, the common-source nodes dipped below their level, and the output overshot by 5.7 LSB at slow before it settled (doc/failures.md 2.23). The wider output stage, buffers and clock levels of commit f424af7 take the falling switch gate at slow from 613 ps to 538 ps after the clk pin, and the settling row is met at every corner. On that commit dac_function at slow reads 0.069 LSB with DVDD 1.08 V, against 1.07 LSB in the sign-off of commit eb87319, where the code was read at the next switching edge before it had settled (section 4).
