@@ -54,7 +54,7 @@ xsnqb    sb    s     vssa  vssa  sg13_lv_nmos  w=0.5u  l=0.13u
 * gate crosses. A slow finish dips the node and the output overshoots.
 xpup     swp   sbb   vh    vdda  sg13_lv_pmos  w=8u    l=0.13u ; 104 uA/um at Vgs 1.08 V, slow (tables/mos_slow.csv), 45 fF load
 xpdownn  swp   sbb   vl    vssa  sg13_lv_nmos  w=6u    l=0.26u ; 12 uA/um at Vgs 0.56 V against 3 at L 0.13u, slow (tables/mos_slow.csv)
-xpdownp  swp   sbbd  vssa  vdda  sg13_lv_pmos  w=4u    l=0.13u ; half of xpup, its gate drive falls with the edge
+xpdownp  swp   sbbd  vssa  vdda  sg13_lv_pmos  w=4u    l=0.13u ; 104 uA/um at the start of the edge, stops near its 0.52 V threshold, slow (tables/mos_slow.csv)
 xnup     swn   sbuf  vh    vdda  sg13_lv_pmos  w=8u    l=0.13u
 xndownn  swn   sbuf  vl    vssa  sg13_lv_nmos  w=6u    l=0.26u
 xndownp  swn   sbufd vssa  vdda  sg13_lv_pmos  w=4u    l=0.13u
