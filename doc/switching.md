@@ -57,8 +57,10 @@ dac_function prints three figures of the switching path beside the settled code 
 | typical, commit f424af7 | 1.08 | 0.046 | 423 | 39.7 | 0.005 | 0.004 | 489 |
 | typical, commit f424af7 | 1.20 | 0.036 | 391 | 38.8 | 0.004 | 0.004 | 523 |
 | typical, commit f424af7 | 1.32 | 0.035 | 372 | 38.8 | 0.004 | 0.004 | 491 |
+| fast, commit f424af7 | 1.08 | 0.047 | 315 | 51.8 | 0.006 | 0.004 | 477 |
+| fast, commit f424af7 | 1.32 | 0.037 | 269 | 51.7 | 0.005 | 0.004 | 524 |
 
-The slow and typical rows come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da and have not been rerun. The rows of commit f424af7 come from `signoff sim signoff/zantrel.toml dac_function --corner slow` and the same with `--corner typical`, which run the corner's own DVDD and both ends. Power at typical with DVDD 1.20 V is 9.99 mW on that commit. The fast rows come from `signoff sim signoff/zantrel.toml dac_function --corner fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit 3a15b7b, which adds the decoupling of vbc (2.18) and the output buffers (2.17). On the circuit of commit 66c168f, with the decoupling alone, the same command gave 0.039 LSB and 0.034 LSB, 10.7 mW and 11.1 mW, and a held clock move of 0.74 and 0.75 LSB.
+The slow and typical rows come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da and have not been rerun. The rows of commit f424af7 come from `signoff sim signoff/zantrel.toml dac_function --corner slow` and the same with `--corner typical` and `--corner fast`, which run the corner's own DVDD and both ends. Power at typical with DVDD 1.20 V is 9.99 mW on that commit, against 9.34 mW in the sign-off of commit eb87319, and 12.2 mW at fast with DVDD 1.32 V, where the power row does not apply. The fast rows come from `signoff sim signoff/zantrel.toml dac_function --corner fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit 3a15b7b, which adds the decoupling of vbc (2.18) and the output buffers (2.17). On the circuit of commit 66c168f, with the decoupling alone, the same command gave 0.039 LSB and 0.034 LSB, 10.7 mW and 11.1 mW, and a held clock move of 0.74 and 0.75 LSB.
 
 The settled code error at fast read 0.82 LSB on the circuit of commit c8dc4da, because the common-source nodes of every cell rose together when the drivers resolved from the operating point, and the cascode gate line took about 40 ns to recover from that kick (2.18). vl moves over the pattern too, but it is not the path. In a probe run at fast with vl held at 0.35 V by a source, the drivers resolved at the operating point, vbc stayed at 0.551 V and the cascode current of a unary cell stayed within 0.1%.
 
