@@ -37,11 +37,11 @@ GATE_MARGIN = 0.15
 EDGE_NS = 0.05
 
 # Comparator offset, three sigma, referred to the sense nodes. cal_offset
-# gives the preamp and comparator threshold within -0.34 mV to +0.44 mV at
+# gives the preamp and comparator threshold within -0.72 mV to +0.77 mV at
 # three sigma over 10 fixed-seed samples at each corner (doc/budgets.md), and
 # the widest end is taken for both signs. The preamp's own residual is
 # measured in the run as well, so this counts it twice.
-COMPARATOR_OFFSET_SENSE = 0.44e-3
+COMPARATOR_OFFSET_SENSE = 0.77e-3
 
 # ------------------------------------------------------------------------------
 # Trim schedule

@@ -89,12 +89,14 @@ let fall_ck_ps = (t_ckf-t_clkf)*1e12
 let fall_ckb_ps = (t_ckbr-t_clkf)*1e12
 let delay_up_ps = (t_cross-t_clk)*1e12
 let delay_down_ps = (t_cross2-t_clk-2e-9)*1e12
+let ck_to_switch_ps = (t_cross-t_ck)*1e12
 echo "insertion_ps = $&insertion_ps"
 echo "insertion_ckb_ps = $&insertion_ckb_ps"
 echo "fall_ck_ps = $&fall_ck_ps"
 echo "fall_ckb_ps = $&fall_ckb_ps"
 echo "delay_up_ps = $&delay_up_ps"
 echo "delay_down_ps = $&delay_down_ps"
+echo "ck_to_switch_ps = $&ck_to_switch_ps"
 write sw_driver.raw v(clk) v(ck) v(ckb) v(swp) v(swn) v(d) v(db) v(cal) v(vl) i(vioutp) i(vioutn) v(xdut.m) v(xdut.s) v(xdut.sb) v(xdut.mb) v(xclock.inn)
 .endc
 .end
