@@ -221,8 +221,8 @@ its failing case, the fix at its cause, and the figure or test that shows it.
      - major
      - Codes were read 0.95 ns after their edge, inside the settling, and the
        latch drivers started metastable (``.nodeset`` is dropped by gmin
-       stepping, so ``.ic`` is used). Each code is now held 9 ns and read
-       twice, 3 ns apart. The superposition error is added to INL and DNL.
+       stepping, so ``.ic`` is used). Each code is now held 6 ns and read
+       twice, 2 ns apart (4.9 and 2.9 ns after its clock edge). The superposition error is added to INL and DNL.
        The comparison was unequal too: the figure after trim was the worst
        of the offset variants and the one before was not. On the schematic a
        cell spreads by about 0.03 LSB against a trim step of 0.12 LSB, so
@@ -268,9 +268,11 @@ its failing case, the fix at its cause, and the figure or test that shows it.
      - ``make switching-setup`` (``doc/switching.md`` section 3): at ss and
        ff with VDDA 1.08 V and DVDD 1.32 V and the other way round, the
        least setup margin is 391 ps and the least hold margin 62 ps (ff,
-       VDDA 1.08 V, DVDD 1.32 V), measured on commit c8dc4da. The later
-       changes add buffers after the slave and decoupling on vbc, and touch
-       neither the master nor the clock buffer; the bench was not rerun.
+       VDDA 1.08 V, DVDD 1.32 V), measured on commit c8dc4da. The clock
+       levels were widened for settling in commit f424af7, and the two cases
+       with the least margins were run again on it: hold 74 ps at ff with
+       VDDA 1.08 V and DVDD 1.32 V, setup 382 ps at ss with VDDA 1.32 V and
+       DVDD 1.08 V. The other two cases were not rerun.
 
 3 Review of the revised switching path and comparator clamp
 -----------------------------------------------------------

@@ -208,6 +208,9 @@ step_response read the final level of each step at a fixed instant, 50 ps before
 ### 4.11 Operating points of the extracted array took 5 to 9 s each
 The extracted array holds 4,580 finger devices and 6,688 capacitors, and an operating point with the default sparse solver took 4.8 s of analysis (33 Newton iterations). With `.option klu` it takes 1.5 s, and a nodeset of vbn and vbc near their working levels lets every point with a trim bit set converge by direct Newton (about 20 iterations) instead of gmin stepping (9 s). A run of array_linearity, 95 operating points, then takes 180 to 235 CPU seconds.
 
+### 4.12 The sign-off ran 81 minutes on 8 cores
+The whole `.ci/run` of commit eb87319 took 81.5 minutes against the 60 minutes that CI aims at, with 481 CPU minutes. The ripple benches ran 140 ns each (20 to 25 CPU minutes), the comparator fault reran the whole trim search at every corner (692 s), and one static_linearity run took 30 minutes on a trim chain that had not settled (5.7). The ripple window now starts at 20 ns and ends at 120 ns, one whole 10 MHz period after the bias settles from the full-scale steps, and gives the same figures as before (0.0003 LSB digital at typical, 0.0010 LSB analog at slow). The static sweep holds each code 6 ns instead of 9 ns, because every code read 4.9 ns after its clock edge was within 0.002 LSB of its reading 3 ns later at all three corners. The comparator fault is caught by comparator_decision, a bench of the comparator alone that takes seconds (4 wrong decisions of 4 at every corner with the fault, none without). A larger maximum time step (50 ps against the 20 ps that ngspice takes from the print step) gave 16% fewer time points in dac_function but 8% more analysis time, because each step needed more Newton iterations, so it was not kept.
+
 ## 5 Layout
 
 ### 5.1 pSD too close to the trim pull-up gate

@@ -39,7 +39,7 @@ The 61 fF left between the sense nodes comes from the cal switches, 15 on sense_
 
 The trim fingers of a cell fill four sites. Part a holds bit 0 (one finger), bit 1 and bit 2, part b bit 3, and parts c and d bit 4, so each row has one gate net. The half-step finger (0.875 um) is the first row of its own site, whose other rows are dummies.
 
-The trim pull-ups (0.15 um x 8 um) share one NWell across the unary slices, tied to vdda by a tap in each slice. Every dummy has all its terminals on vssa.
+The trim pull-ups (0.15 um x 2 um) share one NWell across the unary slices, tied to vdda by a tap in each slice. Every dummy has all its terminals on vssa.
 
 ## 3 Unit assignment
 
@@ -121,4 +121,4 @@ The runs in the following table were made at typical with `signoff sim`, on the 
 | trim_cosim | shielded, sense tracks not yet matched | residue 0.012 and 0.113 LSB, auto-zero residual 0.89 and 0.37 mV | 477 and 484 s |
 | trim_cosim | shielded | residue 0.012 and 0.113 LSB, auto-zero residual 0.47 and 0.27 mV | 483 and 497 s |
 
-Every current probe of trim_cosim (cas, cal, swp and swn of each cell, the spare's cal and halfon) resolved on the merged netlist, and the parked current stayed at 2e-8 LSB. On the shielded drawing both samples meet trim_search, and the settle drift of the sense difference is 7e-5 LSB. The auto-zero residual is still 5 to 10 times that of the schematic array. In sample 2 the first decision of cells 7 and 14 went against the sign, where the sense difference was 0.5 mV below what the cell currents give, and the search recovered from it in both. With the bias, output and sense lines shielded, the swp and swn tracks lay side by side in every slice and the fall of step_response still ended outside the band. With vssa tracks beside the switch gates too (switch gates to other signal nets 80 fF, against 323 fF) it settles like the schematic array (doc/failures.md 5.4). The trim_cosim rows and the array sign-off of section 4 were run before the switch-gate shields were added. On the final drawing DRC, LVS and the extraction pass and step_response was run. Note that the merged array has fewer instances than the schematic, so the mismatch draws of the blocks after it differ from those of the schematic runs. dac_function, ripple_digital, ripple_analog and static_linearity have not been run on the merged netlist yet.
+Every current probe of trim_cosim (cas, cal, swp and swn of each cell, the spare's cal and halfon) resolved on the merged netlist, and the parked current stayed at 2e-8 LSB. On the shielded drawing both samples meet trim_search, and the settle drift of the sense difference is 7e-5 LSB. The auto-zero residual is still 5 to 10 times that of the schematic array. In sample 2 the first decision of cells 7 and 14 went against the sign, where the sense difference was 0.5 mV below what the cell currents give, and the search recovered from it in both. With the bias, output and sense lines shielded, the swp and swn tracks lay side by side in every slice and the fall of step_response still ended outside the band. With vssa tracks beside the switch gates too (switch gates to other signal nets 80 fF, against 323 fF) it settles like the schematic array (doc/failures.md 5.4). The trim_cosim rows and the array sign-off of section 4 were run before the switch-gate shields were added. On the final drawing DRC, LVS and the extraction pass and step_response was run. Note that the merged array has fewer instances than the schematic, so the mismatch draws of the blocks after it differ from those of the schematic runs. Every whole-circuit bench now runs on the merged netlist in the sign-off, and the README gives their figures.
