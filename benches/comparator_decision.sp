@@ -39,5 +39,6 @@ let wrong = (q1 lt half) + (q2 gt half) + (q3 lt half) + (q4 gt half)
 let delay = (t_q - t_clk) * 1e9
 echo "wrong_decisions = $&wrong"
 echo "clk_to_q_ns = $&delay"
+rusage time
 .endc
 .end

@@ -202,9 +202,11 @@ def deck(header, netlist, core, stdcells, cosim, searches, stop):
     lines.append("")
 
     # The clock is stopped low, so every slave latch holds; code 0 sets it.
+    # A .nodeset is dropped when the operating point needs gmin stepping, and
+    # a holding latch may then settle half way with both switches nearly off.
     lines.append("* Slave latches holding code 0")
     for k in range(DRIVERS):
-        lines.append(f".nodeset v(xanalog.xdriver{k}.s)=0 v(xanalog.xdriver{k}.sb)={{vdd}}"
+        lines.append(f".ic v(xanalog.xdriver{k}.s)=0 v(xanalog.xdriver{k}.sb)={{vdd}}"
                      f" v(xanalog.xdriver{k}.m)=0 v(xanalog.xdriver{k}.mb)={{vdd}}")
     lines.append("")
 

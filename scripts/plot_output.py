@@ -24,6 +24,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--record", default=str(RUN))
     parser.add_argument("--out", default=str(ROOT / "build/dac_function_typical.png"))
+    parser.add_argument("--source", default="extracted array", help="what the run simulated, for the title")
     args = parser.parse_args()
 
     record = measure.read_columns(args.record, ["outp", "outn", "clk", "i_vdda", "i_dvdd"])
@@ -39,7 +40,7 @@ def main():
     axis.set_xlim(0, time_ns[-1])
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("differential output (mV)")
-    axis.set_title("dac_function, typical corner, schematic")
+    axis.set_title(f"dac_function, typical corner, {args.source}")
     axis.legend(loc="lower right", fontsize=7)
     figure.tight_layout()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

@@ -211,6 +211,9 @@ The extracted array holds 4,580 finger devices and 6,688 capacitors, and an oper
 ### 4.12 The sign-off ran 81 minutes on 8 cores
 The whole `.ci/run` of commit eb87319 took 81.5 minutes against the 60 minutes that CI aims at, with 481 CPU minutes. The ripple benches ran 140 ns each (20 to 25 CPU minutes), the comparator fault reran the whole trim search at every corner (692 s), and one static_linearity run took 30 minutes on a trim chain that had not settled (5.7). The ripple window now starts at 20 ns and ends at 120 ns, one whole 10 MHz period after the bias settles from the full-scale steps, and gives the same figures as before (0.0003 LSB digital at typical, 0.0010 LSB analog at slow). The static sweep holds each code 6 ns instead of 9 ns, because every code read 4.9 ns after its clock edge was within 0.002 LSB of its reading 3 ns later at all three corners. The comparator fault is caught by comparator_decision, a bench of the comparator alone that takes seconds (4 wrong decisions of 4 at every corner with the fault, none without). A larger maximum time step (50 ps against the 20 ps that ngspice takes from the print step) gave 16% fewer time points in dac_function but 8% more analysis time, because each step needed more Newton iterations, so it was not kept.
 
+### 4.13 The first search started from a half-held latch
+In the sign-off of commit 1fa0b83, trim_cosim at slow sample 1 trimmed cell 0 to code 7 (residue 1.71 LSB), while the other five runs met trim_search within 0.056 LSB. At the start of that run cell 0 carried 6 uA instead of about 280 uA: the deck set the holding latch drivers to code 0 with `.nodeset`, which ngspice drops when the operating point needs gmin stepping (4.7), and with the resized output stage one driver's slave settled half way, with both switches nearly off. The bias and the sense nodes were still recovering during the first auto-zero, so the first decision went against its sign. The deck now sets the latches with `.ic`, as static_linearity and the deck benches do, and every run meets trim_search within 0.020 to 0.048 LSB, with the tester's code in 3 of 3 cells and an auto-zero residual of 0.15 to 0.28 mV (`signoff sim signoff/zantrel.toml trim_cosim --samples 2`).
+
 ## 5 Layout
 
 ### 5.1 pSD too close to the trim pull-up gate
