@@ -155,7 +155,9 @@ its failing case, the fix at its cause, and the figure or test that shows it.
        2.15).
      - ``dac_function`` prints ``gate_fall_ps``, from the rising clk edge at
        the pin until the slowest falling gate stays within 20 mV of vl, at
-       every corner (``doc/switching.md`` section 4).
+       every corner (``doc/switching.md`` section 4). In the sign-off of
+       commit 710f64a it is 269 to 669 ps, and ``function`` reads 0.035 to
+       0.068 LSB at every corner and both DVDD ends.
    * - D2
      - vl stepped from 0.33 V to 0.375 V when the code went from 0 to 255
        and recovered over several nanoseconds, so a code-dependent error
@@ -165,9 +167,10 @@ its failing case, the fix at its cause, and the figure or test that shows it.
      - The PMOS pull-downs return most of each edge's charge to vssa, and
        the rail carries about 2.2 mA with 19 pF of decoupling and a damped
        loop (A2).
-     - ``dac_function`` prints ``vl_pp_mv``. ``switching_output`` runs the
-       core twice, once with vl held at its mean, and the difference is
-       0.012 LSB at typical with 61.5 mV of vl movement, against 0.1 LSB.
+     - ``dac_function`` prints ``vl_pp_mv`` (24 to 52 mV in the sign-off of
+       commit 710f64a). ``switching_output`` runs the core twice, once with
+       vl held at its mean, and the difference is 0.012 LSB at typical with
+       61.5 mV of vl movement, against 0.1 LSB.
    * - D3
      - When the masters opened on the falling clock edge and took the next
        code, the held output moved by up to 2.5 LSB, through the master
@@ -180,7 +183,8 @@ its failing case, the fix at its cause, and the figure or test that shows it.
        hangs on two buffers after the slave (``doc/failures.md`` 2.17).
      - ``dac_function`` prints ``held_move_lsb`` (a code held for three
        cycles, the cycle in which the masters take another code against
-       the one before) and ``held_clock_move_lsb``, against 0.25 LSB.
+       the one before) and ``held_clock_move_lsb``, against 0.25 LSB. In
+       the sign-off of commit 710f64a both stay within 0.007 LSB.
    * - D4
      - ``step_response`` read the final level of the rising step at 9.55 ns,
        inside the disturbance of D3 at typical, so the settling band was
@@ -206,15 +210,14 @@ its failing case, the fix at its cause, and the figure or test that shows it.
        currents, the measured sense resistors, the preamp's residual offset
        after auto-zero and the comparator's three-sigma offset of either
        sign.
-     - ``static_linearity`` gives a figure in all 12 runs on the schematic
-       array, 4.1 to 5.6 CPU minutes each (``doc/runtime.md``). On the
-       extracted array six of the eleven runs that finished stop at the
-       temperature check of D7 (``doc/failures.md`` 5.8). ``trim_cosim`` prints
-       ``codes_matching_tester``: the on-chip search reached the tester's
-       code in 3 of 3 cells in all six runs on the schematic array.
-       On the extracted array it does so at typical and fast, and in 0 and
-       1 of 3 cells at slow, where the tester's chain reads had not
-       settled (``doc/failures.md`` 5.7).
+     - ``static_linearity`` gives a figure in all 12 runs of the sign-off
+       of commit 710f64a on the extracted array, 5.4 to 6.2 CPU minutes
+       each (``doc/runtime.md``). Two faults of the extracted array were
+       found on the way and fixed: the fresh run of D7 took a plain
+       operating point, and a trim bit took up to 30 ns to turn off
+       (``doc/failures.md`` 5.7, 5.8 and 3.17). ``trim_cosim`` prints
+       ``codes_matching_tester``: the on-chip search reaches the tester's
+       code in 3 of 3 cells in all six runs.
    * - D6
      - The one finished run read INL 0.75 LSB after trim against 0.60 LSB
        before, with a superposition error of 0.24 LSB.
@@ -229,9 +232,11 @@ its failing case, the fix at its cause, and the figure or test that shows it.
        trim can leave INL a little worse by rounding (``doc/failures.md``
        4.9).
      - ``static_linearity`` prints each cell's residue, the superposition
-       error at 10 codes (at most 0.010 LSB), the two reads of each code (at
-       most 0.009 LSB apart), ``rounding_point_lsb``, ``codes_not_nearest``
-       and ``inl_nearest_codes_lsb``.
+       error at 10 codes, the two reads of each code, ``rounding_point_lsb``,
+       ``codes_not_nearest`` and ``inl_nearest_codes_lsb``. In the sign-off
+       of commit 710f64a the superposition error is at most 0.004 LSB, the
+       two reads are at most 0.002 LSB apart, and INL after trim is 0.13 to
+       0.23 LSB against 0.04 to 0.13 LSB untrimmed.
    * - D7
      - The temperature change inside one ngspice session was not shown to
        act on the PSP devices.
@@ -240,11 +245,10 @@ its failing case, the fix at its cause, and the figure or test that shows it.
        and the current of cell 0 with a fresh ngspice run of the same deck
        at that temperature, and fails beyond 0.1%.
      - ``static_linearity`` prints ``temperature_check_vbn_pct`` and
-       ``temperature_check_cell_pct``; the session
-       and the fresh run agree within 0.04% in all 12 runs on the schematic
-       array. On the extracted array cell 0 disagreed by 0.11% to 2,471% in six
-       runs while vbn agreed, and the check stopped those runs
-       (``doc/failures.md`` 5.8).
+       ``temperature_check_cell_pct``. The fresh run takes the first point of
+       a transient, so its latch drivers hold code 0 as in the session, and
+       the two agree within 0.000003% in all 12 runs of the sign-off of
+       commit 710f64a on the extracted array (``doc/failures.md`` 5.8).
    * - D8
      - The comparator's PMOS pair sat at the vssa clamp level with about
        1 V of overdrive at fast, so the latch mismatch reached the input
@@ -256,10 +260,12 @@ its failing case, the fix at its cause, and the figure or test that shows it.
        below VDDA, through NMOS and PMOS clamps, so the pair starts each
        decision near gm/ID 6 at every corner and the clamps conduct at
        every pairing of the two supplies.
-     - ``make budgets`` (``doc/budgets.md``): the three-sigma threshold at
-       the sense nodes is within -0.34 to +0.44 mV at the three corners,
-       10 samples each. ``trim_cosim`` at slow keeps an auto-zero residual
-       of 0.09 to 0.10 mV.
+     - ``make budgets`` (``doc/budgets.md``, commit 0f1e30b): the
+       three-sigma threshold at the sense nodes is within -0.72 to +0.77 mV
+       at the three corners, 10 samples each. The earlier run, recorded on
+       commit 4a026fd with uncommitted changes and before the clamp
+       controls of A1 were committed, gave -0.34 to +0.44 mV. ``trim_cosim`` keeps an auto-zero
+       residual of 0.15 to 0.28 mV on the extracted array.
    * - D9
      - The setup and hold margins at the latch driver inputs were not
        measured where the two supplies differ, and ckb is derived from ck.
