@@ -23,33 +23,34 @@ The whole DAC is hand-written SPICE at transistor level on the kit's sg13_lv dev
 
 Every row of the specification is listed with its figure and the run that made it. The current-cell array is drawn (`layout/README.md`), and every whole-circuit bench simulates its extraction: Magic's extraction with the capacitance of every wire, in which the parallel fingers of each schematic device are merged into one instance (`layout/merge_extracted.py`), so the figures below marked "extracted" come from the drawn array with the rest of the circuit on its schematic. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from one run of `.ci/run` on a clean clone of commit eb87319 with the locked files beside it, on 8 cores. Its `cell_array.toml` ended in SIGNOFF PASS, with the layout fault caught by lvs. Its `zantrel.toml` spec check took 3,816 s and failed on function, inl and dnl, which were not yet in `signoff/pending` at that commit and are listed there now; the planted comparator fault was caught on trim_search at every corner. The whole `.ci/run` took 81.5 minutes, and with the rows now listed the same runs end in SIGNOFF OPEN. The commits after eb87319 change only documents, the pending list and make targets outside CI. Each row's corners and mismatch samples are those of the locked limits.
+The figures come from one run of `.ci/run` on a clean clone of commit 710f64a with the locked files beside it, on 8 cores. `cell_array.toml` ended in SIGNOFF PASS, with the layout fault caught by lvs, and `zantrel.toml` in SIGNOFF OPEN, where every transistor row is met and only the model and logic rows, which are not built yet, are open. The planted comparator fault was caught by comparator_decision at every corner. The sign-off of both configurations took 2,944 s and the whole `.ci/run` 49.7 minutes. Each row's corners and mismatch samples are those of the locked limits, and the margin is the limit less the worst figure.
 
 The table below gives each row.
 
-| Row | Limit | Figure | Where | From | Status |
-|---|---|---|---|---|---|
-| function_typical | at most 0.5 LSB | 0.21 LSB | typical | extracted | met |
-| function | at most 0.5 LSB | 0.12 to 0.24 LSB at typical and fast, 0.33 LSB (DVDD 1.32 V) and 1.07 LSB (DVDD 1.08 V) at slow | every corner, DVDD 1.08 V and 1.32 V | extracted | missed at slow |
-| power | at most 12 mW | 9.34 mW | typical | extracted | met |
-| inl | at most 0.6 LSB | 0.11 to 0.34 LSB in typical samples 1, 3, 4 and fast sample 1; 0.98 and 0.99 LSB in slow samples 2 and 3; six runs stopped at the temperature check and slow sample 1 at its operating point | 4 samples a corner | extracted | missed at slow, not measured in seven runs |
-| dnl | at most 0.5 LSB | 0.08 to 0.25 LSB in the same four runs; 1.01 and 0.91 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | missed at slow, not measured in seven runs |
-| inl_untrimmed | reported | 0.04 to 0.22 LSB at typical and fast, 0.50 and 0.53 LSB in slow samples 2 and 3 | 4 samples a corner | extracted | reported |
-| settling | at most 0.8 ns | 0.87 ns typical, 1.07 ns slow, 0.78 ns fast | every corner | extracted | missed at typical and slow |
-| trim_search | at most 0.25 LSB | 0.025 to 0.060 LSB | 2 samples a corner | extracted | met |
-| ripple_digital | at most 0.5 LSB | 0.0002 to 0.0007 LSB | every corner | extracted | met |
-| ripple_analog | at most 0.5 LSB | 0.0007 to 0.0010 LSB | every corner | extracted | met |
-| dnl of the array alone (cell_array.toml) | at most 0.5 LSB | 0.048 to 0.080 LSB | 2 samples a corner | extracted | met |
-| sfdr, sfdr_stretch, model_agreement | 52 dBc, 58 dBc, 0.15 LSB | no model yet | | | open |
-| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | no logic flow yet | | | open |
+| Row | Limit | Figure | Margin | Where | From | Status |
+|---|---|---|---|---|---|---|
+| function_typical | at most 0.5 LSB | 0.036 LSB | 0.46 LSB | typical | extracted | met |
+| function | at most 0.5 LSB | 0.035 to 0.047 LSB at typical and fast, 0.038 LSB (DVDD 1.32 V) and 0.068 LSB (DVDD 1.08 V) at slow | 0.43 LSB | every corner, DVDD 1.08 V and 1.32 V | extracted | met |
+| power | at most 12 mW | 10.03 mW | 1.97 mW | typical | extracted | met |
+| inl | at most 0.6 LSB | 0.15 to 0.21 LSB at typical, 0.13 to 0.23 LSB at slow, 0.16 to 0.20 LSB at fast | 0.37 LSB | 4 samples a corner | extracted | met |
+| dnl | at most 0.5 LSB | 0.09 to 0.15 LSB | 0.35 LSB | 4 samples a corner | extracted | met |
+| inl_untrimmed | reported | 0.04 to 0.13 LSB | | 4 samples a corner | extracted | reported |
+| settling | at most 0.8 ns | 0.54 ns typical, 0.74 ns slow, 0.42 ns fast | 0.06 ns | every corner | extracted | met |
+| trim_search | at most 0.25 LSB | 0.020 to 0.048 LSB | 0.20 LSB | 2 samples a corner | extracted | met |
+| ripple_digital | at most 0.5 LSB | 0.0029 LSB typical, 0.0053 LSB slow, 0.0001 LSB fast | 0.49 LSB | every corner | extracted | met |
+| ripple_analog | at most 0.5 LSB | 0.0008 to 0.0010 LSB | 0.50 LSB | every corner | extracted | met |
+| comparator_decision (the project's own) | no wrong decision | 0 of 4 wrong | | every corner | schematic comparator | met |
+| dnl of the array alone (cell_array.toml) | at most 0.5 LSB | 0.020 to 0.033 LSB | | 2 samples a corner | extracted | met |
+| sfdr, sfdr_stretch, model_agreement | 52 dBc, 58 dBc, 0.15 LSB | no model yet | | | | open |
+| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | no logic flow yet | | | | open |
 
-On the schematic array, with the same circuit, the rows of the drawn array's figures read as follows (`signoff sim ... --schematic`, commits 625680b and 0fc644d): function 0.02 LSB at fast with DVDD 1.32 V and 0.20 LSB at slow with DVDD 1.08 V, settling 0.71 ns at typical, 0.63 ns at fast and 0.93 ns at slow, and inl 0.13 to 0.21 LSB and dnl 0.15 to 0.19 LSB at every corner. The drawn array's wiring costs about 150 ps of settling, which takes typical over the limit and slow further over it (doc/failures.md 2.20), and at slow it slows the trim gates so that the tester's reads of the trim chain have not settled in one sample (doc/failures.md 5.7).
+The run printed the figures that the design review asked for, at every corner. The slowest falling switch gate comes within 20 mV of vl 269 to 669 ps after the clk pin edge (`gate_fall_ps`), vl moves by 24 to 52 mV peak to peak over the dac_function pattern (`vl_pp_mv`), and a held output moves by at most 0.007 LSB while the masters take another code (`held_move_lsb`, against 0.25 LSB). In static_linearity the superposition error is at most 0.004 LSB, the two reads of each code differ by at most 0.002 LSB, the tester's reads of the trim chain by at most 0.001 LSB, and vbn and cell 0 agree with a fresh run at the corner's temperature within 0.000003%. In trim_cosim the on-chip search reaches the code that the tester method takes from the same session's currents in 3 of 3 cells in all six runs, with an auto-zero residual of 0.15 to 0.28 mV. The CPU time of every run is in `doc/runtime.md`.
 
-The run printed figures that the design review asked for, at every corner. The slowest falling switch gate comes within 20 mV of vl 307 to 749 ps after the clk pin edge (`gate_fall_ps`), vl moves by 25 to 54 mV peak to peak over the dac_function pattern (`vl_pp_mv`), and a held output moves by at most 0.031 LSB while the masters take another code (`held_move_lsb`, against 0.25 LSB). In trim_cosim the on-chip search reaches the code that the tester method takes from the same session's currents in 3 of 3 cells at typical and fast, and in 0 and 1 of 3 at slow, where the tester's reads of the trim chain had not settled (doc/failures.md 5.7). In static_linearity the superposition error is at most 0.003 LSB, the two reads of each code differ by at most 0.001 LSB, and vbn agrees with a fresh run at the corner's temperature within 0.13%, but in six runs the current of cell 0 in the fresh run differs by 0.11% to 2,471%, so the check stopped those runs (doc/failures.md 5.8). The CPU time of every run is in `doc/runtime.md`.
+The switching path was resized after the drawn array put 150 ps on its load, and settling went from 0.87, 1.07 and 0.78 ns to 0.54, 0.74 and 0.42 ns at typical, slow and fast (`doc/switching.md`, `doc/failures.md` 2.20 to 2.24). The trim bits now turn off in 2.4 to 3.3 ns instead of up to 30 ns in the drawn array, which the on-chip search needs between a bit and its next comparison (`doc/failures.md` 3.17).
 
-The block budgets (unit and trim unit sigma, cell sigma, sense pair, preamp and comparator threshold) are met at the three corners with fixed-seed samples (`doc/budgets.md`), and the rail loop's damping row of the project's own is met (`benches/blocks/blocks.toml`). Each block's shortest bench was also run at the crossings of the specified ranges (`doc/crossed.md`). The unit sources keep less than the plan's 50 mV above Vdsat at the fast corners, which is listed in `signoff/pending`.
+The block budgets (unit and trim unit sigma, cell sigma, sense pair, preamp and comparator threshold, driver skew and the turn-off of a trim bit) are met at the three corners with fixed-seed samples (`doc/budgets.md`), and the rail loop's damping row of the project's own is met (`benches/blocks/blocks.toml`). Each block's shortest bench was also run at the crossings of the specified ranges (`doc/crossed.md`). The unit sources keep less than the plan's 50 mV above Vdsat at the fast corners, and one driver's clk-to-switch delay exceeds the plan's 300 ps at ss with bcs passives, which are listed in `signoff/pending`.
 
-The differential output of the whole circuit at the typical corner is shown below against the ideal code levels. The plot is generated by `scripts/plot_output.py` from the typical run of dac_function in the sign-off of commit 62335ff, with the first switching path and the schematic array.
+The differential output of the whole circuit at the typical corner is shown below against the ideal code levels. The plot is generated by `scripts/plot_output.py` from the typical run of dac_function in the sign-off of commit 710f64a, on the extracted array.
 
 ![dac_function at typical](doc/dac_function_typical.png)
 
