@@ -8,23 +8,23 @@ against the opposite corner of the passives. Rows where logic meets VDDA run
 with DVDD at 1.08 V and 1.32 V. Every figure is from the transistor schematic.
 These runs are outside CI.
 
-Run: `signoff sim benches/blocks/crossed.toml cal_offset cal_sense cal_trim_loop cells_binary cells_unary switching_decoder switching_driver switching_park` on commit 30dab2c (clean), 2026-12-20.
+Run: `signoff sim benches/blocks/crossed.toml cal_offset cal_sense cal_trim_loop cells_binary cells_unary switching_decoder switching_driver switching_park` on commit 91adcde (clean), 2026-12-20.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| unit source Vds above Vdsat, code 31 at the lowest output | at least 50 | 23.415 | mV | fast_hot_low | 23.415 | 96.382 | missed on the schematic |
-| cascode Vds above Vdsat, data path | at least 50 | 131.94 | mV | slow_passives_bcs | 131.94 | 344.21 | met on the schematic |
+| unit source Vds above Vdsat, code 31 at the lowest output | at least 50 | 23.74 | mV | fast_hot_low | 23.74 | 96.382 | missed on the schematic |
+| cascode Vds above Vdsat, data path | at least 50 | 131.94 | mV | slow_passives_bcs | 131.94 | 345.3 | met on the schematic |
 | cascode Vds above Vdsat, cal path at the lowest sense level | at least 50 | 119.39 | mV | slow_passives_bcs | 119.39 | 253.55 | met on the schematic |
-| lowest main source that code 31 trims, four sigma of 3% | at least 12 | 13.393 | % | slow_cold_high | 13.393 | 13.393 | met on the schematic |
-| highest main source that code 0 trims, four sigma of 3% | at least 12 | 14.092 | % | fast_passives_wcs | 14.092 | 14.286 | met on the schematic |
+| lowest main source that code 31 trims, four sigma of 3% | at least 12 | 13.392 | % | fast_hot_low | 13.392 | 13.393 | met on the schematic |
+| highest main source that code 0 trims, four sigma of 3% | at least 12 | 14.091 | % | fast_passives_wcs | 14.091 | 14.286 | met on the schematic |
 | 8-LSB cell cascode Vds above Vdsat | at least 50 | 136.42 | mV | slow_passives_bcs | 136.42 | 347.6 | met on the schematic |
 | sense_a with a nominal cell, inside the preamp's input range | at least 0.69, at most 1.07 | 0.78741 | V | fast_hot_low | 0.78741 | 0.9714 | met on the schematic |
 | preamp and comparator threshold at the sense nodes, no mismatch | at least -1, at most 1 | -0.2195 | mV | slow_cold_high dvdd=1.32 | -0.2195 | 0.0732 | met on the schematic |
-| one-cell search through the sequencer in d_cosim, residue against the reference | at least -0.25, at most 0.25 | 0.014719 | LSB | fast_passives_wcs dvdd=1.08 | 0.0056949 | 0.014719 | met on the schematic |
-| clk pin to switch crossing, rising data, within the plan's 300 ps of clock, latch and switch | at most 300 | 453.69 | ps | slow_passives_bcs dvdd=1.08 | 207.92 | 453.69 | missed on the schematic |
-| clk pin to switch crossing, falling data | at most 300 | 453.66 | ps | slow_passives_bcs dvdd=1.08 | 207.91 | 453.66 | missed on the schematic |
-| parked cell current reaching the outputs, clock stopped high, last code 1 | at most 0.01 | 0.0002037 | LSB | fast_passives_wcs dvdd=1.32 | -0.00081302 | 0.0002037 | met on the schematic |
-| parked cell current reaching the outputs, clock stopped low, last code 0 | at most 0.01 | 0.0002037 | LSB | fast_passives_wcs dvdd=1.32 | -0.0008124 | 0.0002037 | met on the schematic |
+| one-cell search through the sequencer in d_cosim, residue against the reference | at least -0.25, at most 0.25 | 0.024544 | LSB | slow_cold_high dvdd=1.08 | -0.009914 | 0.024544 | met on the schematic |
+| clk pin to switch crossing, rising data, within the plan's 300 ps of clock, latch and switch | at most 300 | 410.8 | ps | slow_passives_bcs dvdd=1.08 | 187.75 | 410.8 | missed on the schematic |
+| clk pin to switch crossing, falling data | at most 300 | 410.76 | ps | slow_passives_bcs dvdd=1.08 | 187.74 | 410.76 | missed on the schematic |
+| parked cell current reaching the outputs, clock stopped high, last code 1 | at most 0.01 | 0.0002708 | LSB | fast_passives_wcs dvdd=1.08 | -0.00068671 | 0.0002708 | met on the schematic |
+| parked cell current reaching the outputs, clock stopped low, last code 0 | at most 0.01 | 0.0002708 | LSB | fast_passives_wcs dvdd=1.08 | -0.00068671 | 0.0002708 | met on the schematic |
 | wrong thermometer or binary outputs of the synthesised decoder at 1 GHz | at most 0 | 0 |  | slow_cold_high | 0 | 0 | met on the schematic |
 
 Every value behind the table is listed below.
@@ -32,16 +32,16 @@ Every value behind the table is listed below.
 | Row | Where | Value | Unit |
 |---|---|---|---|
 | unit_margin | slow_cold_high | 96.38 | mV |
-| unit_margin | fast_hot_low | 23.42 | mV |
-| unit_margin | fast_passives_wcs | 80.56 | mV |
+| unit_margin | fast_hot_low | 23.74 | mV |
+| unit_margin | fast_passives_wcs | 80.9 | mV |
 | unit_margin | slow_passives_bcs | 40.58 | mV |
 | cascode_margin | slow_cold_high | 299.1 | mV |
-| cascode_margin | fast_hot_low | 178.9 | mV |
-| cascode_margin | fast_passives_wcs | 344.2 | mV |
+| cascode_margin | fast_hot_low | 180 | mV |
+| cascode_margin | fast_passives_wcs | 345.3 | mV |
 | cascode_margin | slow_passives_bcs | 131.9 | mV |
 | cascode_cal_margin | slow_cold_high | 253.5 | mV |
-| cascode_cal_margin | fast_hot_low | 148.1 | mV |
-| cascode_cal_margin | fast_passives_wcs | 184.2 | mV |
+| cascode_cal_margin | fast_hot_low | 149.1 | mV |
+| cascode_cal_margin | fast_passives_wcs | 184.9 | mV |
 | cascode_cal_margin | slow_passives_bcs | 119.4 | mV |
 | trim_low | slow_cold_high | 13.39 | % |
 | trim_low | fast_hot_low | 13.39 | % |
@@ -67,46 +67,46 @@ Every value behind the table is listed below.
 | comparator_offset | fast_passives_wcs dvdd=1.32 | -0 | mV |
 | comparator_offset | slow_passives_bcs dvdd=1.08 | -0.1463 | mV |
 | comparator_offset | slow_passives_bcs dvdd=1.32 | -0.1463 | mV |
-| trim_loop | slow_cold_high dvdd=1.08 | 0.01037 | LSB |
-| trim_loop | slow_cold_high dvdd=1.32 | 0.009055 | LSB |
-| trim_loop | fast_hot_low dvdd=1.08 | 0.01163 | LSB |
-| trim_loop | fast_hot_low dvdd=1.32 | 0.009538 | LSB |
-| trim_loop | fast_passives_wcs dvdd=1.08 | 0.01472 | LSB |
-| trim_loop | fast_passives_wcs dvdd=1.32 | 0.01222 | LSB |
-| trim_loop | slow_passives_bcs dvdd=1.08 | 0.007156 | LSB |
-| trim_loop | slow_passives_bcs dvdd=1.32 | 0.005695 | LSB |
-| driver_delay_up | slow_cold_high dvdd=1.08 | 337.2 | ps |
-| driver_delay_up | slow_cold_high dvdd=1.32 | 271.8 | ps |
-| driver_delay_up | fast_hot_low dvdd=1.08 | 290.4 | ps |
-| driver_delay_up | fast_hot_low dvdd=1.32 | 266.4 | ps |
-| driver_delay_up | fast_passives_wcs dvdd=1.08 | 239.7 | ps |
-| driver_delay_up | fast_passives_wcs dvdd=1.32 | 207.9 | ps |
-| driver_delay_up | slow_passives_bcs dvdd=1.08 | 453.7 | ps |
-| driver_delay_up | slow_passives_bcs dvdd=1.32 | 406.2 | ps |
-| driver_delay_down | slow_cold_high dvdd=1.08 | 337.2 | ps |
-| driver_delay_down | slow_cold_high dvdd=1.32 | 271.7 | ps |
-| driver_delay_down | fast_hot_low dvdd=1.08 | 290.4 | ps |
-| driver_delay_down | fast_hot_low dvdd=1.32 | 266.4 | ps |
-| driver_delay_down | fast_passives_wcs dvdd=1.08 | 239.7 | ps |
-| driver_delay_down | fast_passives_wcs dvdd=1.32 | 207.9 | ps |
-| driver_delay_down | slow_passives_bcs dvdd=1.08 | 453.7 | ps |
-| driver_delay_down | slow_passives_bcs dvdd=1.32 | 406.2 | ps |
-| park_leak_high | slow_cold_high dvdd=1.08 | -0.0008045 | LSB |
-| park_leak_high | slow_cold_high dvdd=1.32 | 4.411e-05 | LSB |
-| park_leak_high | fast_hot_low dvdd=1.08 | 0.0001455 | LSB |
-| park_leak_high | fast_hot_low dvdd=1.32 | 0.0001649 | LSB |
-| park_leak_high | fast_passives_wcs dvdd=1.08 | 0.0001824 | LSB |
-| park_leak_high | fast_passives_wcs dvdd=1.32 | 0.0002037 | LSB |
-| park_leak_high | slow_passives_bcs dvdd=1.08 | -0.000813 | LSB |
-| park_leak_high | slow_passives_bcs dvdd=1.32 | 3.143e-05 | LSB |
-| park_leak_low | slow_cold_high dvdd=1.08 | -0.0008045 | LSB |
-| park_leak_low | slow_cold_high dvdd=1.32 | 4.411e-05 | LSB |
-| park_leak_low | fast_hot_low dvdd=1.08 | 0.0001455 | LSB |
-| park_leak_low | fast_hot_low dvdd=1.32 | 0.0001649 | LSB |
-| park_leak_low | fast_passives_wcs dvdd=1.08 | 0.0001824 | LSB |
-| park_leak_low | fast_passives_wcs dvdd=1.32 | 0.0002037 | LSB |
-| park_leak_low | slow_passives_bcs dvdd=1.08 | -0.0008124 | LSB |
-| park_leak_low | slow_passives_bcs dvdd=1.32 | 3.143e-05 | LSB |
+| trim_loop | slow_cold_high dvdd=1.08 | 0.02454 | LSB |
+| trim_loop | slow_cold_high dvdd=1.32 | -0.009914 | LSB |
+| trim_loop | fast_hot_low dvdd=1.08 | 0.01162 | LSB |
+| trim_loop | fast_hot_low dvdd=1.32 | 0.009555 | LSB |
+| trim_loop | fast_passives_wcs dvdd=1.08 | 0.01471 | LSB |
+| trim_loop | fast_passives_wcs dvdd=1.32 | 0.01224 | LSB |
+| trim_loop | slow_passives_bcs dvdd=1.08 | 0.007151 | LSB |
+| trim_loop | slow_passives_bcs dvdd=1.32 | 0.005694 | LSB |
+| driver_delay_up | slow_cold_high dvdd=1.08 | 308.9 | ps |
+| driver_delay_up | slow_cold_high dvdd=1.32 | 248.1 | ps |
+| driver_delay_up | fast_hot_low dvdd=1.08 | 262.3 | ps |
+| driver_delay_up | fast_hot_low dvdd=1.32 | 238.6 | ps |
+| driver_delay_up | fast_passives_wcs dvdd=1.08 | 217.1 | ps |
+| driver_delay_up | fast_passives_wcs dvdd=1.32 | 187.7 | ps |
+| driver_delay_up | slow_passives_bcs dvdd=1.08 | 410.8 | ps |
+| driver_delay_up | slow_passives_bcs dvdd=1.32 | 363 | ps |
+| driver_delay_down | slow_cold_high dvdd=1.08 | 308.8 | ps |
+| driver_delay_down | slow_cold_high dvdd=1.32 | 248.1 | ps |
+| driver_delay_down | fast_hot_low dvdd=1.08 | 262.3 | ps |
+| driver_delay_down | fast_hot_low dvdd=1.32 | 238.6 | ps |
+| driver_delay_down | fast_passives_wcs dvdd=1.08 | 217 | ps |
+| driver_delay_down | fast_passives_wcs dvdd=1.32 | 187.7 | ps |
+| driver_delay_down | slow_passives_bcs dvdd=1.08 | 410.8 | ps |
+| driver_delay_down | slow_passives_bcs dvdd=1.32 | 363 | ps |
+| park_leak_high | slow_cold_high dvdd=1.08 | -0.0006867 | LSB |
+| park_leak_high | slow_cold_high dvdd=1.32 | 6.957e-05 | LSB |
+| park_leak_high | fast_hot_low dvdd=1.08 | 0.0002118 | LSB |
+| park_leak_high | fast_hot_low dvdd=1.32 | 0.0002574 | LSB |
+| park_leak_high | fast_passives_wcs dvdd=1.08 | 0.0002708 | LSB |
+| park_leak_high | fast_passives_wcs dvdd=1.32 | -0.0002509 | LSB |
+| park_leak_high | slow_passives_bcs dvdd=1.08 | -0.0006585 | LSB |
+| park_leak_high | slow_passives_bcs dvdd=1.32 | 5.174e-05 | LSB |
+| park_leak_low | slow_cold_high dvdd=1.08 | -0.0006867 | LSB |
+| park_leak_low | slow_cold_high dvdd=1.32 | 6.957e-05 | LSB |
+| park_leak_low | fast_hot_low dvdd=1.08 | 0.0002118 | LSB |
+| park_leak_low | fast_hot_low dvdd=1.32 | 0.0002574 | LSB |
+| park_leak_low | fast_passives_wcs dvdd=1.08 | 0.0002708 | LSB |
+| park_leak_low | fast_passives_wcs dvdd=1.32 | -0.0002509 | LSB |
+| park_leak_low | slow_passives_bcs dvdd=1.08 | -0.0006577 | LSB |
+| park_leak_low | slow_passives_bcs dvdd=1.32 | 5.174e-05 | LSB |
 | decoder_errors | slow_cold_high | 0 |  |
 | decoder_errors | fast_hot_low | 0 |  |
 | decoder_errors | fast_passives_wcs | 0 |  |

@@ -171,7 +171,7 @@ In a hand bench cal_start rose at the rising edge of cal_clk, and Icarus saw the
 With vcm set by a diode at gm/ID 8 it sat 0.46 V above vssa at slow, so the NMOS clamps had about 0.1 V of overdrive and the PMOS clamps none. The storage capacitors did not finish charging in the 16 ns auto-zero, and in trim_cosim at slow the residual after auto-zero rose from 0.08 mV to 0.72 mV, with one decision against the sign of the current difference. A diode at gm/ID 6 puts vcm at 0.33 V at slow, and clamps of 2.4 um bring the residual back to 0.09 to 0.10 mV (two fixed-seed samples).
 
 ### 3.17 A trim bit took 30 ns to turn off in the drawn array
-The clamp of each trim bit is driven by a ratioed inverter whose pull-up was 0.15/8 um. In the drawn array its output (tb) carries about 10 fF of wiring, so after the trim pin fell the clamp stayed off for about 17 ns at slow, and the 16-finger gate of bit 4 then emptied through a single 0.3/0.13 um clamp, about 30 ns in all (5.7). The search compares 32 ns after turning a bit off, and in trim_cosim at slow the last two comparisons no longer differed by one trim step, so the residual read from them was 13.5 to 16.6 mV. The pull-up is now 0.15/2 um and the clamp has one finger per source finger. The block bench `cal_trim_bit` (bit 4 off within 1% of its on current, from the pin edge) gives 3.3 ns at slow, 2.6 ns at typical and 2.4 ns at fast against 10.3, 8.2 and 9.3 ns before (`signoff sim benches/blocks/blocks.toml cal_trim_bit --corner slow,typical,fast`), and the project's row trim_bit_off holds it under 8 ns. Each pull-up now draws up to about 3.4 uA at fast while its bit is set. The drawn array stays DRC clean and LVS matched (`signoff run signoff/cell_array.toml`, SIGNOFF PASS), static_linearity at slow reads `chain_settle_lsb` 0.00003 to 0.00004 LSB in samples 1 and 2, and trim_cosim at slow gives a residual of 0.18 to 0.26 mV, the tester's code in 3 of 3 cells in both samples and residues within 0.057 LSB (`signoff sim signoff/zantrel.toml trim_cosim --corner slow --samples 2`).
+The clamp of each trim bit is driven by a ratioed inverter whose pull-up was 0.15/8 um. In the drawn array its output (tb) carries about 10 fF of wiring, so after the trim pin fell the clamp stayed off for about 17 ns at slow, and the 16-finger gate of bit 4 then emptied through a single 0.3/0.13 um clamp, about 30 ns in all (5.7). The search compares 32 ns after turning a bit off, and in trim_cosim at slow the last two comparisons no longer differed by one trim step, so the residual read from them was 13.5 to 16.6 mV. The pull-up is now 0.15/2 um and the clamp has one finger per source finger. The block bench `cal_trim_bit` (bit 4 off within 1% of its on current, from the pin edge) gives 3.3 ns at slow, 2.6 ns at typical and 2.4 ns at fast against 10.3, 8.2 and 9.3 ns before (`signoff sim benches/blocks/blocks.toml cal_trim_bit --corner slow,typical,fast`), and the project's row trim_bit_off holds it under 8 ns. Each pull-up now draws up to about 3.4 uA at fast while its bit is set. With the nodes of bit 4 plotted from the block bench at slow and fast, tb rises to VDDA in 5 to 10 ns with a short step where the clamp's gate capacitance couples, the bit's gate falls from vbn to vssa within about 1 ns once tb passes the clamp threshold, and vbn moves by less than 10 mV. While the gate falls, its gate-drain capacitance pulls up to 60 uA (slow) and 85 uA (fast) out of the tail for about 1 ns, which the search sees only as a short kick on the cell current long before its next comparison. At fast the off fingers of the five bits still leak 0.27 uA (0.03 LSB) into the tail at 105 C. The drawn array stays DRC clean and LVS matched (`signoff run signoff/cell_array.toml`, SIGNOFF PASS), static_linearity at slow reads `chain_settle_lsb` 0.00003 to 0.00004 LSB in samples 1 and 2, and trim_cosim at slow gives a residual of 0.18 to 0.26 mV, the tester's code in 3 of 3 cells in both samples and residues within 0.057 LSB (`signoff sim signoff/zantrel.toml trim_cosim --corner slow --samples 2`).
 
 ## 4 Benches
 
