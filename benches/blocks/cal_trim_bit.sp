@@ -13,7 +13,8 @@ vdda     vdda     0        {vdd}
 iref     vdda     iref     10u
 xbias    iref     vbn      vbc      vdda     0        bias
 
-* tail held at its level under the cascode; the source is the ammeter
+* tail held at 0.3 V, near its level under the cascode (an estimate, not read
+* from the whole circuit); the source is the ammeter
 vtail    tail     0        0.3
 
 vbit     bit_src  0        pwl(0 {dvdd} 40n {dvdd} 40.05n 0)
