@@ -94,8 +94,8 @@ def test_worse_of_two_spurs(levels):
 
 
 def test_spur_at_the_edge_of_the_zone_counts():
-    dbc, spur = model.sfdr(tone([PERIODS // 2 - 1], [-55.0]), PERIODS, CYCLES)
-    assert (dbc, spur) == (pytest.approx(55.0, abs=0.1), PERIODS // 2 - 1)
+    dbc, spur = model.sfdr(tone([PERIODS // 2], [-55.0]), PERIODS, CYCLES)
+    assert (dbc, spur) == (pytest.approx(55.0, abs=0.1), PERIODS // 2)
 
 
 def test_tone_off_its_bin_is_refused():
@@ -128,10 +128,10 @@ def test_heavy_unary_cell():
 
 
 def test_output_rises_with_code_and_sees_cell_conductance():
-    """With 1 uS a unary cell, code 255 puts 15 + 15/16 cells on outp and none
-    on outn, and code 0 the reverse."""
+    """With 1 uS a unary cell at the lowest frequency of the table, code 255
+    puts 15 + 15/16 cells on outp and none on outn, and code 0 the reverse."""
     parameters = ideal_parameters()
-    parameters["output"]["cell_real_s"] = [1e-6, 1e-6]
+    parameters["output"]["cell_real_s"] = [1e-6, 4e-6]
     output = model.static_output(model.validate(parameters), [16] * 15)
     cells = 15 + 15 / 16
     assert output[255] == pytest.approx(255 * LSB / (1 / OHMS + cells * 1e-6), rel=1e-12)
@@ -233,12 +233,12 @@ def test_edges_follow_their_events():
 
 def test_capacitance_follows_the_steering():
     """From code 0 to 255 every cell leaves outn for outp. A cell adds 30 fF
-    where it is steered and 10 fF where it is not, so outp settles with
+    (the mean of the 25 fF and 35 fF of its table) where it is steered and 10 fF where it is not, so outp settles with
     50 ohm (0.5 pF + 15.94 x 30 fF) and outn with 50 ohm (0.5 pF + 15.94 x
     10 fF). After a linear edge of length E from t0 a node is left with
     (tau / E) (exp(E / tau) - 1) exp(-(t - t0) / tau) of its step."""
     parameters = ideal_parameters()
-    parameters["output"]["cell_imag_s"] = [2 * np.pi * 1e6 * 30e-15, 2 * np.pi * 1e9 * 30e-15]
+    parameters["output"]["cell_imag_s"] = [2 * np.pi * 1e6 * 25e-15, 2 * np.pi * 1e9 * 35e-15]
     parameters["output"]["cell_off_farads"] = 10e-15
     parameters = model.validate(parameters)
     data = [0] * 4 + [255] * 4

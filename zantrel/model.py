@@ -6,7 +6,9 @@ currents, switching waveforms, output admittance and noise of block runs at
 one corner.
 
 Every function raises ModelError (a MeasureError) on a parameter or record it
-cannot use, so a bench fails instead of printing a figure.
+cannot use, so a bench fails instead of printing a figure. load, validate and
+figures take the parameter set as read from JSON, and the other functions
+take it as validate returns it.
 """
 
 import json
@@ -88,8 +90,12 @@ def checked_array(key, value, shape, rule, lengths):
         array = np.asarray(value, dtype=float)
     except (TypeError, ValueError):
         raise ModelError(f"parameter {key} is not a regular array of numbers") from None
-    wanted = tuple(lengths.setdefault(size, array.shape[index]) if isinstance(size, str) and index < array.ndim
-                   else size for index, size in enumerate(shape))
+    wanted = []
+    for index, size in enumerate(shape):
+        if isinstance(size, str) and index < array.ndim:
+            size = lengths.setdefault(size, array.shape[index])
+        wanted.append(size)
+    wanted = tuple(wanted)
     if array.shape != wanted:
         raise ModelError(f"parameter {key} has shape {array.shape}, expected {wanted}")
     if 0 in array.shape:
@@ -174,12 +180,12 @@ def search(parameters, offset=0.0):
 
 
 def trim_residues(parameters, codes):
-    """Each trimmed cell against the sixteen reference units, in LSB."""
+    """Current of each cell at its code less the sixteen reference units, in LSB."""
     trim = parameters["trim"]
     reference = trim["binary_a"].sum() + trim["spare_a"]
     found = [measure.code_levels(base, bits)[code]
-             for base, bits, code in zip(trim["unary_base_a"], trim["unary_bit_a"], codes)]
-    return (np.array(found) * trim["sense_a_ohms"] / trim["sense_b_ohms"] - reference) / parameters["lsb_a"]
+             for base, bits, code in zip(trim["unary_base_a"], trim["unary_bit_a"], checked_codes(codes))]
+    return (np.array(found) - reference) / parameters["lsb_a"]
 
 
 # ------------------------------------------------------------------------------
@@ -403,9 +409,11 @@ def sfdr(output, periods, cycles):
     magnitude = np.abs(np.fft.rfft(output))[:periods // 2 + 1]
     tone = magnitude[cycles]
     beside = max(magnitude[cycles - 1] if cycles > 1 else 0.0, magnitude[cycles + 1])
-    if not tone > 0 or 20 * np.log10(max(beside, 1e-300) / tone) > LEAKAGE_DBC:
-        raise ModelError(f"the tone is not on bin {cycles}: the bins beside it hold "
-                         f"{20 * np.log10(max(beside, 1e-300) / max(tone, 1e-300)):.1f} dBc")
+    if not tone > 0:
+        raise ModelError(f"the record holds nothing on bin {cycles}")
+    if not beside < tone * 10 ** (LEAKAGE_DBC / 20):
+        leakage = 20 * np.log10(beside / tone)
+        raise ModelError(f"the tone is not on bin {cycles}: the bins beside it hold {leakage:.1f} dBc")
 
     spurs = magnitude.copy()
     spurs[[0, cycles]] = 0.0
