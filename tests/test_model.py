@@ -195,6 +195,7 @@ def test_ideal_set():
     values = model.figures(ideal_parameters())
     assert values["inl_lsb"] < 1e-9 and values["dnl_lsb"] < 1e-9
     assert values["codes"]["plus"] == values["codes"]["minus"] == [16] * 15
+    assert values["variants"]["plus"]["residue_lsb"] < 1e-9
     assert values["sfdr_dbc"] > 65.0
 
 
