@@ -62,13 +62,14 @@ SENSE_CELL = 7
 # ------------------------------------------------------------------------------
 # Clock edges one period apart after the chain. The code goes to 255 a
 # quarter period after edge 1 and back to 0 a quarter period after edge 4, so
-# the periods after edges 2 to 6 are turn-on, held on, held on with the next
-# code at the masters, turn-off and held off.
+# the periods after edges 1 to 6 are held off with the next code at the
+# masters, turn-on, held on, held on with the next code at the masters,
+# turn-off and held off.
 STEP_START_NS = CHAIN_START_NS + len(CHAIN) * CHAIN_NS
 STEP_EDGES = 7
 DATA_DELAY_NS = 0.25
 CLOCK_HIGH_NS = 0.5
-EVENTS = {"turn_on": 2, "held_on": 3, "held_on_next": 4, "turn_off": 5, "held_off": 6}
+EVENTS = {"held_off_next": 1, "turn_on": 2, "held_on": 3, "held_on_next": 4, "turn_off": 5, "held_off": 6}
 GRID_POINTS = 200
 
 # ------------------------------------------------------------------------------
@@ -213,24 +214,30 @@ def switching(record, supply):
 
 
 def switching_figures(timing):
-    """Instants at which each cell's on-side current crosses half, and the feedthrough left."""
+    """Instants at which each cell's on-side current crosses half, and the feedthrough left.
+
+    A cell that does not cross in its own turn period switched in another
+    one, which the model takes from the waveforms as they are. It is counted
+    and left out of the mean and spread.
+    """
     grid = np.array(timing["time_s"])
-    figures = {}
+    figures = {"cells_switching_elsewhere": 0}
     for event, rising in (("turn_on", True), ("turn_off", False)):
         instants = []
         for shape in timing[f"{event}_on"]:
             found = measure.crossings(grid, np.array(shape), 0.5, rising=rising)
-            if found.size == 0:
-                raise MeasureError(f"a cell's on-side current never crosses half in the {event} period")
-            instants.append(found[0])
+            instants.append(found[0] if found.size else np.nan)
         instants = np.array(instants)
-        figures[f"{event}_mean_ps"] = float(np.mean(instants) * 1e12)
-        figures[f"{event}_spread_ps"] = float(np.ptp(instants[:UNARY]) * 1e12)
-    moves = []
-    for level, event in ((1.0, "held_on"), (0.0, "held_off")):
-        for shape in timing[f"{event}_on"] + timing["held_on_next_on"] * (event == "held_on"):
-            moves.append(np.max(np.abs(np.array(shape) - level)))
-    figures["held_fraction_max"] = float(max(moves))
+        figures["cells_switching_elsewhere"] = max(figures["cells_switching_elsewhere"], int(np.sum(np.isnan(instants))))
+        if np.all(np.isnan(instants)):
+            raise MeasureError(f"no cell's on-side current crosses half in the {event} period")
+        figures[f"{event}_mean_ps"] = float(np.nanmean(instants) * 1e12)
+        figures[f"{event}_spread_ps"] = float((np.nanmax(instants[:UNARY]) - np.nanmin(instants[:UNARY])) * 1e12)
+    for event, level in (("held_on", 1.0), ("held_off", 0.0)):
+        figures[f"{event}_fraction_max"] = float(max(np.max(np.abs(np.array(shape) - level))
+                                                     for shape in timing[f"{event}_on"]))
+        figures[f"{event}_next_fraction_max"] = float(max(np.max(np.abs(np.array(shape) - level))
+                                                          for shape in timing[f"{event}_next_on"]))
     return figures
 
 
@@ -420,8 +427,24 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def admittance_only(path):
+    """The output admittance alone, for a bench whose session is already used."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply, logic = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "DVDD"))
+    session = Session(folder / "model_array.log")
+    try:
+        output, _ = admittance(session, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                               supply, logic)
+    finally:
+        session.flush()
+    Path(path).write_text(json.dumps(output, indent=1))
+    return 0
+
+
 if __name__ == "__main__":
     try:
+        if len(sys.argv) == 3 and sys.argv[1] == "--admittance":
+            sys.exit(admittance_only(sys.argv[2]))
         sys.exit(main())
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)

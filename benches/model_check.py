@@ -17,6 +17,7 @@ for them in the parameter set, which says so.
 
 import json
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -25,12 +26,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import model as bench  # noqa: E402
 from benches import static_linearity as tester  # noqa: E402
 from zantrel import measure  # noqa: E402
 from zantrel import model  # noqa: E402
 from zantrel.measure import MeasureError  # noqa: E402
-from zantrel.ngshared import Session  # noqa: E402
 
 UNARY = 15
 BINARY = 4
@@ -82,8 +81,6 @@ def ideal_timing():
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    supply, logic = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "DVDD"))
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     started = time.process_time()
     tester.main()
 
@@ -95,11 +92,13 @@ def main():
     _, sweep_reads, _ = tester.sweep_schedule(tester.SWEEP_CODES)
     codes = trimmed["codes"]["preamp"]
 
-    session = Session(folder / "model_check_array.log")
-    try:
-        output, _ = bench.admittance(session, folder, header, netlist, supply, logic)
-    finally:
-        session.flush()
+    # ngspice's library loads the kit's device models once a process, so the
+    # array deck runs in a process of its own
+    admittance = folder / "model_check_admittance.json"
+    status = subprocess.run([sys.executable, str(ROOT / "benches/model.py"), "--admittance", str(admittance)]).returncode
+    if status != 0 or not admittance.is_file():
+        raise MeasureError(f"the output admittance run failed (exit {status}); see model_array.log")
+    output = json.loads(admittance.read_text())
 
     trim = trim_parameters(trim_record, trim_reads, trimmed)
     parameters = {

@@ -41,7 +41,9 @@ def ideal_parameters(delays=None, points=1001):
         shapes = {"turn_on_on": step(rise), "turn_on_off": 1 - step(rise),
                   "turn_off_on": 1 - step(fall), "turn_off_off": step(fall),
                   "held_on_on": np.ones(points), "held_on_off": np.zeros(points),
-                  "held_off_on": np.zeros(points), "held_off_off": np.ones(points)}
+                  "held_off_on": np.zeros(points), "held_off_off": np.ones(points),
+                  "held_on_next_on": np.ones(points), "held_on_next_off": np.zeros(points),
+                  "held_off_next_on": np.zeros(points), "held_off_next_off": np.ones(points)}
         for name in model.WAVEFORMS:
             timing[name].append(shapes[name].tolist())
     cells = {"unary_base_a": [14 * LSB] * 15,
@@ -352,3 +354,15 @@ def test_parameter_error_names_the_key(change, message):
 def test_missing_file(tmp_path):
     with pytest.raises(ModelError, match="missing"):
         model.load(tmp_path / "absent.json")
+
+
+def test_events_of_a_short_sequence():
+    """Cell 0 of codes 0, 16, 16, 0, 0 (the record periodic): held off with a
+    turn-on next, turn-on, held on with a turn-off next, turn-off, held off
+    with a turn-on next (the record wraps to code 0 then 16)."""
+    events = model.cell_events(model.cell_states([0, 16, 16, 0, 0]))[:, 0]
+    assert events.tolist() == [model.HELD_OFF_NEXT, model.TURN_ON, model.HELD_ON_NEXT, model.TURN_OFF,
+                               model.HELD_OFF]
+    events = model.cell_events(model.cell_states([16, 16, 16, 0, 0, 0]))[:, 0]
+    assert events.tolist() == [model.TURN_ON, model.HELD_ON, model.HELD_ON_NEXT, model.TURN_OFF,
+                               model.HELD_OFF, model.HELD_OFF_NEXT]

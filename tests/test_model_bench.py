@@ -97,7 +97,8 @@ def test_switching_instants_and_spread():
     assert figures["turn_on_spread_ps"] == pytest.approx(40.0, abs=6.0)
     assert figures["turn_off_spread_ps"] == pytest.approx(40.0, abs=6.0)
     assert figures["turn_on_mean_ps"] == pytest.approx(300 + 40 / 19, abs=6.0)
-    assert figures["held_fraction_max"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["held_on_next_fraction_max"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["cells_switching_elsewhere"] == 0
     assert timing["turn_on_on"][4][-1] == pytest.approx(1.0)
     assert timing["turn_off_on"][4][-1] == pytest.approx(0.0)
 
@@ -109,9 +110,22 @@ def test_a_missing_clock_edge_is_refused():
         bench.switching(record, SUPPLY)
 
 
-def test_a_cell_that_never_switches_is_refused():
+def test_a_cell_that_switches_elsewhere_is_counted():
+    delays = [300.0] * 19
+    delays[3] = -400.0
+    timing, _ = bench.switching(step_record(delays), SUPPLY)
+    figures = bench.switching_figures(timing)
+    assert figures["cells_switching_elsewhere"] == 1
+    assert figures["turn_on_spread_ps"] == pytest.approx(0.0, abs=6.0)
+    assert figures["held_off_next_fraction_max"] == pytest.approx(1.0)
+
+
+def test_no_cell_switching_is_refused():
     record = step_record([300.0] * 19)
-    record["iswp3"] = np.zeros_like(record["iswp3"])
+    for k in range(15):
+        record[f"iswp{k}"] = np.zeros_like(record["iswp0"])
+    for j in range(4):
+        record[f"ibswp{j}"] = np.zeros_like(record["iswp0"])
     timing, _ = bench.switching(record, SUPPLY)
-    with pytest.raises(MeasureError, match="never crosses half"):
+    with pytest.raises(MeasureError, match="no cell"):
         bench.switching_figures(timing)

@@ -32,8 +32,10 @@ LEAKAGE_DBC        = -40.0
 EDGE_TOLERANCE     = 1e-3
 
 # event of a cell in one period, the index into its waveforms
-TURN_ON, TURN_OFF, HELD_ON, HELD_OFF = range(4)
-EVENTS = ("turn_on", "turn_off", "held_on", "held_off")
+# A held cell whose next code differs has that code at its master all period,
+# so what crosses to the output then is its own event.
+TURN_ON, TURN_OFF, HELD_ON, HELD_OFF, HELD_ON_NEXT, HELD_OFF_NEXT = range(6)
+EVENTS = ("turn_on", "turn_off", "held_on", "held_off", "held_on_next", "held_off_next")
 WAVEFORMS = [f"{event}_{side}" for event in EVENTS for side in ("on", "off")]
 
 
@@ -279,7 +281,9 @@ def resampled_waveforms(parameters, steps):
 def cell_events(states):
     """Event of every cell in every period, the record taken as periodic."""
     before = np.roll(states, 1, axis=0)
-    return np.select([~before & states, before & ~states, states], [TURN_ON, TURN_OFF, HELD_ON], HELD_OFF)
+    after = np.roll(states, -1, axis=0)
+    return np.select([~before & states, before & ~states, states & ~after, states, after],
+                     [TURN_ON, TURN_OFF, HELD_ON_NEXT, HELD_ON, HELD_OFF_NEXT], HELD_OFF)
 
 
 def ramp_share(x):

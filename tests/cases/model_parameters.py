@@ -59,6 +59,10 @@ def waveforms(time, rise, fall):
         "held_on_off": feed,
         "held_off_on": feed,
         "held_off_off": 1 + feed,
+        "held_on_next_on": 1 + 2 * feed,
+        "held_on_next_off": 2 * feed,
+        "held_off_next_on": 2 * feed,
+        "held_off_next_off": 1 + 2 * feed,
     }
 
 
