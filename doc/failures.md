@@ -239,3 +239,14 @@ In the sign-off on the merged extraction, static_linearity at slow sample 3 read
 
 ### 5.8 Temperature check of static_linearity failed on the extracted array
 In the sign-off on the merged extraction, six of the eleven static_linearity runs that finished stopped at the bench's own check of the temperature change: vbn agreed with the fresh run at the corner within 0.13%, but the current of cell 0 differed by 0.11% to 2,471%. The fresh run took a plain `op`, which ignores the `.ic` lines that hold every latch driver at code 0, so a holding slave could settle in another state there, while the session's transients apply them. The fresh run now takes the first point of a transient, as the session does, and session and fresh run agree within 0.000003% (vbn and cell 0) in every run at the three corners (commit 27ef05e). Slow sample 1 stopped earlier, at the operating point of its trim transient: gmin stepping, source stepping and the transient operating point all failed with a time step too small at iref. A shunt of 1 Tohm from every node to ground (`option rshunt`, at most 1.3 pA, a millionth of a unit) lets it converge, and the session and the fresh run both use it.
+
+## 6 Model
+
+### 6.1 Chain currents moved with vbn
+The model bench first read each cell's trim chain as absolute cascode currents, 10 ns after each change. In a run on a netlist from before 3.17 the binary cells, whose codes never change, fell by 5% along the chain, because clearing the same bit in all 15 cells at once pulls vbn and only iref refills it, and the bit weights came out up to 30% light. Each chain level is now taken against the binary cells read at the same instant and scaled by their current at the first read, where vbn is still at its operating point, and each code is read 30 ns after its change as in static_linearity. On the current netlist the reads 10 ns apart agree within 0.001 LSB at typical and fast and 0.03 LSB at slow.
+
+### 6.2 A second ngspice session in one process
+model_check first ran the array deck for the output admittance in a second ngspice library session after the session of the tester procedure. The deck stopped with `Unable to find definition of model ... res_rppd`, because the library loads the kit's compiled device models once a process. The array deck now runs in a process of its own (`benches/model.py --admittance`).
+
+### 6.3 A cell switching outside its own period stopped the model bench
+With the planted fault of the crossed clock phases, latch driver 7 switches half a period early, and the bench stopped because that cell's current never crossed half in its turn-on period, so the run gave no SFDR at all. Such a cell is now counted (`cells_switching_elsewhere`) and the model takes its waveforms as they are. The model also takes the period before a switch, whose masters already hold the next code, as an event of its own (held on or off with the next code), so the master feedthrough and an early switch both reach the spectrum. With the fault the model gives 35.5 dBc at typical (`signoff sim signoff/zantrel.toml model --corner typical --samples 0` on a patched copy of commit 8f2f7ed).
