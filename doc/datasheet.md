@@ -1,0 +1,255 @@
+# Zantrel datasheet
+
+8-bit 1 GS/s segmented current-steering DAC hard macro on IHP SG13G2
+
+## 1 Description
+
+Zantrel is an 8-bit, 1 GS/s current-steering DAC for the transmit equalizer of a short-reach optical link. The four MSBs drive 15 unary cells of 16 LSB through a thermometer decoder, and the four LSBs drive binary cells of 1, 2, 4 and 8 LSB. The LSB is 10 uA, and the full scale of 2.55 mA is steered between two 50 ohm rppd loads to VDDA on the macro, which gives 1 mV of differential output per LSB at the nominal load.
+
+Each unary cell has a 5-bit trim DAC of 1.25 uA steps. In production an on-chip amplitude calibration compares every unary cell with the binary segment plus one LSB through a matched 2 kohm sense pair, an auto-zeroed preamp and a StrongARM comparator, and finds its code by binary search. The codes are shifted out on scan_out, programmed into fuses, and enter the product as static levels on the trim pins.
+
+The analog blocks are sg13_lv MOS devices, rppd resistors and cap_cmim capacitors of the kit, in hand-written SPICE. The decoder is synthesised to sg13g2_stdcell on the digital supply, and the trim sequencer is synthesisable SystemVerilog. The current-cell array is drawn in common centroid with a ring of dummies (section 8), and every whole-circuit figure in this datasheet comes from its extraction.
+
+The block diagram is shown below.
+
+```
+            DVDD                                   VDDA
+  d[7:0] --> input register --> 4-to-15 thermometer --> retiming --+--> 20 latch drivers --> cell_array --> outp, outn
+  clk ----+-----------------------------------------------------  |     (master-slave,       15 unary (14 LSB    50 ohm rppd
+          |                                                       |      park, vl..VDDA)      + 5-bit trim)      to VDDA
+          +--> clock_buffer (VDDA) -------------------------------+                           4 binary, spare
+                                                                                                  |   |
+  iref --> bias (wide-swing cascode) --> vbn, vbc      driver_rail --> vl              sense_a  sense_b (2 kohm rppd pair)
+                                                                                           |   |
+  cal_clk, cal_start, cal_one, cal_cell --> sequencer (DVDD) <-- comparator <-- preamp (auto-zero, cap_cmim storage)
+                                              |  park, trim[74:0], scan_out, cal_busy
+```
+
+## 2 Pins
+
+The pins of the macro are listed in the following table. Every input of the DVDD domain reaches the analog blocks only at NMOS gates, so any pairing of the two supplies within their recommended ranges is read correctly.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| vdda, vssa | supply | analog | analog supply and ground |
+| dvdd, dvss | supply | digital | digital supply and ground, independent of VDDA |
+| iref | input | analog | 10 uA reference current into the bias diode |
+| clk | input | DVDD | sample clock, 1 GHz |
+| d[7:0] | input | DVDD | offset-binary code, registered on the rising edge of clk |
+| outp, outn | output | analog | current outputs into the on-macro 50 ohm loads. A code step moves v(outn) - v(outp) by 1 mV at the nominal load. |
+| trim[74:0] | input | DVDD | static trim codes from the fuses, five bits a unary cell, cell k in bits 5k+4 to 5k, LSB first |
+| rst_n | input | DVDD | asynchronous reset of the logic, active low |
+| cal_clk | input | DVDD | sequencer clock, 125 MHz |
+| cal_start | input | DVDD | a rising edge starts a trim search |
+| cal_one, cal_cell[3:0] | input | DVDD | with cal_one high the search trims cell cal_cell alone |
+| cal_busy | output | DVDD | high while a search or its scan is under way |
+| scan_out | output | DVDD | serial trim codes after a search |
+
+The transistor-level netlist zantrel_core ends at the sequencer. Its ports include the sequencer's outputs (park, spare_cal, half, pre_en, az, cmp_clk and the trim bus to the cells) and the comparator output cmp_q, because the sequencer is simulated as RTL through d_cosim.
+
+## 3 Absolute maximum ratings and recommended operating conditions
+
+### 3.1 Absolute maximum ratings
+
+The kit states no absolute maximum ratings for its sg13_lv devices. Its process specification heads the parameter tables of the sg13_lv NMOS and PMOS with a gate-source voltage of at most 1.65 V at 125 C, and the ratings in the following table are taken from it. The macro has not been simulated outside its recommended conditions.
+
+| Quantity | Rating | Source |
+|---|---|---|
+| VDDA to vssa, DVDD to dvss | at most 1.65 V | SG13G2 Process Specification Rev. 1.2, sections 2.1 (NMOS) and 2.2 (PMOS) |
+| Device temperature | at most 125 C | the same sections |
+
+The same sections give a drain-source breakdown of at least 2.0 V for the NMOS and at least 2.2 V in magnitude for the PMOS (W/L 10/0.13 um), above the 1.65 V rating. The kit's PSP models of the sg13_lv devices are fitted up to 1.5 V drain-source (SG13G2_dev Spice model file, MOS corners, section Low Voltage (lv) MOS Transistors). Section 1 of the process specification gives 1.2 V as the supply of the thin gate oxide.
+
+### 3.2 Recommended operating conditions
+
+The recommended operating conditions are listed in the following table. The figures of sections 4, 5 and 7 were simulated within them.
+
+| Quantity | Minimum | Typical | Maximum | Unit | Notes |
+|---|---|---|---|---|---|
+| VDDA | 1.08 | 1.20 | 1.32 | V | |
+| DVDD | 1.08 | 1.20 | 1.32 | V | independent of VDDA |
+| Temperature | -40 | 27 | 105 | C | |
+| iref | | 10 | | uA | into the pin, from a source of 100 Mohm and 1 pF in the testbenches |
+| clk frequency | | 1 | | GHz | 50% duty cycle, driven in the testbenches by 50 ps edges through 100 ohm and an sg13g2_buf_8 |
+| cal_clk frequency | | 125 | | MHz | the data clock stopped |
+| Pad capacitance on outp and outn | | 0.5 | | pF | outside the macro, present in every testbench |
+| DVDD-domain input levels | dvss | | DVDD | | |
+| Trim conditions | | 27 C, 1.20 V | | | VDDA and DVDD, section 6 |
+
+The electrical characteristics are given at three corners of process, supply and temperature, listed in the following table. DVDD equals VDDA at each corner, except where a row gives it.
+
+| Corner | MOS process | VDDA, DVDD | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.20 V | 27 C | typical |
+| slow | ss | 1.08 V | -40 C | wcs |
+| fast | ff | 1.32 V | 105 C | bcs |
+
+## 4 Electrical characteristics
+
+### 4.1 Design values
+
+The values that follow from the design are listed in the following table.
+
+| Quantity | Value |
+|---|---|
+| Resolution | 8 bits, offset binary |
+| Update rate | 1 GS/s |
+| Segmentation | 15 unary cells of 16 LSB, binary cells of 1, 2, 4 and 8 LSB |
+| LSB current | 10 uA |
+| Full-scale current | 2.55 mA, shared between outp and outn |
+| Differential output v(outn) - v(outp) | -127.5 mV at code 0 to +127.5 mV at code 255, at 50 ohm |
+| Trim DAC | 5 bits a unary cell, 1.25 uA steps, code 16 nominal |
+
+### 4.2 Runs
+
+Every figure in this datasheet names the run that made it, listed in the following table.
+
+| Run | What was run | Array |
+|---|---|---|
+| sign-off of commit 710f64a | `signoff run signoff/zantrel.toml` in `.ci/run` on a clean clone of commit 710f64a, 8 cores, with the locked limits | merged extraction of the drawn cell_array, rest on schematic |
+| model bench, typical, 2 samples, commit e1dd5b6, outside CI | the model bench at the typical corner, mismatch samples 1 and 2, on commit e1dd5b6, outside CI | the same merged extraction in the block runs |
+| switching_setup, commits c8dc4da and f424af7 | `make switching-setup` (doc/switching.md section 3) | schematic |
+
+The sign-off prints every row as "on the schematic" because zantrel.toml is a configuration of kind models. Its benches simulate the cell array from the merged extraction that the configuration names as the array's extracted netlist, and that is what "extracted" means in the tables below.
+
+### 4.3 Characteristics over the corners
+
+The figures at each corner are listed in the following table. A range covers the fixed-seed mismatch samples of the row, and the margin is the limit less the worst figure over every corner. The trim codes of every row after trim come from the trim of the same process corner at 27 C and 1.20 V, held at the corner's supply and temperature.
+
+| Row | Limit | Typical | Slow | Fast | Margin | From | Run |
+|---|---|---|---|---|---|---|---|
+| INL after trim, endpoint fit, 4 samples a corner | at most 0.6 LSB | 0.15 to 0.21 LSB | 0.13 to 0.23 LSB | 0.16 to 0.20 LSB | 0.37 LSB | extracted | sign-off of commit 710f64a |
+| DNL after trim, 4 samples a corner | at most 0.5 LSB | 0.09 to 0.15 LSB | 0.10 to 0.15 LSB | 0.11 to 0.13 LSB | 0.35 LSB | extracted | sign-off of commit 710f64a |
+| INL before trim, every cell at code 16 | reported | 0.05 to 0.12 LSB | 0.06 to 0.13 LSB | 0.04 to 0.10 LSB | | extracted | sign-off of commit 710f64a |
+| Full-scale step to within 0.5 LSB, from the switching clk edge | at most 0.8 ns | 0.54 ns | 0.74 ns | 0.42 ns | 0.06 ns | extracted | sign-off of commit 710f64a |
+| Worst settled code error at 1 GS/s, DVDD 1.08 V and 1.32 V (typical also 1.20 V) | at most 0.5 LSB | 0.035 to 0.047 LSB | 0.038 to 0.068 LSB | 0.038 to 0.049 LSB | 0.43 LSB | extracted | sign-off of commit 710f64a |
+| On-chip search through the sequencer in d_cosim, first, middle and last unary cell against the reference, 2 samples a corner | at most 0.25 LSB | 0.020 and 0.046 LSB | 0.026 and 0.048 LSB | 0.027 and 0.024 LSB | 0.20 LSB | extracted | sign-off of commit 710f64a |
+| 50 mVpp at 10 MHz on DVDD, clock running, codes 127 and 128 alternating, cycle-averaged output | at most 0.5 LSB | 0.0029 LSB | 0.0053 LSB | 0.0001 LSB | 0.49 LSB | extracted | sign-off of commit 710f64a |
+| 50 mVpp at 10 MHz on VDDA, clock running, code 128 held | at most 0.5 LSB | 0.0008 LSB | 0.0010 LSB | 0.0007 LSB | 0.50 LSB | extracted | sign-off of commit 710f64a |
+| Power, VDDA and DVDD, 1 GS/s, pseudo-random codes | at most 12 mW at typical | 10.03 mW | 8.25 mW, not bound | 12.16 mW, not bound | 1.97 mW | extracted | sign-off of commit 710f64a |
+| Differential output per LSB, full-scale swing divided by 255 | reported | 1.003 mV | 1.087 mV | 0.905 mV | | extracted | sign-off of commit 710f64a |
+| SFDR after trim, 100.6 MHz full-scale sine at 1 GS/s, 2 samples | at least 52 dBc at the worst corner | 65.6 and 65.4 dBc | not run | not run | 13.4 dB at typical, open | model | model bench, typical, 2 samples, commit e1dd5b6, outside CI |
+| SFDR, stretch goal | at least 58 dBc | 65.6 and 65.4 dBc | not run | not run | 7.4 dB at typical, open | model | model bench, typical, 2 samples, commit e1dd5b6, outside CI |
+| Model INL against transistor INL, same sample and trim codes | at most 0.15 LSB at typical | not measured | | | open | model and extracted | none yet |
+| INL after trim, 2 samples | reported | 0.17 and 0.15 LSB | not run | not run | | model | model bench, typical, 2 samples, commit e1dd5b6, outside CI |
+| DNL after trim, 2 samples | reported | 0.13 and 0.10 LSB | not run | not run | | model | model bench, typical, 2 samples, commit e1dd5b6, outside CI |
+| Differential output noise at code 128, 1 MHz to 500 MHz, estimate from .noise | reported | 38.1 uV rms | not run | not run | | model bench .noise, extracted array | model bench, typical, 2 samples, commit e1dd5b6, outside CI |
+
+The LSB of the output is 8.7% above 1 mV at slow and 9.5% below at fast, where the rppd loads are at their wcs and bcs corners. Every row in LSB is read in the LSB of its own run. The INL and DNL rows include the codes that the comparator's three-sigma offset of either sign would give, and add the superposition error of the sweep, at most 0.004 LSB. The two samples of the model rows are given in sample order.
+
+The INL and DNL after trim of every sample are shown below. The curves are those of the codes the tester procedure found and held, and they read lower than the rows above, which also take the comparator offsets.
+
+![INL after trim](datasheet_inl.png)
+
+![DNL after trim](datasheet_dnl.png)
+
+The full-scale step at each corner is shown below.
+
+![Full-scale step](datasheet_step.png)
+
+The model's output spectrum at typical is shown below. The slow and fast corners have not been run.
+
+![Model output spectrum](datasheet_spectrum.png)
+
+The four plots are generated by `make datasheet-plots` (`scripts/datasheet_plots.py`), which reads the recorded runs named in each caption.
+
+## 5 Timing
+
+### 5.1 Data path
+
+A code on d[7:0] is registered by the decoder's input register on a rising edge of clk, retimed on the next one, and taken by the master-slave latch drivers on the edge after that, which switches the current cells. The timing of the data path is listed in the following table.
+
+| Parameter | Value | From | Run |
+|---|---|---|---|
+| Latency, registering clk edge to switching clk edge | 2 clk cycles | design | |
+| clk pin edge to the slowest falling switch gate within 20 mV of vl | 269 ps (fast, DVDD 1.32 V) to 669 ps (slow, DVDD 1.08 V) | extracted | sign-off of commit 710f64a |
+| Settling of a full-scale step from the switching clk edge | section 4.3 | extracted | sign-off of commit 710f64a |
+| Setup and hold of d[7:0] against clk | not yet timed | | the OpenROAD flow of the logic |
+
+### 5.2 Latch driver master
+
+The latch drivers capture on a full clk period after the retiming flops launch, and their clock comes from the VDDA clock buffer while the data come from DVDD flops. The margins of the master at its d and db inputs with the supplies apart are listed in the following table. Each margin is the setup or hold requirement taken against the arrival of data launched by the clk edge itself.
+
+| Process | VDDA | DVDD | Setup margin | Hold margin | From | Run |
+|---|---|---|---|---|---|---|
+| ss | 1.08 V | 1.32 V | 524 ps | 82 ps | schematic | switching_setup, commit c8dc4da |
+| ss | 1.32 V | 1.08 V | 382 ps | 238 ps | schematic | switching_setup, commit f424af7 |
+| ff | 1.08 V | 1.32 V | 660 ps | 74 ps | schematic | switching_setup, commit f424af7 |
+| ff | 1.32 V | 1.08 V | 608 ps | 131 ps | schematic | switching_setup, commit c8dc4da |
+
+The two cases of commit c8dc4da were not rerun after the clock levels were widened in commit f424af7.
+
+### 5.3 Trim search and scan
+
+The sequencer runs on cal_clk at 125 MHz with the data clock stopped. A rising edge of cal_start starts a search of every unary cell, or of cell cal_cell alone while cal_one is high. A cal_start seen while cal_busy is high is ignored, and a cal_cell above 14 is refused with no code changed. A cell takes 24 cal_clk cycles, its first decision eight and each of the four others four, so a search of all 15 cells takes 360 cycles (2.9 us) and the scan 75 more (0.6 us).
+
+After the last decision cal_busy stays high while exactly 75 bits leave on scan_out, trim bit 0 first, one bit per rising edge of cal_clk. Bit i is valid from rising edge E(i) to E(i+1), where E(0) is the edge that ends the last decision, so a receiver clocked on the rising edge of cal_clk takes bit i at E(i+1). cal_busy falls at E(75). The scan format is listed in the following table.
+
+| Scan bit | Trim bit | Meaning |
+|---|---|---|
+| 5k to 5k+4 | trim[5k] to trim[5k+4] | code of unary cell k, LSB first |
+| 0 | trim[0] | first bit out, LSB of cell 0 |
+| 74 | trim[74] | last bit out, MSB of cell 14 |
+
+## 6 Trim procedure
+
+The trim is run once on the tester at 27 C with VDDA and DVDD at 1.20 V, iref at 10 uA and clk stopped, in the following steps:
+
+1. Pulse rst_n low. The trim codes then follow the trim pins.
+2. With cal_one low, raise cal_start. The sequencer parks each unary cell in turn with the four binary cells. A parked cell holds both switch gates at vl and its cal switch on, so the cell's current reaches sense_a and that of the reference reaches sense_b. Each of the five decisions is an auto-zero phase of the preamp and one comparison, MSB first, and a 0.625 uA half-step source on the reference side makes the search end on the nearest code.
+3. Clock in the 75 bits of scan_out as in section 5.3 until cal_busy falls.
+4. Program the fuses with the 75 bits, and drive trim[74:0] from them.
+5. Pulse rst_n low, after which the cells take their codes from the trim pins.
+
+From the first search until a reset the cells use the searched codes, whatever the trim pins hold. The codes found at 27 C and 1.20 V are held over the whole supply and temperature range, and every figure after trim in section 4 is read that way.
+
+The search was run on transistors at every corner by trim_cosim, with the sequencer's RTL in d_cosim, the transistor preamp and comparator, and the extracted array. The first, middle and last unary cells end within 0.048 LSB of the reference, and in all six runs the on-chip search reaches the code that the tester procedure takes from the same session's currents in 3 of 3 cells, with an auto-zero residual of 0.15 to 0.28 mV (sign-off of commit 710f64a). The tester procedure of static_linearity computes each decision from the transistor currents, the measured sense resistors and the preamp's residual offset, and repeats it with the comparator's three-sigma offset of 0.77 mV at the sense nodes (doc/budgets.md, schematic) of either sign.
+
+## 7 Power
+
+The power at 1 GS/s with pseudo-random codes is listed in the following table. The totals are the power figure of dac_function, and the shares of each supply are read from the same records (i_vdda and i_dvdd) over the same window. The limit of 12 mW applies at typical only.
+
+| Corner | DVDD | VDDA power | DVDD power | Total | From | Run |
+|---|---|---|---|---|---|---|
+| typical | 1.20 V | 9.24 mW | 0.79 mW | 10.03 mW | extracted | sign-off of commit 710f64a |
+| typical | 1.08 V | 9.22 mW | 0.63 mW | 9.86 mW | extracted | sign-off of commit 710f64a |
+| typical | 1.32 V | 9.25 mW | 0.97 mW | 10.22 mW | extracted | sign-off of commit 710f64a |
+| slow | 1.08 V | 7.63 mW | 0.62 mW | 8.25 mW | extracted | sign-off of commit 710f64a |
+| slow | 1.32 V | 7.68 mW | 0.93 mW | 8.62 mW | extracted | sign-off of commit 710f64a |
+| fast | 1.08 V | 11.09 mW | 0.68 mW | 11.76 mW | extracted | sign-off of commit 710f64a |
+| fast | 1.32 V | 11.11 mW | 1.05 mW | 12.16 mW | extracted | sign-off of commit 710f64a |
+
+Most of the VDDA power is the full-scale current, which flows at every code, and the driver rail of about 2.2 mA. The power during a trim search has not been simulated.
+
+## 8 Layout
+
+The current-cell array (cell_array) is drawn by a gdstk script and measures 387.6 um by 363.8 um. Its unit sources sit in 20 by 18 sites of 13.2 um by 13.44 um with a ring of dummies, the pairs of each cell mirrored through the array centre, and the cascodes, switches and trim logic of each cell stand in slices above the array. The bias, output, sense and switch-gate nets are shielded by vssa tracks. With a gradient of 1% per mm across the array the placement leaves at most 0.0004 LSB of systematic INL (`make layout`).
+
+In the sign-off of commit 710f64a the array passed signoff/cell_array.toml. It has no violation of the kit's KLayout DRC deck, whose antenna and density rules were not run on it. Its 689 devices and 142 ports match the schematic in Netgen, and Magic extracts 20.3 pF of wiring capacitance. On its own extraction the array reaches a DNL of 0.020 to 0.033 LSB (2 samples a corner, trimmed at 27 C and 1.20 V). The whole-circuit benches simulate Magic's extraction with every wire capacitance, with the parallel fingers of each schematic device merged into one instance. The floorplan of the unit sites is shown below.
+
+![cell_array floorplan](cell_array_floorplan.png)
+
+The following parts are not drawn and are simulated from their schematics: the bias, the driver rail, the clock buffer, the 20 latch drivers, the output loads, the sense pair, the preamp and the comparator. The decoder is a netlist of sg13g2_stdcell cells simulated at transistor level, not placed or routed, and the sequencer exists as RTL only. The macro has no top-level layout, pin placement or power grid yet.
+
+## 9 Behavioural model
+
+The Python model takes its parameters from block simulations of one corner and mismatch sample, made by the model bench in the same run. One ngspice session of the analog core with the tester's pins reads every cell's current and trim bit weights at 27 C and 1.20 V in trim mode, the same at the corner in data mode, and the switch currents of every cell over a clocked full-scale step. A second deck of the array with its bias, rail, loads and sense pair gives the output admittance of a cell from .ac (about 2.8 Mohm and 2.5 fF a unary cell at typical) and the output noise from .noise.
+
+From these the model reproduces the trim search with the comparator offset of either sign, the static transfer with the code-dependent output conductance of the steered cells, and the output waveform over a periodic code sequence from each cell's own switching shape. INL and DNL come from the static transfer and SFDR from a coherent FFT of 1024 samples holding 103 cycles of a full-scale sine.
+
+The model does not cover the following:
+
+- Noise in a clocked circuit. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an estimate. It is the .noise density of the array at code 128 with its switch gates held, added as a seeded white current.
+- Supply ripple and clock jitter. The ripple rows are judged on transistors only.
+- Switching shapes of partial codes. Every cell's turn-on and turn-off come from the full-scale step, where all drivers switch together.
+
+The model has been run at typical only, outside CI. Its agreement with the transistor INL on the same sample and trim codes has not been measured yet.
+
+## 10 Open items
+
+The rows not yet met and the parts not yet built are listed in signoff/pending, which CI prints. They are the following:
+
+- The SFDR rows need the model bench at the slow and fast corners in a sign-off, and the comparison of the model's INL with the transistors has not been run.
+- The decoder and sequencer have no self-checking bench against a reference model, no reset test in Icarus, and no run of the kit's OpenROAD flow, so routing, setup and hold of the logic are open. The setup and hold at the d pins come from that flow.
+- The planted circuit fault that must move a figure of the model, and the planted logic fault, are not built.
+- At the crossings of the specified ranges the unit sources keep 23 mV above Vdsat at ff, 105 C and VDDA 1.08 V, against the plan's 50 mV, and one latch driver takes up to 411 ps from the clk pin to the switch crossing at ss with bcs passives, against the plan's 300 ps. Both were found on the schematic by the block benches of doc/crossed.md, and the whole circuit has not been run at those crossings.
