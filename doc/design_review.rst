@@ -103,8 +103,8 @@ is not built yet the row says so, and the item is in ``signoff/pending``.
        0.11 LSB (0.88 e for a common error e).
      - major
      - ``static_linearity`` repeats each search with the comparator's
-       three-sigma offset (2.1 mV at the sense nodes, from the fast corner)
-       of either sign added to the preamp's residual offset. The INL of each
+       three-sigma offset (0.77 mV at the sense nodes, the widest end of the
+       block budget over the three corners in ``doc/budgets.md``) of either sign added to the preamp's residual offset. The INL of each
        of those code sets is the measured transfer curve shifted by each
        changed cell's own computed current, and ``inl_lsb`` is the worst of
        the three plus the superposition error of the curve. The

@@ -58,18 +58,18 @@ A linear gradient cancels exactly in every unary cell. What remains comes from t
 
 ## 4 Checks
 
-`signoff/cell_array.toml` holds the drawn array to the kit's KLayout DRC deck, matches Magic's extraction against the schematic with Netgen, and runs array_linearity on the extracted netlist. The last whole run (`signoff run signoff/cell_array.toml -j 2`) ended in SIGNOFF PASS with the results in the following table.
+`signoff/cell_array.toml` holds the drawn array to the kit's KLayout DRC deck, matches Magic's extraction against the schematic with Netgen, and runs array_linearity on the extracted netlist. The last whole run, in the sign-off of commit 710f64a (`.ci/run` on a clean clone), ended in SIGNOFF PASS with the results in the following table. The DRC deck's density rules are run only on cells marked for density and its antenna rules are not run, as signoff notes.
 
-| Check | Result | CPU time |
+| Check | Result | Time |
 |---|---|---|
-| drc | no violation | 38 s |
-| lvs | match, 689 devices and 142 ports | 19 s |
-| pex | 4,580 devices, 6,523 capacitors (19.9 pF) | 19 s |
-| dnl | 0.042 to 0.082 LSB (limit 0.5 LSB), worst at slow sample 1 | 190 to 239 s a run |
+| drc | no violation | 25 s |
+| lvs | match, 689 devices and 142 ports | 22 s |
+| pex | 20.3 pF of wiring capacitance, no resistors | 22 s |
+| dnl | 0.020 to 0.033 LSB (limit 0.5 LSB), worst at slow sample 1 | 236 s of wall time for the six runs |
 
 array_linearity trims each unary cell at 27 C and 1.20 V by a binary search on its cal-switch current against that of the binary cells, the spare unit and the half step, then weighs every cell into outp at the corner with the codes held. The outputs and sense nodes are held by voltage sources at their working levels and the bias is the schematic bias block, so each weight is one operating point (95 a run). The spread of the cell currents (about 0.2 uA) is well inside half a trim step, so every cell found code 16 or 17. Sample 2 found code 16 in every cell, and sample 1 found code 17 in three to five cells.
 
-The figures of each run are listed in the following table. The schematic gives 0.040 and 0.064 LSB for the two slow samples in 31 to 43 s a run.
+The figures of each run of an earlier drawing, before the switch-gate shields and the trim bit change of doc/failures.md 3.17, are listed in the following table. The schematic gave 0.040 and 0.064 LSB for the two slow samples in 31 to 43 s a run.
 
 | Corner | Sample 1 DNL | Sample 2 DNL | Sample 1 INL | Sample 2 INL |
 |---|---|---|---|---|
@@ -95,8 +95,8 @@ The following table compares the netlists.
 | Netlist | MOS instances | Capacitors |
 |---|---|---|
 | Schematic | 689 | none (estimates of 460 fF on six nets, now removed) |
-| Magic's extraction | 4,580 | 6,179 |
-| Merged | 478 | 6,179 |
+| Magic's extraction | 4,580 | 6,194 |
+| Merged | 478 | 6,194 |
 
 Note that the kit draws delvto and factuo with a sigma of 1/sqrt(m l w), so a merged instance keeps the Pelgrom spread of its summed area, and the total current of a unary cell has the same spread from these terms as the 14 separate units of the schematic. The dw and dl draws are absolute for each instance, and the merge changes their share. A merged unary cell has one dl draw on its 5.6 um length where the schematic has 14, and one dw draw on 196 um where the schematic has 14 on 14 um. At typical (gm/ID 11.4) this makes the spread of the cell current 0.140% instead of 0.136%, about 3% larger.
 
