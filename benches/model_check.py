@@ -69,13 +69,12 @@ def held_parameters(record, reads, trim, codes):
 
 
 def ideal_timing():
-    grid = [0.0, 1e-9]
-    rows = {"turn_on": ([1.0, 1.0], [0.0, 0.0]), "turn_off": ([0.0, 0.0], [1.0, 1.0]),
-            "held_on": ([1.0, 1.0], [0.0, 0.0]), "held_off": ([0.0, 0.0], [1.0, 1.0])}
-    timing = {"period_s": 1e-9, "time_s": grid}
-    for event, (on, off) in rows.items():
-        timing[f"{event}_on"] = [on] * (UNARY + BINARY)
-        timing[f"{event}_off"] = [off] * (UNARY + BINARY)
+    """Steps at the clock edge: a cell carries its whole current on the side of its code."""
+    timing = {"period_s": 1e-9, "time_s": [0.0, 1e-9]}
+    for event in model.EVENTS:
+        on = float(event in ("turn_on", "held_on", "held_on_next"))
+        timing[f"{event}_on"] = [[on, on]] * (UNARY + BINARY)
+        timing[f"{event}_off"] = [[1 - on, 1 - on]] * (UNARY + BINARY)
     return timing
 
 

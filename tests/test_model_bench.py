@@ -2,6 +2,9 @@
 # test_model_bench.py  Known answers for the model bench's readings
 # ==============================================================================
 
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -129,3 +132,34 @@ def test_no_cell_switching_is_refused():
     timing, _ = bench.switching(record, SUPPLY)
     with pytest.raises(MeasureError, match="no cell"):
         bench.switching_figures(timing)
+
+
+# ------------------------------------------------------------------------------
+# model_check
+# ------------------------------------------------------------------------------
+
+def test_held_base_leaves_the_code_bits_out():
+    from benches import model_check
+
+    reads = np.array([10.0, 20.0])
+    time = np.array([0.0, 30.0]) * 1e-9
+    record = {"time": time}
+    record.update({f"cas{k}": np.full(2, 160e-6 + k * 1e-7) for k in range(15)})
+    record.update({f"bcas{j}": np.full(2, 10e-6 * 2 ** j) for j in range(4)})
+    trim = {"unary_bit_a": [[1.25e-6 * 2 ** bit for bit in range(5)] for _ in range(15)]}
+    codes = [16] * 14 + [3]
+    held = model_check.held_parameters(record, reads, trim, codes)
+    assert held["unary_base_a"][0] == pytest.approx(140e-6)
+    assert held["unary_base_a"][14] == pytest.approx(160e-6 + 14e-7 - 3.75e-6)
+    assert held["binary_a"] == pytest.approx([10e-6, 20e-6, 40e-6, 80e-6])
+
+
+def test_ideal_timing_is_a_whole_parameter_part():
+    from benches import model_check
+    from zantrel import model
+
+    case = json.loads((Path(__file__).parent / "cases/model_parameters.json").read_text())
+    case["timing"] = model_check.ideal_timing()
+    parameters = model.validate(case)
+    assert parameters["timing"]["turn_on_on"].shape == (19, 2)
+    assert model.figures(case)["sfdr_dbc"] > 60
