@@ -3,7 +3,8 @@
 # trim_cosim.py  On-chip trim search of three unary cells
 # ==============================================================================
 """Runs the sequencer in d_cosim against zantrel_analog and searches unary
-cells 0, 7 and 14 one after another in one transient.
+cells 0, 7 and 14 one after another in one transient. TRIM_COSIM_CELLS set to
+"all", or to a list such as "3,9", searches those cells instead (make search).
 
 The residue is the channel current of the cell's cal switch against those of
 the binary cells and the spare unit, which is exactly what the sense resistors
@@ -34,6 +35,7 @@ from zantrel import measure  # noqa: E402
 from zantrel.measure import MeasureError  # noqa: E402
 
 CELLS = (0, 7, 14)
+CELLS_VARIABLE = "TRIM_COSIM_CELLS"
 UNARY = 15
 BINARY = 4
 DRIVERS = 20
@@ -64,6 +66,21 @@ SPARE_PATH = ARRAY + ".xspare.{device}"
 # Schedule
 # ------------------------------------------------------------------------------
 
+def searched_cells(text):
+    """Cells to search, from the value of TRIM_COSIM_CELLS."""
+    if text is None or not text.strip():
+        return CELLS
+    if text.strip() == "all":
+        return tuple(range(UNARY))
+    try:
+        cells = sorted({int(word) for word in text.replace(",", " ").split()})
+    except ValueError:
+        raise MeasureError(f"{CELLS_VARIABLE}={text!r} is neither 'all' nor a list of cells")
+    if not cells or cells[0] < 0 or cells[-1] >= UNARY:
+        raise MeasureError(f"{CELLS_VARIABLE}={text!r} names a cell outside 0 to {UNARY - 1}")
+    return tuple(cells)
+
+
 def phase_cycles(vvp):
     """Phase lengths that the compiled sequencer was built with."""
     text = Path(vvp).read_text(errors="replace") if Path(vvp).is_file() else None
@@ -84,7 +101,7 @@ def search_cycles(cycles):
     return cycles["PARK_CYCLES"] + TRIM_BITS * decision
 
 
-def schedule(cycles):
+def schedule(cycles, cells=CELLS):
     """Rising edges at which each search starts and ends, and the read instants.
 
     Bench inputs change at falling edges. Between searches rst_n is pulsed low,
@@ -94,7 +111,7 @@ def schedule(cycles):
     length = search_cycles(cycles)
     searches = []
     start = 2
-    for cell in CELLS:
+    for cell in cells:
         end = start + length
         searches.append({
             "cell": cell,
@@ -124,7 +141,7 @@ def stimulus(searches):
     high, low = "{dvdd}", "0"
     reset = [(0, low), (FIRST_RISE + PERIOD / 2, high)]
     start = [(0, low)]
-    select = {bit: [(0, high if (CELLS[0] >> bit) & 1 else low)] for bit in range(4)}
+    select = {bit: [(0, high if (searches[0]["cell"] >> bit) & 1 else low)] for bit in range(4)}
     for index, search in enumerate(searches):
         start += [(search["start"] - PERIOD / 2, high), (search["start"] + PERIOD * 1.5, low)]
         if index + 1 < len(searches):
@@ -140,10 +157,10 @@ def stimulus(searches):
     return lines
 
 
-def current_devices():
+def current_devices(cells=CELLS):
     """Channel currents to keep: name in the record, device path."""
     devices = []
-    for cell in CELLS:
+    for cell in cells:
         for device in ("xcas", "xcal", "xswp", "xswn"):
             devices.append((f"{device[1:]}_u{cell}", UNARY_PATH.format(cell=cell, device=device)))
     for index in range(BINARY):
@@ -154,14 +171,14 @@ def current_devices():
     return devices
 
 
-def columns():
+def columns(cells=CELLS):
     """Record columns: name, ngspice vector."""
     names = [("cmp_clk", "v(cmp_clk)"), ("cmp_q", "v(cmp_q)"), ("vdda", "v(vdda)"),
              ("sense_a", "v(xanalog.sense_a)"), ("sense_b", "v(xanalog.sense_b)"),
              ("pre_p", "v(xanalog.pre_p)"), ("pre_n", "v(xanalog.pre_n)")]
-    names += [(f"park{cell}", f"v(park{cell})") for cell in CELLS]
-    names += [(f"trim{5 * cell + bit}", f"v(trim{5 * cell + bit})") for cell in CELLS for bit in range(TRIM_BITS)]
-    names += [(name, f"@n.{path}.nsg13_lv_nmos[ids]") for name, path in current_devices()]
+    names += [(f"park{cell}", f"v(park{cell})") for cell in cells]
+    names += [(f"trim{5 * cell + bit}", f"v(trim{5 * cell + bit})") for cell in cells for bit in range(TRIM_BITS)]
+    names += [(name, f"@n.{path}.nsg13_lv_nmos[ids]") for name, path in current_devices(cells)]
     return names
 
 
@@ -175,7 +192,8 @@ def deck(header, netlist, core, stdcells, cosim, searches, stop):
                        *[f"park{k}" for k in range(DRIVERS - 1)], "spare_cal half pre_en az cmp_clk",
                        *[f"trim{i}" for i in range(UNARY * TRIM_BITS)], *trim_pins, "dvdd_supply 0"]
 
-    lines = ["trim_cosim  On-chip trim search of unary cells 0, 7 and 14",
+    cells = [search["cell"] for search in searches]
+    lines = [f"trim_cosim  On-chip trim search of unary cells {', '.join(map(str, cells))}",
              f".include {header}", f".include {netlist}", f".include {core}", f".include {stdcells}",
              f".include {cosim}", ".option method=gear", ""]
 
@@ -216,7 +234,7 @@ def deck(header, netlist, core, stdcells, cosim, searches, stop):
     lines += ["* Core and pads", "xanalog " + " ".join(analog_ports) + " zantrel_analog",
               "cpadp    outp  0  0.5p", "cpadn    outn  0  0.5p", ""]
 
-    vectors = [vector for _, vector in columns()]
+    vectors = [vector for _, vector in columns(cells)]
     lines += [".save " + " ".join(vectors), "", ".control",
               f"tran 100p {stop * 1e9:.3f}n 0 1n",
               "wrdata trim_cosim.dat " + " ".join(vectors),
@@ -351,7 +369,8 @@ def az_residual(inputs, outputs):
 
 
 def figures(record, searches, dvdd):
-    missing = [name for name, _ in columns() if name not in record]
+    cells = [search["cell"] for search in searches]
+    missing = [name for name, _ in columns(cells) if name not in record]
     if missing or "time" not in record:
         raise MeasureError(f"record lacks {', '.join(missing) or 'time'}")
     results = [search_figures(record, search, dvdd) for search in searches]
@@ -361,6 +380,7 @@ def figures(record, searches, dvdd):
         values[f"cell{result['cell']}_code"] = result["code"]
         values[f"cell{result['cell']}_residue_lsb"] = result["residue_lsb"]
         values[f"cell{result['cell']}_residue_data_lsb"] = result["residue_data_lsb"]
+        values[f"cell{result['cell']}_matches_tester"] = tester_agreement([result])[0]
     values.update({
         "settle_drift_lsb": measure.worst([result["drift_lsb"] for result in results]),
         "decisions_against_sign": sum(result["against_sign"] for result in results),
@@ -401,7 +421,8 @@ def main():
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     vvp = ROOT / "build/gen/sequencer.vvp"
-    searches, stop = schedule(phase_cycles(vvp))
+    cells = searched_cells(os.environ.get(CELLS_VARIABLE))
+    searches, stop = schedule(phase_cycles(vvp), cells)
 
     # d_cosim takes the compiled module from the run folder
     cosim = folder / "sequencer_cosim.sp"
@@ -412,7 +433,7 @@ def main():
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "circuit/zantrel_analog.sp",
                 stdcells, cosim, searches, stop)
     cpu = simulate(folder, text)
-    record = measure.read_columns(folder / "trim_cosim.dat", [name for name, _ in columns()])
+    record = measure.read_columns(folder / "trim_cosim.dat", [name for name, _ in columns(cells)])
     values, results = figures(record, searches, dvdd)
     values["cpu_s"] = cpu
 

@@ -195,3 +195,20 @@ def test_phase_cycles(tmp_path):
         trim_cosim.phase_cycles(path)
     with pytest.raises(MeasureError, match="missing"):
         trim_cosim.phase_cycles(tmp_path / "absent.vvp")
+
+
+def test_searched_cells():
+    assert trim_cosim.searched_cells(None) == (0, 7, 14)
+    assert trim_cosim.searched_cells("all") == tuple(range(15))
+    assert trim_cosim.searched_cells("9, 3") == (3, 9)
+    for text in ("15", "-1", "seven"):
+        with pytest.raises(MeasureError, match="TRIM_COSIM_CELLS"):
+            trim_cosim.searched_cells(text)
+
+
+def test_schedule_of_every_cell():
+    searches, stop = trim_cosim.schedule(CYCLES, tuple(range(15)))
+    assert [search["cell"] for search in searches] == list(range(15))
+    assert all(later["start"] > earlier["reset"] for earlier, later in zip(searches, searches[1:]))
+    assert stop > searches[-1]["read"]
+    assert len(trim_cosim.columns(tuple(range(15)))) == 7 + 15 * 10 + 4 * 4 + 2
