@@ -24,7 +24,7 @@ tables:
 # Tests and the main run
 # ------------------------------------------------------------------------------
 
-test: all sequencer-tb
+test: all logic-check
 	$(PYTHON) -m pytest -q tests
 
 demo: all

@@ -119,10 +119,11 @@ is not built yet the row says so, and the item is in ``signoff/pending``.
      - The sequencer shifts exactly 75 bits, trim bit 0 first, one bit per
        cal_clk rising edge while cal_busy stays high, and ignores cal_start
        until the scan ends.
-     - ``tb/sequencer_tb.sv`` (run by ``make test``) loads the captured
-       stream into the trim pins and compares each cell's code, counts
-       exactly 75 bits and checks that a start during the scan is ignored.
-       The ``logic_bench`` row itself comes with the logic flow.
+     - ``tb/logic_bench.sv`` (the ``logic_bench`` row, also run by
+       ``make test``) loads the captured stream into the trim pins and
+       compares each cell's code, counts exactly 75 bits, checks that
+       cal_busy falls at the 75th and that a start during the scan is
+       ignored.
 
 2 Findings on the first whole circuit
 -------------------------------------
