@@ -22,11 +22,12 @@ build/gen/logic_reset.vvp: $(LOGIC_RTL) tb/logic_reset.sv
 # Sign-off command benches
 # ------------------------------------------------------------------------------
 
+# Each prints its CPU time as cpu_s for the run-time table.
 logic-bench: build/gen/logic_bench.vvp
-	$(VVP) -n $<
+	bash -c 'TIMEFORMAT="cpu_s = %3U"; time $(VVP) -n $<' 2>&1
 
 logic-reset: build/gen/logic_reset.vvp
-	$(VVP) -n $<
+	bash -c 'TIMEFORMAT="cpu_s = %3U"; time $(VVP) -n $<' 2>&1
 
 # ------------------------------------------------------------------------------
 # Both benches for make test, which fails on any nonzero figure

@@ -6,8 +6,10 @@
 CPU time of each bench run against its budget.
 
 Deck benches print analysis_s (ngspice's own analysis time) from their post
-script, and command benches print cpu_s. A run whose log holds neither is
-listed as not measured, never as zero.
+script, and command benches print cpu_s. model_check prints the cpu_s of
+the tester procedure it runs first and then check_cpu_s, its whole time,
+and the last of them is taken. A run whose log holds none is listed as not
+measured, never as zero.
 """
 
 import argparse
@@ -18,9 +20,10 @@ from pathlib import Path
 # CPU minutes for one run, from the plan's run-time budget
 BUDGET_MINUTES = {
     "dac_function": 5, "ripple_digital": 12, "ripple_analog": 12, "static_linearity": 3,
-    "step_response": 2, "trim_cosim": 6,
+    "step_response": 2, "trim_cosim": 6, "model": 4, "model_check": 4, "logic_bench": 5, "logic_reset": 5,
+    "logic_flow": 5,
 }
-FIGURE = re.compile(r"^(analysis_s|cpu_s) = ([0-9.eE+-]+)\s*$", re.M)
+FIGURE = re.compile(r"^(analysis_s|cpu_s|check_cpu_s) = ([0-9.eE+-]+)\s*$", re.M)
 
 
 def runs(spec):
