@@ -1,12 +1,12 @@
 # ==============================================================================
-# decoder.mk  Transistor netlist of the synthesised decoder
+# decoder.mk  Netlists of the synthesised decoder
 # ==============================================================================
 
 .PHONY: decoder
 
 decoder: build/gen/decoder.sp
 
-build/gen/decoder.json: rtl/decoder.sv synth/decoder.tcl
+build/gen/decoder.json build/gen/decoder.v &: rtl/decoder.sv synth/decoder.tcl synth/decoder_flops.v
 	mkdir -p build/gen
 	yosys -q -l build/gen/decoder_yosys.log -c synth/decoder.tcl
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# decoder_netlist.py  Yosys JSON to the SPICE subcircuit decoder
+# decoder_netlist.py  Yosys JSON to SPICE subcircuits of the logic
 # ==============================================================================
-"""Writes the synthesised decoder as a SPICE subcircuit for ngspice.
+"""Writes the synthesised decoder or sequencer as a SPICE subcircuit for ngspice.
 
 Every instance takes its pin order from the kit's SPICE library, and the
 cells' VDD and VSS pins are tied to dvdd and dvss.
@@ -19,7 +19,17 @@ PORTS = (["clk", "rst_n"] + [f"d{i}" for i in range(8)]
          + [f"u{i}" for i in range(15)] + [f"ub{i}" for i in range(15)]
          + [f"b{i}" for i in range(4)] + [f"bb{i}" for i in range(4)]
          + ["dvdd", "dvss"])
+SEQUENCER_PORTS = (["cal_clk", "rst_n", "cal_start", "cal_one"] + [f"cal_cell{i}" for i in range(4)]
+                   + [f"trim_pins{i}" for i in range(75)] + ["cmp", "cal_busy", "scan_out"]
+                   + [f"park{i}" for i in range(19)] + ["spare_cal", "half", "pre_en", "az", "cmp_clk"]
+                   + [f"trim{i}" for i in range(75)] + ["dvdd", "dvss"])
+CONTRACTS = {"decoder": PORTS, "sequencer": SEQUENCER_PORTS}
 SUPPLIES = {"VDD": "dvdd", "VSS": "dvss"}
+
+# Output pin names of sg13g2_stdcell. An output that Yosys leaves open gets a
+# net of its own, and any other open pin is an error.
+OUTPUT_PINS = {"Q", "Q_N", "X", "Y", "Z", "L_HI", "L_LO", "GCLK"}
+
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -67,17 +77,21 @@ def convert(design, cells, top="decoder"):
     if module is None:
         raise NetlistError(f"module {top} is not in the Yosys output")
 
+    ports = CONTRACTS[top]
     nets = port_nets(module)
-    missing = [port for port in PORTS if port not in nets.values() and port not in SUPPLIES.values()]
+    missing = [port for port in ports if port not in nets.values() and port not in SUPPLIES.values()]
     if missing:
         raise NetlistError(f"ports missing from the design: {' '.join(missing)}")
+    unlisted = sorted(set(nets.values()) - set(ports))
+    if unlisted:
+        raise NetlistError(f"ports not in the subcircuit: {' '.join(unlisted)}")
 
     def node(bit):
         if isinstance(bit, str):
             raise NetlistError(f"constant {bit} reaches a cell pin; map it to a tie cell")
         return nets.get(bit, f"n{bit}")
 
-    lines = [f".subckt {top} " + " ".join(PORTS)]
+    lines = [f".subckt {top} " + " ".join(ports)]
     devices = 0
     for index, (_, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
@@ -93,6 +107,8 @@ def convert(design, cells, top="decoder"):
                 if len(bits) != 1:
                     raise NetlistError(f"pin {pin} of {kind} is {len(bits)} bits wide")
                 pins.append(node(bits[0]))
+            elif pin in OUTPUT_PINS:
+                pins.append(f"open{index}_{pin.lower()}")
             else:
                 raise NetlistError(f"pin {pin} of {kind} is not connected")
         extra = set(connections) - set(cells[kind]["pins"])
@@ -108,6 +124,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("json", type=Path)
     parser.add_argument("output", type=Path)
+    parser.add_argument("--top", choices=sorted(CONTRACTS), default="decoder")
     parser.add_argument("--kit-spice", type=Path,
                         default=Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_SPICE)
     args = parser.parse_args(argv)
@@ -115,12 +132,12 @@ def main(argv=None):
     try:
         design = json.loads(args.json.read_text())
         cells = kit_cells(args.kit_spice.read_text())
-        body, devices = convert(design, cells)
+        body, devices = convert(design, cells, args.top)
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"decoder_netlist: {error}", file=sys.stderr)
         return 1
 
-    header = (f"* decoder, synthesised from rtl/decoder.sv to sg13g2_stdcell, {devices} transistors\n"
+    header = (f"* {args.top}, synthesised from rtl/{args.top}.sv to sg13g2_stdcell, {devices} transistors\n"
               f".include {args.kit_spice.resolve()}\n")
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(header + body)

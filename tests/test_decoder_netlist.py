@@ -67,10 +67,16 @@ def test_shared_port_net_fails():
         decoder_netlist.convert(design(alias=True), decoder_netlist.kit_cells(KIT))
 
 
-def test_open_pin_fails():
-    bad = {"open": {"type": "sg13g2_inv_1", "connections": {"A": [10]}}}
-    with pytest.raises(decoder_netlist.NetlistError, match="not connected"):
+def test_open_input_fails():
+    bad = {"open": {"type": "sg13g2_inv_1", "connections": {"Y": [21]}}}
+    with pytest.raises(decoder_netlist.NetlistError, match="pin A of sg13g2_inv_1 is not connected"):
         decoder_netlist.convert(design(bad), decoder_netlist.kit_cells(KIT))
+
+
+def test_open_output_gets_own_net():
+    spare = {"spare": {"type": "sg13g2_inv_1", "connections": {"A": [10]}}}
+    body, _ = decoder_netlist.convert(design(spare), decoder_netlist.kit_cells(KIT))
+    assert "x2 open2_y d0 dvdd dvss sg13g2_inv_1" in body.splitlines()
 
 
 def test_garbled_input_fails(tmp_path):
@@ -88,3 +94,41 @@ def test_missing_module_fails(tmp_path):
     kit = tmp_path / "kit.spice"
     kit.write_text(KIT)
     assert decoder_netlist.main([str(source), str(tmp_path / "out.sp"), "--kit-spice", str(kit)]) == 1
+
+
+def sequencer_design():
+    """A sequencer whose ports carry their own nets and whose scan_out is cmp inverted."""
+    widths = {"cal_clk": 1, "rst_n": 1, "cal_start": 1, "cal_one": 1, "cal_cell": 4, "trim_pins": 75,
+              "cmp": 1, "cal_busy": 1, "scan_out": 1, "park": 19, "spare_cal": 1, "half": 1,
+              "pre_en": 1, "az": 1, "cmp_clk": 1, "trim": 75}
+    ports, net = {}, 2
+    for name, width in widths.items():
+        ports[name] = {"direction": "inout", "bits": list(range(net, net + width))}
+        net += width
+    cells = {"inverter": {"type": "sg13g2_inv_1",
+                          "connections": {"A": ports["cmp"]["bits"], "Y": ports["scan_out"]["bits"]}}}
+    return {"modules": {"sequencer": {"ports": ports, "cells": cells}}}
+
+
+def test_sequencer_port_order():
+    ports = decoder_netlist.SEQUENCER_PORTS
+    assert ports[:9] == ["cal_clk", "rst_n", "cal_start", "cal_one", "cal_cell0", "cal_cell1",
+                         "cal_cell2", "cal_cell3", "trim_pins0"]
+    assert ports.index("cmp") == 83 and ports.index("park0") == 86
+    assert ports.index("trim0") == 110 and ports[-3:] == ["trim74", "dvdd", "dvss"]
+    assert len(ports) == 187
+
+
+def test_sequencer_converts():
+    body, devices = decoder_netlist.convert(sequencer_design(), decoder_netlist.kit_cells(KIT), "sequencer")
+    lines = body.splitlines()
+    assert lines[0].split()[1:] == ["sequencer"] + decoder_netlist.SEQUENCER_PORTS
+    assert "x0 scan_out cmp dvdd dvss sg13g2_inv_1" in lines
+    assert devices == 2
+
+
+def test_extra_port_fails():
+    design = sequencer_design()
+    design["modules"]["sequencer"]["ports"]["spare"] = {"direction": "output", "bits": [900]}
+    with pytest.raises(decoder_netlist.NetlistError, match="not in the subcircuit"):
+        decoder_netlist.convert(design, decoder_netlist.kit_cells(KIT), "sequencer")
