@@ -355,3 +355,97 @@ output buffers; the two switch gates of a cell cross at 0.94 to 1.10 V; an off
 switch stays off at ff and 105 C; park reaches vl and the cal gate VDDA at ss
 with DVDD 1.08 V; the clamps open 10 to 110 ps after az falls, before azb and
 azv move the input switches.
+
+4 Review of the reworked decoder
+--------------------------------
+
+The decoder changed topology so that the logic closes at 1 GHz at the slow
+Liberty corner with a 5% derate: the thermometer decoding moved ahead of the
+input register, and each complement output leaves the Q_N of its true bit's
+flop instead of an inverter after the flop. A reader who had only the
+specification and the new design worked failing cases through it, with
+Icarus at RTL and gate level, OpenSTA on the routed block and small decks of
+the master's setup and hold. The reader worked on the first form of the
+change, with the whole four-to-fifteen decoding ahead of the input register.
+The design was then changed to decode each pair of MSBs one gate deep ahead of
+the register and to finish the thermometer with one AND-OR gate between the
+registers, which shortens the logic ahead of the d pins (L1). The table gives
+the findings and what became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the whole decoding ahead of the input register, d[7] had to
+       arrive within 0.48 ns of the clk pin edge, and a link flop with one
+       mux after it arrived 0.06 ns late. README section 3 gave no window
+       at the d pins.
+     - major
+     - Only one gate of predecoding now lies ahead of the register, the
+       flow times d against 0.50 ns of input delay, and README section 3
+       states the window (d within 0.50 ns after the edge, held 0.10 ns).
+     - ``logic_flow`` (``setup_slack_ns`` at slow and fast).
+   * - L2
+     - ``make test`` failed: the netlist writer gave every open output pin
+       a net of its own, so ``test_open_pin_fails`` no longer raised.
+     - major
+     - The writer gives an open output pin a net of its own and still fails
+       on an open input pin, and the tests cover both.
+     - ``tests/test_decoder_netlist.py`` in ``make test``.
+   * - L3
+     - The output delays of the SDC (0.25 ns setup, 0.10 ns hold) come from
+       master timing measured at four supply pairings without both supplies
+       at 1.08 V. There, with the flop and inverter drive of the bench, the
+       master needs 274 to 286 ps of setup, and with the new Q and Q_N drive
+       220 to 224 ps of setup and 111 ps of hold on Q.
+     - minor
+     - Not changed. The flow's hold slack on the outputs at fast is 0.13
+       to 0.15 ns, which covers the 11 ps. The master setup bench still
+       drives d and db from a flop and an inverter.
+     - Open: ``switching_setup`` with the Q and Q_N drive and the both-low
+       and both-high pairings has not been run.
+   * - L4
+     - The minimum input delay of 0.10 ns is above the 0.092 ns that
+       sg13g2_dfrbpq_1 gives at fast with no load and the early derate.
+     - minor
+     - Not changed. Hold at d[3] at fast drops from 0.080 to 0.072 ns with
+       the smaller figure and is still met.
+     - Worked by the reader with OpenSTA on the routed block.
+   * - L5
+     - A comment of the decoder's hold repair claimed 0.4 ns of setup slack
+       on the d paths, which it did not have (0.076 to 0.139 ns in the first
+       form).
+     - minor
+     - The comment says only that the d paths are not the block's worst.
+     - ``flow/decoder/post_cts.tcl``.
+   * - L6
+     - The block diagram showed the input register ahead of the decoding.
+     - minor
+     - README and datasheet diagrams redrawn.
+     - None needed.
+   * - L7
+     - The transistor benches simulate the synthesised decoder before its
+       clock tree, with clk wired to every flop, while the routed block has
+       0.26 to 0.31 ns of clock insertion at slow. They see the retiming to
+       latch driver path about 0.3 ns early, and only the flow's timing
+       covers it (0.024 ns of setup slack at slow).
+     - minor
+     - Not changed.
+     - Open: no transistor bench of the routed decoder.
+
+The reader found the following sound: the latency is still two clk cycles
+(2,000 random codes at RTL and gate level, no mismatch, ub always the
+complement of u); every u and ub pair leaves the Q and Q_N of one flop with
+no gate after it, so nothing can glitch at the driver inputs, and the two
+overlap high for about 28 ps at ss, far from the master's edges; during reset
+u is 0, ub all ones, b 0 and bb all ones, a clean code 0 at every driver;
+recovery (0.138 ns) and removal (0.335 ns) of rst_n and every other check of
+the routed block have positive slack at both corners with the derate; the
+flop is 3.5% slower at -40 C than at 125 C at ss and 1.08 V, within the
+derate.

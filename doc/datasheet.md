@@ -14,7 +14,7 @@ The block diagram is shown below.
 
 ```
             DVDD                                   VDDA
-  d[7:0] --> input register --> 4-to-15 thermometer --> retiming --+--> 20 latch drivers --> cell_array --> outp, outn
+  d[7:0] --> predecode --> register --> thermometer --> retiming --+--> 20 latch drivers --> cell_array --> outp, outn
   clk ----+-----------------------------------------------------  |     (master-slave,       15 unary (14 LSB    50 ohm rppd
           |                                                       |      park, vl..VDDA)      + 5-bit trim)      to VDDA
           +--> clock_buffer (VDDA) -------------------------------+                           4 binary, spare
