@@ -250,3 +250,8 @@ model_check first ran the array deck for the output admittance in a second ngspi
 
 ### 6.3 A cell switching outside its own period stopped the model bench
 With the planted fault of the crossed clock phases, latch driver 7 switches half a period early, and the bench stopped because that cell's current never crossed half in its turn-on period, so the run gave no SFDR at all. Such a cell is now counted (`cells_switching_elsewhere`) and the model takes its waveforms as they are. The model also takes the period before a switch, whose masters already hold the next code, as an event of its own (held on or off with the next code), so the master feedthrough and an early switch both reach the spectrum. With the fault the model gives 35.5 dBc at typical (`signoff sim signoff/zantrel.toml model --corner typical --samples 0` on a patched copy of commit 8f2f7ed).
+
+## 7 Logic
+
+### 7.1 The decoder did not close at 1 GHz at the slow Liberty corner
+Routed by the OpenROAD flow, the decoder's retiming outputs missed setup by 0.16 ns at slow with the 5% derate: clock tree 0.36 ns, flop 0.33 ns, the complement's inverter 0.06 ns and the flow's output buffer 0.14 ns, against 0.73 ns. Without the output buffer and with buf_8 in the clock tree the outputs met, but the thermometer between the registers then missed by 0.018 ns. Moving the whole thermometer ahead of the input register closed that path, but left d only 0.4 ns after the clk edge and made step_response at slow settle in 1.68 ns, because some unary bits reached the input register a cycle late in the transistor bench. The decoder now predecodes each pair of MSBs one gate deep ahead of the input register, finishes the thermometer with one AND-OR gate between the registers, and takes each complement from the Q_N of its true bit's flop (doc/logic.md section 4). logic_flow then gives 0.024 ns of setup slack and 0.053 ns of hold slack as the worst of both blocks and both corners, and step_response at slow settles in 0.745 ns.
