@@ -49,14 +49,16 @@ is not built yet the row says so, and the item is in ``signoff/pending``.
      - The latch driver is master-slave on VDDA and captures on the next
        rising edge, a full period after launch.
      - ``dac_function`` at every corner with DVDD at 1.08 V and 1.32 V.
-       The flow's setup and hold rows come with the logic flow.
+       ``logic_flow`` times the routed decoder at the slow and fast
+       Liberty corners with a 5% derate (section 4).
    * - R4
      - Separate block decks give each cell another mismatch draw, so the
        model and the transistors would be compared on different samples.
      - major
      - The model's cell currents and codes are printed by the same ngspice
        session as the transistor INL.
-     - Not built yet: ``model_check`` comes with the model.
+     - ``model_check`` (model_agreement), 0.013 and 0.017 LSB at typical
+       in the sign-off of commit dbf3e63.
    * - R5
      - An ideal comparator in the tester accepts other codes than the
        product's preamp and comparator would.

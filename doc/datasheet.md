@@ -45,7 +45,7 @@ The pins of the macro are listed in the following table. Every input of the DVDD
 | cal_busy | output | DVDD | high while a search or its scan is under way |
 | scan_out | output | DVDD | serial trim codes after a search |
 
-The transistor-level netlist zantrel_core ends at the sequencer. Its ports include the sequencer's outputs (park, spare_cal, half, pre_en, az, cmp_clk and the trim bus to the cells) and the comparator output cmp_q, because the sequencer is simulated as RTL through d_cosim.
+The netlist circuit/zantrel.sp has exactly these ports. It joins zantrel_core with the sequencer's standard-cell netlist from the same synthesis as the OpenROAD flow. The sign-off benches simulate zantrel_core, whose ports also carry the sequencer's outputs and the comparator's output, because there the sequencer runs as RTL through d_cosim.
 
 ## 3 Absolute maximum ratings and recommended operating conditions
 
@@ -106,8 +106,7 @@ Every figure in this datasheet names the run that made it, listed in the followi
 
 | Run | What was run | Array |
 |---|---|---|
-| sign-off of commit 710f64a | `signoff run signoff/zantrel.toml` in `.ci/run` on a clean clone of commit 710f64a, 8 cores, with the locked limits | merged extraction of the drawn cell_array, rest on schematic |
-| model bench, typical, 2 samples, commit e1dd5b6, outside CI | the model bench at the typical corner, mismatch samples 1 and 2, on commit e1dd5b6, outside CI | the same merged extraction in the block runs |
+| sign-off of commit dbf3e63 | `signoff run` on both configurations in `.ci/run` on a clean clone of commit dbf3e63, 8 cores, with the locked limits, including the model, model_check and logic benches | merged extraction of the drawn cell_array, rest on schematic |
 | switching_setup, commits c8dc4da and f424af7 | `make switching-setup` (doc/switching.md section 3) | schematic |
 
 The sign-off prints every row as "on the schematic" because zantrel.toml is a configuration of kind models. Its benches simulate the cell array from the merged extraction that the configuration names as the array's extracted netlist, and that is what "extracted" means in the tables below.
@@ -118,22 +117,22 @@ The figures at each corner are listed in the following table. A range covers the
 
 | Row | Limit | Typical | Slow | Fast | Margin | From | Run |
 |---|---|---|---|---|---|---|---|
-| INL after trim, endpoint fit, 4 samples a corner | at most 0.6 LSB | 0.15 to 0.21 LSB | 0.13 to 0.23 LSB | 0.16 to 0.20 LSB | 0.37 LSB | extracted | sign-off of commit 710f64a |
-| DNL after trim, 4 samples a corner | at most 0.5 LSB | 0.09 to 0.15 LSB | 0.10 to 0.15 LSB | 0.11 to 0.13 LSB | 0.35 LSB | extracted | sign-off of commit 710f64a |
-| INL before trim, every cell at code 16 | reported | 0.05 to 0.12 LSB | 0.06 to 0.13 LSB | 0.04 to 0.10 LSB | | extracted | sign-off of commit 710f64a |
-| Full-scale step to within 0.5 LSB, from the switching clk edge | at most 0.8 ns | 0.54 ns | 0.74 ns | 0.42 ns | 0.06 ns | extracted | sign-off of commit 710f64a |
-| Worst settled code error at 1 GS/s, DVDD 1.08 V and 1.32 V (typical also 1.20 V) | at most 0.5 LSB | 0.035 to 0.047 LSB | 0.038 to 0.068 LSB | 0.038 to 0.049 LSB | 0.43 LSB | extracted | sign-off of commit 710f64a |
-| On-chip search through the sequencer in d_cosim, first, middle and last unary cell against the reference, 2 samples a corner | at most 0.25 LSB | 0.020 and 0.046 LSB | 0.026 and 0.048 LSB | 0.027 and 0.024 LSB | 0.20 LSB | extracted | sign-off of commit 710f64a |
-| 50 mVpp at 10 MHz on DVDD, clock running, codes 127 and 128 alternating, cycle-averaged output | at most 0.5 LSB | 0.0029 LSB | 0.0053 LSB | 0.0001 LSB | 0.49 LSB | extracted | sign-off of commit 710f64a |
-| 50 mVpp at 10 MHz on VDDA, clock running, code 128 held | at most 0.5 LSB | 0.0008 LSB | 0.0010 LSB | 0.0007 LSB | 0.50 LSB | extracted | sign-off of commit 710f64a |
-| Power, VDDA and DVDD, 1 GS/s, pseudo-random codes | at most 12 mW at typical | 10.03 mW | 8.25 mW, not bound | 12.16 mW, not bound | 1.97 mW | extracted | sign-off of commit 710f64a |
-| Differential output per LSB, full-scale swing divided by 255 | reported | 1.003 mV | 1.087 mV | 0.905 mV | | extracted | sign-off of commit 710f64a |
-| SFDR after trim, 100.6 MHz full-scale sine at 1 GS/s, 2 samples | at least 52 dBc at the worst corner | 65.6 and 65.4 dBc | not run | not run | 13.4 dB at typical, open | model | model bench, typical, 2 samples, commit e1dd5b6, outside CI |
-| SFDR, stretch goal | at least 58 dBc | 65.6 and 65.4 dBc | not run | not run | 7.4 dB at typical, open | model | model bench, typical, 2 samples, commit e1dd5b6, outside CI |
-| Model INL against transistor INL, same sample and trim codes | at most 0.15 LSB at typical | not measured | | | open | model and extracted | none yet |
-| INL after trim, 2 samples | reported | 0.17 and 0.15 LSB | not run | not run | | model | model bench, typical, 2 samples, commit e1dd5b6, outside CI |
-| DNL after trim, 2 samples | reported | 0.13 and 0.10 LSB | not run | not run | | model | model bench, typical, 2 samples, commit e1dd5b6, outside CI |
-| Differential output noise at code 128, 1 MHz to 500 MHz, estimate from .noise | reported | 38.1 uV rms | not run | not run | | model bench .noise, extracted array | model bench, typical, 2 samples, commit e1dd5b6, outside CI |
+| INL after trim, endpoint fit, 4 samples a corner | at most 0.6 LSB | 0.15 to 0.21 LSB | 0.13 to 0.23 LSB | 0.16 to 0.20 LSB | 0.37 LSB | extracted | sign-off of commit dbf3e63 |
+| DNL after trim, 4 samples a corner | at most 0.5 LSB | 0.09 to 0.15 LSB | 0.10 to 0.15 LSB | 0.11 to 0.13 LSB | 0.35 LSB | extracted | sign-off of commit dbf3e63 |
+| INL before trim, every cell at code 16 | reported | 0.05 to 0.12 LSB | 0.06 to 0.13 LSB | 0.04 to 0.10 LSB | | extracted | sign-off of commit dbf3e63 |
+| Full-scale step to within 0.5 LSB, from the switching clk edge | at most 0.8 ns | 0.54 ns | 0.75 ns | 0.42 ns | 0.05 ns | extracted | sign-off of commit dbf3e63 |
+| Worst settled code error at 1 GS/s, DVDD 1.08 V and 1.32 V (typical also 1.20 V) | at most 0.5 LSB | 0.035 to 0.049 LSB | 0.045 to 0.070 LSB | 0.039 to 0.049 LSB | 0.43 LSB | extracted | sign-off of commit dbf3e63 |
+| On-chip search through the sequencer in d_cosim, first, middle and last unary cell against the reference, 2 samples a corner | at most 0.25 LSB | 0.020 and 0.046 LSB | 0.026 and 0.048 LSB | 0.027 and 0.024 LSB | 0.20 LSB | extracted | sign-off of commit dbf3e63 |
+| 50 mVpp at 10 MHz on DVDD, clock running, codes 127 and 128 alternating, cycle-averaged output | at most 0.5 LSB | 0.0056 LSB | 0.0011 LSB | 0.0010 LSB | 0.49 LSB | extracted | sign-off of commit dbf3e63 |
+| 50 mVpp at 10 MHz on VDDA, clock running, code 128 held | at most 0.5 LSB | 0.0008 LSB | 0.0010 LSB | 0.0007 LSB | 0.50 LSB | extracted | sign-off of commit dbf3e63 |
+| Power, VDDA and DVDD, 1 GS/s, pseudo-random codes | at most 12 mW at typical | 10.09 mW | 8.30 mW, not bound | 12.27 mW, not bound | 1.91 mW | extracted | sign-off of commit dbf3e63 |
+| Differential output per LSB, full-scale swing divided by 255 | reported | 1.003 mV | 1.087 mV | 0.905 mV | | extracted | sign-off of commit dbf3e63 |
+| SFDR after trim, 100.6 MHz full-scale sine at 1 GS/s, 2 samples | at least 52 dBc at the worst corner | 65.6 and 65.4 dBc | 64.5 and 65.4 dBc | 65.6 and 65.5 dBc | 12.5 dB | model | sign-off of commit dbf3e63 |
+| SFDR, stretch goal | at least 58 dBc | 65.6 and 65.4 dBc | 64.5 and 65.4 dBc | 65.6 and 65.5 dBc | 6.5 dB | model | sign-off of commit dbf3e63 |
+| Model INL against transistor INL, same sample and trim codes, code by code | at most 0.15 LSB at typical | 0.013 and 0.017 LSB | | | 0.13 LSB | model and extracted | sign-off of commit dbf3e63 |
+| INL after trim, 2 samples | reported | 0.17 and 0.15 LSB | 0.17 and 0.12 LSB | 0.16 and 0.10 LSB | | model | sign-off of commit dbf3e63 |
+| DNL after trim, 2 samples | reported | 0.13 and 0.10 LSB | 0.13 and 0.10 LSB | 0.12 and 0.11 LSB | | model | sign-off of commit dbf3e63 |
+| Differential output noise at code 128, 1 MHz to 500 MHz, estimate from .noise | reported | 38.1 uV rms | 36.2 uV rms | 39.0 uV rms | | model bench .noise, extracted array | sign-off of commit dbf3e63 |
 
 The LSB of the output is 8.7% above 1 mV at slow and 9.5% below at fast, where the rppd loads are at their wcs and bcs corners. Every row in LSB is read in the LSB of its own run. The INL and DNL rows include the codes that the comparator's three-sigma offset of either sign would give, and add the superposition error of the sweep, at most 0.004 LSB. The two samples of the model rows are given in sample order.
 
@@ -147,7 +146,7 @@ The full-scale step at each corner is shown below.
 
 ![Full-scale step](datasheet_step.png)
 
-The model's output spectrum at typical is shown below. The slow and fast corners have not been run.
+The model's output spectrum at each corner is shown below, for the worse sample and comparator offset sign. The spurs near 65 dBc come from rounding the full-scale test tone to 8-bit codes, which alone gives 65.6 dBc with ideal cells.
 
 ![Model output spectrum](datasheet_spectrum.png)
 
@@ -162,9 +161,9 @@ A code on d[7:0] is registered by the decoder's input register on a rising edge 
 | Parameter | Value | From | Run |
 |---|---|---|---|
 | Latency, registering clk edge to switching clk edge | 2 clk cycles | design | |
-| clk pin edge to the slowest falling switch gate within 20 mV of vl | 269 ps (fast, DVDD 1.32 V) to 669 ps (slow, DVDD 1.08 V) | extracted | sign-off of commit 710f64a |
-| Settling of a full-scale step from the switching clk edge | section 4.3 | extracted | sign-off of commit 710f64a |
-| Setup and hold of d[7:0] against clk | not yet timed | | the OpenROAD flow of the logic |
+| clk pin edge to the slowest falling switch gate within 20 mV of vl | 278 ps (fast, DVDD 1.32 V) to 670 ps (slow, DVDD 1.08 V) | extracted | sign-off of commit dbf3e63 |
+| Settling of a full-scale step from the switching clk edge | section 4.3 | extracted | sign-off of commit dbf3e63 |
+| d[7:0] arrival after a rising clk edge at the pin, the flow's input delay | at most 0.50 ns, at least 0.10 ns | routed decoder, slow and fast Liberty, 5% derate | logic_flow in the sign-off of commit dbf3e63 |
 
 ### 5.2 Latch driver master
 
@@ -203,7 +202,7 @@ The trim is run once on the tester at 27 C with VDDA and DVDD at 1.20 V, iref at
 
 From the first search until a reset the cells use the searched codes, whatever the trim pins hold. The codes found at 27 C and 1.20 V are held over the whole supply and temperature range, and every figure after trim in section 4 is read that way.
 
-The search was run on transistors at every corner by trim_cosim, with the sequencer's RTL in d_cosim, the transistor preamp and comparator, and the extracted array. The first, middle and last unary cells end within 0.048 LSB of the reference, and in all six runs the on-chip search reaches the code that the tester procedure takes from the same session's currents in 3 of 3 cells, with an auto-zero residual of 0.15 to 0.28 mV (sign-off of commit 710f64a). The tester procedure of static_linearity computes each decision from the transistor currents, the measured sense resistors and the preamp's residual offset, and repeats it with the comparator's three-sigma offset of 0.77 mV at the sense nodes (doc/budgets.md, schematic) of either sign.
+The search was run on transistors at every corner by trim_cosim, with the sequencer's RTL in d_cosim, the transistor preamp and comparator, and the extracted array. The first, middle and last unary cells end within 0.048 LSB of the reference, and in all six runs the on-chip search reaches the code that the tester procedure takes from the same session's currents in 3 of 3 cells, with an auto-zero residual of 0.15 to 0.28 mV (sign-off of commit dbf3e63). `make search` searched all 15 cells at typical without mismatch: every cell ended at code 16 within 0.0006 LSB of the reference (runs/search/typical.md, outside CI). The tester procedure of static_linearity computes each decision from the transistor currents, the measured sense resistors and the preamp's residual offset, and repeats it with the comparator's three-sigma offset of 0.77 mV at the sense nodes (doc/budgets.md, schematic) of either sign.
 
 ## 7 Power
 
@@ -211,13 +210,13 @@ The power at 1 GS/s with pseudo-random codes is listed in the following table. T
 
 | Corner | DVDD | VDDA power | DVDD power | Total | From | Run |
 |---|---|---|---|---|---|---|
-| typical | 1.20 V | 9.24 mW | 0.79 mW | 10.03 mW | extracted | sign-off of commit 710f64a |
-| typical | 1.08 V | 9.22 mW | 0.63 mW | 9.86 mW | extracted | sign-off of commit 710f64a |
-| typical | 1.32 V | 9.25 mW | 0.97 mW | 10.22 mW | extracted | sign-off of commit 710f64a |
-| slow | 1.08 V | 7.63 mW | 0.62 mW | 8.25 mW | extracted | sign-off of commit 710f64a |
-| slow | 1.32 V | 7.68 mW | 0.93 mW | 8.62 mW | extracted | sign-off of commit 710f64a |
-| fast | 1.08 V | 11.09 mW | 0.68 mW | 11.76 mW | extracted | sign-off of commit 710f64a |
-| fast | 1.32 V | 11.11 mW | 1.05 mW | 12.16 mW | extracted | sign-off of commit 710f64a |
+| typical | 1.20 V | 9.24 mW | 0.85 mW | 10.09 mW | extracted | sign-off of commit dbf3e63 |
+| typical | 1.08 V | 9.22 mW | 0.68 mW | 9.91 mW | extracted | sign-off of commit dbf3e63 |
+| typical | 1.32 V | 9.25 mW | 1.05 mW | 10.30 mW | extracted | sign-off of commit dbf3e63 |
+| slow | 1.08 V | 7.63 mW | 0.67 mW | 8.30 mW | extracted | sign-off of commit dbf3e63 |
+| slow | 1.32 V | 7.68 mW | 1.01 mW | 8.69 mW | extracted | sign-off of commit dbf3e63 |
+| fast | 1.08 V | 11.09 mW | 0.73 mW | 11.82 mW | extracted | sign-off of commit dbf3e63 |
+| fast | 1.32 V | 11.12 mW | 1.15 mW | 12.27 mW | extracted | sign-off of commit dbf3e63 |
 
 Most of the VDDA power is the full-scale current, which flows at every code, and the driver rail of about 2.2 mA. The power during a trim search has not been simulated.
 
@@ -225,11 +224,11 @@ Most of the VDDA power is the full-scale current, which flows at every code, and
 
 The current-cell array (cell_array) is drawn by a gdstk script and measures 387.6 um by 363.8 um. Its unit sources sit in 20 by 18 sites of 13.2 um by 13.44 um with a ring of dummies, the pairs of each cell mirrored through the array centre, and the cascodes, switches and trim logic of each cell stand in slices above the array. The bias, output, sense and switch-gate nets are shielded by vssa tracks. With a gradient of 1% per mm across the array the placement leaves at most 0.0004 LSB of systematic INL (`make layout`).
 
-In the sign-off of commit 710f64a the array passed signoff/cell_array.toml. It has no violation of the kit's KLayout DRC deck, whose antenna and density rules were not run on it. Its 689 devices and 142 ports match the schematic in Netgen, and Magic extracts 20.3 pF of wiring capacitance. On its own extraction the array reaches a DNL of 0.020 to 0.033 LSB (2 samples a corner, trimmed at 27 C and 1.20 V). The whole-circuit benches simulate Magic's extraction with every wire capacitance, with the parallel fingers of each schematic device merged into one instance. The floorplan of the unit sites is shown below.
+In the sign-off of commit dbf3e63 the array passed signoff/cell_array.toml. It has no violation of the kit's KLayout DRC deck, whose antenna and density rules were not run on it. Its 689 devices and 142 ports match the schematic in Netgen, and Magic extracts 20.3 pF of wiring capacitance. On its own extraction the array reaches a DNL of 0.020 to 0.033 LSB (2 samples a corner, trimmed at 27 C and 1.20 V). The whole-circuit benches simulate Magic's extraction with every wire capacitance, with the parallel fingers of each schematic device merged into one instance. The floorplan of the unit sites is shown below.
 
 ![cell_array floorplan](cell_array_floorplan.png)
 
-The following parts are not drawn and are simulated from their schematics: the bias, the driver rail, the clock buffer, the 20 latch drivers, the output loads, the sense pair, the preamp and the comparator. The decoder is a netlist of sg13g2_stdcell cells simulated at transistor level, not placed or routed, and the sequencer exists as RTL only. The macro has no top-level layout, pin placement or power grid yet.
+The following parts are not drawn and are simulated from their schematics: the bias, the driver rail, the clock buffer, the 20 latch drivers, the output loads, the sense pair, the preamp and the comparator. The decoder and the sequencer are synthesised to sg13g2_stdcell and each is placed and routed on its own by the OpenROAD flow (doc/logic.md), but neither is part of a macro layout. The transistor benches simulate the decoder's synthesised netlist without its clock tree. The macro has no top-level layout, pin placement or power grid yet.
 
 ## 9 Behavioural model
 
@@ -243,13 +242,12 @@ The model does not cover the following:
 - Supply ripple and clock jitter. The ripple rows are judged on transistors only.
 - Switching shapes of partial codes. Every cell's turn-on and turn-off come from the full-scale step, where all drivers switch together.
 
-The model has been run at typical only, outside CI. Its agreement with the transistor INL on the same sample and trim codes has not been measured yet.
+The model runs at every corner with two mismatch samples in the sign-off, and `model_check` compares its INL with the transistor INL code by code on the same sample and trim codes at typical (section 4.3).
 
 ## 10 Open items
 
-The rows not yet met and the parts not yet built are listed in signoff/pending, which CI prints. They are the following:
+Every row of the specification is met. The items still open are listed in signoff/pending, which CI prints. They are the following:
 
-- The SFDR rows need the model bench at the slow and fast corners in a sign-off, and the comparison of the model's INL with the transistors has not been run.
-- The decoder and sequencer have no self-checking bench against a reference model, no reset test in Icarus, and no run of the kit's OpenROAD flow, so routing, setup and hold of the logic are open. The setup and hold at the d pins come from that flow.
-- The planted circuit fault that must move a figure of the model, and the planted logic fault, are not built.
 - At the crossings of the specified ranges the unit sources keep 23 mV above Vdsat at ff, 105 C and VDDA 1.08 V, against the plan's 50 mV, and one latch driver takes up to 411 ps from the clk pin to the switch crossing at ss with bcs passives, against the plan's 300 ps. Both were found on the schematic by the block benches of doc/crossed.md, and the whole circuit has not been run at those crossings.
+- The one run of the whole macro with the standard-cell sequencer (`make top`, runs/top/typical.md) failed: the sequencer never left its idle state, and the cause has not been found. The sign-off benches run the sequencer as RTL through d_cosim.
+- Two findings of the decoder review stay open (doc/design_review.rst, L3 and L7): the master setup bench has not been rerun with the registered complements and with both supplies at the same end, and no transistor bench simulates the routed decoder with its clock tree.
