@@ -25,28 +25,38 @@ A behavioural model in Python (`zantrel/model.py`) takes its parameters from blo
 
 Every row of the specification is listed with its figure and the run that made it. The current-cell array is drawn (`layout/README.md`), and every whole-circuit bench simulates its extraction: Magic's extraction with the capacitance of every wire, in which the parallel fingers of each schematic device are merged into one instance (`layout/merge_extracted.py`), so the figures below marked "extracted" come from the drawn array with the rest of the circuit on its schematic. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from one run of `.ci/run` on a clean clone of commit 710f64a with the locked files beside it, on 8 cores. `cell_array.toml` ended in SIGNOFF PASS, with the layout fault caught by lvs, and `zantrel.toml` in SIGNOFF OPEN, where every transistor row is met and only the model and logic rows, which are not built yet, are open. The planted comparator fault was caught by comparator_decision at every corner. The sign-off of both configurations took 2,944 s and the whole `.ci/run` 49.7 minutes. Each row's corners and mismatch samples are those of the locked limits, and the margin is the limit less the worst figure.
+The figures come from one run of `.ci/run` on a clean clone of commit dbf3e63 with the locked files beside it, on 8 cores. `cell_array.toml` ended in SIGNOFF PASS, with the layout fault caught by lvs, and `zantrel.toml` also in SIGNOFF PASS, with every row of the specification met. The three planted faults of that configuration were caught: the crossed clock phases of one latch driver by sfdr (34.5 to 36.1 dBc in all six runs), the scan sent MSB first by logic_bench (106 failures) and the crossed comparator latch by comparator_decision (4 of 4 wrong at every corner). The sign-off of both configurations took 4,400 s and the whole `.ci/run` 74.6 minutes (4,474 s), on a machine that also carried one recorded run outside CI. Each row's corners and mismatch samples are those of the locked limits, and the margin is the limit less the worst figure. "Model" rows come from the behavioural model with parameters from the model bench's block runs of the same corner and sample, and "routed" rows from the decoder and sequencer routed by the OpenROAD flow.
 
 The table below gives each row.
 
 | Row | Limit | Figure | Margin | Where | From | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0.5 LSB | 0.036 LSB | 0.46 LSB | typical | extracted | met |
-| function | at most 0.5 LSB | 0.035 to 0.047 LSB at typical and fast, 0.038 LSB (DVDD 1.32 V) and 0.068 LSB (DVDD 1.08 V) at slow | 0.43 LSB | every corner, DVDD 1.08 V and 1.32 V | extracted | met |
-| power | at most 12 mW | 10.03 mW | 1.97 mW | typical | extracted | met |
+| function_typical | at most 0.5 LSB | 0.038 LSB | 0.46 LSB | typical | extracted | met |
+| function | at most 0.5 LSB | 0.035 to 0.049 LSB at typical and fast, 0.045 LSB (DVDD 1.32 V) and 0.070 LSB (DVDD 1.08 V) at slow | 0.43 LSB | every corner, DVDD 1.08 V and 1.32 V | extracted | met |
+| power | at most 12 mW | 10.09 mW | 1.91 mW | typical | extracted | met |
 | inl | at most 0.6 LSB | 0.15 to 0.21 LSB at typical, 0.13 to 0.23 LSB at slow, 0.16 to 0.20 LSB at fast | 0.37 LSB | 4 samples a corner | extracted | met |
 | dnl | at most 0.5 LSB | 0.09 to 0.15 LSB | 0.35 LSB | 4 samples a corner | extracted | met |
 | inl_untrimmed | reported | 0.04 to 0.13 LSB | | 4 samples a corner | extracted | reported |
-| settling | at most 0.8 ns | 0.54 ns typical, 0.74 ns slow, 0.42 ns fast | 0.06 ns | every corner | extracted | met |
+| settling | at most 0.8 ns | 0.54 ns typical, 0.75 ns slow, 0.42 ns fast | 0.05 ns | every corner | extracted | met |
 | trim_search | at most 0.25 LSB | 0.020 to 0.048 LSB | 0.20 LSB | 2 samples a corner | extracted | met |
-| ripple_digital | at most 0.5 LSB | 0.0029 LSB typical, 0.0053 LSB slow, 0.0001 LSB fast | 0.49 LSB | every corner | extracted | met |
-| ripple_analog | at most 0.5 LSB | 0.0008 to 0.0010 LSB | 0.50 LSB | every corner | extracted | met |
+| ripple_digital | at most 0.5 LSB | 0.0056 LSB typical, 0.0011 LSB slow, 0.0010 LSB fast | 0.49 LSB | every corner | extracted | met |
+| ripple_analog | at most 0.5 LSB | 0.0007 to 0.0010 LSB | 0.50 LSB | every corner | extracted | met |
+| sfdr | at least 52 dBc | 65.4 to 65.6 dBc at typical and fast, 64.5 and 65.4 dBc at slow | 12.5 dB | 2 samples a corner | model | met |
+| sfdr_stretch | at least 58 dBc | the same figures | 6.5 dB | 2 samples a corner | model | met |
+| model_agreement | at most 0.15 LSB | 0.013 and 0.017 LSB | 0.13 LSB | 2 samples at typical | model and extracted | met |
+| logic_bench | no failure | 0 failures (decoder codes, nine searches, 675 scan bits read back) | | RTL | Icarus | met |
+| logic_reset | no unknown output | 0 unknown outputs | | RTL | Icarus | met |
+| logic_route | no violation | 0 | | routed | OpenROAD | met |
+| logic_setup | at least 0 ns | 0.024 ns | 0.024 ns | slow and fast Liberty, 5% derate | routed | met |
+| logic_hold | at least 0 ns | 0.053 ns | 0.053 ns | slow and fast Liberty, 5% derate | routed | met |
 | comparator_decision (the project's own) | no wrong decision | 0 of 4 wrong | | every corner | schematic comparator | met |
 | dnl of the array alone (cell_array.toml) | at most 0.5 LSB | 0.020 to 0.033 LSB | | 2 samples a corner | extracted | met |
-| sfdr, sfdr_stretch, model_agreement | 52 dBc, 58 dBc, 0.15 LSB | no model yet | | | | open |
-| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | no logic flow yet | | | | open |
 
-The run printed the figures that the design review asked for, at every corner. The slowest falling switch gate comes within 20 mV of vl 269 to 669 ps after the clk pin edge (`gate_fall_ps`), vl moves by 24 to 52 mV peak to peak over the dac_function pattern (`vl_pp_mv`), and a held output moves by at most 0.007 LSB while the masters take another code (`held_move_lsb`, against 0.25 LSB). In static_linearity the superposition error is at most 0.004 LSB, the two reads of each code differ by at most 0.002 LSB, the tester's reads of the trim chain by at most 0.001 LSB, and vbn and cell 0 agree with a fresh run at the corner's temperature within 0.000003%. In trim_cosim the on-chip search reaches the code that the tester method takes from the same session's currents in 3 of 3 cells in all six runs, with an auto-zero residual of 0.15 to 0.28 mV. The CPU time of every run is in `doc/runtime.md`.
+The model's SFDR is held near 65.5 dBc by the rounding of the full-scale test tone to 8-bit codes: the same record with ideal cells gives 65.6 dBc, so the circuit's own errors lie below that spur at this tone. Its INL agrees with the transistors' within the figure above, code by code, on the same sample and trim codes.
+
+The run printed the figures that the design review asked for, at every corner. The slowest falling switch gate comes within 20 mV of vl 278 to 670 ps after the clk pin edge (`gate_fall_ps`), vl moves by 24 to 52 mV peak to peak over the dac_function pattern (`vl_pp_mv`), and a held output moves by at most 0.006 LSB while the masters take another code (`held_move_lsb`, against 0.25 LSB). In static_linearity the superposition error is at most 0.004 LSB, the two reads of each code differ by at most 0.002 LSB and the tester's reads of the trim chain by at most 0.001 LSB. In trim_cosim the on-chip search reaches the code that the tester method takes from the same session's currents in 3 of 3 cells in all six runs, with an auto-zero residual of 0.15 to 0.28 mV. The CPU time of every run is in `doc/runtime.md`.
+
+The recorded runs outside CI are in `runs/`. `make search` searched all 15 unary cells through the sequencer in d_cosim at typical without mismatch: every cell ended at code 16, within 0.0006 LSB of the reference, with the tester method on the same code in 15 of 15 cells (42.9 CPU minutes, `runs/search/typical.md`). `make top` ran the macro of `circuit/zantrel.sp` with the standard-cell sequencer once at typical (62 CPU minutes) and failed: the sequencer never left its idle state, so cal_busy, cmp_clk and the park of cell 7 stayed low for the whole 835 ns, and no search, scan or code level was read (`runs/top/typical.md`). Its cause has not been found, and it is listed in `signoff/pending`.
 
 The switching path was resized after the drawn array put 150 ps on its load, and settling went from 0.87, 1.07 and 0.78 ns to 0.54, 0.74 and 0.42 ns at typical, slow and fast (`doc/switching.md`, `doc/failures.md` 2.20 to 2.24). The trim bits now turn off in 2.4 to 3.3 ns instead of up to 30 ns in the drawn array, which the on-chip search needs between a bit and its next comparison (`doc/failures.md` 3.17).
 
