@@ -56,7 +56,7 @@ The model's SFDR is held near 65.5 dBc by the rounding of the full-scale test to
 
 The run printed the figures that the design review asked for, at every corner. The slowest falling switch gate comes within 20 mV of vl 278 to 670 ps after the clk pin edge (`gate_fall_ps`), vl moves by 24 to 52 mV peak to peak over the dac_function pattern (`vl_pp_mv`), and a held output moves by at most 0.006 LSB while the masters take another code (`held_move_lsb`, against 0.25 LSB). In static_linearity the superposition error is at most 0.004 LSB, the two reads of each code differ by at most 0.002 LSB and the tester's reads of the trim chain by at most 0.001 LSB. In trim_cosim the on-chip search reaches the code that the tester method takes from the same session's currents in 3 of 3 cells in all six runs, with an auto-zero residual of 0.15 to 0.28 mV. The CPU time of every run is in `doc/runtime.md`.
 
-The recorded runs outside CI are in `runs/`. `make search` searched all 15 unary cells through the sequencer in d_cosim at typical without mismatch: every cell ended at code 16, within 0.0006 LSB of the reference, with the tester method on the same code in 15 of 15 cells (42.9 CPU minutes, `runs/search/typical.md`). `make top` ran the macro of `circuit/zantrel.sp` with the standard-cell sequencer once at typical (62 CPU minutes) and failed: the sequencer never left its idle state, so cal_busy, cmp_clk and the park of cell 7 stayed low for the whole 835 ns, and no search, scan or code level was read (`runs/top/typical.md`). Its cause has not been found, and it is listed in `signoff/pending`.
+The recorded runs outside CI are in `runs/`. `make search` searched all 15 unary cells through the sequencer in d_cosim at typical without mismatch: every cell ended at code 16, within 0.0006 LSB of the reference, with the tester method on the same code in 15 of 15 cells (42.9 CPU minutes, `runs/search/typical.md`). `make top` ran the macro of `circuit/zantrel.sp` with the standard-cell sequencer once at typical (62 CPU minutes) and failed: the sequencer never left its idle state, so cal_busy, cmp_clk and the park of cell 7 stayed low for the whole 835 ns, and no search, scan or code level was read (`runs/top/typical.md`). ngspice 45 read the dvdd at the end of the sequencer's 189-word instance line as the parameter of that name, which left the sequencer's cells unpowered. A netlist with the supplies first has not yet been run, and the item is listed in `signoff/pending`.
 
 The switching path was resized after the drawn array put 150 ps on its load, and settling went from 0.87, 1.07 and 0.78 ns to 0.54, 0.74 and 0.42 ns at typical, slow and fast (`doc/switching.md`, `doc/failures.md` 2.20 to 2.24). The trim bits now turn off in 2.4 to 3.3 ns instead of up to 30 ns in the drawn array, which the on-chip search needs between a bit and its next comparison (`doc/failures.md` 3.17).
 

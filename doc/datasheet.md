@@ -249,5 +249,5 @@ The model runs at every corner with two mismatch samples in the sign-off, and `m
 Every row of the specification is met. The items still open are listed in signoff/pending, which CI prints. They are the following:
 
 - At the crossings of the specified ranges the unit sources keep 23 mV above Vdsat at ff, 105 C and VDDA 1.08 V, against the plan's 50 mV, and one latch driver takes up to 411 ps from the clk pin to the switch crossing at ss with bcs passives, against the plan's 300 ps. Both were found on the schematic by the block benches of doc/crossed.md, and the whole circuit has not been run at those crossings.
-- The one run of the whole macro with the standard-cell sequencer (`make top`, runs/top/typical.md) failed: the sequencer never left its idle state, and the cause has not been found. The sign-off benches run the sequencer as RTL through d_cosim.
+- The one run of the whole macro with the standard-cell sequencer (`make top`, runs/top/typical.md) failed: the sequencer never left its idle state, because ngspice 45 read the dvdd at the end of its 189-word instance line as the parameter of that name and left its cells unpowered. A netlist with the supplies first has not yet been run. The sign-off benches run the sequencer as RTL through d_cosim.
 - Two findings of the decoder review stay open (doc/design_review.rst, L3 and L7): the master setup bench has not been rerun with the registered complements and with both supplies at the same end, and no transistor bench simulates the routed decoder with its clock tree.
