@@ -255,3 +255,6 @@ With the planted fault of the crossed clock phases, latch driver 7 switches half
 
 ### 7.1 The decoder did not close at 1 GHz at the slow Liberty corner
 Routed by the OpenROAD flow, the decoder's retiming outputs missed setup by 0.16 ns at slow with the 5% derate: clock tree 0.36 ns, flop 0.33 ns, the complement's inverter 0.06 ns and the flow's output buffer 0.14 ns, against 0.73 ns. Without the output buffer and with buf_8 in the clock tree the outputs met, but the thermometer between the registers then missed by 0.018 ns. Moving the whole thermometer ahead of the input register closed that path, but left d only 0.4 ns after the clk edge and made step_response at slow settle in 1.68 ns, because some unary bits reached the input register a cycle late in the transistor bench. The decoder now predecodes each pair of MSBs one gate deep ahead of the input register, finishes the thermometer with one AND-OR gate between the registers, and takes each complement from the Q_N of its true bit's flop (doc/logic.md section 4). logic_flow then gives 0.024 ns of setup slack and 0.053 ns of hold slack as the worst of both blocks and both corners, and step_response at slow settles in 0.745 ns.
+
+### 7.2 The standard-cell sequencer was unpowered in the top-level run
+The one run of `make top` (circuit/zantrel.sp at typical, 62 CPU minutes) read no search: cal_busy, cmp_clk and the park of cell 7 stayed low for the whole 835 ns. The sequencer's SPICE netlist took its supplies as the last two of 189 ports, and ngspice 45 read the dvdd at the end of that instance line as the parameter of the same name, which made a node of its own and left every cell of the sequencer unpowered. The netlist writer must put the supplies first; that change and a new run of `make top` are still to come (signoff/pending).
