@@ -63,6 +63,8 @@ module sequencer #(
 
     // A search starts on a rising edge of cal_start seen while idle. A cal_cell
     // above 14 is refused there: cal_busy stays low and no code changes.
+    // start_prev leaves reset high, so a cal_start held high through a reset
+    // starts nothing until the sequencer has seen it low.
     assign start_edge  = cal_start && !start_prev;
     assign start_valid = !cal_one || (cal_cell <= LAST_CELL);
 
@@ -161,7 +163,7 @@ module sequencer #(
             one_cell    <= 1'b0;
             code        <= '0;
             use_code    <= 1'b0;
-            start_prev  <= 1'b0;
+            start_prev  <= 1'b1;
         end else begin
             state       <= state_next;
             count       <= count_next;

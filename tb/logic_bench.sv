@@ -328,6 +328,19 @@ module logic_bench;
         if (cal_busy !== 1'b0) fail("busy after reset");
     endtask
 
+    // Reset with cal_start already high, as when a tester raises it before
+    // pulsing rst_n
+    task automatic reset_with_start_high(input logic [74:0] pins);
+        @(negedge cal_clk);
+        cal_start = 1'b1;
+        #(CAL_PERIOD_NS / 8);
+        cal_rst_n  = 1'b0;
+        trim_pins  = pins;
+        scan_count = -1;
+        repeat (2) @(negedge cal_clk);
+        cal_rst_n = 1'b1;
+    endtask
+
     task automatic start_search(input logic one, input logic [3:0] index);
         order_size = 0;
         if (one) begin
@@ -504,6 +517,23 @@ module logic_bench;
         cal_start = 1'b0;
         if (compares != 5) fail($sformatf("held start took %0d comparisons", compares));
         check_search(with_field(with_field(pins, 6, expected[6]), 3, expected[3]), "held start search");
+
+        // cal_start held high through a reset starts nothing until it is
+        // lowered and raised again
+        pins = random_word();
+        order_size = 0;
+        compares   = 0;
+        reset_with_start_high(pins);
+        repeat (20) begin
+            @(negedge cal_clk);
+            if (cal_busy !== 1'b0) fail("cal_start held high through reset began a search");
+        end
+        if (compares != 0) fail("cal_start held high through reset made a comparison");
+        if (trim !== pins) fail("cal_start held high through reset took trim off the pins");
+        cal_start = 1'b0;
+        start_search(1'b1, 4'd9);
+        finish_search("cell 9 search after a held start");
+        check_search(with_field(pins, 9, expected[9]), "cell 9 search after a held start");
 
         // Reset in the middle of a search
         start_search(1'b0, 4'd0);

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import trim_cosim
+from zantrel import tester
 from zantrel.measure import MeasureError
 
 DVDD = 1.2
@@ -152,7 +153,7 @@ def test_tester_margin_known_answer():
     # 2 kohm each side, cell 1 uA below the reference, 0.3 mV of residual
     cell = np.array([160e-6, 161e-6])
     reference = np.array([161e-6, 161e-6])
-    margins = trim_cosim.tester_margins(cell * 2e3, reference * 2e3, cell, reference, 0.3e-3)
+    margins = tester.search_margins(cell * 2e3, reference * 2e3, cell, reference, 0.3e-3)
     assert margins == pytest.approx([2.3e-3, 0.3e-3], abs=1e-9)
 
 
@@ -210,5 +211,8 @@ def test_schedule_of_every_cell():
     searches, stop = trim_cosim.schedule(CYCLES, tuple(range(15)))
     assert [search["cell"] for search in searches] == list(range(15))
     assert all(later["start"] > earlier["reset"] for earlier, later in zip(searches, searches[1:]))
+    period = trim_cosim.PERIOD
+    assert all(later["start"] - period / 2 - (earlier["reset"] + period) > 0.99 * period
+               for earlier, later in zip(searches, searches[1:]))
     assert stop > searches[-1]["read"]
     assert len(trim_cosim.columns(tuple(range(15)))) == 7 + 15 * 10 + 4 * 4 + 2
