@@ -34,7 +34,16 @@ CODES = ((0, 816e-9), (255, 820e-9), (128, 824e-9), (64, 828e-9))
 READ_AFTER = 6.4e-9
 
 COLUMNS = ["cal_clk", "clk", "cal_busy", "scan_out", "outp", "outn", "cmp_clk", "cmp_q", "park7",
-           "code35", "code36", "code37", "code38", "code39"]
+           "code35", "code36", "code37", "code38", "code39", "pin35", "pin36", "pin37", "pin38", "pin39",
+           "rst_n"]
+
+# The scan receiver drives cell 7's pins after cal_busy falls, and rst_n is
+# pulsed low from 812 to 813 ns so the cells take the pins again.
+PINS_READ = 811.8e-9
+RESET_READ = 815.5e-9
+
+# Bound of a code level against the line through codes 0 and 255
+LEVEL_BOUND_LSB = 0.5
 
 
 # ------------------------------------------------------------------------------
@@ -95,6 +104,13 @@ def figures(record, dvdd):
     scan_code = sum(bit << index for index, bit in enumerate(scanned[5 * CELL:5 * CELL + TRIM_BITS]))
     busy = measure.sample(time, record["cal_busy"], [edges[0] - CAL_PERIOD / 2, edges[-1] + CAL_PERIOD / 2])
 
+    # Scanned code on the pins, and taken by the cells after reset
+    pins_code = sum(int(measure.sample(time, record[f"pin{5 * CELL + bit}"], [PINS_READ])[0] > dvdd / 2) << bit
+                    for bit in range(TRIM_BITS))
+    reset_code = sum(int(measure.sample(time, record[f"code{5 * CELL + bit}"], [RESET_READ])[0] > dvdd / 2)
+                     << bit for bit in range(TRIM_BITS))
+    reset_low = measure.sample(time, record["rst_n"], [812.5e-9])[0] < dvdd / 2
+
     # Codes at 1 GS/s
     output = record["outn"] - record["outp"]
     level = {code: measure.sample(time, output, [start + READ_AFTER])[0] for code, start in CODES}
@@ -111,25 +127,43 @@ def figures(record, dvdd):
         "busy_during_scan": int(busy[0] > dvdd / 2),
         "busy_after_scan": int(busy[1] > dvdd / 2),
         "scan_end_ns": edges[-1] * 1e9,
+        "pins_code": pins_code,
+        "reset_code": reset_code,
         "lsb_mv": lsb * 1e3,
     }
     for code, _ in CODES:
         values[f"level_{code}_mv"] = level[code] * 1e3
     for code in (64, 128):
         values[f"error_{code}_lsb"] = (level[code] - level[0]) / lsb - code
-    return values, scanned
+
+    checks = {
+        "the decisions give the code on the trim outputs": decided == applied,
+        "the cell is parked at every comparison": values["cell_parked_at_comparisons"] == TRIM_BITS,
+        "the scan carries the trim outputs and pins": values["scan_mismatches"] == 0,
+        "cal_busy is high during the scan and low after it": (values["busy_during_scan"], values["busy_after_scan"]) == (1, 0),
+        "the receiver drives the scanned code onto the pins": pins_code == scan_code,
+        "rst_n is low between the scan and the codes": bool(reset_low),
+        "the cell takes the pins after reset": reset_code == pins_code,
+        "codes 64 and 128 lie within 0.5 LSB of the line": all(abs(values[f"error_{code}_lsb"]) <= LEVEL_BOUND_LSB
+                                                              for code in (64, 128)),
+    }
+    failed = [name for name, passed in checks.items() if not passed]
+    values["checks_failed"] = len(failed)
+    return values, scanned, failed
 
 
 def simulate_figures():
     folder = Path(os.environ["SIGNOFF_DIR"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     record = measure.read_columns(folder / "top.dat", COLUMNS)
-    values, scanned = figures(record, dvdd)
+    values, scanned, failed = figures(record, dvdd)
     print("scan_bits " + "".join(map(str, scanned)))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    for name in failed:
+        print(f"failed: {name}")
     print(f"analysis_s = {measure.analysis_seconds(folder / 'run.log'):.1f}")
-    return 0
+    return 1 if failed else 0
 
 
 # ------------------------------------------------------------------------------
@@ -145,11 +179,11 @@ def read_figures(text):
     return {name: value for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
 
 
-def record_page(folder, output, trim_log):
+def record_page(folder, output, trim_log, corner):
     """Writes the page of one top-level run, passed or failed."""
     status = (folder / "status").read_text().strip() if (folder / "status").is_file() else "missing"
     command = (folder / "command").read_text().strip() if (folder / "command").is_file() else "unknown"
-    run_log = folder / "run" / "spec" / "top" / "typical" / "run.log"
+    run_log = folder / "run" / "spec" / "top" / corner / "run.log"
     text = run_log.read_text(errors="replace") if run_log.is_file() else ""
     values = read_figures(text)
     scan = re.search(r"^scan_bits ([01]+)$", text, re.MULTILINE)
@@ -159,9 +193,9 @@ def record_page(folder, output, trim_log):
         cpu = f"{float(found.group(1)) + float(found.group(2)):.0f}" if found else None
     dirty = " with changes not committed" if git("status", "--porcelain", "--untracked-files=no") else ""
 
-    lines = ["# Zantrel top level at typical", "",
+    lines = [f"# Zantrel top level at {corner}", "",
              f"This page is generated by `benches/top.py --record` after `make top`. It records one run of "
-             f"benches/top.sp on the macro of circuit/zantrel.sp at the typical corner, with the "
+             f"benches/top.sp on the macro of circuit/zantrel.sp at the {corner} corner, with the "
              f"standard-cell sequencer of synth/sequencer.tcl and the extracted cell array.", ""]
     lines += ["## 1 Run", "", "The run is described in the following table.", "",
               "| Item | Value |", "|---|---|",
@@ -171,7 +205,7 @@ def record_page(folder, output, trim_log):
               f"| CPU time of the simulation (s) | {cpu or 'not recorded'} |",
               f"| Analysis time printed by ngspice (s) | {values.get('analysis_s', 'not printed')} |", ""]
 
-    if status != "0" or "found_code" not in values:
+    if "found_code" not in values:
         tail = "\n".join((folder / "sim.log").read_text(errors="replace").splitlines()[-25:]) \
             if (folder / "sim.log").is_file() else "no log"
         lines += ["## 2 Failure", "", "The run failed, and no figure was read. The end of its log follows.", "",
@@ -193,7 +227,9 @@ def record_page(folder, output, trim_log):
               f"| Code of cell {CELL} read back from scan_out | {values['scan_code']} |",
               f"| Scan bits that differ from the trim outputs and pins | {values['scan_mismatches']} of {SCAN_BITS} |",
               f"| cal_busy during the scan, after E(75) | {values['busy_during_scan']}, {values['busy_after_scan']} |",
-              f"| Code of cell {CELL} in trim_cosim at typical without mismatch | "
+              f"| Code of cell {CELL} read from the pins after the scan, and taken after reset | "
+              f"{values['pins_code']}, {values['reset_code']} |",
+              f"| Code of cell {CELL} in trim_cosim at {corner} without mismatch | "
               f"{trim_code if trim_code is not None else 'not run'} |", ""]
     if scan:
         bits = scan.group(1)
@@ -208,6 +244,17 @@ def record_page(folder, output, trim_log):
         lines.append(f"| {code} | {float(values[f'level_{code}_mv']):.3f} | "
                      f"{f'{float(error):+.4f}' if error else ''} |")
     lines += ["", f"The LSB of the run is {float(values['lsb_mv']):.4f} mV.", ""]
+    failed = re.findall(r"^failed: (.+)$", text, re.MULTILINE)
+    lines += ["## 4 Checks", ""]
+    if failed:
+        lines += ["The following checks of benches/top.py failed:", ""] + [f"- {name}" for name in failed] + [""]
+    elif status == "0":
+        lines += ["Every check of benches/top.py passed: the decisions give the trim code, the cell is parked at "
+                  "each comparison, the scan carries the trim outputs, the receiver puts the scanned code on the "
+                  "pins and the cell takes it after reset, and codes 64 and 128 lie within 0.5 LSB of the line "
+                  "through codes 0 and 255.", ""]
+    else:
+        lines += [f"The run exited with status {status} and printed no failed check.", ""]
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines))
     return 0
@@ -217,9 +264,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--record", nargs=2, type=Path, metavar=("FOLDER", "PAGE"))
     parser.add_argument("--trim-cosim", type=Path)
+    parser.add_argument("--corner", default="typical")
     args = parser.parse_args()
     if args.record:
-        return record_page(*args.record, args.trim_cosim)
+        return record_page(*args.record, args.trim_cosim, args.corner)
     return simulate_figures()
 
 

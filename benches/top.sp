@@ -5,8 +5,11 @@ Zantrel macro: reset, trim search of cell 7, scan and codes at 1 GS/s
 * cal_clk rises at 2 ns and every 8 ns after, and the bench changes its
 * inputs at falling edges. The search starts at the rising edge at 18 ns and
 * its last decision ends 24 cycles later, at 210 ns (E(0) of the scan).
-* cal_busy falls at E(75), 810 ns. The data clock then starts, rising at
-* 816.5 ns, and each code is held for four cycles from 816 ns.
+* cal_busy falls at E(75), 810 ns, and the scan receiver drives the code it
+* took for cell 7 onto that cell's trim pins. rst_n is pulsed low at 812 ns,
+* so the cells take their codes from the pins again. The data clock then
+* starts, rising at 816.5 ns, and each code is held for four cycles from
+* 816 ns.
 
 .include circuit/zantrel.sp
 .option method=gear
@@ -34,7 +37,7 @@ vclock   clock_source  0  pulse(0 {dvdd} 816.5n 50p 50p 0.45n 1n)
 rclock   clock_source  clock_drive  100
 xclkbuf  clk           clock_drive  bench_dvdd 0 sg13g2_buf_8
 
-vreset   reset_source  0  pwl(0 0 6n 0 6.05n {dvdd})
+vreset   reset_source  0  pwl(0 0 6n 0 6.05n {dvdd} 812n {dvdd} 812.05n 0 813n 0 813.05n {dvdd})
 xreset   rst_n         reset_source  bench_dvdd 0 sg13g2_buf_2
 vstart   start_source  0  pwl(0 0 14n 0 14.05n {dvdd} 30n {dvdd} 30.05n 0)
 xstart   cal_start     start_source  bench_dvdd 0 sg13g2_buf_2
@@ -70,14 +73,38 @@ xdata6   d6            data_drive6  bench_dvdd 0 sg13g2_buf_2
 xdata7   d7            data_drive7  bench_dvdd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
+* Scan receiver and the pins of cell 7
+* ------------------------------------------------------------------------------
+* A fuse programmer's capture of the scan in d_cosim (build/gen/scan_receiver.vvp,
+* make top). Its pins reach the macro through stdcell buffers, as the other
+* bench inputs do.
+
+.model receiver_input  adc_bridge in_low=0.54 in_high=0.54 rise_delay=1p fall_delay=1p
+.model receiver_output dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2}
++ t_rise=50p t_fall=50p input_load=1f
+.model receiver_model  d_cosim simulation="ivlng" sim_args=["$ROOT/build/gen/scan_receiver.vvp"]
++ delay=100p
+
+areceive_in  [cal_clk cal_busy scan_out] [d_cal_clk d_cal_busy d_scan_out] receiver_input
+areceiver    [d_cal_clk d_cal_busy d_scan_out] [d_pin39 d_pin38 d_pin37 d_pin36 d_pin35]
++ receiver_model
+areceive_out [d_pin35 d_pin36 d_pin37 d_pin38 d_pin39]
++ [pin_drive35 pin_drive36 pin_drive37 pin_drive38 pin_drive39] receiver_output
+xpin35   pin35  pin_drive35  bench_dvdd 0 sg13g2_buf_2
+xpin36   pin36  pin_drive36  bench_dvdd 0 sg13g2_buf_2
+xpin37   pin37  pin_drive37  bench_dvdd 0 sg13g2_buf_2
+xpin38   pin38  pin_drive38  bench_dvdd 0 sg13g2_buf_2
+xpin39   pin39  pin_drive39  bench_dvdd 0 sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
 * Macro and pads
 * ------------------------------------------------------------------------------
 
 xtop vdda 0 dvdd 0 iref clk d0 d1 d2 d3 d4 d5 d6 d7 outp outn
 + 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0
-+ trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high 0
-+ 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0
-+ trim_high 0 0 0 0 trim_high
++ trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high pin35 pin36 pin37 pin38 pin39 0 0 0
++ 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high 0 0 0 0
++ trim_high 0 0 0 0 trim_high 0 0 0 0 trim_high
 + rst_n cal_clk cal_start cal_one cal_cell0 cal_cell1 cal_cell2 cal_cell3 cal_busy scan_out
 + zantrel
 
@@ -119,13 +146,15 @@ cscan    scan_out  0  20f
 
 .save v(cal_clk) v(clk) v(cal_busy) v(scan_out) v(outp) v(outn)
 + v(xtop.cmp_clk) v(xtop.cmp_q) v(xtop.park7) v(xtop.code35) v(xtop.code36)
-+ v(xtop.code37) v(xtop.code38) v(xtop.code39)
++ v(xtop.code37) v(xtop.code38) v(xtop.code39) v(pin35) v(pin36) v(pin37)
++ v(pin38) v(pin39) v(rst_n)
 
 .control
 tran 100p 835n 0 1n
 wrdata top.dat v(cal_clk) v(clk) v(cal_busy) v(scan_out) v(outp) v(outn)
 + v(xtop.cmp_clk) v(xtop.cmp_q) v(xtop.park7) v(xtop.code35) v(xtop.code36)
-+ v(xtop.code37) v(xtop.code38) v(xtop.code39)
++ v(xtop.code37) v(xtop.code38) v(xtop.code39) v(pin35) v(pin36) v(pin37)
++ v(pin38) v(pin39) v(rst_n)
 rusage all
 .endc
 .end

@@ -1,19 +1,24 @@
 # ==============================================================================
-# top.mk  Whole macro at typical, a recorded run
+# top.mk  Whole macro at one corner, a recorded run
 # ==============================================================================
-# The run takes about an hour of CPU, so it is kept out of CI. It runs from a
+# A run takes about an hour of CPU, so it is kept out of CI. It runs from a
 # small configuration of its own on the locked corners, with the extracted
-# array as in the sign-off.
+# array as in the sign-off. make top runs typical and slow, one after the
+# other or side by side with make -j2 top.
 
-TOP_DIR  := build/top
-TOP_PAGE := runs/top/typical.md
-TOP_RUN  := signoff sim $(TOP_DIR)/top.toml top --corner typical --samples 0 --out $(TOP_DIR)/run
-TRIM_RUN := signoff sim signoff/zantrel.toml trim_cosim --corner typical --samples 0 --out $(TOP_DIR)/trim_cosim
+TOP_CORNERS ?= typical slow
+TOP_BASE    := build/top
 
 .PHONY: top
 
-$(TOP_DIR)/top.toml: mk/top.mk
-	mkdir -p $(TOP_DIR)
+top: $(addprefix top-,$(TOP_CORNERS))
+
+build/gen/scan_receiver.vvp: benches/cosim/scan_receiver.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s scan_receiver -o $@ $<
+
+$(TOP_BASE)/top.toml: mk/top.mk
+	mkdir -p $(TOP_BASE)
 	printf '%s\n' \
 	  'include = "signoff/zantrel.limits.toml"' \
 	  '[models]' \
@@ -40,20 +45,18 @@ $(TOP_DIR)/top.toml: mk/top.mk
 	  'deck = "benches/top.sp"' \
 	  'post = "python3 benches/top.py"' > $@
 
-# trim_cosim at typical gives the code that the d_cosim sequencer finds for
-# the same cell. Its failure leaves the comparison out of the page.
-TRIM_LOG := $(TOP_DIR)/trim_cosim/spec/trim_cosim/typical/command.log
-
-$(TRIM_LOG): $(wildcard circuit/*.sp) benches/trim_cosim.py build/gen/sequencer.vvp
-	mkdir -p $(TOP_DIR)
-	-$(TRIM_RUN) > $(TOP_DIR)/trim_cosim.log 2>&1
-
-# The page is written whatever the result, and a failed run still fails here
-top: all $(TOP_DIR)/top.toml
-	-$(MAKE) --no-print-directory $(TRIM_LOG)
-	echo '$(TOP_RUN)' > $(TOP_DIR)/command
-	/usr/bin/time -o $(TOP_DIR)/cpu -f 'cpu_s %U %S' $(TOP_RUN) > $(TOP_DIR)/sim.log 2>&1; \
-	  echo $$? > $(TOP_DIR)/status
-	python3 benches/top.py --record $(TOP_DIR) $(TOP_PAGE) \
-	  --trim-cosim $(TRIM_LOG)
-	test "$$(cat $(TOP_DIR)/status)" = 0
+# trim_cosim at the same corner gives the code that the d_cosim sequencer
+# finds for the same cell. Its failure leaves the comparison out of the page.
+# The page is written whatever the result, and a failed run still fails here.
+top-%: all build/gen/scan_receiver.vvp $(TOP_BASE)/top.toml
+	mkdir -p $(TOP_BASE)/$*
+	-signoff sim signoff/zantrel.toml trim_cosim --corner $* --samples 0 --out $(TOP_BASE)/$*/trim_cosim \
+	  > $(TOP_BASE)/$*/trim_cosim.log 2>&1
+	echo 'signoff sim $(TOP_BASE)/top.toml top --corner $* --samples 0 --out $(TOP_BASE)/$*/run' \
+	  > $(TOP_BASE)/$*/command
+	/usr/bin/time -o $(TOP_BASE)/$*/cpu -f 'cpu_s %U %S' \
+	  signoff sim $(TOP_BASE)/top.toml top --corner $* --samples 0 --out $(TOP_BASE)/$*/run \
+	  > $(TOP_BASE)/$*/sim.log 2>&1; echo $$? > $(TOP_BASE)/$*/status
+	python3 benches/top.py --record $(TOP_BASE)/$* runs/top/$*.md --corner $* \
+	  --trim-cosim $(TOP_BASE)/$*/trim_cosim/spec/trim_cosim/$*/command.log
+	test "$$(cat $(TOP_BASE)/$*/status)" = 0

@@ -19,10 +19,13 @@ PORTS = (["clk", "rst_n"] + [f"d{i}" for i in range(8)]
          + [f"u{i}" for i in range(15)] + [f"ub{i}" for i in range(15)]
          + [f"b{i}" for i in range(4)] + [f"bb{i}" for i in range(4)]
          + ["dvdd", "dvss"])
-SEQUENCER_PORTS = (["cal_clk", "rst_n", "cal_start", "cal_one"] + [f"cal_cell{i}" for i in range(4)]
+# The sequencer's instance line has 189 words, and ngspice 45 reads a dvdd at
+# the end of a line that long as the parameter of that name, which leaves
+# every cell unpowered. Its supplies therefore come first.
+SEQUENCER_PORTS = (["dvdd", "dvss", "cal_clk", "rst_n", "cal_start", "cal_one"] + [f"cal_cell{i}" for i in range(4)]
                    + [f"trim_pins{i}" for i in range(75)] + ["cmp", "cal_busy", "scan_out"]
                    + [f"park{i}" for i in range(19)] + ["spare_cal", "half", "pre_en", "az", "cmp_clk"]
-                   + [f"trim{i}" for i in range(75)] + ["dvdd", "dvss"])
+                   + [f"trim{i}" for i in range(75)])
 CONTRACTS = {"decoder": PORTS, "sequencer": SEQUENCER_PORTS}
 SUPPLIES = {"VDD": "dvdd", "VSS": "dvss"}
 

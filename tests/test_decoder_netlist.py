@@ -112,10 +112,10 @@ def sequencer_design():
 
 def test_sequencer_port_order():
     ports = decoder_netlist.SEQUENCER_PORTS
-    assert ports[:9] == ["cal_clk", "rst_n", "cal_start", "cal_one", "cal_cell0", "cal_cell1",
-                         "cal_cell2", "cal_cell3", "trim_pins0"]
-    assert ports.index("cmp") == 83 and ports.index("park0") == 86
-    assert ports.index("trim0") == 110 and ports[-3:] == ["trim74", "dvdd", "dvss"]
+    assert ports[2:11] == ["cal_clk", "rst_n", "cal_start", "cal_one", "cal_cell0", "cal_cell1",
+                           "cal_cell2", "cal_cell3", "trim_pins0"]
+    assert ports.index("cmp") == 85 and ports.index("park0") == 88
+    assert ports[:2] == ["dvdd", "dvss"] and ports.index("trim0") == 112 and ports[-1] == "trim74"
     assert len(ports) == 187
 
 
