@@ -28,7 +28,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import static_linearity as tester  # noqa: E402
+from zantrel import tester  # noqa: E402
 from zantrel import measure  # noqa: E402
 from zantrel import model  # noqa: E402
 from zantrel.measure import MeasureError  # noqa: E402

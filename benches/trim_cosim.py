@@ -30,8 +30,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.static_linearity import COMPARATOR_OFFSET_SENSE  # noqa: E402
 from zantrel import measure  # noqa: E402
+from zantrel import tester  # noqa: E402
 from zantrel.measure import MeasureError  # noqa: E402
 
 CELLS = (0, 7, 14)
@@ -105,7 +105,10 @@ def schedule(cycles, cells=CELLS):
     """Rising edges at which each search starts and ends, and the read instants.
 
     Bench inputs change at falling edges. Between searches rst_n is pulsed low,
-    which ends the 75-bit scan early and returns the trim to the pins.
+    which ends the 75-bit scan early and returns the trim to the pins. The
+    sequencer must see cal_start low at one rising edge after rst_n rises
+    before it takes a rising edge of cal_start, so the next start comes a
+    cycle after the release.
     """
     rise = lambda n: FIRST_RISE + n * PERIOD  # noqa: E731
     length = search_cycles(cycles)
@@ -120,7 +123,7 @@ def schedule(cycles, cells=CELLS):
             "read": rise(end + READ_CYCLES),
             "reset": rise(end + READ_CYCLES) + PERIOD / 2,
         })
-        start = end + READ_CYCLES + 2
+        start = end + READ_CYCLES + 3
     return searches, searches[-1]["read"] + PERIOD / 4
 
 
@@ -318,7 +321,7 @@ def search_figures(record, search, dvdd):
     output = measure.sample(time, record["pre_p"], compare) - measure.sample(time, record["pre_n"], compare)
     residual = az_residual(sense_a - sense_b, output)
     supply = measure.sample(time, record["vdda"], compare)
-    tester = tester_margins(supply - sense_a, supply - sense_b, sense_cell, sense_reference, residual)
+    margins = tester.search_margins(supply - sense_a, supply - sense_b, sense_cell, sense_reference, residual)
     return {
         "cell": cell,
         "code": code,
@@ -329,23 +332,10 @@ def search_figures(record, search, dvdd):
         "parked_lsb": float(np.max(parked_current)),
         "common_mode": 0.5 * (sense_a + sense_b),
         "az_residual_v": residual,
-        "tester_margins": tester,
+        "tester_margins": margins,
         "kept": kept,
         "decisions": list(zip(sense_cell - sense_reference, sense_a - sense_b, output, kept)),
     }
-
-
-def tester_margins(drop_a, drop_b, cell, reference, residual):
-    """What the tester method decides at each comparison, from currents alone.
-
-    Each sense resistor takes one value for the whole search, the median of
-    its drop over its current, so the decision rests on the cell and reference
-    currents, the resistor values and the preamp's residual offset, as in
-    static_linearity. A positive margin keeps the trial bit.
-    """
-    ohms_a = float(np.median(drop_a / cell))
-    ohms_b = float(np.median(drop_b / reference))
-    return ohms_b * reference - ohms_a * cell + residual
 
 
 def tester_agreement(results):
@@ -353,9 +343,9 @@ def tester_agreement(results):
     decisions that lie outside the comparator's three-sigma offset."""
     matching, outside = 0, 0
     for result in results:
-        differing = (result["tester_margins"] > 0) != result["kept"]
-        matching += int(not differing.any())
-        outside += int(np.sum(differing & (np.abs(result["tester_margins"]) > COMPARATOR_OFFSET_SENSE)))
+        reached, beyond = tester.search_agreement(result["tester_margins"], result["kept"])
+        matching += int(reached)
+        outside += beyond
     return matching, outside
 
 
@@ -416,12 +406,12 @@ def simulate(folder, text):
     return cpu
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def run(folder, netlist, cells):
+    """Searches cells one after another and returns the figures and the
+    result of each search."""
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     vvp = ROOT / "build/gen/sequencer.vvp"
-    cells = searched_cells(os.environ.get(CELLS_VARIABLE))
     searches, stop = schedule(phase_cycles(vvp), cells)
 
     # d_cosim takes the compiled module from the run folder
@@ -430,13 +420,16 @@ def main():
     cosim.write_text((ROOT / "benches/cosim/sequencer_cosim.sp").read_text()
                      .replace("$ROOT/build/gen/sequencer.vvp", "./sequencer.vvp"))
 
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "circuit/zantrel_analog.sp",
+    text = deck(os.environ["SIGNOFF_HEADER"], netlist, ROOT / "circuit/zantrel_analog.sp",
                 stdcells, cosim, searches, stop)
     cpu = simulate(folder, text)
     record = measure.read_columns(folder / "trim_cosim.dat", [name for name, _ in columns(cells)])
     values, results = figures(record, searches, dvdd)
     values["cpu_s"] = cpu
+    return values, results
 
+
+def report(values, results):
     for result in results:
         for index, ((difference, sense, output, kept), margin) in enumerate(zip(result["decisions"],
                                                                                result["tester_margins"])):
@@ -446,6 +439,13 @@ def main():
                   f"tester margin {margin * 1e3:+.3f} mV")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    cells = searched_cells(os.environ.get(CELLS_VARIABLE))
+    values, results = run(folder, os.environ["SIGNOFF_NETLIST"], cells)
+    report(values, results)
     return 0
 
 

@@ -138,28 +138,45 @@ def test_no_cell_switching_is_refused():
 # model_check
 # ------------------------------------------------------------------------------
 
-def test_held_base_leaves_the_code_bits_out():
+def trim_part(bases, bit_steps):
+    return {"trim": {"binary_a": np.array([10e-6, 20e-6, 40e-6, 80e-6]), "spare_a": 10e-6,
+                     "unary_base_a": np.array(bases),
+                     "unary_bit_a": np.array([[step * 2 ** bit for bit in range(5)] for step in bit_steps])}}
+
+
+def levels_over_reference(part):
+    unit = 160e-6
+    return [list(model_levels(base, bits) / unit) for base, bits in
+            zip(part["trim"]["unary_base_a"], part["trim"]["unary_bit_a"])]
+
+
+def model_levels(base, bits):
+    from zantrel import measure
+    return measure.code_levels(base, bits)
+
+
+def test_draw_difference_is_zero_for_the_same_currents():
     from benches import model_check
 
-    reads = np.array([10.0, 20.0])
-    time = np.array([0.0, 30.0]) * 1e-9
-    record = {"time": time}
-    record.update({f"cas{k}": np.full(2, 160e-6 + k * 1e-7) for k in range(15)})
-    record.update({f"bcas{j}": np.full(2, 10e-6 * 2 ** j) for j in range(4)})
-    trim = {"unary_bit_a": [[1.25e-6 * 2 ** bit for bit in range(5)] for _ in range(15)]}
-    codes = [16] * 14 + [3]
-    held = model_check.held_parameters(record, reads, trim, codes)
-    assert held["unary_base_a"][0] == pytest.approx(140e-6)
-    assert held["unary_base_a"][14] == pytest.approx(160e-6 + 14e-7 - 3.75e-6)
-    assert held["binary_a"] == pytest.approx([10e-6, 20e-6, 40e-6, 80e-6])
+    part = trim_part([140e-6 + k * 1e-8 for k in range(15)], [1.25e-6] * 15)
+    assert model_check.draw_difference(part, levels_over_reference(part)) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_ideal_timing_is_a_whole_parameter_part():
+def test_draw_difference_reads_one_cell_off_in_lsb():
     from benches import model_check
-    from zantrel import model
 
-    case = json.loads((Path(__file__).parent / "cases/model_parameters.json").read_text())
-    case["timing"] = model_check.ideal_timing()
-    parameters = model.validate(case)
-    assert parameters["timing"]["turn_on_on"].shape == (19, 2)
-    assert model.figures(case)["sfdr_dbc"] > 60
+    part = trim_part([140e-6] * 15, [1.25e-6] * 15)
+    levels = levels_over_reference(part)
+    levels[9] = [level * 1.001 for level in levels[9]]
+    # 0.1% of code 31's 178.75 uA over 160 uA, in units of 10 uA of 16 LSB
+    assert model_check.draw_difference(part, levels) == pytest.approx(0.001 * 178.75 / 10, rel=1e-6)
+    levels[2] = [level - 0.002 for level in levels[2]]
+    assert model_check.draw_difference(part, levels) == pytest.approx(0.032, rel=1e-6)
+
+
+def test_draw_difference_refuses_levels_of_the_wrong_shape():
+    from benches import model_check
+
+    part = trim_part([140e-6] * 15, [1.25e-6] * 15)
+    with pytest.raises(MeasureError, match="shape"):
+        model_check.draw_difference(part, levels_over_reference(part)[:14])

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import static_linearity as bench
+from zantrel import tester as bench
 from zantrel.measure import MeasureError
 
 UNIT = 160e-6

@@ -78,7 +78,7 @@ The macro's ports are listed in the following table. DVDD-domain inputs reach th
 |---|---|---|---|
 | vdda, vssa | supply | analog | 1.08 V to 1.32 V |
 | dvdd, dvss | supply | digital | 1.08 V to 1.32 V, independent of VDDA |
-| iref | input | analog | 10 uA from the bench, sunk by the bias diode |
+| iref | input | analog | 10 uA into the pin, which sits at 0.55 to 0.72 V over the corners, so the source needs 0.36 V of compliance below VDDA at 1.08 V (datasheet section 3.3) |
 | clk | input | DVDD | 1 GHz sample clock |
 | d[7:0] | input | DVDD | offset-binary code, registered on the rising edge of clk |
 | outp, outn | output | analog | into the on-macro 50 ohm loads; one code step moves v(outn) - v(outp) by 1 mV |
@@ -92,7 +92,7 @@ A code is registered on a rising edge of clk, retimed on the next one, and switc
 
 ### 3.1 Trim search and scan
 
-With the data clock stopped, a rising edge of cal_start starts a search of every unary cell, or of cell cal_cell alone while cal_one is high. A cal_start seen while cal_busy is high is ignored, and a cal_cell above 14 is refused with no code changed. Each cell is parked with the four binary cells, and each of its five decisions is an auto-zero phase of the preamp followed by one comparison, MSB first. A half-step source of 0.625 uA on the reference side makes the search end on the nearest code.
+With the data clock stopped, a rising edge of cal_start starts a search of every unary cell, or of cell cal_cell alone while cal_one is high. The sequencer takes a rising edge only after it has sampled cal_start low at a rising edge of cal_clk since the last reset, so a cal_start held high through a reset starts nothing. A cal_start seen while cal_busy is high is ignored, and a cal_cell above 14 is refused with no code changed. Each cell is parked with the four binary cells, and each of its five decisions is an auto-zero phase of the preamp followed by one comparison, MSB first. A half-step source of 0.625 uA on the reference side makes the search end on the nearest code.
 
 After the last decision cal_busy stays high while exactly 75 bits leave on scan_out, trim bit 0 first (cell 0 LSB first, cell k in bits 5k+4 to 5k), one bit per rising edge of cal_clk. Bit i is valid from rising edge E(i) to E(i+1), where E(0) is the edge that ends the last decision, so a receiver clocked on the rising edge takes bit i at E(i+1). cal_busy falls at E(75). The trim outputs follow the trim pins until the first search, and carry the searched codes from then until reset.
 

@@ -70,6 +70,7 @@ The recommended operating conditions are listed in the following table. The figu
 | DVDD | 1.08 | 1.20 | 1.32 | V | independent of VDDA |
 | Temperature | -40 | 27 | 105 | C | |
 | iref | | 10 | | uA | into the pin, from a source of 100 Mohm and 1 pF in the testbenches |
+| iref pin voltage | 0.55 | 0.64 | 0.72 | V | the pin carries vbc, section 3.3 |
 | clk frequency | | 1 | | GHz | 50% duty cycle, driven in the testbenches by 50 ps edges through 100 ohm and an sg13g2_buf_8 |
 | cal_clk frequency | | 125 | | MHz | the data clock stopped |
 | Pad capacitance on outp and outn | | 0.5 | | pF | outside the macro, present in every testbench |
@@ -83,6 +84,22 @@ The electrical characteristics are given at three corners of process, supply and
 | typical | tt | 1.20 V | 27 C | typical |
 | slow | ss | 1.08 V | -40 C | wcs |
 | fast | ff | 1.32 V | 105 C | bcs |
+
+### 3.3 Reference current pin
+
+iref enters at the top of the bias block's level-shift resistor, so the pin sits at the cascode gate level vbc. The reference source must keep its current with the pin at up to 0.72 V, which leaves it 0.36 V of compliance at VDDA 1.08 V if it sinks from VDDA. The pin's level and its incremental resistance are listed in the following table, from `signoff sim benches/blocks/blocks.toml bias_pin --corner C --samples 0` at the locked corners and `signoff sim benches/blocks/crossed.toml bias_pin` at the crossings (schematic of the bias block, 10 uA into the pin).
+
+| Corner | iref pin (V) | VDDA less the pin (V) | dV/dI (kohm) |
+|---|---|---|---|
+| typical | 0.637 | 0.563 | 35.9 |
+| slow | 0.718 | 0.362 | 36.9 |
+| fast | 0.553 | 0.767 | 35.5 |
+| ss, -40 C, VDDA 1.32 V, wcs passives | 0.718 | 0.602 | 36.9 |
+| ff, 105 C, VDDA 1.08 V, bcs passives | 0.553 | 0.527 | 35.5 |
+| ff, 105 C, VDDA 1.32 V, wcs passives | 0.608 | 0.712 | 41.4 |
+| ss, -40 C, VDDA 1.08 V, bcs passives | 0.664 | 0.416 | 31.5 |
+
+The reference current sets the full scale directly, so its error and its drift over supply and temperature appear as a gain error of the DAC.
 
 ## 4 Electrical characteristics
 
@@ -180,7 +197,7 @@ The two cases of commit c8dc4da were not rerun after the clock levels were widen
 
 ### 5.3 Trim search and scan
 
-The sequencer runs on cal_clk at 125 MHz with the data clock stopped. A rising edge of cal_start starts a search of every unary cell, or of cell cal_cell alone while cal_one is high. A cal_start seen while cal_busy is high is ignored, and a cal_cell above 14 is refused with no code changed. A cell takes 24 cal_clk cycles, its first decision eight and each of the four others four, so a search of all 15 cells takes 360 cycles (2.9 us) and the scan 75 more (0.6 us).
+The sequencer runs on cal_clk at 125 MHz with the data clock stopped. A rising edge of cal_start starts a search of every unary cell, or of cell cal_cell alone while cal_one is high. The sequencer takes a rising edge only after it has sampled cal_start low at a rising edge of cal_clk since the last reset, so a cal_start held high through a reset starts nothing and the fused codes stay on the trim pins. A cal_start seen while cal_busy is high is ignored, and a cal_cell above 14 is refused with no code changed. A cell takes 24 cal_clk cycles, its first decision eight and each of the four others four, so a search of all 15 cells takes 360 cycles (2.9 us) and the scan 75 more (0.6 us).
 
 After the last decision cal_busy stays high while exactly 75 bits leave on scan_out, trim bit 0 first, one bit per rising edge of cal_clk. Bit i is valid from rising edge E(i) to E(i+1), where E(0) is the edge that ends the last decision, so a receiver clocked on the rising edge of cal_clk takes bit i at E(i+1). cal_busy falls at E(75). The scan format is listed in the following table.
 
@@ -194,8 +211,8 @@ After the last decision cal_busy stays high while exactly 75 bits leave on scan_
 
 The trim is run once on the tester at 27 C with VDDA and DVDD at 1.20 V, iref at 10 uA and clk stopped, in the following steps:
 
-1. Pulse rst_n low. The trim codes then follow the trim pins.
-2. With cal_one low, raise cal_start. The sequencer parks each unary cell in turn with the four binary cells. A parked cell holds both switch gates at vl and its cal switch on, so the cell's current reaches sense_a and that of the reference reaches sense_b. Each of the five decisions is an auto-zero phase of the preamp and one comparison, MSB first, and a 0.625 uA half-step source on the reference side makes the search end on the nearest code.
+1. With cal_start low, pulse rst_n low. The trim codes then follow the trim pins.
+2. After at least one rising edge of cal_clk with rst_n high and cal_start low, raise cal_start with cal_one low. The sequencer parks each unary cell in turn with the four binary cells. A parked cell holds both switch gates at vl and its cal switch on, so the cell's current reaches sense_a and that of the reference reaches sense_b. Each of the five decisions is an auto-zero phase of the preamp and one comparison, MSB first, and a 0.625 uA half-step source on the reference side makes the search end on the nearest code.
 3. Clock in the 75 bits of scan_out as in section 5.3 until cal_busy falls.
 4. Program the fuses with the 75 bits, and drive trim[74:0] from them.
 5. Pulse rst_n low, after which the cells take their codes from the trim pins.
