@@ -50,6 +50,7 @@ $(TOP_BASE)/top.toml: mk/top.mk
 # The page is written whatever the result, and a failed run still fails here.
 top-%: all build/gen/scan_receiver.vvp $(TOP_BASE)/top.toml
 	mkdir -p $(TOP_BASE)/$*
+	git describe --always --dirty > $(TOP_BASE)/$*/commit
 	-signoff sim signoff/zantrel.toml trim_cosim --corner $* --samples 0 --out $(TOP_BASE)/$*/trim_cosim \
 	  > $(TOP_BASE)/$*/trim_cosim.log 2>&1
 	echo 'signoff sim $(TOP_BASE)/top.toml top --corner $* --samples 0 --out $(TOP_BASE)/$*/run' \

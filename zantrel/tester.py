@@ -91,6 +91,8 @@ TRAN_STEP_NS = 0.2
 MAX_STEP_NS = 2.0
 TRIM_RELTOL = 1e-4
 SWEEP_RELTOL = 1e-3
+TRIM_TRTOL = 14
+SWEEP_TRTOL = 14
 TEMPERATURE_TOLERANCE_PCT = 0.1
 RSHUNT_OHMS = 1e12
 
@@ -490,6 +492,7 @@ def run(folder, header, netlist, core, temp, supply, logic):
         session.command(f"alter vvdda dc={TRIM_SUPPLY:g}")
         gate(session, trim_pins, TRIM_SUPPLY)
         session.command(f"option reltol={TRIM_RELTOL:g}")
+        session.command(f"option trtol={TRIM_TRTOL:g}")
         session.command(f"tran {TRAN_STEP_NS:g}n {trim_stop:.3f}n 0 {MAX_STEP_NS:g}n")
         trim_record = record_of(session, names)
         np.savez_compressed(folder / "static_linearity_trim.npz", **trim_record)
@@ -507,6 +510,7 @@ def run(folder, header, netlist, core, temp, supply, logic):
         session.command(f"alter vvdda dc={supply:g}")
         gate(session, sweep_pins, logic)
         session.command(f"option reltol={SWEEP_RELTOL:g}")
+        session.command(f"option trtol={SWEEP_TRTOL:g}")
         session.command(f"tran {TRAN_STEP_NS:g}n {sweep_stop:.3f}n 0 {MAX_STEP_NS:g}n")
         record = record_of(session, names)
         np.savez_compressed(folder / "static_linearity_sweep.npz", **record)
