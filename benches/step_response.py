@@ -10,16 +10,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zantrel import measure  # noqa: E402
 
-# Code 255 enters at 4 ns and code 0 at 7 ns; each is switched by the rising
+# Code 255 enters at 3 ns and code 0 at 6 ns; each is switched by the rising
 # clock edge three cycles later and held until the next switch or the end of
 # the record. The level of
 # each held code is read in its quietest window, because the masters take the
 # next code half a cycle before the next switch and can disturb the output.
 STEPS = [
-    {"name": "rise", "edge_near": 6.6e-9, "stop": 9.6e-9},
-    {"name": "fall", "edge_near": 9.6e-9, "stop": 11.6e-9},
+    {"name": "rise", "edge_near": 5.6e-9, "stop": 8.6e-9},
+    {"name": "fall", "edge_near": 8.6e-9, "stop": 10.6e-9},
 ]
-ZERO_HOLD = (4.0e-9, 6.5e-9)
+ZERO_HOLD = (3.0e-9, 5.5e-9)
 QUIET_WIDTH = 0.2e-9
 QUIET_AFTER = 0.3e-9
 

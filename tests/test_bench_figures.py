@@ -121,14 +121,14 @@ def test_switching_figures_without_held_window_fails():
 # ------------------------------------------------------------------------------
 
 def step_record(rise_tau, fall_tau, delay=0.25e-9):
-    time = np.arange(0, 10.6e-9, 1e-12)
+    time = np.arange(0, 9.6e-9, 1e-12)
     full = 255 * LSB_VOLTS
     output = np.zeros_like(time)
-    rising = (time >= 6.5e-9 + delay)
-    output[rising] = full * (1 - np.exp(-(time[rising] - 6.5e-9 - delay) / rise_tau))
-    falling = time >= 9.5e-9 + delay
+    rising = (time >= 5.5e-9 + delay)
+    output[rising] = full * (1 - np.exp(-(time[rising] - 5.5e-9 - delay) / rise_tau))
+    falling = time >= 8.5e-9 + delay
     start = output[falling][0]
-    output[falling] = start * np.exp(-(time[falling] - 9.5e-9 - delay) / fall_tau)
+    output[falling] = start * np.exp(-(time[falling] - 8.5e-9 - delay) / fall_tau)
     return {"time": time, "outp": -output / 2 + 1.0, "outn": output / 2 + 1.0, "clk": clock(time)}
 
 
@@ -160,18 +160,18 @@ def bump(record, start, stop, lsb_count):
 
 
 def test_step_reference_ignores_a_disturbance_near_the_old_instant():
-    # 0.45 LSB peaking at 9.55 ns stays in the band, and read as the final
+    # 0.45 LSB peaking at 8.55 ns stays in the band, and read as the final
     # level there it would move the rising settle by 26 ps
-    record = bump(step_record(40e-12, 60e-12), 9.3e-9, 9.8e-9, 0.45)
+    record = bump(step_record(40e-12, 60e-12), 8.3e-9, 8.8e-9, 0.45)
     values = step_response.figures(record, DVDD)
     assert values["settle_rise_ns"] == pytest.approx(expected_settle(40e-12), abs=0.003)
 
 
 def test_step_counts_a_disturbance_outside_the_band():
-    # 1 LSB peak leaves the band from 9.2 + 0.2/6 ns to 9.2 + 0.2 5/6 ns
-    record = bump(step_record(40e-12, 60e-12), 9.2e-9, 9.4e-9, 1.0)
+    # 1 LSB peak leaves the band from 8.2 + 0.2/6 ns to 8.2 + 0.2 5/6 ns
+    record = bump(step_record(40e-12, 60e-12), 8.2e-9, 8.4e-9, 1.0)
     values = step_response.figures(record, DVDD)
-    assert values["settle_rise_ns"] == pytest.approx(9.2 + 0.2 * 5 / 6 - 6.525, abs=0.003)
+    assert values["settle_rise_ns"] == pytest.approx(8.2 + 0.2 * 5 / 6 - 5.525, abs=0.003)
 
 
 def test_step_with_inverted_output_fails():
