@@ -5,7 +5,8 @@
 """Rewrites the block between the pattern markers of each transient deck.
 
 Code n is applied at the pins from n ns (the falling clock edge) and is
-registered by the rising edge at n + 0.5 ns. Run `make patterns` after a change.
+registered by the rising edge at n + 0.5 ns. Run `python3 benches/patterns.py`
+after a change.
 """
 
 import random
@@ -26,21 +27,21 @@ def dac_function():
     the masters take the same code and then another under a settled output."""
     rng = random.Random(SEED)
     codes = [0, 0, 0, 0, 255, 255, 255, 0, 0, 0, 127, 128, 255, 0]
-    for index in range(46):
+    for index in range(26):
         codes.append(codes[-1] if index % 4 in (2, 3) else rng.randrange(256))
     return codes
 
 
 def step_response():
-    return [0] * 4 + [255] * 3 + [0] * 4
+    return [0] * 3 + [255] * 3 + [0] * 4
 
 
 def ripple_digital():
-    return [0] * 3 + [255] * 2 + [0] * 2 + [127, 128] * 57
+    return [0] * 3 + [255] * 2 + [0] * 2 + [127, 128] * 53
 
 
 def ripple_analog():
-    return [0] * 3 + [255] * 2 + [0] * 2 + [128] * 113
+    return [0] * 3 + [255] * 2 + [0] * 2 + [128] * 106
 
 
 BENCHES = {
