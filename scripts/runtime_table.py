@@ -17,11 +17,21 @@ import re
 import sys
 from pathlib import Path
 
-# CPU minutes for one run, from the plan's run-time budget
+# CPU minutes for one run (doc/runtime.md section 3)
 BUDGET_MINUTES = {
-    "dac_function": 5, "ripple_digital": 12, "ripple_analog": 12, "static_linearity": 3,
-    "step_response": 2, "trim_cosim": 6, "model": 4, "model_check": 4, "logic_bench": 5, "logic_reset": 5,
-    "logic_flow": 5,
+    "dac_function":        6,
+    "step_response":       3,
+    "ripple_digital":     12,
+    "ripple_analog":      10,
+    "comparator_decision": 0.5,
+    "static_linearity":    4,
+    "trim_cosim":          6,
+    "trim_range":          6,
+    "model":               3,
+    "model_check":         5,
+    "logic_flow":         12,
+    "logic_bench":         0.5,
+    "logic_reset":         0.5,
 }
 FIGURE = re.compile(r"^(analysis_s|cpu_s|check_cpu_s) = ([0-9.eE+-]+)\s*$", re.M)
 
@@ -43,9 +53,10 @@ def main():
     if not spec.is_dir():
         raise SystemExit(f"runtime_table: {spec} is not a folder")
 
-    rows, total, missing = [], 0.0, 0
+    rows, total, missing, budgeted = [], 0.0, 0, 0.0
     for bench, run, seconds in runs(spec):
         budget = BUDGET_MINUTES.get(bench)
+        budgeted += budget or 0
         if seconds is None:
             missing += 1
             rows.append(f"| {bench} | {run} | not measured | {budget or ''} | |")
@@ -53,13 +64,16 @@ def main():
         total += seconds
         over = "over" if budget and seconds > 60 * budget else ""
         rows.append(f"| {bench} | {run} | {seconds / 60:.1f} | {budget or ''} | {over} |")
+        if budget is None:
+            print(f"runtime_table: no budget for {bench}", file=sys.stderr)
     if not rows:
         raise SystemExit(f"runtime_table: no bench runs under {spec}")
 
     print("| Bench | Run | CPU minutes | Budget | |")
     print("|---|---|---|---|---|")
     print("\n".join(rows))
-    print(f"\nTotal CPU time of the runs: {total / 60:.0f} minutes, {missing} runs not measured.")
+    print(f"\nTotal CPU time of the runs: {total / 60:.0f} minutes against a budget of {budgeted:.0f}, "
+          f"{missing} runs not measured.")
     if args.wall:
         print(f"Wall time of the whole sign-off on 8 cores: {args.wall / 60:.0f} minutes.")
     return 0
