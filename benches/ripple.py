@@ -14,7 +14,9 @@ from zantrel import measure  # noqa: E402
 
 COLUMNS = ["outp", "outn", "clk", "swp7", "swn7", "bswp3", "bswn3"]
 PATTERN_PERIOD = 2e-9
-WINDOW = (20e-9, 120e-9)
+# one 10 MHz period, from the first 2 ns mean after the bias has settled from
+# the full-scale steps
+WINDOW = (12e-9, 112e-9)
 # codes 255 and 0, read at the switching edges that end them
 FULL_SCALE_AT = 7.6e-9
 ZERO_AT = 9.6e-9
