@@ -32,6 +32,7 @@ BUDGET_MINUTES = {
     "logic_flow":         12,
     "logic_bench":         0.5,
     "logic_reset":         0.5,
+    "array_linearity":     4,
 }
 FIGURE = re.compile(r"^(analysis_s|cpu_s|check_cpu_s) = ([0-9.eE+-]+)\s*$", re.M)
 

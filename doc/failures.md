@@ -214,6 +214,11 @@ The whole `.ci/run` of commit eb87319 took 81.5 minutes against the 60 minutes t
 ### 4.13 The first search started from a half-held latch
 In the sign-off of commit 1fa0b83, trim_cosim at slow sample 1 trimmed cell 0 to code 7 (residue 1.71 LSB), while the other five runs met trim_search within 0.056 LSB. At the start of that run cell 0 carried 6 uA instead of about 280 uA: the deck set the holding latch drivers to code 0 with `.nodeset`, which ngspice drops when the operating point needs gmin stepping (4.7), and with the resized output stage one driver's slave settled half way, with both switches nearly off. The bias and the sense nodes were still recovering during the first auto-zero, so the first decision went against its sign. The deck now sets the latches with `.ic`, as static_linearity and the deck benches do, and every run meets trim_search within 0.020 to 0.048 LSB, with the tester's code in 3 of 3 cells and an auto-zero residual of 0.15 to 0.28 mV (`signoff sim signoff/zantrel.toml trim_cosim --samples 2`).
 
+### 4.14 Time-step settings of the whole-circuit decks that were not kept
+Each setting was first tried on a probe copy of dac_function over its first 10 ns at typical, where gear with the default trtol of 7 and 20 ps steps at most took 2,796 Newton iterations and rejected 88 steps. A largest step of 10 ps took 3,780 iterations, because there were 65% more steps at 3.4 iterations each. An iteration limit of 30 a time point left the rejections and the iterations exactly as they were, so the rejections come from the truncation error and not from failed Newton solves. reltol 2e-3 saved as much as trtol 14 (2,299 against 2,330 iterations) but loosens every Newton solve as well, and vntol 1e-5 with abstol 1e-10 saved 2% of the transient (and 37% of the operating point). The trapezoidal method took 2,218 iterations, and 2,207 with trtol 14, but the decks keep gear, which the kit's MOS needs against the time step too small of the tool notes. trtol 14 with 40 ps steps took 2,176 iterations against 2,139 with 30 ps, because 81 rejections came back.
+
+On whole runs the looser settings moved the settled code errors of dac_function, because a code that has just changed is still settling when it is read 1 ns after its switching edge. trtol 14 with 30 ps steps moved the error of single codes by up to 0.011 LSB at typical and gave 0.031 LSB at slow with DVDD 1.08 V, against 0.070 LSB in the sign-off of commit dbf3e63. trtol 28 with 40 ps steps gave 0.074 LSB at typical against 0.038 LSB and moved held_move_lsb from 0.0045 to 0.0092 LSB. dac_function therefore keeps the default truncation and 20 ps, and only its record is shorter. In step_response a largest step of 20 ps took 56% fewer iterations but read the settling time 18 ps short at typical (0.5225 ns against 0.5404 ns), a third of the 0.05 ns margin at slow, so that bench takes 10 ps (2.0 ps short at typical and 2.5 ps at slow).
+
 ## 5 Layout
 
 ### 5.1 pSD too close to the trim pull-up gate
