@@ -35,8 +35,8 @@ def bowed_outputs(bow):
 
 def step_record(path):
     """wrdata columns of outp, outn and clk: a first-order step to 255 LSB
-    DELAY_NS after the clk edge near 6.6 ns, and back after the one near 9.6 ns."""
-    time = np.arange(0, 11.6, 0.001)
+    DELAY_NS after the clk edge near 5.6 ns, and back after the one near 8.6 ns."""
+    time = np.arange(0, 10.6, 0.001)
     clock = np.where(((time - 0.6) % 1.0) < 0.5, 1.2, 0.0)
     clock[time < 0.6] = 0.0
 
@@ -44,7 +44,7 @@ def step_record(path):
         after = np.clip(time - edge - DELAY_NS, 0, None)
         return np.where(time > edge + DELAY_NS, -np.expm1(-after / TAU_NS), 0.0)
 
-    output = STEP_MV * (rise(6.6) - rise(9.6)) * 1e-3
+    output = STEP_MV * (rise(5.6) - rise(8.6)) * 1e-3
     outp, outn = 1.0 - output / 2, 1.0 + output / 2
     rows = [f"{t * 1e-9:.6e} {p:.9e} {t * 1e-9:.6e} {n:.9e} {t * 1e-9:.6e} {c:.3e}"
             for t, p, n, c in zip(time, outp, outn, clock)]
