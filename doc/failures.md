@@ -262,4 +262,9 @@ With the planted fault of the crossed clock phases, latch driver 7 switches half
 Routed by the OpenROAD flow, the decoder's retiming outputs missed setup by 0.16 ns at slow with the 5% derate: clock tree 0.36 ns, flop 0.33 ns, the complement's inverter 0.06 ns and the flow's output buffer 0.14 ns, against 0.73 ns. Without the output buffer and with buf_8 in the clock tree the outputs met, but the thermometer between the registers then missed by 0.018 ns. Moving the whole thermometer ahead of the input register closed that path, but left d only 0.4 ns after the clk edge and made step_response at slow settle in 1.68 ns, because some unary bits reached the input register a cycle late in the transistor bench. The decoder now predecodes each pair of MSBs one gate deep ahead of the input register, finishes the thermometer with one AND-OR gate between the registers, and takes each complement from the Q_N of its true bit's flop (doc/logic.md section 4). logic_flow then gives 0.024 ns of setup slack and 0.053 ns of hold slack as the worst of both blocks and both corners, and step_response at slow settles in 0.745 ns.
 
 ### 7.2 The standard-cell sequencer was unpowered in the top-level run
-The one run of `make top` (circuit/zantrel.sp at typical, 62 CPU minutes) read no search: cal_busy, cmp_clk and the park of cell 7 stayed low for the whole 835 ns. The sequencer's SPICE netlist took its supplies as the last two of 189 ports, and ngspice 45 read the dvdd at the end of that instance line as the parameter of the same name, which made a node of its own and left every cell of the sequencer unpowered. The netlist writer must put the supplies first; that change and a new run of `make top` are still to come (signoff/pending).
+The one run of `make top` (circuit/zantrel.sp at typical, 62 CPU minutes, commit 8c1699c) read no search: cal_busy, cmp_clk and the park of cell 7 stayed low for the whole 835 ns. The sequencer's SPICE netlist took its supplies as the last two of 189 ports, and ngspice 45 read the dvdd at the end of that instance line as the parameter of the same name, which made a node of its own and left every cell of the sequencer unpowered. A deck of one resistor in a subcircuit of 189 ports shows it: with `.param dvdd` defined, the supply draws no current when dvdd and dvss are the last two nodes of the instance line and 1.2 mA when they are the first two. The netlist writer now puts the sequencer's supplies first (scripts/decoder_netlist.py). A copy of benches/top.sp of commit 3936925 stopped at 40 ns, run at typical, then shows the sequencer leaving idle at the first rising edge of cal_clk after cal_start rose: cal_busy and park7 rise at 19.07 and 19.03 ns.
+
+The powered sequencer makes the run far longer. In those 40 ns ngspice took 1,064 time points and 4,260 Newton iterations in 1,406 s of analysis, 935 s of it device load, about 0.22 s an iteration for the 11,100 MOS instances of the sequencer and the rest of the macro, and a settled cal_clk cycle took about 160 accepted points. The 104 cycles of reset, search and scan then need about 6 CPU hours a corner, against 62 minutes when the sequencer's devices sat unpowered at one iteration a point.
+
+### 7.3 A cal_start held through a reset restarted the search
+The sequencer's edge detector cleared its copy of cal_start in reset, so a cal_start held high through a reset looked like a new rising edge at the first cal_clk edge after it. A full search then started, and the trim outputs left the fused codes on the trim pins until the next reset. The datasheet's trim procedure raised cal_start and pulsed rst_n without lowering it, which did exactly that. The copy now leaves reset high, so a search starts only on a rising edge after the sequencer has sampled cal_start low since reset, and logic_bench holds cal_start high through a reset and checks that no search starts and the trim stays on the pins. trim_cosim started its next search at the cal_clk edge right after each reset, so each search now starts one cycle later.
