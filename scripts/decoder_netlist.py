@@ -9,6 +9,7 @@ cells' VDD and VSS pins are tied to dvdd and dvss.
 """
 
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -31,6 +32,14 @@ SUPPLIES = {"VDD": "dvdd", "VSS": "dvss"}
 OUTPUT_PINS = {"Q", "Q_N", "X", "Y", "Z", "L_HI", "L_LO", "GCLK"}
 
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Files that decide the routed decoder of flow/decoder/routed.sp. The file
+# holds their digest, so a change to any of them shows as a stale netlist.
+ROUTED_INPUTS = ["rtl/decoder.sv", "synth/decoder.tcl", "synth/decoder_flops.v",
+                 "flow/common.mk", "flow/make_tracks.tcl", "flow/fastroute.tcl",
+                 "flow/decoder/config.mk", "flow/decoder/constraint.sdc",
+                 "flow/decoder/post_cts.tcl", "flow/decoder/export.tcl",
+                 "scripts/decoder_netlist.py", "mk/decoder.mk"]
 
 
 class NetlistError(Exception):
@@ -71,8 +80,56 @@ def port_nets(module):
     return nets
 
 
-def convert(design, cells, top="decoder"):
-    """Returns the subcircuit text and the transistor count."""
+def inputs_digest(root):
+    """SHA-256 over the routed decoder's input files, in ROUTED_INPUTS order."""
+    digest = hashlib.sha256()
+    for name in ROUTED_INPUTS:
+        digest.update(name.encode() + b"\0")
+        digest.update((Path(root) / name).read_bytes())
+    return digest.hexdigest()
+
+
+def spef_caps(text):
+    """Total wire capacitance in farads of every net of a SPEF file."""
+    units = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}
+    scale = None
+    names = {}
+    caps = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "*C_UNIT":
+            scale = float(words[1]) * units[words[2].upper()]
+        elif words[0].startswith("*") and words[0][1:].isdigit() and len(words) == 2:
+            names[words[0]] = words[1].replace("\\", "")
+        elif words[0] == "*D_NET":
+            if scale is None:
+                raise NetlistError("SPEF gives no *C_UNIT before its nets")
+            caps[names.get(words[1], words[1])] = float(words[2]) * scale
+    if not caps:
+        raise NetlistError("SPEF holds no *D_NET")
+    return caps
+
+
+def net_names(module):
+    """Net number of every named wire bit, as name or name[index]."""
+    bits = {}
+    for name, info in module.get("netnames", {}).items():
+        wire = info["bits"]
+        for index, bit in enumerate(wire):
+            if isinstance(bit, str):
+                continue
+            bits[name if len(wire) == 1 else f"{name}[{index}]"] = bit
+    return bits
+
+
+def convert(design, cells, top="decoder", caps=None):
+    """Returns the subcircuit text and the transistor count.
+
+    caps maps net names to wire capacitance, which is placed from the net to
+    dvss.
+    """
     module = design["modules"].get(top)
     if module is None:
         raise NetlistError(f"module {top} is not in the Yosys output")
@@ -116,6 +173,14 @@ def convert(design, cells, top="decoder"):
             raise NetlistError(f"{kind} has no pin {' '.join(sorted(extra))}")
         lines.append(f"x{index} " + " ".join(pins) + f" {kind}")
         devices += cells[kind]["devices"]
+
+    # Wire capacitance
+    if caps:
+        bits = net_names(module)
+        for count, (name, farads) in enumerate(sorted(caps.items())):
+            if name not in bits:
+                raise NetlistError(f"SPEF net {name} is not in the netlist")
+            lines.append(f"cwire{count} {node(bits[name])} dvss {farads:.4g}")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n", devices
 
@@ -127,18 +192,29 @@ def main(argv=None):
     parser.add_argument("--top", choices=sorted(CONTRACTS), default="decoder")
     parser.add_argument("--kit-spice", type=Path,
                         default=Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_SPICE)
+    parser.add_argument("--spef", type=Path, help="wire parasitics of the routed block")
+    parser.add_argument("--routed", action="store_true",
+                        help="write the routed decoder without the kit include, for flow/decoder/routed.sp")
     args = parser.parse_args(argv)
 
     try:
         design = json.loads(args.json.read_text())
         cells = kit_cells(args.kit_spice.read_text())
-        body, devices = convert(design, cells, args.top)
+        caps = spef_caps(args.spef.read_text()) if args.spef else None
+        body, devices = convert(design, cells, args.top, caps)
+        digest = inputs_digest(Path(__file__).resolve().parent.parent) if args.routed else None
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"decoder_netlist: {error}", file=sys.stderr)
         return 1
 
-    header = (f"* {args.top}, synthesised from rtl/{args.top}.sv to sg13g2_stdcell, {devices} transistors\n"
-              f".include {args.kit_spice.resolve()}\n")
+    if args.routed:
+        header = (f"* {args.top}, routed by the OpenROAD flow, {devices} transistors and the wire\n"
+                  f"* capacitance of the flow's extraction. Generated by `make decoder-routed`\n"
+                  f"* (scripts/decoder_netlist.py); do not edit.\n"
+                  f"* inputs sha256 {digest}\n")
+    else:
+        header = (f"* {args.top}, synthesised from rtl/{args.top}.sv to sg13g2_stdcell, {devices} transistors\n"
+                  f".include {args.kit_spice.resolve()}\n")
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(header + body)
     print(f"decoder_netlist: {args.output} with {devices} transistors")
