@@ -27,8 +27,8 @@ xlbuf    lclk  lin dvdd 0 sg13g2_buf_4
 vdat     datsrc 0 pwl(0 0 {2n+skew} 0 {2.05n+skew} {dvdd} {4n+skew} {dvdd} {4.05n+skew} 0)
 rdat     datsrc datin 1k
 vrstn    rstn  0 pwl(0 0 0.3n 0 0.35n {dvdd})
-xflop    d lclk datin rstn dvdd 0 sg13g2_dfrbpq_1
-xinv     db d dvdd 0 sg13g2_inv_1
+* d and db leave Q and Q_N of one flop, as every u and ub pair of the decoder
+xflop    d db lclk datin rstn dvdd 0 sg13g2_dfrbp_1
 cwired   d     0 8f  ; estimated wire load, 50 um
 cwiredb  db    0 8f  ; estimated wire load, 50 um
 
