@@ -67,3 +67,14 @@ switching-setup: $(SWITCHING_DIR)/setup.toml
 	signoff sim $< switching_setup --corner fast --samples 0 --at dvdd=1.08 --out $(SWITCHING_DIR)/setup.fast_dvdd_low
 	python3 scripts/setup_table.py $(SWITCHING_DIR) > build/switching_setup.md
 	cat build/switching_setup.md
+
+# Both supplies at the same end, where d and db leave Q and Q_N of one flop
+# with the least spread between them
+
+.PHONY: switching-setup-tied
+
+switching-setup-tied: $(SWITCHING_DIR)/setup.toml
+	signoff sim $< switching_setup --corner slow --samples 0 --out $(SWITCHING_DIR)/setup.slow_tied
+	signoff sim $< switching_setup --corner fast --samples 0 --out $(SWITCHING_DIR)/setup.fast_tied
+	grep -h '_ps = ' $(SWITCHING_DIR)/setup.slow_tied/spec/switching_setup/*/run.log \
+	  $(SWITCHING_DIR)/setup.fast_tied/spec/switching_setup/*/run.log
