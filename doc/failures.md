@@ -120,6 +120,9 @@ The rising switch gate is charged through its 4 um pull-up in series with the 10
 ### 2.24 Wider slave and output stage beyond the present sizes
 Two further steps from the sizes of 2.23 made settling at slow worse. Slave stacks of 5 um instead of 4 um loaded ck and ckb, which then switched 8 and 18 ps later, and settling rose from 0.74 ns to 0.75 ns. Pull-ups of 10 um behind a 24 um head, with 10/5 um second buffers, gave 0.76 ns, because the larger gates of the output stage slowed the buffers more than the stage gained, and the switch gates crossed 6 to 7 ps later. Both were left out (the same kind of run as 2.23, on commit f424af7).
 
+### 2.25 Overshoot at slow transistors with bcs passives
+At ss, -40 C and 1.08 V with the resistors and capacitors at bcs, step_response read 0.825 ns (rise) and 0.814 ns (fall), because the step overshot by 1.16 LSB and left the band late. The falling switch gate follows the slave node that rises one clock level later, and the input edge of its output stage lifted it to 1.17 V through the gate-drain capacitance of the pull-up and pull-down, so the gates crossed at 1.03 V, close to VDDA. With both switches on, the common-source node of every cell rose by 65 mV, and it then dipped 15 mV below its level while the rising gate took another 90 ps for its last 70 mV. The charge for both moves came through the switches from the outputs. With bcs passives the 45 ohm loads pass that charge to the output faster and the LSB is 0.903 mV, so the same charge is more LSB. Faster falling-gate buffers alone (first buffer NMOS 4 um, second buffer PMOS 12 um, third buffer NMOS 6 um, PMOS to vssa 8 um) crossed lower, but the rising gate then finished after the falling gate had crossed, the node dipped 48 mV and the overshoot grew to 4.1 LSB (0.876 ns). Pull-ups of 12 um behind a 30 um head alone took the overshoot to 0.68 LSB (0.774 ns). Both together, with the falling-gate buffers one step larger (3 um, 10 um, 4 um and 6 um), cross at 0.99 V, leave 0.42 LSB of overshoot and give 0.675 ns. These are runs of a copy of step_response with the inner nodes saved, at that corner and with the routed decoder of 7.3, on which the old sizes give 0.788 ns. `signoff sim signoff/crossed_settling.toml step_response` on commit c8fd178 reads 0.675 ns there and 0.523 ns at ff, 105 C, 1.32 V with wcs passives, and the locked slow corner reads 0.750 ns. At the locked slow corner the output approaches its level from below with a time constant near 40 ps and no overshoot, so more margin there needs an earlier switch crossing, not a smaller overshoot.
+
 ## 3 Calibration
 
 ### 3.1 300 um2 per sense resistor missed the match
@@ -258,3 +261,6 @@ Routed by the OpenROAD flow, the decoder's retiming outputs missed setup by 0.16
 
 ### 7.2 The standard-cell sequencer was unpowered in the top-level run
 The one run of `make top` (circuit/zantrel.sp at typical, 62 CPU minutes) read no search: cal_busy, cmp_clk and the park of cell 7 stayed low for the whole 835 ns. The sequencer's SPICE netlist took its supplies as the last two of 189 ports, and ngspice 45 read the dvdd at the end of that instance line as the parameter of the same name, which made a node of its own and left every cell of the sequencer unpowered. The netlist writer must put the supplies first; that change and a new run of `make top` are still to come (signoff/pending).
+
+### 7.3 The benches simulated the decoder without its clock tree
+The whole-circuit benches took the synthesised decoder, whose 29 flops were clocked from the clk pin directly, while the routed block has a clock tree of nine sg13g2_buf_8. The retiming outputs therefore left the flops about 0.3 ns early, and the retiming to latch driver path was covered by the flow's timing alone (0.024 ns of setup slack at slow). The flops' clock inputs also loaded the clk pin, whose edge at ss, -40 C and 1.08 V crossed half DVDD 32 ps later and reached 90% only after about 600 ps, so the analog clock buffer raised ck 174 ps after the pin instead of 131 ps. The benches now simulate the routed netlist with the flow's extracted wire capacitance (`flow/decoder/routed.sp`, Zantrel logic flow, section 5). On transistors the clock tree adds 177 ps at slow and 94 ps at fast, the slowest retiming output arrives 610 ps after the clk pin at slow, and dac_function with DVDD at 1.08 V (slow) and 1.32 V (fast) reads 0.099 LSB and 0.031 LSB. Power at typical rose from 10.09 mW to 11.29 mW with this and the output stage of 2.25.

@@ -73,3 +73,26 @@ The transistor benches that were run on the new decoder are listed in the follow
 | switching_decoder | slow_cold_high, slow_passives_bcs | errors | 0, 0 | 0 |
 
 The other rows of the sign-off have not been rerun on this decoder.
+
+## 5 Routed decoder in the transistor benches
+
+The transistor benches simulate the decoder as the flow routed it. `make decoder-routed` runs the flow of the decoder once with the settings of section 1 (about 75 CPU seconds), writes the routed netlist and the flow's extraction of its wires (`flow/decoder/export.tcl`), and converts both with `scripts/decoder_netlist.py` into `flow/decoder/routed.sp`. Each routed net carries its extracted wire capacitance to dvss as one lumped capacitor, and the wire resistance is left out. The file is kept in the repository, so `make all` runs no flow, and it holds a SHA-256 digest of the RTL, the synthesis script, the flow settings and its own generator. `tests/test_decoder_routed.py` fails when that digest no longer matches, and checks that every flop is clocked through the routed clock tree. The netlist is described in the following table.
+
+| Item | Routed decoder |
+|---|---|
+| Flops | 29 sg13g2_dfrbp_1 |
+| Clock tree | one sg13g2_buf_8 at the clk pin driving 8 sg13g2_buf_8, each clocking 3 or 4 flops |
+| Other cells added by the flow | 20 sg13g2_buf_1 (input and hold buffers), 5 further sg13g2_buf_8, one sg13g2_buf_16 and one sg13g2_buf_2 (fanout) |
+| Transistors | 1244 (1094 in the synthesised netlist) |
+| Wire capacitance | 0.40 pF over 110 nets, 8.3 fF on clk, 21 fF on the clock root, 1.9 to 5.7 fF on each leaf |
+
+The synthesised netlist tied clk to all 29 flops directly. In the whole-circuit benches the clk pin then carried their clock inputs, and at ss, -40 C and 1.08 V the pin's rising edge crossed half DVDD 32 ps later and reached 90% only after about 600 ps (81 ps with the routed decoder), so ck rose 174 ps after the clk pin instead of 131 ps. The retiming outputs also left the flops without the clock insertion of the routed block, about 0.3 ns early.
+
+The block bench `switching_decoder` gives the delay from the clk pin to the retiming outputs on transistors, with no decoder errors at either corner, as given in the following table. The figures come from `signoff sim benches/blocks/crossed.toml switching_decoder --corner slow_passives_bcs,fast_passives_wcs --samples 0 -j 1` on commit b735024 (the passives of these corners do not reach the decoder), and the synthesised column from the same bench with the netlist of `build/gen/decoder.json`.
+
+| Transistors, DVDD | Routed, clk to u14 (ps) | Routed, clk to ub14 (ps) | Routed, clk to b0 (ps) | Synthesised, clk to u14 (ps) |
+|---|---|---|---|---|
+| ss, -40 C, 1.08 V | 607 | 587 | 610 | 430 |
+| ff, 105 C, 1.32 V | 266 | 258 | 268 | 172 |
+
+The routed clock tree thus adds 177 ps at slow and 94 ps at fast on transistors. The master setup at slow with the supplies apart is 228 ps (Zantrel switching path, section 3), so the slowest routed output at 610 ps leaves 162 ps before the next edge at the clk pin on transistors, against the flow's 0.024 ns of setup slack, which holds the Liberty slow corner at 125 C and the 5% derate.

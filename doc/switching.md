@@ -11,8 +11,8 @@ Each driver is a master-slave latch on VDDA followed by an output stage that swi
 | Master | NMOS write pair on d and db over a foot on ckb, cross-coupled keepers | d and db are DVDD levels and reach only NMOS gates. The write devices win against the keepers by about 3:1 at DVDD 1.08 V and VDDA 1.32 V. |
 | Master buffers | one 1.2/1.2 um inverter on each master node | The keepers raise the master's high node slowly, so the slave is not hung on m and mb directly. |
 | Slave | one clocked inverter on each side (NMOS on ck, PMOS on ckb), weak keepers | The clocked devices sit next to the held nodes s and sb, so the master buffers are cut off from them while the masters take the next code. |
-| Output buffers | two inverters after each slave node, 3/2 um and 8/4 um (PMOS/NMOS), and a 2/3 um inverter after that | The output stage hangs on these, so the clock kick on the held s and sb does not reach the switch gates. |
-| Output stage | PMOS pull-up 8/0.13 um from a 20/0.13 um head at vh, NMOS pull-down 6/0.26 um to vl, PMOS 4/0.13 um to vssa | The pull-downs follow the slave node that rises last, and the PMOS one inverter later, so each falling gate starts after the rising one and the crossing point is raised. |
+| Output buffers | two inverters after each slave node, 3/3 um and 10/4 um (PMOS/NMOS), and a 2/4 um inverter after that | The output stage hangs on these, so the clock kick on the held s and sb does not reach the switch gates. |
+| Output stage | PMOS pull-up 12/0.13 um from a 30/0.13 um head at vh, NMOS pull-down 6/0.26 um to vl, PMOS 6/0.13 um to vssa | The pull-downs follow the slave node that rises last, and the PMOS one inverter later, so each falling gate starts after the rising one and the crossing point is raised. |
 | Park | NMOS pull-downs to vl on park, ratioed inverter to the cal gate | A parked driver holds both switch gates at vl and the cal gate at VDDA. |
 
 At the slow corner (ss, 1.08 V, -40 C) the NMOS pull-down to vl has VDDA less vl, about 0.65 V, of gate drive. At L 0.13 um its threshold is 0.52 V plus about 60 mV of body effect, which left the falling gate a tail of about 1 ns. At L 0.26 um the threshold is 0.43 V, and a 6 um device in triode with 0.16 V of overdrive has about 0.8 kohm, which gives a time constant near 40 ps with the 50 fF of a unary switch gate. The PMOS to vssa takes the gate from VDDA to about 0.65 V, and only the rest of the edge's charge reaches vl.
@@ -59,10 +59,15 @@ dac_function prints three figures of the switching path beside the settled code 
 | typical, commit f424af7 | 1.32 | 0.035 | 372 | 38.8 | 0.004 | 0.004 | 491 |
 | fast, commit f424af7 | 1.08 | 0.047 | 315 | 51.8 | 0.006 | 0.004 | 477 |
 | fast, commit f424af7 | 1.32 | 0.037 | 269 | 51.7 | 0.005 | 0.004 | 524 |
+| slow, commit c8fd178 | 1.08 | 0.099 | 629 | 23.2 | 0.010 | 0.006 | 638 |
+| typical, commit c8fd178 | 1.20 | 0.024 | 358 | 37.3 | 0.003 | 0.005 | 759 |
+| fast, commit c8fd178 | 1.32 | 0.031 | 261 | 49.4 | 0.005 | 0.005 | 829 |
 
 The slow and typical rows come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da and have not been rerun. The rows of commit f424af7 come from `signoff sim signoff/zantrel.toml dac_function --corner slow` and the same with `--corner typical` and `--corner fast`, which run the corner's own DVDD and both ends. Power at typical with DVDD 1.20 V is 9.99 mW on that commit, against 9.34 mW in the sign-off of commit eb87319, and 12.2 mW at fast with DVDD 1.32 V, where the power row does not apply. The fast rows come from `signoff sim signoff/zantrel.toml dac_function --corner fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit 3a15b7b, which adds the decoupling of vbc (2.18) and the output buffers (2.17). On the circuit of commit 66c168f, with the decoupling alone, the same command gave 0.039 LSB and 0.034 LSB, 10.7 mW and 11.1 mW, and a held clock move of 0.74 and 0.75 LSB.
 
 The settled code error at fast read 0.82 LSB on the circuit of commit c8dc4da, because the common-source nodes of every cell rose together when the drivers resolved from the operating point, and the cascode gate line took about 40 ns to recover from that kick (2.18). vl moves over the pattern too, but it is not the path. In a probe run at fast with vl held at 0.35 V by a source, the drivers resolved at the operating point, vbc stayed at 0.551 V and the cascode current of a unary cell stayed within 0.1%.
+
+The rows of commit c8fd178 have the output stage of doc/failures.md 2.25 and the routed decoder with its clock tree (Zantrel logic flow, section 5). They come from `signoff sim signoff/zantrel.toml dac_function --corner slow --samples 0 --at dvdd=1.08`, and the same with `--corner typical --at dvdd=1.2 -j 1` and `--corner fast --at dvdd=1.32`. Power at typical is 11.29 mW (9.40 mW from VDDA and 1.89 mW from DVDD), against 10.09 mW in the sign-off of commit 710f64a, and 13.77 mW at fast. The clock tree and buffers of the routed decoder and the larger output stages both add to it.
 
 On the circuit of commit 3a15b7b the run at fast with DVDD 1.32 V reads 0.735 LSB and 12.8 mW, with an LSB of 1.265 mV instead of 0.917 mV (2.19). The held clock move is below 0.011 LSB at fast with both supplies.
 
@@ -88,7 +93,29 @@ step_response switches the whole circuit between codes 0 and 255 and reads the t
 | typical, commit f424af7, extracted array | 0.52 | 0.54 | 0.54 | 210 |
 | slow, commit f424af7, extracted array | 0.74 | 0.74 | 0.74 | 211 |
 | fast, commit f424af7, extracted array | 0.41 | 0.42 | 0.42 | 188 |
+| typical, commit c8fd178, extracted array | 0.55 | 0.57 | 0.57 | 300 |
+| slow, commit c8fd178, extracted array | 0.74 | 0.75 | 0.75 | 288 |
+| fast, commit c8fd178, extracted array | 0.43 | 0.44 | 0.44 | 273 |
+| ss, -40 C, 1.08 V, bcs passives, commit c8fd178, extracted array | 0.67 | 0.67 | 0.67 | 297 |
+| ff, 105 C, 1.32 V, wcs passives, commit c8fd178, extracted array | 0.51 | 0.52 | 0.52 | 241 |
 
 The runs are `signoff sim signoff/zantrel.toml step_response --corner typical --samples 0` and the same with `--corner slow`. At slow the record ended outside the band, so the reader gave no value. On the circuit of commit 4b68bcf the output of the falling step at slow is still 0.5 LSB outside the band 0.6 ns after the edge, where the record ends, so the settling row is open at slow. The fast corner was not run.
 
 The rows on the extracted array come from `signoff sim signoff/zantrel.toml step_response --corner typical`, and the same with `--corner slow` and `--corner fast`, with one ngspice thread each. On the circuit of commit 15d180e the rising gate finished its edge slowly through the pull-up and the head, the common-source nodes dipped below their level, and the output overshot by 5.7 LSB at slow before it settled (doc/failures.md 2.23). The wider output stage, buffers and clock levels of commit f424af7 take the falling switch gate at slow from 613 ps to 538 ps after the clk pin, and the settling row is met at every corner. On that commit dac_function at slow reads 0.069 LSB with DVDD 1.08 V, against 1.07 LSB in the sign-off of commit eb87319, where the code was read at the next switching edge before it had settled (section 4).
+
+The rows of commit c8fd178 have the routed decoder and the output stage of doc/failures.md 2.25. The typical and slow rows come from `signoff sim signoff/zantrel.toml step_response --corner typical --samples 0` and the same with `--corner slow`, and the fast row from a copy of the deck with the inner nodes saved. The two rows with crossed passives come from `signoff sim signoff/crossed_settling.toml step_response --corner slow_passives_bcs --samples 0` and the same with `--corner fast_passives_wcs`. That configuration holds only those two corners, the bench and the row settling_crossed (at most 0.8 ns), so CI judges the whole circuit there.
+
+At ss with bcs passives the old output stage gave 0.825 ns, because the step overshot by 1.16 LSB (doc/failures.md 2.25). The falling switch gate follows the slave node that rises one clock level later and was lifted to 1.17 V by the input edge of its output stage, so the gates crossed at 1.03 V and the common-source nodes rose by 65 mV and then dipped while the rising gate finished. The pull-ups are now 12 um behind a 30 um head, and the buffers of the falling gate one step larger. The gates cross at 0.99 V and the overshoot is 0.42 LSB. The attempts are listed in the following table, each from a copy of step_response with the inner nodes saved at ss, -40 C, 1.08 V with bcs passives. The first row has the synthesised decoder and the others the routed one.
+
+| Output stage | Overshoot (LSB) | settle_ns | CPU (s) |
+|---|---|---|---|
+| 8 um pull-ups, 20 um head, buffers 3/2, 8/4, 2/3 um, 4 um PMOS to vssa | 1.16 | 0.825 | 300 |
+| the same | 1.15 | 0.788 | 313 |
+| buffers 3/3, 10/4, 2/4 um, 6 um PMOS to vssa | 1.55 | 0.790 | 314 |
+| buffers 3/4, 12/4, 2/6 um, 8 um PMOS to vssa | 4.13 | 0.876 | 302 |
+| 12 um pull-ups, 30 um head | 0.68 | 0.774 | 307 |
+| 12 um pull-ups, 30 um head, buffers 3/3, 10/4, 2/4 um, 6 um PMOS to vssa (kept) | 0.42 | 0.675 | 303 |
+| 12 um pull-ups, 30 um head, buffers 3/4, 12/4, 2/6 um, 8 um PMOS to vssa | 1.23 | 0.791 | 284 |
+
+At the locked slow corner the step has no overshoot. The output approaches its level from below with a time constant near 40 ps, and 0.75 ns leaves 50 ps of margin. The switch gates cross about 450 ps after the clk pin, 131 ps of which is the clock buffer, so settling in 0.56 ns would need the crossing about 190 ps earlier, which no resizing of the present stages has given (doc/failures.md 2.24).
+
