@@ -45,14 +45,15 @@ set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports clk]
 # ------------------------------------------------------------------------------
 # Outputs to the latch drivers
 # ------------------------------------------------------------------------------
-# The masters capture on the next clk edge. Over the slow and fast corners
-# with the supplies apart they need the data 228 ps before the edge at the clk
-# pin and for 87 ps after it (Zantrel switching path, section 3), taken here
-# as 0.250 ns and 0.100 ns.
+# The masters capture on the next clk edge. Over the slow and fast corners,
+# with the supplies apart or together and d and db from Q and Q_N of one flop,
+# they need the data 228 ps before the edge at the clk pin and for 117 ps
+# after it (Zantrel switching path, section 3), taken here as 0.250 ns and
+# 0.125 ns.
 
 set retimed [get_ports {u[*] ub[*] b[*] bb[*]}]
 set_output_delay -clock clk -max  0.250 $retimed
-set_output_delay -clock clk -min -0.100 $retimed
+set_output_delay -clock clk -min -0.125 $retimed
 
 # One master write gate of 1.6/0.13 um and 50 um of wire, as in the master
 # setup bench
