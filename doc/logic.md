@@ -31,7 +31,7 @@ Every delay of the decoder counts from the edge at the clk pin, which also clock
 | Ports | Clock | Max (ns) | Min (ns) | Source |
 |---|---|---|---|---|
 | d, rst_n (decoder) | clk, 1 ns | 0.50 in | 0.10 in | half the period to the link's flop and wire, as the benches give it, and the fast corner's clock-to-output of sg13g2_dfrbpq_1 |
-| u, ub, b, bb | clk | 0.25 out | -0.10 out | master setup of 228 ps and hold of 87 ps against the clk pin at the worst supply skew (Zantrel switching path, section 3) |
+| u, ub, b, bb | clk | 0.25 out | -0.125 out | master setup of 228 ps at the worst supply skew and hold of 117 ps with both supplies at 1.08 V, against the clk pin (Zantrel switching path, section 3) |
 | cal_start, cal_one, cal_cell, rst_n | cal_clk, 8 ns | 4.0 in | 0.10 in | half the period to the test controller |
 | trim_pins | cal_clk | 1.0 in | 0.10 in | static fuse levels, timed through the pass to trim |
 | cmp | cal_clk | 5.0 in | 0.10 in | cmp_clk within 2 ns, then 3 ns for the comparator, which takes 1.3 ns from 20 mV at slow |
@@ -96,3 +96,5 @@ The block bench `switching_decoder` gives the delay from the clk pin to the reti
 | ff, 105 C, 1.32 V | 266 | 258 | 268 | 172 |
 
 The routed clock tree thus adds 177 ps at slow and 94 ps at fast on transistors. The master setup at slow with the supplies apart is 228 ps (Zantrel switching path, section 3), so the slowest routed output at 610 ps leaves 162 ps before the next edge at the clk pin on transistors, against the flow's 0.024 ns of setup slack, which holds the Liberty slow corner at 125 C and the 5% derate.
+
+With the output hold budget at 0.125 ns the routed decoder is the same as with 0.100 ns (`make decoder-routed` on commit 18e0a44 gives the same netlist), and `flow/timing.tcl` on it gives the figures of section 3 unchanged, 0.024 ns and 0.303 ns of setup slack and 0.065 ns and 0.083 ns of hold slack at slow and fast, whose worst hold paths start at d. The retiming outputs keep 0.109 ns of hold slack at fast and 0.425 ns at slow.
