@@ -40,6 +40,18 @@ The table comes from the four runs that `make switching-setup` makes, run two at
 
 The wider clock levels of commit f424af7 (doc/failures.md 2.21) were checked at the two corners with the smallest margins. At ff with VDDA 1.08 V and DVDD 1.32 V the master closes at 90 ps and opens at 196 ps, and the hold margin is 74 ps and the setup margin 660 ps. At ss with VDDA 1.32 V and DVDD 1.08 V the master closes at 164 ps and opens at 174 ps, and the hold margin is 238 ps and the setup margin 382 ps. These are the runs `signoff sim build/switching/setup.toml switching_setup --corner fast --samples 0 --at vdd=1.08` and `--corner slow --samples 0 --at vdd=1.32` of `make switching-setup` (about 4 minutes each). The other two rows have not been rerun.
 
+The decoder's retiming outputs leave each u and ub pair from Q and Q_N of one sg13g2_dfrbp_1, so the bench now drives d and db the same way, and `make switching-setup-tied` adds the two runs with both supplies at one end. The results on the circuit of commit c8fd178 (the output stage of doc/failures.md 2.25, whose master and clock buffer are unchanged) are given in the following table, in the columns of the table above.
+
+| Process | VDDA (V) | DVDD (V) | Arrival, earliest (ps) | Arrival, latest (ps) | Master closes (ps) | Master opens (ps) | Setup (ps) | Hold (ps) | Setup margin (ps) | Hold margin (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 1.08 | 1.08 | 266 | 332 | 177 | 306 | 204 | 117 | 464 | 148 | 302 |
+| ss | 1.08 | 1.32 | 156 | 196 | 130 | 320 | 190 | 94 | 613 | 62 | 308 |
+| ss | 1.32 | 1.08 | 265 | 331 | 164 | 174 | 137 | 104 | 532 | 162 | 347 |
+| ff | 1.32 | 1.32 | 121 | 141 | 80 | 139 | 85 | 53 | 774 | 68 | 272 |
+| ff | 1.08 | 1.32 | 121 | 141 | 90 | 196 | 128 | 63 | 731 | 59 | 334 |
+
+The runs are `signoff sim build/switching/setup.toml switching_setup --corner slow --samples 0` and `--corner fast --samples 0` of `make switching-setup-tied`, and `--corner slow --samples 0 --at dvdd=1.32`, `--corner slow --samples 0 --at vdd=1.32` and `--corner fast --samples 0 --at vdd=1.08` of `make switching-setup`. The pairing of ff with VDDA 1.32 V and DVDD 1.08 V was not rerun. The largest hold, 117 ps with both supplies at 1.08 V, is above the 87 ps of the flop and inverter drive, and the decoder's output hold budget is now 0.125 ns (Zantrel logic flow, section 2). The largest setup is 204 ps, inside the budget of 0.25 ns. The arrival here is counted from the launching flop's own clock pin. In the whole circuit the routed clock tree adds 177 ps at slow and 94 ps at fast before it, so the hold margin from the clk pin is larger by that much and the setup margin smaller (Zantrel logic flow, section 5).
+
 ## 4 Switching figures of dac_function
 
 dac_function prints three figures of the switching path beside the settled code error. `gate_fall_ps` is the time from the rising clk edge at the pin until the slowest falling switch gate stays within 20 mV of vl. `vl_pp_mv` is the peak-to-peak movement of vl over the code pattern. `held_move_lsb` is the largest move of the output of a code held for three cycles during the cycle in which the masters take a different code, compared with the cycle before, in which they took the same code. The move with the clock feedthrough left in is printed as `held_clock_move_lsb`. The following table gives the figures of the runs named below it.
