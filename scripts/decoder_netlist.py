@@ -5,7 +5,8 @@
 """Writes the synthesised decoder or sequencer as a SPICE subcircuit for ngspice.
 
 Every instance takes its pin order from the kit's SPICE library, and the
-cells' VDD and VSS pins are tied to dvdd and dvss.
+cells' VDD and VSS pins are tied to dvdd and dvss. With --spef and --routed
+it writes the routed decoder with the wire capacitance of each net.
 """
 
 import argparse
