@@ -49,8 +49,9 @@ The decoder's retiming outputs leave each u and ub pair from Q and Q_N of one sg
 | ss | 1.32 | 1.08 | 265 | 331 | 164 | 174 | 137 | 104 | 532 | 162 | 347 |
 | ff | 1.32 | 1.32 | 121 | 141 | 80 | 139 | 85 | 53 | 774 | 68 | 272 |
 | ff | 1.08 | 1.32 | 121 | 141 | 90 | 196 | 128 | 63 | 731 | 59 | 334 |
+| ff | 1.32 | 1.08 | 170 | 199 | 108 | 132 | 95 | 61 | 706 | 109 | 296 |
 
-The runs are `signoff sim build/switching/setup.toml switching_setup --corner slow --samples 0` and `--corner fast --samples 0` of `make switching-setup-tied`, and `--corner slow --samples 0 --at dvdd=1.32`, `--corner slow --samples 0 --at vdd=1.32` and `--corner fast --samples 0 --at vdd=1.08` of `make switching-setup`. The pairing of ff with VDDA 1.32 V and DVDD 1.08 V was not rerun. The largest hold, 117 ps with both supplies at 1.08 V, is above the 87 ps of the flop and inverter drive, and the decoder's output hold budget is now 0.125 ns (Zantrel logic flow, section 2). The largest setup is 204 ps, inside the budget of 0.25 ns. The arrival here is counted from the launching flop's own clock pin. In the whole circuit the routed clock tree adds 177 ps at slow and 94 ps at fast before it, so the hold margin from the clk pin is larger by that much and the setup margin smaller (Zantrel logic flow, section 5).
+The runs are `signoff sim build/switching/setup.toml switching_setup --corner slow --samples 0` and `--corner fast --samples 0` of `make switching-setup-tied`, and `--corner slow --samples 0 --at dvdd=1.32`, `--corner slow --samples 0 --at vdd=1.32`, `--corner fast --samples 0 --at vdd=1.08` and `--corner fast --samples 0 --at dvdd=1.08` of `make switching-setup`. The largest hold, 117 ps with both supplies at 1.08 V, is above the 87 ps of the flop and inverter drive, and the decoder's output hold budget is now 0.125 ns (Zantrel logic flow, section 2). The largest setup is 204 ps, inside the budget of 0.25 ns. The arrival here is counted from the launching flop's own clock pin. In the whole circuit the routed clock tree adds 177 ps at slow and 94 ps at fast before it, so the hold margin from the clk pin is larger by that much and the setup margin smaller (Zantrel logic flow, section 5).
 
 ## 4 Switching figures of dac_function
 
@@ -80,6 +81,8 @@ The slow and typical rows come from `signoff sim signoff/zantrel.toml dac_functi
 The settled code error at fast read 0.82 LSB on the circuit of commit c8dc4da, because the common-source nodes of every cell rose together when the drivers resolved from the operating point, and the cascode gate line took about 40 ns to recover from that kick (2.18). vl moves over the pattern too, but it is not the path. In a probe run at fast with vl held at 0.35 V by a source, the drivers resolved at the operating point, vbc stayed at 0.551 V and the cascode current of a unary cell stayed within 0.1%.
 
 The rows of commit c8fd178 have the output stage of doc/failures.md 2.25 and the routed decoder with its clock tree (Zantrel logic flow, section 5). They come from `signoff sim signoff/zantrel.toml dac_function --corner slow --samples 0 --at dvdd=1.08`, and the same with `--corner typical --at dvdd=1.2 -j 1` and `--corner fast --at dvdd=1.32`. Power at typical is 11.29 mW (9.40 mW from VDDA and 1.89 mW from DVDD), against 10.09 mW in the sign-off of commit 710f64a, and 13.77 mW at fast. The clock tree and buffers of the routed decoder and the larger output stages both add to it.
+
+The ripple rows stay far inside their limit on that commit. ripple_digital at typical reads 0.0059 LSB (1,625 s of analysis) and ripple_analog at slow 0.0010 LSB (1,212 s), from `signoff sim signoff/zantrel.toml ripple_digital --corner typical --samples 0` and `ripple_analog --corner slow`.
 
 On the circuit of commit 3a15b7b the run at fast with DVDD 1.32 V reads 0.735 LSB and 12.8 mW, with an LSB of 1.265 mV instead of 0.917 mV (2.19). The held clock move is below 0.011 LSB at fast with both supplies.
 
