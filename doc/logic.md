@@ -88,7 +88,7 @@ The transistor benches simulate the decoder as the flow routed it. `make decoder
 
 The synthesised netlist tied clk to all 29 flops directly. In the whole-circuit benches the clk pin then carried their clock inputs, and at ss, -40 C and 1.08 V the pin's rising edge crossed half DVDD 32 ps later and reached 90% only after about 600 ps (81 ps with the routed decoder), so ck rose 174 ps after the clk pin instead of 131 ps. The retiming outputs also left the flops without the clock insertion of the routed block, about 0.3 ns early.
 
-The block bench `switching_decoder` gives the delay from the clk pin to the retiming outputs on transistors, with no decoder errors at either corner, as given in the following table. The figures come from `signoff sim benches/blocks/crossed.toml switching_decoder --corner slow_passives_bcs,fast_passives_wcs --samples 0 -j 1` on commit b735024 (the passives of these corners do not reach the decoder), and the synthesised column from the same bench with the netlist of `build/gen/decoder.json`.
+The block bench `switching_decoder` gives the delay from the clk pin to the retiming outputs on transistors, with no decoder errors at either corner, as given in the following table. The figures come from `signoff sim benches/blocks/crossed.toml switching_decoder --corner slow_passives_bcs,fast_passives_wcs --samples 0 -j 1` on commit c8fd178 (the passives of these corners do not reach the decoder), and the synthesised column from the same bench with the netlist of `build/gen/decoder.json`.
 
 | Transistors, DVDD | Routed, clk to u14 (ps) | Routed, clk to ub14 (ps) | Routed, clk to b0 (ps) | Synthesised, clk to u14 (ps) |
 |---|---|---|---|---|
