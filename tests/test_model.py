@@ -366,3 +366,50 @@ def test_events_of_a_short_sequence():
     events = model.cell_events(model.cell_states([16, 16, 16, 0, 0, 0]))[:, 0]
     assert events.tolist() == [model.TURN_ON, model.HELD_ON, model.HELD_ON_NEXT, model.TURN_OFF,
                                model.HELD_OFF, model.HELD_OFF_NEXT]
+
+
+# ------------------------------------------------------------------------------
+# Trim study
+# ------------------------------------------------------------------------------
+
+def test_study_equal_cells_stay_at_code_16():
+    parameters = model.study_array(0.0, 0.0, np.random.default_rng(1))
+    codes = model.search(parameters)
+    assert codes == [model.UNTRIMMED_CODE] * model.UNARY
+    assert model.study_linearity(parameters, codes) == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
+def test_study_gradient_bow():
+    # cells 0 to 7 carry 0.32 LSB * (k / 14 - 0.5), which sums to -0.64 LSB at code 128
+    parameters = model.study_array(0.0, 0.02, np.random.default_rng(1))
+    inl, dnl = model.study_linearity(parameters, [model.UNTRIMMED_CODE] * model.UNARY)
+    assert inl == pytest.approx(0.64, abs=1e-6)
+    assert dnl == pytest.approx(0.16, abs=1e-6)
+    inl, _ = model.study_linearity(parameters, model.search(parameters))
+    assert inl < 0.1
+
+
+def test_study_common_offset_moves_every_cell():
+    # 2 mV at the sense nodes is 0.1 LSB, so the rounding edge sits 0.1625 LSB above the reference
+    parameters = model.study_array(0.0, 0.0, np.random.default_rng(1))
+    # every unary cell then weighs 16.125 LSB against 15 LSB of binary cells, so
+    # code 15 lies 15 - 15 * (15 * 16.125 + 15) / 255 = -0.1095 LSB off the line
+    codes = model.search(parameters, offset=2e-3)
+    assert codes == [model.UNTRIMMED_CODE + 1] * model.UNARY
+    assert model.study_linearity(parameters, codes)[0] == pytest.approx(0.1095, abs=1e-4)
+
+
+def test_study_sense_mismatch_reads_cells_high():
+    parameters = model.study_array(0.0, 0.0, np.random.default_rng(1), sense_mismatch=0.01)
+    assert model.search(parameters) == [model.UNTRIMMED_CODE - 1] * model.UNARY
+
+
+def test_study_trim_corrects_wide_cells():
+    found = model.trim_study(0.03, seeds=10)
+    assert np.all(found["inl_after"] < found["inl_before"])
+
+
+def test_study_is_seeded():
+    first, second = model.trim_study(0.01, seeds=3), model.trim_study(0.01, seeds=3)
+    for name in first:
+        assert np.array_equal(first[name], second[name])

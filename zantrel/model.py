@@ -466,3 +466,72 @@ def figures(parameters, seed=1):
         "dnl_untrimmed_lsb": measure.worst(dnl),
         "variants": variants,
     }
+
+
+# ------------------------------------------------------------------------------
+# Trim study
+# ------------------------------------------------------------------------------
+# A nominal array at typical: a unary cell is 14 LSB at trim code 0 and its
+# five trim bits weigh 1.25 uA times 2^b, so code 16 makes it 16 LSB. The
+# search runs through search() with its sense pair and comparator threshold.
+
+STUDY_LSB_A        = 10e-6
+STUDY_TRIM_UNIT_A  = 1.25e-6
+STUDY_BASE_A       = 14 * STUDY_LSB_A
+STUDY_SENSE_OHMS   = 2000.0
+STUDY_SEEDS        = 50
+
+
+def study_array(sigma, gradient, rng, sense_mismatch=0.0):
+    """Trim parameters of one drawn array, without output conductance.
+
+    Every unit source of one LSB spreads by 4 sigma, so a unary cell of
+    sixteen units spreads by sigma and so does the reference (binary cells
+    and spare, sixteen units). The unary cells stand in a row in code order
+    with a linear gradient of gradient from the first to the last, and the
+    reference sits at its middle. The trim bits are exact. sense_mismatch is
+    Ra / Rb - 1.
+    """
+    place = np.linspace(-0.5, 0.5, UNARY)
+    error = sigma * rng.standard_normal(UNARY) + gradient * place
+    weights = 2.0 ** np.arange(BINARY)
+    unit_sigma = 4 * sigma
+    binary = STUDY_LSB_A * weights * (1 + unit_sigma * rng.standard_normal(BINARY) / np.sqrt(weights))
+    spare = STUDY_LSB_A * (1 + unit_sigma * rng.standard_normal())
+    cells = {
+        "unary_base_a": STUDY_BASE_A + UNARY_WEIGHT * STUDY_LSB_A * error,
+        "unary_bit_a": np.tile(STUDY_TRIM_UNIT_A * 2.0 ** np.arange(TRIM_BITS), (UNARY, 1)),
+        "binary_a": binary,
+    }
+    return {
+        "lsb_a": STUDY_LSB_A,
+        "trim": {**cells, "spare_a": spare, "half_step_a": STUDY_TRIM_UNIT_A / 2,
+                 "sense_a_ohms": STUDY_SENSE_OHMS * (1 + sense_mismatch), "sense_b_ohms": STUDY_SENSE_OHMS},
+    }
+
+
+def study_linearity(parameters, codes):
+    """INL and DNL of the sum of the steered cell currents, endpoint fit, in LSB."""
+    trim = parameters["trim"]
+    unary = [measure.code_levels(base, bits)[code]
+             for base, bits, code in zip(trim["unary_base_a"], trim["unary_bit_a"], checked_codes(codes))]
+    outputs = cell_states(np.arange(CODES)) @ np.concatenate((unary, trim["binary_a"]))
+    inl, dnl = measure.inl_dnl(outputs)
+    return measure.worst(inl), measure.worst(dnl)
+
+
+def trim_study(sigma, gradient=0.0, seeds=STUDY_SEEDS, sense_mismatch=0.0, offset_v=0.0):
+    """INL and DNL before and after the search over seeded arrays.
+
+    Returns arrays of one value a seed, seeds 1 to seeds: inl_before,
+    inl_after, dnl_before, dnl_after. offset_v is the comparator threshold
+    at the sense nodes, as in search().
+    """
+    found = {name: [] for name in ("inl_before", "inl_after", "dnl_before", "dnl_after")}
+    for seed in range(1, seeds + 1):
+        parameters = study_array(sigma, gradient, np.random.default_rng(seed), sense_mismatch)
+        for when, codes in (("before", [UNTRIMMED_CODE] * UNARY), ("after", search(parameters, offset_v))):
+            inl, dnl = study_linearity(parameters, codes)
+            found[f"inl_{when}"].append(inl)
+            found[f"dnl_{when}"].append(dnl)
+    return {name: np.array(values) for name, values in found.items()}
