@@ -26,13 +26,15 @@ xazn     azv      azb      vssa     vssa  sg13_lv_nmos  w=0.5u   l=0.13u
 * PMOS switches pass the sense levels (0.69 V to VDDA). In auto-zero both gates
 * of the first pair sit on inn, the quiet reference node.
 
-xselcmp  inp      azv      gp       vdda  sg13_lv_pmos  w=8u     l=0.13u   ; on in compare, 8u to settle the first-stage gates at 0.69 V, slow
-xselaz   inn      azb      gp       vdda  sg13_lv_pmos  w=8u     l=0.13u   ; on in auto-zero
+xselcmp  inp      azv      gp       vdda  sg13_lv_pmos  w=4u     l=0.13u   ; on in compare, settles the 8 um2 gate at 0.69 V, slow
+xselaz   inn      azb      gp       vdda  sg13_lv_pmos  w=4u     l=0.13u   ; on in auto-zero
 
-* azv falls fast when auto-zero ends and kicks inp by about 20 mV through
-* xselcmp, which was still settling at the comparison (-0.27 mV at the input).
-* A shorted half-size copy on inn makes the kick common to both sense nodes.
-xdumaz   inn      azv      inn      vdda  sg13_lv_pmos  w=4u     l=0.13u   ; half size, as the switch splits its charge with gp
+* When auto-zero ends, the charge of both switches ends up on inp and gp, and
+* the sense pair's 2 kohm with about 0.9 pF on each sense node takes some
+* 2 ns to let it go. A shorted copy of xselcmp on inn makes the kick common
+* to both sense nodes. It leaves 40 uV or less at the comparison at every
+* corner.
+xdumaz   inn      azv      inn      vdda  sg13_lv_pmos  w=4u     l=0.13u   ; same size as xselcmp, all of whose charge comes from inp
 
 * ------------------------------------------------------------------------------
 * Tail bias, gated at the gate
@@ -50,8 +52,12 @@ xtail2   tail2    tailg    vssa     vssa  sg13_lv_nmos  w=30u    l=1u      ; 96 
 * First stage
 * ------------------------------------------------------------------------------
 
-xin1p    a1n      gp       tail1    vssa  sg13_lv_nmos  w=64u    l=0.5u  ng=8  ; gm/ID 20 near 0.5 uA/um (own sweep, L 0.5u)
-xin1n    a1p      inn      tail1    vssa  sg13_lv_nmos  w=64u    l=0.5u  ng=8
+* The offset of both stages is stored, so the pairs are kept small. Their
+* gates are what the input switches charge and what each stage's load drives,
+* and with 32 um2 and 30 um2 the first stage's output pole sat near 2.4 ns at
+* slow and left 0.2 to 0.4 mV of the switching kick at the comparison.
+xin1p    a1n      gp       tail1    vssa  sg13_lv_nmos  w=32u    l=0.25u ng=4  ; 1.4 uA/um, gm/ID near 19 (18 at 2.7 uA/um, L 0.26u, tables/gmid_typical.csv)
+xin1n    a1p      inn      tail1    vssa  sg13_lv_nmos  w=32u    l=0.25u ng=4
 xload1p  vdda     a1p      vssa     rppd  w=1u     l=24u            ; 6.25 kohm, 0.2 V drop, 0.3 V at fast where the tail runs 1.6 times higher
 xload1n  vdda     a1n      vssa     rppd  w=1u     l=24u
 
@@ -59,8 +65,8 @@ xload1n  vdda     a1n      vssa     rppd  w=1u     l=24u
 * Second stage
 * ------------------------------------------------------------------------------
 
-xin2p    an       a1p      tail2    vssa  sg13_lv_nmos  w=60u    l=0.5u  ng=6  ; 0.8 uA/um, gm/ID near 20 (18 at 1.8 uA/um, tables/gmid_typical.csv)
-xin2n    ap       a1n      tail2    vssa  sg13_lv_nmos  w=60u    l=0.5u  ng=6
+xin2p    an       a1p      tail2    vssa  sg13_lv_nmos  w=40u    l=0.25u ng=4  ; 2 uA/um, gm/ID near 18 (tables/gmid_typical.csv, L 0.26u)
+xin2n    ap       a1n      tail2    vssa  sg13_lv_nmos  w=40u    l=0.25u ng=4
 xload2p  vdda     ap       vssa     rppd  w=1u     l=19.2u          ; 5 kohm, 0.24 V drop, 2.3 ns with the storage capacitor
 xload2n  vdda     an       vssa     rppd  w=1u     l=19.2u
 

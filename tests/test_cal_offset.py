@@ -9,19 +9,20 @@ from benches.blocks import cal_offset
 from zantrel.measure import MeasureError
 
 VDD = 1.2
-SPAN = 3e-3
+SPAN = 2e-3
 
 
 def record(rising_threshold, falling_threshold):
-    """Ramp and decisions of the bench, with given flip points up and down."""
+    """Staircase and decisions of the bench, with given flip points up and down."""
     period, count = cal_offset.PERIOD, cal_offset.DECISIONS
     time = np.arange(0, 2 * count * period + 1e-9, 0.1e-9)
-    turn = count * period
-    ramp = np.where(time < turn, -SPAN + 2 * SPAN * time / turn, SPAN - 2 * SPAN * (time - turn) / turn)
+    step = np.minimum(time // period, 2 * count - 1)
+    levels = -SPAN + 2 * SPAN * np.arange(count) / (count - 1)
+    ramp = np.concatenate((levels, levels[::-1]))[step.astype(int)]
     decision = np.zeros_like(time)
     for k in range(2 * count):
         start = k * period
-        seen = np.interp(start + cal_offset.COMPARE_AT, time, ramp)
+        seen = np.interp(start + cal_offset.READ_AT, time, ramp)
         threshold = rising_threshold if k < count else falling_threshold
         decision[(time >= start + 25e-9) & (time < start + period)] = VDD * (seen > threshold)
         if k > 0:
@@ -45,7 +46,7 @@ def test_hysteresis_in_both_orders():
 
 def test_offset_beyond_the_ramp_fails():
     with pytest.raises(MeasureError, match="flips"):
-        cal_offset.thresholds(*record(5e-3, 5e-3), VDD)
+        cal_offset.thresholds(*record(3e-3, 3e-3), VDD)
 
 
 def test_chattering_decision_fails():
