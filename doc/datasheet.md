@@ -244,7 +244,28 @@ The model does not cover the following:
 
 The model runs at every corner with two mismatch samples in the sign-off, and `model_check` compares its INL with the transistor INL code by code on the same sample and trim codes at typical (section 4.3).
 
-## 10 Open items
+## 10 What the trim corrects
+
+The search of section 6 sets each unary cell to the trim code whose current lies nearest the reference, the binary segment and the spare (16 LSB), in steps of bit 0 (1.25 uA, 0.125 LSB). A cell that differs from the reference by more than half a step is corrected, and a cell within half a step keeps code 16. The binary segment and the spare are not trimmed.
+
+The following table gives the INL and DNL of the model before and after the search, over 50 seeded arrays a case. Each unit source of one LSB spreads by four times the cell sigma, so a unary cell and the reference group spread by the cell sigma. In the gradient case the unary cells stand in a row in code order, 2% apart from the first to the last, with the reference at the middle of the row. The drawn array places the units of each cell about the array centre, so this case shows a gradient that the layout did not cancel. The last two cases add a sense pair mismatch and a comparator threshold common to all decisions, at the three-sigma bounds of the first phase (0.31% and 0.77 mV) and of the present budget (0.1% and 0.3 mV), and take the worse sign for each array. The trim bits are exact and the output has no conductance. The figures are from the model (`python3 scripts/trim_study.py` on commit f7e13a3).
+
+| Case | INL before, median | INL after, median | INL before, worst | INL after, worst | DNL before, worst | DNL after, worst | Arrays made worse by over 0.01 LSB |
+|---|---|---|---|---|---|---|---|
+| cells 0.15% | 0.078 | 0.078 | 0.186 | 0.186 | 0.102 | 0.067 | 9 of 50 |
+| cells 1% | 0.523 | 0.183 | 1.242 | 0.341 | 0.680 | 0.383 | 0 of 50 |
+| cells 3% | 1.570 | 0.391 | 3.736 | 0.690 | 2.037 | 1.126 | 0 of 50 |
+| cells 0.15%, gradient 2% | 0.677 | 0.104 | 0.826 | 0.185 | 0.249 | 0.068 | 0 of 50 |
+| cells 0.15%, 0.31% and 0.77 mV | 0.078 | 0.102 | 0.186 | 0.186 | 0.102 | 0.080 | 18 of 50 |
+| cells 0.15%, 0.1% and 0.3 mV | 0.078 | 0.081 | 0.186 | 0.190 | 0.102 | 0.071 | 12 of 50 |
+
+The INL of each array before trim (grey) and after (blue) is shown below.
+
+![INL before and after the trim search, model](trim_study.png)
+
+With cells of 1% and 3% sigma the search cuts INL three to four times, and what remains comes mostly from the binary segment, whose 1 LSB cell spreads by four times the cell sigma. A gradient of 2% is removed to about one step. With cells as closely matched as the drawn array (0.07% to 0.17% sigma in the block budgets) the search leaves INL about as it was, and in 9 of 50 arrays it makes INL worse by more than 0.01 LSB. That happens when the reference group differs from the mean of the cells by nearly half a step, so that several cells round to the next code together and the unary and binary segments end up to a step apart. A common error of the sense pair or the comparator moves the rounding edge of every cell by the same amount, and at the first-phase bounds it doubles the number of arrays made worse (18 of 50).
+
+## 11 Open items
 
 Every row of the specification is met. The items still open are listed in signoff/pending, which CI prints. They are the following:
 

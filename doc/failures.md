@@ -173,6 +173,12 @@ With vcm set by a diode at gm/ID 8 it sat 0.46 V above vssa at slow, so the NMOS
 ### 3.17 A trim bit took 30 ns to turn off in the drawn array
 The clamp of each trim bit is driven by a ratioed inverter whose pull-up was 0.15/8 um. In the drawn array its output (tb) carries about 10 fF of wiring, so after the trim pin fell the clamp stayed off for about 17 ns at slow, and the 16-finger gate of bit 4 then emptied through a single 0.3/0.13 um clamp, about 30 ns in all (5.7). The search compares 32 ns after turning a bit off, and in trim_cosim at slow the last two comparisons no longer differed by one trim step, so the residual read from them was 13.5 to 16.6 mV. The pull-up is now 0.15/2 um and the clamp has one finger per source finger. The block bench `cal_trim_bit` (bit 4 off within 1% of its on current, from the pin edge) gives 3.3 ns at slow, 2.6 ns at typical and 2.4 ns at fast against 10.3, 8.2 and 9.3 ns before (`signoff sim benches/blocks/blocks.toml cal_trim_bit --corner slow,typical,fast`), and the project's row trim_bit_off holds it under 8 ns. Each pull-up now draws up to about 3.4 uA at fast while its bit is set. With the nodes of bit 4 plotted from the block bench at slow and fast, tb rises to VDDA in 5 to 10 ns with a short step where the clamp's gate capacitance couples, the bit's gate falls from vbn to vssa within about 1 ns once tb passes the clamp threshold, and vbn moves by less than 10 mV. While the gate falls, its gate-drain capacitance pulls up to 60 uA (slow) and 85 uA (fast) out of the tail for about 1 ns, which the search sees only as a short kick on the cell current long before its next comparison. At fast the off fingers of the five bits still leak 0.27 uA (0.03 LSB) into the tail at 105 C. The drawn array stays DRC clean and LVS matched (`signoff run signoff/cell_array.toml`, SIGNOFF PASS), static_linearity at slow reads `chain_settle_lsb` 0.00003 to 0.00004 LSB in samples 1 and 2, and trim_cosim at slow gives a residual of 0.18 to 0.26 mV, the tester's code in 3 of 3 cells in both samples and residues within 0.057 LSB (`signoff sim signoff/zantrel.toml trim_cosim --corner slow --samples 2`).
 
+### 3.18 Sense pair mismatch put the rounding edge among the cells
+The search keeps a trial bit while the cell reads less than half a step (about 0.06 LSB, 1.25 mV at the sense nodes) above the reference, and every error common to the 15 decisions moves that edge for all cells together. The sense pair of two 488 um2 resistors matched to 0.30% at three sigma (0.95 mV, 0.048 LSB), so in some samples the edge fell inside the cluster of cells (spread about 0.02 LSB) and the trimmed cells split into two groups a step apart. Each resistor is now four 500 ohm segments of 30 um by 57.4 um (6.9k um2), interleaved with the other resistor's, and 20 fixed-seed samples at typical give a mismatch sigma of 0.028% and -0.086% to +0.081% at three sigma (`signoff sim benches/blocks/blocks.toml cal_sense --corner typical`). The larger segments carry their own capacitance: the pair alone now has its pole at 350 MHz at slow, against 4.4 GHz before.
+
+### 3.19 Switching kick still on the sense nodes at the comparison
+When auto-zero ends, the input switches of the preamp dump their charge onto gp and sense_a and the shorted dummy dumps less onto sense_b, so sense_a - sense_b carries a kick of about 10 mV that the sense pair lets go with a time constant near 2 ns. The first stage drove 30 um2 gates of the second stage through 6.25 kohm, a pole near 2.4 ns at slow, and what was left at the comparison 8 ns later read as -0.38 to -0.41 mV of preamp residual in static_linearity at typical with the larger sense pair, 0.02 LSB off the rounding edge. The old offset bench fed the preamp from ideal 2 kohm sources and did not see it. Both gain stages now use small pairs (32/0.25 um and 40/0.25 um), whose offset is stored anyway, the input switches are 4 um and the dummy is a full copy of the compare switch. With the sense pair and the array's wiring on both inputs, the threshold at the sense nodes with no mismatch moved from 0.18, 0.44 and 0.55 mV at slow, typical and fast to -0.04, 0.01 and 0.02 mV, and the gain to the comparator fell from 33, 22 and 12 to 32, 19 and 10.5. cal_offset now feeds the preamp through the sense pair with the extracted wiring capacitance and reads each input settled at the end of its step.
+
 ## 4 Benches
 
 ### 4.1 A 2 ps time step made the whole-circuit run 30 minutes long
