@@ -265,6 +265,21 @@ The INL of each array before trim (grey) and after (blue) is shown below.
 
 With cells of 1% and 3% sigma the search cuts INL three to four times, and what remains comes mostly from the binary segment, whose 1 LSB cell spreads by four times the cell sigma. A gradient of 2% is removed to about one step. With cells as closely matched as the drawn array (0.07% to 0.17% sigma in the block budgets) the search leaves INL about as it was, and in 9 of 50 arrays it makes INL worse by more than 0.01 LSB. That happens when the reference group differs from the mean of the cells by nearly half a step, so that several cells round to the next code together and the unary and binary segments end up to a step apart. A common error of the sense pair or the comparator moves the rounding edge of every cell by the same amount, and at the first-phase bounds it doubles the number of arrays made worse (18 of 50).
 
+On transistors the search was checked by static_linearity on the extracted array at 27 C and 1.20 V, with the sense pair and the preamp of the present budget (`signoff sim signoff/zantrel.toml static_linearity --corner typical` and `--corner slow,fast --samples 2`, commits f7e13a3 and 6c243c2, which hold the same circuits, extracted). The table gives INL before trim, INL after trim at the codes of the search with the preamp's own residual, and the figure of the bench, which is the worst of those codes and of the codes with a comparator threshold of plus and minus 0.77 mV added. The sense pair mismatch and the preamp residual are read in the same run, and the rounding point is the edge of the search above the reference (half a step, about 0.062 LSB, when both are zero).
+
+| Corner | Sample | INL before trim | INL after trim | INL after trim, bench figure | Sense pair | Preamp residual | Rounding point |
+|---|---|---|---|---|---|---|---|
+| typical | 1 | 0.042 LSB | 0.042 LSB | 0.160 LSB | +0.032% | -0.009 mV | 0.055 LSB |
+| typical | 2 | 0.058 LSB | 0.138 LSB | 0.138 LSB | +0.048% | -0.052 mV | 0.049 LSB |
+| typical | 3 | 0.081 LSB | 0.081 LSB | 0.213 LSB | +0.016% | -0.034 mV | 0.056 LSB |
+| typical | 4 | 0.104 LSB | 0.104 LSB | 0.167 LSB | -0.013% | -0.023 mV | 0.062 LSB |
+| slow | 1 | 0.058 LSB | 0.058 LSB | 0.165 LSB | +0.033% | -0.019 mV | 0.052 LSB |
+| slow | 2 | 0.074 LSB | 0.130 LSB | 0.141 LSB | +0.050% | -0.065 mV | 0.045 LSB |
+| fast | 1 | 0.037 LSB | 0.037 LSB | 0.151 LSB | +0.028% | -0.000 mV | 0.059 LSB |
+| fast | 2 | 0.042 LSB | 0.156 LSB | 0.179 LSB | +0.044% | -0.033 mV | 0.054 LSB |
+
+With both common terms now within a few hundredths of an LSB, the search leaves every cell at code 16 in five of the eight samples, and INL after trim equals INL before. In typical sample 2, slow sample 2 and fast sample 2 the reference group lies about 0.045 LSB above the mean of the cells, so the two or three cells furthest below it lie more than half a step away and move one code, which is their nearest code. INL then rises to 0.138, 0.130 and 0.156 LSB. That is the spread of the reference group itself (the binary segment and the spare), which a search against that group cannot remove. The bench figure is larger because its comparator variants still carry the first-phase threshold of 0.77 mV.
+
 ## 11 Open items
 
 Every row of the specification is met. The items still open are listed in signoff/pending, which CI prints. They are the following:
