@@ -8,15 +8,15 @@ section, with the random switching skew that its SFDR budget allows and the
 project's own bound on the turn-off of a trim bit. A three-sigma row gives the
 mean less and plus three sigma over the samples, so both ends are bound.
 
-Run: `signoff sim benches/blocks/blocks.toml cal_offset cal_sense cal_trim_bit cells_mismatch switching_driver` on commit 0f1e30b (clean), 2026-12-20.
+Run: `signoff sim benches/blocks/blocks.toml cal_offset cal_sense cal_trim_bit cells_mismatch switching_driver` on commit 6c243c2 (clean), 2026-12-21.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | sigma of 30 unit sources of 10 uA, within one sample | at most 2 | 0.77467 | % | slow sample 3 | 0.38043 | 0.77467 | met on the schematic |
 | sigma of 60 trim units of 1.25 uA, within one sample | at most 2.4 | 1.8525 | % | slow sample 1 | 1.0408 | 1.8525 | met on the schematic |
 | sigma of the 15 untrimmed unary cells, within one sample | at most 3 | 0.17378 | % | slow sample 4 | 0.067103 | 0.17378 | met on the schematic |
-| sense resistor pair mismatch, mean and three sigma over samples | at least -0.31, at most 0.31 | -0.30447 | % | slow, 3sigma of 20 samples | -0.30447 | 0.28902 | met on the schematic |
-| preamp and comparator threshold at the sense nodes after auto-zero, mean and three sigma over samples | at least -1, at most 1 | 0.76854 | mV | fast, 3sigma of 10 samples | -0.72462 | 0.76854 | met on the schematic |
+| sense resistor pair mismatch, mean and three sigma over samples | at least -0.1, at most 0.1 | -0.08563 | % | slow, 3sigma of 20 samples | -0.08563 | 0.080929 | met on the schematic |
+| preamp and comparator threshold at the sense nodes after auto-zero, from the sense pair with the array's wiring, mean and three sigma over samples | at least -0.3, at most 0.3 |  | mV |  |  |  | not measured |
 | largest trim bit off within 1% from its pin edge, well inside the search's 32 ns to the next comparison | at most 8 | 3.3085 | ns | slow | 2.3562 | 3.3085 | met on the schematic |
 | sigma over samples of one driver's delay from its ck input to the switch crossing, the random skew the model's SFDR budget allows (the clock buffer is shared by every driver) | at most 2 | 1.3395 | ps | slow, sigma of 10 samples | 0.89671 | 1.3395 | met on the schematic |
 
@@ -60,18 +60,12 @@ Every value behind the table is listed below.
 | cell_sigma | fast sample 2 | 0.0671 | % |
 | cell_sigma | fast sample 3 | 0.1058 | % |
 | cell_sigma | fast sample 4 | 0.1151 | % |
-| sense_match | typical, 3sigma of 20 samples | -0.3044 | % |
-| sense_match | typical, 3sigma of 20 samples | 0.289 | % |
-| sense_match | slow, 3sigma of 20 samples | -0.3045 | % |
-| sense_match | slow, 3sigma of 20 samples | 0.289 | % |
-| sense_match | fast, 3sigma of 20 samples | -0.3044 | % |
-| sense_match | fast, 3sigma of 20 samples | 0.2889 | % |
-| comparator_offset | typical, 3sigma of 10 samples | -0.4456 | mV |
-| comparator_offset | typical, 3sigma of 10 samples | 0.2846 | mV |
-| comparator_offset | slow, 3sigma of 10 samples | -0.419 | mV |
-| comparator_offset | slow, 3sigma of 10 samples | -0.03463 | mV |
-| comparator_offset | fast, 3sigma of 10 samples | -0.7246 | mV |
-| comparator_offset | fast, 3sigma of 10 samples | 0.7685 | mV |
+| sense_match | typical, 3sigma of 20 samples | -0.08562 | % |
+| sense_match | typical, 3sigma of 20 samples | 0.08092 | % |
+| sense_match | slow, 3sigma of 20 samples | -0.08563 | % |
+| sense_match | slow, 3sigma of 20 samples | 0.08093 | % |
+| sense_match | fast, 3sigma of 20 samples | -0.08561 | % |
+| sense_match | fast, 3sigma of 20 samples | 0.08092 | % |
 | trim_bit_off | typical | 2.558 | ns |
 | trim_bit_off | slow | 3.308 | ns |
 | trim_bit_off | fast | 2.356 | ns |
