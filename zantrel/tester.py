@@ -37,12 +37,13 @@ UNARY_LSB = 16
 GATE_MARGIN = 0.15
 EDGE_NS = 0.05
 
-# Comparator offset, three sigma, referred to the sense nodes. cal_offset
-# gives the preamp and comparator threshold within -0.72 mV to +0.77 mV at
-# three sigma over 10 fixed-seed samples at each corner (doc/budgets.md), and
-# the widest end is taken for both signs. The preamp's own residual is
-# measured in the run as well, so this counts it twice.
-COMPARATOR_OFFSET_SENSE = 0.77e-3
+# Comparator offset, three sigma, referred to the sense nodes. cal_offset,
+# fed through the sense pair with the array's wiring, gives the preamp and
+# comparator threshold within -1.49 mV to +1.22 mV at three sigma over 10
+# fixed-seed samples at fast (make budgets on commit 6c243c2), the widest of
+# the three corners, and that end is taken for both signs. The preamp's own
+# residual is measured in the run as well, so this counts it twice.
+COMPARATOR_OFFSET_SENSE = 1.49e-3
 
 # ------------------------------------------------------------------------------
 # Trim schedule
