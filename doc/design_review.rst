@@ -410,8 +410,8 @@ the findings and what became of them.
      - Not changed. The flow's hold slack on the outputs at fast is 0.13
        to 0.15 ns, which covers the 11 ps. The master setup bench still
        drives d and db from a flop and an inverter.
-     - Open: ``switching_setup`` with the Q and Q_N drive and the both-low
-       and both-high pairings has not been run.
+     - ``switching_setup`` with the Q and Q_N drive at six pairings of the
+       supplies, both ends together included (section 5, D16).
    * - L4
      - The minimum input delay of 0.10 ns is above the 0.092 ns that
        sg13g2_dfrbpq_1 gives at fast with no load and the early derate.
@@ -438,8 +438,8 @@ the findings and what became of them.
        latch driver path about 0.3 ns early, and only the flow's timing
        covers it (0.024 ns of setup slack at slow).
      - minor
-     - Not changed.
-     - Open: no transistor bench of the routed decoder.
+     - The benches simulate the routed decoder with its clock tree.
+     - Every whole-circuit bench (section 5, D16).
 
 The reader found the following sound: the latency is still two clk cycles
 (2,000 random codes at RTL and gate level, no mismatch, ub always the
@@ -451,3 +451,160 @@ recovery (0.138 ns) and removal (0.335 ns) of rst_n and every other check of
 the routed block have positive slack at both corners with the derate; the
 flop is 3.5% slower at -40 C than at 125 C at ss and 1.08 V, within the
 derate.
+
+5 Review of the first sign-off of every row
+-------------------------------------------
+
+The figures and waveforms of the sign-off of commit 08cd701 were read as at a
+design review, with runs outside CI on the same commit. Each finding below
+has its failing case, its fix at the cause and the run that covers it. Where
+a fix is partial or a run is missing, the row says so and the item is in
+``signoff/pending``. Figures marked CI come from the sign-off recorded in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D10
+     - step_response at ss, -40 C, VDDA 1.08 V with bcs passives read
+       0.825 ns against 0.8 ns, with an overshoot of 1.1 LSB (0.903 mV an
+       LSB there), and 0.745 ns at the locked slow corner. The falling switch
+       gate was pushed to 1.17 V through the gate-drain capacitance of its
+       output stage and the rising gate finished late, so the two gates
+       crossed at 1.03 V with both switches fully on. The common-source node
+       of every cell rose 65 mV and dipped 15 mV, and the charge came out of
+       the outputs, which the 45 ohm loads at bcs pass quickly.
+     - major
+     - The latch driver's output stage is resized without a change of
+       topology: pull-ups of 12 um behind a 30 um head, falling-gate buffers
+       of 3/3, 10/4 and 2/4 um and a 6 um PMOS to vssa. The gates cross at
+       0.99 V and the overshoot is 0.42 LSB (``doc/failures.md`` 2.25). Part
+       of the 174 ps from clk to ck was the bench's own, which hung every
+       decoder flop on the clk pin (D16).
+     - ``signoff/crossed_settling.toml``, row ``settling_crossed`` at ss with
+       bcs passives and ff with wcs passives: 0.675 and 0.523 ns on commit
+       c8fd178, and the CI figures of the README. The aim of 30% margin at
+       the locked slow corner (0.56 ns) is not reached: 0.750 ns, and a
+       crossing about 190 ps earlier would need a change to the clock or
+       latch path (``signoff/pending``, ``settling_margin``).
+   * - D11
+     - In all 12 static_linearity runs the INL after trim (0.130 to
+       0.226 LSB) was above the INL before trim (0.037 to 0.133 LSB). The
+       sense pair (0.31% at three sigma) and the comparator threshold
+       (0.77 mV) moved the search's rounding edge into the cluster of
+       cells, so cells a step apart split into two groups.
+     - major
+     - The sense pair is four 500 ohm segments of 30 by 57.4 um a
+       resistor, interleaved, and matches within -0.086 to +0.081% at three
+       sigma. The preamp's gain stages are 32/0.25 and 40/0.25 um with 4 um
+       input switches and a full-size dummy, which takes the systematic
+       kick at its output to within 40 uV and the auto-zero residual to
+       -0.065 to 0 mV (``doc/failures.md`` 3.18, 3.19). cal_offset now
+       feeds the preamp through the sense pair with the array's wiring, and
+       there the threshold reaches -1.49 to +1.22 mV at three sigma at fast
+       against the plan's 0.3 mV, which is open (``comparator_threshold``).
+       The model's study of what the trim corrects is section 10 of the
+       datasheet.
+     - static_linearity before and after trim in every sample, and the row
+       ``inl_trim_aim`` (0.15 LSB) of the project's own: two recorded
+       attempts, 0.037 to 0.156 LSB at the search's own codes on commit
+       6c243c2 and the CI figures of the README with the tester's guard
+       band of 1.49 mV. The reference group's own offset (about 0.045 LSB
+       above the mean of the cells in the second sample at every corner)
+       and the 0.125 LSB trim step are what is left.
+   * - D12
+     - 17 of the 18 searched cells ended at code 16, so a sequencer that
+       stopped after one decision or tried the bits in another order would
+       have met trim_search.
+     - major
+     - ``trim_range`` searches cells 0, 7 and 14 through d_cosim in a copy
+       of the extracted array with bench current sources of +15 uA and
+       -15 uA at the tails of cells 0 and 14, twelve trim steps each way.
+     - Rows ``trim_range`` (residue at most 0.25 LSB) and
+       ``trim_range_decisions`` (no decision against the sign of the
+       compared currents) at every corner: codes 4, 16 and 29, residue
+       0.033 LSB, no decision against the sign at typical on commit
+       d8f3e5c, and the CI figures.
+   * - D13
+     - model_agreement compared the superposition of the static_linearity
+       session's own currents and codes, so it was met by construction, and
+       the path that feeds the sfdr row was never compared with the
+       transistors.
+     - major
+     - The tester procedure is product code in ``zantrel/tester.py``, and
+       static_linearity, model_check, the model bench and trim_cosim drive
+       it. model_check runs the model bench in a process of its own on the
+       same sample (its deck comes from the same writer, so it draws the
+       same mismatch, and ``draw_difference_lsb`` shows it), and the model
+       searches its own currents and sense pair with the comparator
+       threshold that the tester measured.
+     - Rows ``model_agreement`` (locked) and ``model_codes`` of the
+       project's own. On commit d8f3e5c at typical: INL gap 0.015 and
+       0.060 LSB, draw difference 0.0027 LSB, and one code differing in
+       sample 1 (cell 8, within 0.002 LSB of the rounding edge in both).
+       CI figures in the README.
+   * - D14
+     - A cal_start held high through a reset started a full search at the
+       first cal_clk edge, and the trim outputs left the fused codes, which
+       the datasheet's procedure did.
+     - major
+     - The sequencer's copy of cal_start leaves reset high, so only a
+       rising edge after it has sampled cal_start low starts a search. The
+       datasheet's procedure lowers cal_start before the reset
+       (``doc/failures.md`` 7.3).
+     - ``logic_bench`` holds cal_start high through a reset and checks that
+       no search starts and the trim stays on the pins (0 failures).
+   * - D15
+     - ``make top`` had never converted a code: the sequencer's cells were
+       unpowered.
+     - major
+     - The sequencer's supplies come first on its instance line. The top
+       bench captures the scan in a tester model, drives the scanned code of
+       cell 7 back onto its trim pins, pulses rst_n and checks every step,
+       and ``make top`` runs typical and slow.
+     - A copy of the deck stopped at 40 ns at typical: the sequencer leaves
+       idle at the first cal_clk edge after cal_start (cal_busy at
+       19.07 ns). The whole run needs about 6 CPU hours a corner
+       (``doc/failures.md`` 7.2) and has not been run (``top_level_run``).
+   * - D16
+     - The benches simulated the synthesised decoder without its clock
+       tree, so the retiming to the latch drivers was covered by timing
+       alone (0.024 ns of setup slack), and the master setup bench drove d
+       and db from a flop and an inverter.
+     - major
+     - The benches simulate the routed decoder, ``flow/decoder/routed.sp``
+       (84 cells, a clock tree of nine buf_8, the wire capacitance of every
+       net), generated by ``make decoder-routed`` and checked against its
+       inputs by a test. The master bench drives d and db from Q and Q_N of
+       one flop, and the decoder's output hold budget is 0.125 ns after the
+       117 ps it measured (``doc/failures.md`` 7.4, ``doc/logic.md``).
+     - dac_function on the routed decoder: 0.099 LSB at slow with DVDD
+       1.08 V and 0.031 LSB at fast with DVDD 1.32 V on commit c8fd178,
+       and in CI at every corner and both DVDD ends. switching_setup at six
+       pairings of the supplies: setup at least 85 ps, hold at most 117 ps.
+       L3 and L7 of section 4 are closed by these runs.
+   * - D17
+     - The level of the iref pin was not stated, so the reference source's
+       compliance was unknown.
+     - minor
+     - Datasheet section 3.3 and the README give the pin's level, 0.55 to
+       0.72 V, and the 0.36 V of compliance that a source sinking from VDDA
+       keeps at 1.08 V.
+     - ``bias_pin`` in ``benches/blocks/blocks.toml`` and ``crossed.toml``
+       at the three corners and four crossings, schematic.
+   * - D18
+     - The sign-off took about 80 minutes and 447 CPU minutes of bench runs
+       on 8 cores against 60 minutes and 320 CPU minutes.
+     - major
+     - Shorter records and time-step settings checked before and after
+       (``doc/runtime.md`` section 2), twice the default truncation
+       tolerance in the tester's transients, the array's sign-off beside
+       that of ``zantrel.toml``, and a budget for every run.
+     - ``doc/runtime.md``: the budget of section 3 and the CPU time of every
+       run of the CI in the README.
