@@ -56,7 +56,7 @@ The model's SFDR is held near 65.5 dBc by the rounding of the full-scale test to
 
 The run printed the figures that the design review asked for, at every corner. The slowest falling switch gate comes within 20 mV of vl 278 to 670 ps after the clk pin edge (`gate_fall_ps`), vl moves by 24 to 52 mV peak to peak over the dac_function pattern (`vl_pp_mv`), and a held output moves by at most 0.006 LSB while the masters take another code (`held_move_lsb`, against 0.25 LSB). In static_linearity the superposition error is at most 0.004 LSB, the two reads of each code differ by at most 0.002 LSB and the tester's reads of the trim chain by at most 0.001 LSB. In trim_cosim the on-chip search reaches the code that the tester method takes from the same session's currents in 3 of 3 cells in all six runs, with an auto-zero residual of 0.15 to 0.28 mV. The CPU time of every run is in `doc/runtime.md`.
 
-The recorded runs outside CI are in `runs/`. `make search` searched all 15 unary cells through the sequencer in d_cosim at typical without mismatch: every cell ended at code 16, within 0.0006 LSB of the reference, with the tester method on the same code in 15 of 15 cells (42.9 CPU minutes, `runs/search/typical.md`). `make top` ran the macro of `circuit/zantrel.sp` with the standard-cell sequencer once at typical (62 CPU minutes) and failed: the sequencer never left its idle state, so cal_busy, cmp_clk and the park of cell 7 stayed low for the whole 835 ns, and no search, scan or code level was read (`runs/top/typical.md`). ngspice 45 read the dvdd at the end of the sequencer's 189-word instance line as the parameter of that name, which left the sequencer's cells unpowered. A netlist with the supplies first has not yet been run, and the item is listed in `signoff/pending`.
+The recorded runs outside CI are in `runs/`. `make search` searched all 15 unary cells through the sequencer in d_cosim at typical without mismatch: every cell ended at code 16, within 0.0006 LSB of the reference, with the tester method on the same code in 15 of 15 cells (42.9 CPU minutes, `runs/search/typical.md`). `make top` runs the macro of `circuit/zantrel.sp` with the standard-cell sequencer at typical and slow. Its one earlier run (`runs/top/typical.md`, 62 CPU minutes, commit 8c1699c) failed because ngspice 45 read the dvdd at the end of the sequencer's 189-word instance line as the parameter of that name, which left the sequencer's cells unpowered. The sequencer now takes its supplies first, and a copy of the deck stopped at 40 ns at typical shows it leaving idle at the first cal_clk edge after cal_start. With the sequencer powered, its 11,100 MOS instances take about 0.22 s a Newton iteration, so a whole run needs about 6 CPU hours a corner and has not completed (`doc/failures.md` 7.2, `signoff/pending`).
 
 The switching path was resized after the drawn array put 150 ps on its load, and settling went from 0.87, 1.07 and 0.78 ns to 0.54, 0.74 and 0.42 ns at typical, slow and fast (`doc/switching.md`, `doc/failures.md` 2.20 to 2.24). The trim bits now turn off in 2.4 to 3.3 ns instead of up to 30 ns in the drawn array, which the on-chip search needs between a bit and its next comparison (`doc/failures.md` 3.17).
 
@@ -112,14 +112,15 @@ The make targets are listed in the following table.
 | `make layout` | the array's GDS in `build/layout/`, the floorplan plot and the systematic error of the placement |
 | `make budgets` | block benches with fixed-seed samples at the three corners, written to `doc/budgets.md` |
 | `make crossed` | each block's shortest bench at the crossed corners, written to `doc/crossed.md` |
-| `make switching-setup`, `make switching-output` | master setup and hold with the supplies apart, and the effect of vl on the output (`doc/switching.md`) |
+| `make switching-setup`, `make switching-setup-tied`, `make switching-output` | master setup and hold with the supplies apart and with both at one end, and the effect of vl on the output (`doc/switching.md`) |
 | `make cells-check` | block benches of the current cells at the three corners |
 | `make tables` | the gm/ID, fT and delay tables |
 | `make datasheet-plots SOURCE=... LABEL=...` | the datasheet's curves from the spec folder of a recorded sign-off (`scripts/datasheet_plots.py`) |
-| `make top` | the whole macro with the standard-cell sequencer at typical: reset, a search of cell 7, the scan and four codes at 1 GS/s, recorded in `runs/top/typical.md` (about an hour of CPU) |
+| `make top` | the whole macro with the standard-cell sequencer at typical and slow: reset, a search of cell 7, the scan read back into its trim pins, a reset and four codes at 1 GS/s, each checked, recorded in `runs/top/CORNER.md` (about 6 CPU hours a corner) |
+| `make decoder-routed` | the decoder through the OpenROAD flow, and its routed netlist with clock tree and wire capacitance written to `flow/decoder/routed.sp`, which the benches simulate |
 | `make search` | trim_cosim at typical with every unary cell searched, through the sign-off configuration, recorded in `runs/search/typical.md` |
 
-CI runs `.ci/run`, which installs what it uses, runs `make all` and `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`: `zantrel.toml` (every row of the specification, kind models) and `cell_array.toml` (the drawn array, kind analog).
+CI runs `.ci/run`, which installs what it uses, runs `make all` and `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`: `zantrel.toml` (every row of the specification and the project's own rows, kind models), `cell_array.toml` (the drawn array, kind analog) and `crossed_settling.toml` (settling with the passives at the opposite corner of the transistors). The configurations other than `zantrel.toml` run beside it on one core each.
 
 ## 5 Layout of the repository
 

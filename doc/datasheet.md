@@ -219,7 +219,7 @@ The trim is run once on the tester at 27 C with VDDA and DVDD at 1.20 V, iref at
 
 From the first search until a reset the cells use the searched codes, whatever the trim pins hold. The codes found at 27 C and 1.20 V are held over the whole supply and temperature range, and every figure after trim in section 4 is read that way.
 
-The search was run on transistors at every corner by trim_cosim, with the sequencer's RTL in d_cosim, the transistor preamp and comparator, and the extracted array. The first, middle and last unary cells end within 0.048 LSB of the reference, and in all six runs the on-chip search reaches the code that the tester procedure takes from the same session's currents in 3 of 3 cells, with an auto-zero residual of 0.15 to 0.28 mV (sign-off of commit dbf3e63). `make search` searched all 15 cells at typical without mismatch: every cell ended at code 16 within 0.0006 LSB of the reference (runs/search/typical.md, outside CI). The tester procedure of static_linearity computes each decision from the transistor currents, the measured sense resistors and the preamp's residual offset, and repeats it with the comparator's three-sigma offset of 0.77 mV at the sense nodes (doc/budgets.md, schematic) of either sign.
+The search was run on transistors at every corner by trim_cosim, with the sequencer's RTL in d_cosim, the transistor preamp and comparator, and the extracted array. The first, middle and last unary cells end within 0.048 LSB of the reference, and in all six runs the on-chip search reaches the code that the tester procedure takes from the same session's currents in 3 of 3 cells, with an auto-zero residual of 0.15 to 0.28 mV (sign-off of commit dbf3e63). `make search` searched all 15 cells at typical without mismatch: every cell ended at code 16 within 0.0006 LSB of the reference (runs/search/typical.md, outside CI). The tester procedure of static_linearity computes each decision from the transistor currents, the measured sense resistors and the preamp's residual offset, and repeats it with the comparator's three-sigma threshold of 1.49 mV at the sense nodes of either sign (cal_offset through the sense pair at fast, make budgets on commit 6c243c2, schematic).
 
 ## 7 Power
 
@@ -245,7 +245,7 @@ In the sign-off of commit dbf3e63 the array passed signoff/cell_array.toml. It h
 
 ![cell_array floorplan](cell_array_floorplan.png)
 
-The following parts are not drawn and are simulated from their schematics: the bias, the driver rail, the clock buffer, the 20 latch drivers, the output loads, the sense pair, the preamp and the comparator. The decoder and the sequencer are synthesised to sg13g2_stdcell and each is placed and routed on its own by the OpenROAD flow (doc/logic.md), but neither is part of a macro layout. The transistor benches simulate the decoder's synthesised netlist without its clock tree. The macro has no top-level layout, pin placement or power grid yet.
+The following parts are not drawn and are simulated from their schematics: the bias, the driver rail, the clock buffer, the 20 latch drivers, the output loads, the sense pair, the preamp and the comparator. The decoder and the sequencer are synthesised to sg13g2_stdcell and each is placed and routed on its own by the OpenROAD flow (doc/logic.md), but neither is part of a macro layout. The transistor benches simulate the routed decoder's netlist with its clock tree and the wire capacitance of every net (flow/decoder/routed.sp). The macro has no top-level layout, pin placement or power grid yet.
 
 ## 9 Behavioural model
 
@@ -259,7 +259,7 @@ The model does not cover the following:
 - Supply ripple and clock jitter. The ripple rows are judged on transistors only.
 - Switching shapes of partial codes. Every cell's turn-on and turn-off come from the full-scale step, where all drivers switch together.
 
-The model runs at every corner with two mismatch samples in the sign-off, and `model_check` compares its INL with the transistor INL code by code on the same sample and trim codes at typical (section 4.3).
+The model runs at every corner with two mismatch samples in the sign-off. At typical `model_check` runs the tester procedure and then the model bench on the same sample, and compares the INL of the model's own parameter set at the codes of its own search with the transistor INL code by code (section 4.3). The model bench builds its deck with the tester's deck writer from the same netlist, so both draw the same mismatch, and the two sessions' trim-mode levels agree within about 0.003 LSB. The model's search takes the comparator threshold that the tester measured in the same sample.
 
 ## 10 What the trim corrects
 
@@ -295,12 +295,14 @@ On transistors the search was checked by static_linearity on the extracted array
 | fast | 1 | 0.037 LSB | 0.037 LSB | 0.151 LSB | +0.028% | -0.000 mV | 0.059 LSB |
 | fast | 2 | 0.042 LSB | 0.156 LSB | 0.179 LSB | +0.044% | -0.033 mV | 0.054 LSB |
 
-With both common terms now within a few hundredths of an LSB, the search leaves every cell at code 16 in five of the eight samples, and INL after trim equals INL before. In typical sample 2, slow sample 2 and fast sample 2 the reference group lies about 0.045 LSB above the mean of the cells, so the two or three cells furthest below it lie more than half a step away and move one code, which is their nearest code. INL then rises to 0.138, 0.130 and 0.156 LSB. That is the spread of the reference group itself (the binary segment and the spare), which a search against that group cannot remove. The bench figure is larger because its comparator variants still carry the first-phase threshold of 0.77 mV.
+With both common terms now within a few hundredths of an LSB, the search leaves every cell at code 16 in five of the eight samples, and INL after trim equals INL before. In typical sample 2, slow sample 2 and fast sample 2 the reference group lies about 0.045 LSB above the mean of the cells, so the two or three cells furthest below it lie more than half a step away and move one code, which is their nearest code. INL then rises to 0.138, 0.130 and 0.156 LSB. That is the spread of the reference group itself (the binary segment and the spare), which a search against that group cannot remove. The bench figure is larger because its comparator variants carry a threshold of plus and minus 0.77 mV, and the sign-off now carries plus and minus 1.49 mV, the three-sigma threshold that cal_offset measures through the sense pair at fast (doc/budgets.md), which is above the budget of 0.3 mV and listed in signoff/pending.
 
 ## 11 Open items
 
 Every row of the specification is met. The items still open are listed in signoff/pending, which CI prints. They are the following:
 
-- At the crossings of the specified ranges the unit sources keep 23 mV above Vdsat at ff, 105 C and VDDA 1.08 V, against the plan's 50 mV, and one latch driver takes up to 411 ps from the clk pin to the switch crossing at ss with bcs passives, against the plan's 300 ps. Both were found on the schematic by the block benches of doc/crossed.md, and the whole circuit has not been run at those crossings.
-- The one run of the whole macro with the standard-cell sequencer (`make top`, runs/top/typical.md) failed: the sequencer never left its idle state, because ngspice 45 read the dvdd at the end of its 189-word instance line as the parameter of that name and left its cells unpowered. A netlist with the supplies first has not yet been run. The sign-off benches run the sequencer as RTL through d_cosim.
-- Two findings of the decoder review stay open (doc/design_review.rst, L3 and L7): the master setup bench has not been rerun with the registered complements and with both supplies at the same end, and no transistor bench simulates the routed decoder with its clock tree.
+- INL after trim stays above the aim of 0.15 LSB in some samples (section 10), and the preamp and comparator threshold at the sense nodes reaches 1.49 mV at three sigma at fast against the budget of 0.3 mV. At fast one decision of trim_range, 0.137 mV from its tie, goes against the sign of the currents it compared.
+- Settling at the locked slow corner keeps 50 ps of margin, short of the aim of 30%.
+- The whole macro with the standard-cell sequencer (`make top`) needs about 6 CPU hours a corner and has not completed a run. A shortened run at typical showed the sequencer leaving idle and starting its search. The sign-off benches run the sequencer as RTL through d_cosim.
+- At the crossings of the specified ranges the unit sources keep 23 mV above Vdsat at ff, 105 C and VDDA 1.08 V, against the plan's 50 mV, and one latch driver takes up to 408 ps from the clk pin to the switch crossing at ss with bcs passives, against the plan's 300 ps. The whole circuit settles within 0.8 ns at both crossings of the passives (signoff/crossed_settling.toml).
+- Several runs exceed their CPU budget of doc/runtime.md section 3.

@@ -94,6 +94,17 @@ dac_function keeps its time-step settings and reads codes 4 to 36 of the same ps
 
 The ripple benches read one 10 MHz period from 12 ns instead of 20 ns, since the 2 ns means settle within 1 uV of their steady level by 12 ns after the full-scale steps (at slow the first mean, 12 to 14 ns, still lies 0.6 uV below the next and sets the figure of ripple_digital, 0.00057 LSB against 0.00021 LSB from 14 ns), and they step with four times the default truncation tolerance and 40 ps at most. Over the part of the record that both probes hold (12 to 28 ns at typical), ripple_analog read 0.00038 LSB with the old settings and 0.00031 LSB with the new, and ripple_digital 0.00009 and 0.00035 LSB. Over the whole period ripple_digital at typical read 0.0056 LSB in the sign-off of commit dbf3e63 and 0.00032 LSB now, where the new record shows the response as a smooth 10 MHz sine of 0.3 uV peak. The old record beyond 30 ns was not kept, so where in the period its 5.6 uV peak lay is not known. The other old figures, 0.0011 LSB of ripple_digital at slow and those of ripple_analog at typical and slow, agree with the new ones within 0.0006 LSB. Every ripple figure stays below 0.001 LSB against 0.5 LSB. The crossing skews of the review's R8 stay below 0.06 ps against 30 ps.
 
+The tester procedure (`zantrel/tester.py`, run by static_linearity and model_check) steps both of its transients with twice the default truncation tolerance. static_linearity was run before and after at typical with its two first samples (`signoff sim signoff/zantrel.toml static_linearity --corner typical --samples 2`, commits d8f3e5c with the sweep alone changed and 0579094 with both), extracted array. The following table gives the figures and CPU time of each step. The trim codes did not change. The preamp's residual moved by 0.008 mV, 0.0004 LSB at the sense nodes, and every INL and DNL by at most 0.0001 LSB. trim_cosim with twice the truncation tolerance gave the same figures to the last digit and took as long (651 and 674 s at typical without mismatch), because its steps are set by the breakpoints of cal_clk and the sequencer's outputs, so it was not kept.
+
+| Run | Setting | INL | DNL | Preamp residual | Trim transient, CPU s | Whole run, CPU s |
+|---|---|---|---|---|---|---|
+| typical sample 1 | default | 0.18475 LSB | 0.14203 LSB | -0.2701 mV | 149 | 474 |
+| typical sample 1 | sweep at trtol 14 | 0.18474 LSB | 0.14199 LSB | -0.2701 mV | 142 | 399 |
+| typical sample 1 | both at trtol 14 | 0.18474 LSB | 0.14199 LSB | -0.2779 mV | 121 | 384 |
+| typical sample 2 | default | 0.17378 LSB | 0.08956 LSB | -0.2727 mV | 138 | 446 |
+| typical sample 2 | sweep at trtol 14 | 0.17382 LSB | 0.08962 LSB | -0.2727 mV | 136 | 384 |
+| typical sample 2 | both at trtol 14 | 0.17382 LSB | 0.08962 LSB | -0.2810 mV | 120 | 370 |
+
 Against the targets of one run, step_response takes 2.5 and 2.8 CPU minutes against 3 and ripple_analog 10.0 and 9.7 against 10, which are met. ripple_digital takes 12.7 and 12.2 against 12, 6% over at typical, and dac_function 7.5 and 6.5 against 6, which are not met. dac_function reached 5.8 CPU minutes at typical with trtol 14 and 30 ps steps, which moved its figure at slow (doc/failures.md 4.14). Every CPU time here was taken on the machine shared with other simulations, at a load of 6 to 9 on 8 cores as in CI. The operating point (515 iterations, about 0.4 minutes a run) is the next cut common to every deck bench; nodesets of the bias and rail nodes, which let the array's points converge without gmin stepping (doc/failures.md 4.11), were not tried on the whole circuit.
 
 ## 3 Budget
