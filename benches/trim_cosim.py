@@ -198,7 +198,7 @@ def deck(header, netlist, core, stdcells, cosim, searches, stop):
     cells = [search["cell"] for search in searches]
     lines = [f"trim_cosim  On-chip trim search of unary cells {', '.join(map(str, cells))}",
              f".include {header}", f".include {netlist}", f".include {core}", f".include {stdcells}",
-             f".include {cosim}", ".option method=gear", ""]
+             f".include {cosim}", f".option method=gear rshunt={tester.RSHUNT_OHMS:g}", ""]
 
     lines += ["* Supplies and reference",
               "vvdda    vdda          0  {vdd}",
