@@ -528,9 +528,11 @@ README.
        -15 uA at the tails of cells 0 and 14, twelve trim steps each way.
      - Rows ``trim_range`` (residue at most 0.25 LSB) and
        ``trim_range_decisions`` (no decision against the sign of the
-       compared currents) at every corner: codes 4, 16 and 29, residue
-       0.033 LSB, no decision against the sign at typical on commit
-       d8f3e5c, and the CI figures.
+       compared currents) at every corner: codes 4, 16 and 29 at every
+       corner, residue 0.033, 0.067 and 0.069 LSB at typical, slow and fast.
+       At fast one decision of 15, 0.137 mV from its tie at the sense
+       nodes, goes against the sign of the currents, inside the
+       comparator's threshold, which is open (``comparator_threshold``).
    * - D13
      - model_agreement compared the superposition of the static_linearity
        session's own currents and codes, so it was met by construction, and

@@ -40,7 +40,11 @@ FIGURE = re.compile(r"^(analysis_s|cpu_s|check_cpu_s) = ([0-9.eE+-]+)\s*$", re.M
 def runs(spec):
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            text = "".join(log.read_text(errors="replace") for log in run.glob("*.log"))
+            # Only the logs that signoff keeps of the run itself: a command may
+            # leave logs of its own subprocesses beside them (model_check runs
+            # the model bench), whose CPU time is already in its own figure.
+            logs = [run / name for name in ("run.log", "post.log", "command.log")]
+            text = "".join(log.read_text(errors="replace") for log in logs if log.is_file())
             found = FIGURE.findall(text)
             yield bench.name, run.name, float(found[-1][1]) if found else None
 

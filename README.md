@@ -25,42 +25,50 @@ A behavioural model in Python (`zantrel/model.py`) takes its parameters from blo
 
 Every row of the specification is listed with its figure and the run that made it. The current-cell array is drawn (`layout/README.md`), and every whole-circuit bench simulates its extraction: Magic's extraction with the capacitance of every wire, in which the parallel fingers of each schematic device are merged into one instance (`layout/merge_extracted.py`), so the figures below marked "extracted" come from the drawn array with the rest of the circuit on its schematic. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from one run of `.ci/run` on a clean clone of commit dbf3e63 with the locked files beside it, on 8 cores. `cell_array.toml` ended in SIGNOFF PASS, with the layout fault caught by lvs, and `zantrel.toml` also in SIGNOFF PASS, with every row of the specification met. The three planted faults of that configuration were caught: the crossed clock phases of one latch driver by sfdr (34.5 to 36.1 dBc in all six runs), the scan sent MSB first by logic_bench (106 failures) and the crossed comparator latch by comparator_decision (4 of 4 wrong at every corner). The sign-off of both configurations took 4,400 s and the whole `.ci/run` 74.6 minutes (4,474 s), on a machine that also carried one recorded run outside CI. Each row's corners and mismatch samples are those of the locked limits, and the margin is the limit less the worst figure. "Model" rows come from the behavioural model with parameters from the model bench's block runs of the same corner and sample, and "routed" rows from the decoder and sequencer routed by the OpenROAD flow.
+The figures come from one run of `.ci/run` on a clean clone of commit daa3802 with the locked files beside it, on 8 cores. `cell_array.toml` and `crossed_settling.toml` ended in SIGNOFF PASS, the layout fault caught by lvs, and `zantrel.toml` in SIGNOFF OPEN: every row of the specification is met, the three planted faults are caught (the crossed clock phases of one latch driver by sfdr, the scan sent MSB first by logic_bench and the crossed comparator latch by comparator_decision), and what failed is the two rows of the project's own listed in `signoff/pending`. The CPU time of every run and the wall time are in `doc/runtime.md` section 5. Each row's corners and mismatch samples are those of the locked limits, and the margin is the limit less the worst figure. "Model" rows come from the behavioural model with parameters from the model bench's block runs of the same corner and sample, and "routed" rows from the decoder and sequencer routed by the OpenROAD flow. The whole-circuit benches simulate the routed decoder with its clock tree and wire capacitance.
 
-The table below gives each row.
+The table below gives each row of the specification.
 
 | Row | Limit | Figure | Margin | Where | From | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0.5 LSB | 0.038 LSB | 0.46 LSB | typical | extracted | met |
-| function | at most 0.5 LSB | 0.035 to 0.049 LSB at typical and fast, 0.045 LSB (DVDD 1.32 V) and 0.070 LSB (DVDD 1.08 V) at slow | 0.43 LSB | every corner, DVDD 1.08 V and 1.32 V | extracted | met |
-| power | at most 12 mW | 10.09 mW | 1.91 mW | typical | extracted | met |
-| inl | at most 0.6 LSB | 0.15 to 0.21 LSB at typical, 0.13 to 0.23 LSB at slow, 0.16 to 0.20 LSB at fast | 0.37 LSB | 4 samples a corner | extracted | met |
-| dnl | at most 0.5 LSB | 0.09 to 0.15 LSB | 0.35 LSB | 4 samples a corner | extracted | met |
-| inl_untrimmed | reported | 0.04 to 0.13 LSB | | 4 samples a corner | extracted | reported |
-| settling | at most 0.8 ns | 0.54 ns typical, 0.75 ns slow, 0.42 ns fast | 0.05 ns | every corner | extracted | met |
-| trim_search | at most 0.25 LSB | 0.020 to 0.048 LSB | 0.20 LSB | 2 samples a corner | extracted | met |
-| ripple_digital | at most 0.5 LSB | 0.0056 LSB typical, 0.0011 LSB slow, 0.0010 LSB fast | 0.49 LSB | every corner | extracted | met |
+| function_typical | at most 0.5 LSB | 0.019 LSB | 0.48 LSB | typical | extracted | met |
+| function | at most 0.5 LSB | 0.020 to 0.034 LSB at typical and fast, 0.066 LSB (DVDD 1.32 V) and 0.099 LSB (DVDD 1.08 V) at slow | 0.40 LSB | every corner, DVDD 1.08 V and 1.32 V | extracted | met |
+| power | at most 12 mW | 11.34 mW | 0.66 mW | typical | extracted | met |
+| inl | at most 0.6 LSB | 0.13 to 0.23 LSB at typical, 0.13 to 0.22 LSB at slow, 0.16 to 0.30 LSB at fast | 0.30 LSB | 4 samples a corner | extracted | met |
+| dnl | at most 0.5 LSB | 0.13 to 0.15 LSB | 0.35 LSB | 4 samples a corner | extracted | met |
+| inl_untrimmed | reported | 0.04 to 0.12 LSB | | 4 samples a corner | extracted | reported |
+| settling | at most 0.8 ns | 0.557 ns typical, 0.751 ns slow, 0.428 ns fast | 0.049 ns | every corner | extracted | met |
+| trim_search | at most 0.25 LSB | 0.020 and 0.067 LSB at typical, 0.026 and 0.048 LSB at slow, 0.027 and 0.088 LSB at fast | 0.16 LSB | 2 samples a corner | extracted | met |
+| ripple_digital | at most 0.5 LSB | 0.0024 LSB typical, 0.0007 LSB slow, 0.022 LSB fast | 0.48 LSB | every corner | extracted | met |
 | ripple_analog | at most 0.5 LSB | 0.0007 to 0.0010 LSB | 0.50 LSB | every corner | extracted | met |
-| sfdr | at least 52 dBc | 65.4 to 65.6 dBc at typical and fast, 64.5 and 65.4 dBc at slow | 12.5 dB | 2 samples a corner | model | met |
-| sfdr_stretch | at least 58 dBc | the same figures | 6.5 dB | 2 samples a corner | model | met |
-| model_agreement | at most 0.15 LSB | 0.013 and 0.017 LSB | 0.13 LSB | 2 samples at typical | model and extracted | met |
-| logic_bench | no failure | 0 failures (decoder codes, nine searches, 675 scan bits read back) | | RTL | Icarus | met |
+| sfdr | at least 52 dBc | 64.4 and 65.4 dBc at typical, 64.4 and 62.8 dBc at slow, 65.3 and 65.4 dBc at fast | 10.8 dB | 2 samples a corner | model | met |
+| sfdr_stretch | at least 58 dBc | the same figures | 4.8 dB | 2 samples a corner | model | met |
+| model_agreement | at most 0.15 LSB | 0.013 and 0.015 LSB | 0.13 LSB | 2 samples at typical | model and extracted | met |
+| logic_bench | no failure | 0 failures | | RTL | Icarus | met |
 | logic_reset | no unknown output | 0 unknown outputs | | RTL | Icarus | met |
 | logic_route | no violation | 0 | | routed | OpenROAD | met |
 | logic_setup | at least 0 ns | 0.024 ns | 0.024 ns | slow and fast Liberty, 5% derate | routed | met |
-| logic_hold | at least 0 ns | 0.053 ns | 0.053 ns | slow and fast Liberty, 5% derate | routed | met |
-| comparator_decision (the project's own) | no wrong decision | 0 of 4 wrong | | every corner | schematic comparator | met |
-| dnl of the array alone (cell_array.toml) | at most 0.5 LSB | 0.020 to 0.033 LSB | | 2 samples a corner | extracted | met |
+| logic_hold | at least 0 ns | 0.065 ns | 0.065 ns | slow and fast Liberty, 5% derate | routed | met |
+| dnl of the array alone (cell_array.toml) | at most 0.5 LSB | 0.020 to 0.033 LSB | 0.47 LSB | 2 samples a corner | extracted | met |
 
-The model's SFDR is held near 65.5 dBc by the rounding of the full-scale test tone to 8-bit codes: the same record with ideal cells gives 65.6 dBc, so the circuit's own errors lie below that spur at this tone. Its INL agrees with the transistors' within the figure above, code by code, on the same sample and trim codes.
+The rows of the project's own are given in the following table, from the same run.
 
-The run printed the figures that the design review asked for, at every corner. The slowest falling switch gate comes within 20 mV of vl 278 to 670 ps after the clk pin edge (`gate_fall_ps`), vl moves by 24 to 52 mV peak to peak over the dac_function pattern (`vl_pp_mv`), and a held output moves by at most 0.006 LSB while the masters take another code (`held_move_lsb`, against 0.25 LSB). In static_linearity the superposition error is at most 0.004 LSB, the two reads of each code differ by at most 0.002 LSB and the tester's reads of the trim chain by at most 0.001 LSB. In trim_cosim the on-chip search reaches the code that the tester method takes from the same session's currents in 3 of 3 cells in all six runs, with an auto-zero residual of 0.15 to 0.28 mV. The CPU time of every run is in `doc/runtime.md`.
+| Row | Limit | Figure | Where | From | Status |
+|---|---|---|---|---|---|
+| comparator_decision | no wrong decision | 0 of 4 wrong | every corner | schematic comparator | met |
+| trim_range | at most 0.25 LSB | 0.033 LSB typical, 0.067 LSB slow, 0.069 LSB fast, codes 4, 16 and 29 | every corner, no mismatch | extracted | met |
+| trim_range_decisions | no decision against the sign of the currents | 0 at typical and slow, 1 at fast (0.137 mV from its tie, inside the comparator's threshold) | every corner, no mismatch | extracted | missed at fast, listed |
+| model_codes | no code of the model's own search differing from the transistor trim | 0 in both samples | 2 samples at typical | model and extracted | met |
+| inl_trim_aim | at most 0.15 LSB | the figures of the inl row, 3 of 12 runs within 0.15 LSB | 4 samples a corner | extracted | missed, listed |
+| settling_crossed (crossed_settling.toml) | at most 0.8 ns | 0.674 ns at ss with bcs passives, 0.513 ns at ff with wcs passives | two crossings of the passives | extracted | met |
 
-The recorded runs outside CI are in `runs/`. `make search` searched all 15 unary cells through the sequencer in d_cosim at typical without mismatch: every cell ended at code 16, within 0.0006 LSB of the reference, with the tester method on the same code in 15 of 15 cells (42.9 CPU minutes, `runs/search/typical.md`). `make top` runs the macro of `circuit/zantrel.sp` with the standard-cell sequencer at typical and slow. Its one earlier run (`runs/top/typical.md`, 62 CPU minutes, commit 8c1699c) failed because ngspice 45 read the dvdd at the end of the sequencer's 189-word instance line as the parameter of that name, which left the sequencer's cells unpowered. The sequencer now takes its supplies first, and a copy of the deck stopped at 40 ns at typical shows it leaving idle at the first cal_clk edge after cal_start. With the sequencer powered, its 11,100 MOS instances take about 0.22 s a Newton iteration, so a whole run needs about 6 CPU hours a corner and has not completed (`doc/failures.md` 7.2, `signoff/pending`).
+The model's SFDR near 100 MHz is held near 65.5 dBc by the rounding of the full-scale test tone to 8-bit codes (65.6 dBc with ideal cells), so at typical and fast the circuit's own errors lie below that spur. model_check compares the INL of the model's own parameter set at the codes of its own search with the transistor INL of the same sample, code by code, and the two sessions' trim-mode levels agree within 0.003 LSB, which shows that both draw the same mismatch.
 
-The switching path was resized after the drawn array put 150 ps on its load, and settling went from 0.87, 1.07 and 0.78 ns to 0.54, 0.74 and 0.42 ns at typical, slow and fast (`doc/switching.md`, `doc/failures.md` 2.20 to 2.24). The trim bits now turn off in 2.4 to 3.3 ns instead of up to 30 ns in the drawn array, which the on-chip search needs between a bit and its next comparison (`doc/failures.md` 3.17).
+INL after trim is above INL before trim in most samples. The sense pair now matches within 0.09% at three sigma and the preamp's systematic kick is within 40 uV, so in five of eight samples the search leaves every cell at its untrimmed code (datasheet section 10, on commit 6c243c2). The inl row is the worst of the codes the tester takes and of the codes it takes with the comparator's threshold moved by plus and minus 1.49 mV, the three-sigma spread that cal_offset measures through the sense pair at fast, which is well above the budget of 0.3 mV. The trim step (0.125 LSB) is six times the spread of the cells, so the model's study (datasheet section 10) shows the trim cutting INL three to four times only for cells of 1% sigma or more.
 
-The block budgets (unit and trim unit sigma, cell sigma, sense pair, preamp and comparator threshold, driver skew and the turn-off of a trim bit) are met at the three corners with fixed-seed samples (`doc/budgets.md`), and the rail loop's damping row of the project's own is met (`benches/blocks/blocks.toml`). Each block's shortest bench was also run at the crossings of the specified ranges (`doc/crossed.md`). The unit sources keep less than the plan's 50 mV above Vdsat at the fast corners, and one driver's clk-to-switch delay exceeds the plan's 300 ps at ss with bcs passives, which are listed in `signoff/pending`.
+The recorded runs outside CI are in `runs/`. `make search` searched all 15 unary cells through the sequencer in d_cosim at typical without mismatch: every cell ended at code 16, within 0.0006 LSB of the reference, with the tester method on the same code in 15 of 15 cells (42.9 CPU minutes, `runs/search/typical.md`, commit a849a2c). `make top` runs the macro of `circuit/zantrel.sp` with the standard-cell sequencer at typical and slow. Its one earlier run (`runs/top/typical.md`, 62 CPU minutes, commit 8c1699c) failed because ngspice 45 read the dvdd at the end of the sequencer's 189-word instance line as the parameter of that name, which left the sequencer's cells unpowered. The sequencer now takes its supplies first, and a copy of the deck stopped at 40 ns at typical shows it leaving idle at the first cal_clk edge after cal_start. With the sequencer powered, its 11,100 MOS instances take about 0.22 s a Newton iteration, so a whole run needs about 6 CPU hours a corner and has not completed (`doc/failures.md` 7.2, `signoff/pending`).
+
+The latch driver's output stage was resized so that the rising switch gate finishes before the falling gate crosses, which cut the overshoot of the full-scale step at ss with bcs passives from 1.16 to 0.42 LSB (`doc/switching.md`, `doc/failures.md` 2.25). The block budgets are in `doc/budgets.md`, and each block's shortest bench was also run at the crossings of the specified ranges (`doc/crossed.md`). The CPU time of every run is in `doc/runtime.md`.
 
 The differential output of the whole circuit at the typical corner is shown below against the ideal code levels. The plot is generated by `scripts/plot_output.py` from the typical run of dac_function in the sign-off of commit 710f64a, on the extracted array.
 

@@ -123,7 +123,8 @@ Every figure in this datasheet names the run that made it, listed in the followi
 
 | Run | What was run | Array |
 |---|---|---|
-| sign-off of commit dbf3e63 | `signoff run` on both configurations in `.ci/run` on a clean clone of commit dbf3e63, 8 cores, with the locked limits, including the model, model_check and logic benches | merged extraction of the drawn cell_array, rest on schematic |
+| sign-off of commit daa3802 | `signoff run` on every configuration in `.ci/run` on a clean clone of commit daa3802, 8 cores, with the locked limits, including the model, model_check, trim_range and logic benches and the settling at the crossed passives | merged extraction of the drawn cell_array, routed decoder, rest on schematic |
+| sign-off of commit dbf3e63 | earlier; `signoff run` on both configurations in `.ci/run` on a clean clone of commit dbf3e63, 8 cores, with the locked limits, including the model, model_check and logic benches | merged extraction of the drawn cell_array, rest on schematic |
 | switching_setup, commits c8dc4da and f424af7 | `make switching-setup` (doc/switching.md section 3) | schematic |
 
 The sign-off prints every row as "on the schematic" because zantrel.toml is a configuration of kind models. Its benches simulate the cell array from the merged extraction that the configuration names as the array's extracted netlist, and that is what "extracted" means in the tables below.
@@ -134,24 +135,26 @@ The figures at each corner are listed in the following table. A range covers the
 
 | Row | Limit | Typical | Slow | Fast | Margin | From | Run |
 |---|---|---|---|---|---|---|---|
-| INL after trim, endpoint fit, 4 samples a corner | at most 0.6 LSB | 0.15 to 0.21 LSB | 0.13 to 0.23 LSB | 0.16 to 0.20 LSB | 0.37 LSB | extracted | sign-off of commit dbf3e63 |
-| DNL after trim, 4 samples a corner | at most 0.5 LSB | 0.09 to 0.15 LSB | 0.10 to 0.15 LSB | 0.11 to 0.13 LSB | 0.35 LSB | extracted | sign-off of commit dbf3e63 |
-| INL before trim, every cell at code 16 | reported | 0.05 to 0.12 LSB | 0.06 to 0.13 LSB | 0.04 to 0.10 LSB | | extracted | sign-off of commit dbf3e63 |
-| Full-scale step to within 0.5 LSB, from the switching clk edge | at most 0.8 ns | 0.54 ns | 0.75 ns | 0.42 ns | 0.05 ns | extracted | sign-off of commit dbf3e63 |
-| Worst settled code error at 1 GS/s, DVDD 1.08 V and 1.32 V (typical also 1.20 V) | at most 0.5 LSB | 0.035 to 0.049 LSB | 0.045 to 0.070 LSB | 0.039 to 0.049 LSB | 0.43 LSB | extracted | sign-off of commit dbf3e63 |
-| On-chip search through the sequencer in d_cosim, first, middle and last unary cell against the reference, 2 samples a corner | at most 0.25 LSB | 0.020 and 0.046 LSB | 0.026 and 0.048 LSB | 0.027 and 0.024 LSB | 0.20 LSB | extracted | sign-off of commit dbf3e63 |
-| 50 mVpp at 10 MHz on DVDD, clock running, codes 127 and 128 alternating, cycle-averaged output | at most 0.5 LSB | 0.0056 LSB | 0.0011 LSB | 0.0010 LSB | 0.49 LSB | extracted | sign-off of commit dbf3e63 |
-| 50 mVpp at 10 MHz on VDDA, clock running, code 128 held | at most 0.5 LSB | 0.0008 LSB | 0.0010 LSB | 0.0007 LSB | 0.50 LSB | extracted | sign-off of commit dbf3e63 |
-| Power, VDDA and DVDD, 1 GS/s, pseudo-random codes | at most 12 mW at typical | 10.09 mW | 8.30 mW, not bound | 12.27 mW, not bound | 1.91 mW | extracted | sign-off of commit dbf3e63 |
-| Differential output per LSB, full-scale swing divided by 255 | reported | 1.003 mV | 1.087 mV | 0.905 mV | | extracted | sign-off of commit dbf3e63 |
-| SFDR after trim, 100.6 MHz full-scale sine at 1 GS/s, 2 samples | at least 52 dBc at the worst corner | 65.6 and 65.4 dBc | 64.5 and 65.4 dBc | 65.6 and 65.5 dBc | 12.5 dB | model | sign-off of commit dbf3e63 |
-| SFDR, stretch goal | at least 58 dBc | 65.6 and 65.4 dBc | 64.5 and 65.4 dBc | 65.6 and 65.5 dBc | 6.5 dB | model | sign-off of commit dbf3e63 |
-| Model INL against transistor INL, same sample and trim codes, code by code | at most 0.15 LSB at typical | 0.013 and 0.017 LSB | | | 0.13 LSB | model and extracted | sign-off of commit dbf3e63 |
-| INL after trim, 2 samples | reported | 0.17 and 0.15 LSB | 0.17 and 0.12 LSB | 0.16 and 0.10 LSB | | model | sign-off of commit dbf3e63 |
-| DNL after trim, 2 samples | reported | 0.13 and 0.10 LSB | 0.13 and 0.10 LSB | 0.12 and 0.11 LSB | | model | sign-off of commit dbf3e63 |
-| Differential output noise at code 128, 1 MHz to 500 MHz, estimate from .noise | reported | 38.1 uV rms | 36.2 uV rms | 39.0 uV rms | | model bench .noise, extracted array | sign-off of commit dbf3e63 |
+| INL after trim, endpoint fit, 4 samples a corner | at most 0.6 LSB | 0.13 to 0.23 LSB | 0.13 to 0.22 LSB | 0.16 to 0.30 LSB | 0.30 LSB | extracted | sign-off of commit daa3802 |
+| DNL after trim, 4 samples a corner | at most 0.5 LSB | 0.15 LSB | 0.13 to 0.15 LSB | 0.14 to 0.15 LSB | 0.35 LSB | extracted | sign-off of commit daa3802 |
+| INL before trim, every cell at code 16 | reported | 0.04 to 0.10 LSB | 0.06 to 0.12 LSB | 0.04 to 0.09 LSB | | extracted | sign-off of commit daa3802 |
+| Full-scale step to within 0.5 LSB, from the switching clk edge | at most 0.8 ns | 0.557 ns | 0.751 ns | 0.428 ns | 0.049 ns | extracted | sign-off of commit daa3802 |
+| Full-scale step with the passives at the opposite corner (ss with bcs, ff with wcs) | at most 0.8 ns | | 0.674 ns | 0.513 ns | 0.126 ns | extracted | sign-off of commit daa3802, crossed_settling.toml |
+| Worst settled code error at 1 GS/s, DVDD 1.08 V and 1.32 V (typical also 1.20 V) | at most 0.5 LSB | 0.019 to 0.022 LSB | 0.066 to 0.099 LSB | 0.027 to 0.034 LSB | 0.40 LSB | extracted | sign-off of commit daa3802 |
+| On-chip search through the sequencer in d_cosim, first, middle and last unary cell against the reference, 2 samples a corner | at most 0.25 LSB | 0.020 and 0.067 LSB | 0.026 and 0.048 LSB | 0.027 and 0.088 LSB | 0.16 LSB | extracted | sign-off of commit daa3802 |
+| 50 mVpp at 10 MHz on DVDD, clock running, codes 127 and 128 alternating, cycle-averaged output | at most 0.5 LSB | 0.0024 LSB | 0.0007 LSB | 0.022 LSB | 0.48 LSB | extracted | sign-off of commit daa3802 |
+| 50 mVpp at 10 MHz on VDDA, clock running, code 128 held | at most 0.5 LSB | 0.0008 LSB | 0.0010 LSB | 0.0007 LSB | 0.50 LSB | extracted | sign-off of commit daa3802 |
+| Power, VDDA and DVDD, 1 GS/s, pseudo-random codes | at most 12 mW at typical | 11.34 mW | 9.30 mW (DVDD 1.08 V), not bound | 13.84 mW (DVDD 1.32 V), not bound | 0.66 mW | extracted | sign-off of commit daa3802 |
+| Differential output per LSB, full-scale swing divided by 255 | reported | 1.003 mV | 1.087 mV | 0.904 mV | | extracted | sign-off of commit daa3802 |
+| SFDR after trim, 100.6 MHz full-scale sine at 1 GS/s, 2 samples | at least 52 dBc at the worst corner | 64.4 and 65.4 dBc | 64.4 and 62.8 dBc | 65.3 and 65.4 dBc | 10.8 dB | model | sign-off of commit daa3802 |
+| SFDR, stretch goal | at least 58 dBc | 64.4 and 65.4 dBc | 64.4 and 62.8 dBc | 65.3 and 65.4 dBc | 4.8 dB | model | sign-off of commit daa3802 |
+| Model INL at its own search's codes against transistor INL, same sample, code by code | at most 0.15 LSB at typical | 0.013 and 0.015 LSB | | | 0.13 LSB | model and extracted | sign-off of commit daa3802 |
+| Trim codes of the model's own search that differ from the transistor trim | none, at typical | 0 and 0 | | | | model and extracted | sign-off of commit daa3802 |
+| INL after trim, 2 samples | reported | 0.21 and 0.10 LSB | 0.11 and 0.11 LSB | 0.23 and 0.15 LSB | | model | sign-off of commit daa3802 |
+| DNL after trim, 2 samples | reported | 0.14 and 0.13 LSB | 0.15 and 0.13 LSB | 0.13 and 0.13 LSB | | model | sign-off of commit daa3802 |
+| Differential output noise at code 128, 1 MHz to 500 MHz, estimate from .noise | reported | 38.1 uV rms | 36.2 uV rms | 39.0 uV rms | | model bench .noise, extracted array | sign-off of commit daa3802 |
 
-The LSB of the output is 8.7% above 1 mV at slow and 9.5% below at fast, where the rppd loads are at their wcs and bcs corners. Every row in LSB is read in the LSB of its own run. The INL and DNL rows include the codes that the comparator's three-sigma offset of either sign would give, and add the superposition error of the sweep, at most 0.004 LSB. The two samples of the model rows are given in sample order.
+The LSB of the output is 8.7% above 1 mV at slow and 9.5% below at fast, where the rppd loads are at their wcs and bcs corners. Every row in LSB is read in the LSB of its own run. The INL and DNL rows include the codes that the comparator's three-sigma threshold of either sign (1.49 mV at the sense nodes) would give, and add the superposition error of the sweep, at most 0.004 LSB. The two samples of the model rows are given in sample order.
 
 The INL and DNL after trim of every sample are shown below. The curves are those of the codes the tester procedure found and held, and they read lower than the rows above, which also take the comparator offsets.
 
@@ -178,9 +181,9 @@ A code on d[7:0] is registered by the decoder's input register on a rising edge 
 | Parameter | Value | From | Run |
 |---|---|---|---|
 | Latency, registering clk edge to switching clk edge | 2 clk cycles | design | |
-| clk pin edge to the slowest falling switch gate within 20 mV of vl | 278 ps (fast, DVDD 1.32 V) to 670 ps (slow, DVDD 1.08 V) | extracted | sign-off of commit dbf3e63 |
-| Settling of a full-scale step from the switching clk edge | section 4.3 | extracted | sign-off of commit dbf3e63 |
-| d[7:0] arrival after a rising clk edge at the pin, the flow's input delay | at most 0.50 ns, at least 0.10 ns | routed decoder, slow and fast Liberty, 5% derate | logic_flow in the sign-off of commit dbf3e63 |
+| clk pin edge to the slowest falling switch gate within 20 mV of vl | 261 ps (fast, DVDD 1.32 V) to 629 ps (slow, DVDD 1.08 V) | extracted | sign-off of commit daa3802 |
+| Settling of a full-scale step from the switching clk edge | section 4.3 | extracted | sign-off of commit daa3802 |
+| d[7:0] arrival after a rising clk edge at the pin, the flow's input delay | at most 0.50 ns, at least 0.10 ns | routed decoder, slow and fast Liberty, 5% derate | logic_flow in the sign-off of commit daa3802 |
 
 ### 5.2 Latch driver master
 
@@ -219,7 +222,7 @@ The trim is run once on the tester at 27 C with VDDA and DVDD at 1.20 V, iref at
 
 From the first search until a reset the cells use the searched codes, whatever the trim pins hold. The codes found at 27 C and 1.20 V are held over the whole supply and temperature range, and every figure after trim in section 4 is read that way.
 
-The search was run on transistors at every corner by trim_cosim, with the sequencer's RTL in d_cosim, the transistor preamp and comparator, and the extracted array. The first, middle and last unary cells end within 0.048 LSB of the reference, and in all six runs the on-chip search reaches the code that the tester procedure takes from the same session's currents in 3 of 3 cells, with an auto-zero residual of 0.15 to 0.28 mV (sign-off of commit dbf3e63). `make search` searched all 15 cells at typical without mismatch: every cell ended at code 16 within 0.0006 LSB of the reference (runs/search/typical.md, outside CI). The tester procedure of static_linearity computes each decision from the transistor currents, the measured sense resistors and the preamp's residual offset, and repeats it with the comparator's three-sigma threshold of 1.49 mV at the sense nodes of either sign (cal_offset through the sense pair at fast, make budgets on commit 6c243c2, schematic).
+The search was run on transistors at every corner by trim_cosim, with the sequencer's RTL in d_cosim, the transistor preamp and comparator, and the extracted array. The first, middle and last unary cells end within 0.088 LSB of the reference, and in four of the six runs the on-chip search reaches the code that the tester procedure takes from the same session's currents in 3 of 3 cells, with an auto-zero residual of 0.015 to 0.054 mV (sign-off of commit daa3802). In the second samples at typical and fast one cell ends a code away from the tester's, by a decision inside the comparator's threshold. trim_range gives cells 0 and 14 15 uA more and less than the others in a copy of the array, and the search ends them at codes 4 and 29, with cell 7 at 16, at every corner. `make search` searched all 15 cells at typical without mismatch: every cell ended at code 16 within 0.0006 LSB of the reference (runs/search/typical.md, outside CI). The tester procedure of static_linearity computes each decision from the transistor currents, the measured sense resistors and the preamp's residual offset, and repeats it with the comparator's three-sigma threshold of 1.49 mV at the sense nodes of either sign (cal_offset through the sense pair at fast, make budgets on commit 6c243c2, schematic).
 
 ## 7 Power
 
@@ -227,21 +230,21 @@ The power at 1 GS/s with pseudo-random codes is listed in the following table. T
 
 | Corner | DVDD | VDDA power | DVDD power | Total | From | Run |
 |---|---|---|---|---|---|---|
-| typical | 1.20 V | 9.24 mW | 0.85 mW | 10.09 mW | extracted | sign-off of commit dbf3e63 |
-| typical | 1.08 V | 9.22 mW | 0.68 mW | 9.91 mW | extracted | sign-off of commit dbf3e63 |
-| typical | 1.32 V | 9.25 mW | 1.05 mW | 10.30 mW | extracted | sign-off of commit dbf3e63 |
-| slow | 1.08 V | 7.63 mW | 0.67 mW | 8.30 mW | extracted | sign-off of commit dbf3e63 |
-| slow | 1.32 V | 7.68 mW | 1.01 mW | 8.69 mW | extracted | sign-off of commit dbf3e63 |
-| fast | 1.08 V | 11.09 mW | 0.73 mW | 11.82 mW | extracted | sign-off of commit dbf3e63 |
-| fast | 1.32 V | 11.12 mW | 1.15 mW | 12.27 mW | extracted | sign-off of commit dbf3e63 |
+| typical | 1.20 V | 9.43 mW | 1.91 mW | 11.34 mW | extracted | sign-off of commit daa3802 |
+| typical | 1.08 V | 9.42 mW | 1.52 mW | 10.94 mW | extracted | sign-off of commit daa3802 |
+| typical | 1.32 V | 9.44 mW | 2.34 mW | 11.77 mW | extracted | sign-off of commit daa3802 |
+| slow | 1.08 V | 7.81 mW | 1.49 mW | 9.30 mW | extracted | sign-off of commit daa3802 |
+| slow | 1.32 V | 7.85 mW | 2.26 mW | 10.10 mW | extracted | sign-off of commit daa3802 |
+| fast | 1.08 V | 11.32 mW | 1.62 mW | 12.93 mW | extracted | sign-off of commit daa3802 |
+| fast | 1.32 V | 11.34 mW | 2.51 mW | 13.84 mW | extracted | sign-off of commit daa3802 |
 
-Most of the VDDA power is the full-scale current, which flows at every code, and the driver rail of about 2.2 mA. The power during a trim search has not been simulated.
+Most of the VDDA power is the full-scale current, which flows at every code, and the driver rail of about 2.2 mA. The DVDD power is more than twice that of the sign-off of commit dbf3e63 (0.85 mW at typical), because the benches now simulate the routed decoder with its clock tree of nine sg13g2_buf_8 and the wire capacitance of every net. The power during a trim search has not been simulated.
 
 ## 8 Layout
 
 The current-cell array (cell_array) is drawn by a gdstk script and measures 387.6 um by 363.8 um. Its unit sources sit in 20 by 18 sites of 13.2 um by 13.44 um with a ring of dummies, the pairs of each cell mirrored through the array centre, and the cascodes, switches and trim logic of each cell stand in slices above the array. The bias, output, sense and switch-gate nets are shielded by vssa tracks. With a gradient of 1% per mm across the array the placement leaves at most 0.0004 LSB of systematic INL (`make layout`).
 
-In the sign-off of commit dbf3e63 the array passed signoff/cell_array.toml. It has no violation of the kit's KLayout DRC deck, whose antenna and density rules were not run on it. Its 689 devices and 142 ports match the schematic in Netgen, and Magic extracts 20.3 pF of wiring capacitance. On its own extraction the array reaches a DNL of 0.020 to 0.033 LSB (2 samples a corner, trimmed at 27 C and 1.20 V). The whole-circuit benches simulate Magic's extraction with every wire capacitance, with the parallel fingers of each schematic device merged into one instance. The floorplan of the unit sites is shown below.
+In the sign-off of commit daa3802 the array passed signoff/cell_array.toml, as it did in that of commit dbf3e63. It has no violation of the kit's KLayout DRC deck, whose antenna and density rules were not run on it. Its 689 devices and 142 ports match the schematic in Netgen, and Magic extracts 20.3 pF of wiring capacitance. On its own extraction the array reaches a DNL of 0.020 to 0.033 LSB (2 samples a corner, trimmed at 27 C and 1.20 V, sign-off of commit daa3802). The whole-circuit benches simulate Magic's extraction with every wire capacitance, with the parallel fingers of each schematic device merged into one instance. The floorplan of the unit sites is shown below.
 
 ![cell_array floorplan](cell_array_floorplan.png)
 

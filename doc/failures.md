@@ -228,6 +228,9 @@ Each setting was first tried on a probe copy of dac_function over its first 10 n
 
 On whole runs the looser settings moved the settled code errors of dac_function, because a code that has just changed is still settling when it is read 1 ns after its switching edge. trtol 14 with 30 ps steps moved the error of single codes by up to 0.011 LSB at typical and gave 0.031 LSB at slow with DVDD 1.08 V, against 0.070 LSB in the sign-off of commit dbf3e63. trtol 28 with 40 ps steps gave 0.074 LSB at typical against 0.038 LSB and moved held_move_lsb from 0.0045 to 0.0092 LSB. dac_function therefore keeps the default truncation and 20 ps, and only its record is shorter. In step_response a largest step of 20 ps took 56% fewer iterations but read the settling time 18 ps short at typical (0.5225 ns against 0.5404 ns), a third of the 0.05 ns margin at slow, so that bench takes 10 ps (2.0 ps short at typical and 2.5 ps at slow).
 
+### 4.15 The on-chip search stopped at its operating point at slow sample 1
+In the sign-off of commit 4888874, with the larger sense pair and the resized preamp, trim_cosim at slow sample 1 ended before its transient: `Transient op failed, timestep too small`, after a singular matrix at the internal node of the rail's shift resistor. The tester's session had met the same trouble at slow on the extracted array and gives every node a shunt of 1 Tohm (at most 1.3 pA, 1e-6 of a unit). The search deck now sets the same option, and its operating point converges at slow sample 1.
+
 ## 5 Layout
 
 ### 5.1 pSD too close to the trim pull-up gate
