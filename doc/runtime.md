@@ -75,7 +75,7 @@ The sweep takes two thirds of a static_linearity run. Each of its 34 codes moves
 
 ## 2 Cuts
 
-Each cut was run before and after with `signoff sim signoff/zantrel.toml BENCH --corner CORNER` (dac_function with `--at dvdd=1.2` at typical and `--at dvdd=1.08` at slow), extracted array. A before figure marked dbf3e63 is that of the sign-off of commit dbf3e63, whose circuit and benches equal those of commit 08cd701, and its CPU time is that of section 5. The typical before run of dac_function is the probe copy of section 1.2, which gives the sign-off's figures, and the slow before run of step_response is the deck of commit 08cd701 on the netlist of the slow after run. The after runs were made on the trees of commits ee1728e (step_response), 3c33f1e (ripple benches) and bf59a9a (dac_function). The following table lists the figures and the CPU time of every run.
+Each cut was run before and after with `signoff sim signoff/zantrel.toml BENCH --corner CORNER` (dac_function with `--at dvdd=1.2` at typical and `--at dvdd=1.08` at slow), extracted array. A before figure marked dbf3e63 is that of the sign-off of commit dbf3e63, whose circuit and benches equal those of commit 08cd701, and its CPU time is that of section 6. The typical before run of dac_function is the probe copy of section 1.2, which gives the sign-off's figures, and the slow before run of step_response is the deck of commit 08cd701 on the netlist of the slow after run. The after runs were made on the trees of commits ee1728e (step_response), 3c33f1e (ripple benches) and bf59a9a (dac_function). The following table lists the figures and the CPU time of every run.
 
 | Bench | Corner | Cut | Before | After | CPU minutes before | CPU minutes after |
 |---|---|---|---|---|---|---|
@@ -134,13 +134,76 @@ The sign-off must end within 60 minutes of wall time on 8 cores, which leaves 32
 
 ## 4 Wall time of .ci/run
 
-`.ci/run` installs and checks its tools, runs `make all` (28 s of wall time from an empty build folder on this machine) and `make test` (30 s, 206 tests and the two Icarus benches of logic-check), and then signs off each configuration. The two sign-offs used to run one after the other. `cell_array.toml` (DRC, LVS, extraction, six array_linearity runs and the layout fault) took about 7 minutes on 8 cores before `zantrel.toml` started, and the faults of `zantrel.toml` run after its spec check (612 s in the run of section 5, most of it the six model runs of the crossed-clock fault).
+`.ci/run` installs and checks its tools, runs `make all` (28 s of wall time from an empty build folder on this machine) and `make test` (30 s, 206 tests and the two Icarus benches of logic-check), and then signs off each configuration. The two sign-offs used to run one after the other. `cell_array.toml` (DRC, LVS, extraction, six array_linearity runs and the layout fault) took about 7 minutes on 8 cores before `zantrel.toml` started, and the faults of `zantrel.toml` run after its spec check (612 s in the run of section 6, most of it the six model runs of the crossed-clock fault).
 
-`.ci/run` now starts every configuration other than `zantrel.toml` in the background with `-j 1`, writes its output to `build/ci/NAME.log`, and prints that log once `zantrel.toml` has ended, so every verdict is printed whole. The exit status is 1 if any sign-off fails. Each `signoff run` empties and writes only its own `build/signoff/NAME`, and plants its faults in a copy of the project, so the two runs share no folder. On one core the array sign-off takes an estimated 20 to 25 minutes (its six array_linearity runs of 3 to 4 CPU minutes each in turn), inside the spec check of `zantrel.toml`, which saves its 7 minutes of wall time for one more process on 8 cores. With the budget of section 3 the spec check of `zantrel.toml` needs about 260 CPU minutes, 33 minutes on 8 cores if the runs pack well, and its faults about 4 minutes more. The whole `.ci/run` has not been run on this change.
+`.ci/run` now starts every configuration other than `zantrel.toml` in the background with `-j 1`, writes its output to `build/ci/NAME.log`, and prints that log once `zantrel.toml` has ended, so every verdict is printed whole. The exit status is 1 if any sign-off fails. Each `signoff run` empties and writes only its own `build/signoff/NAME`, and plants its faults in a copy of the project, so the two runs share no folder. On one core the array sign-off takes an estimated 20 to 25 minutes (its six array_linearity runs of 3 to 4 CPU minutes each in turn), inside the spec check of `zantrel.toml`, which saves its 7 minutes of wall time for one more process on 8 cores. With the budget of section 3 the spec check of `zantrel.toml` needs about 260 CPU minutes, 33 minutes on 8 cores if the runs pack well, and its faults about 4 minutes more. The whole `.ci/run` was run on commits 4888874 and daa3802 (section 5).
 
-## 5 Runs of the sign-off with the model and logic benches
+## 5 Runs of the sign-off with the review repairs
 
-Every bench run is one ngspice thread, except logic_flow, which runs the OpenROAD flow on two cores. The table gives the CPU time of each run of `signoff run signoff/zantrel.toml` in `.ci/run` on a clean clone of commit dbf3e63 on 8 cores, with the merged extraction of the drawn array, against the budget of one run in the plan's run-time section. Deck benches report ngspice's analysis time (`analysis_s`), command benches the CPU time of their own process (`cpu_s`), and model_check its whole time after the tester procedure it runs first (`check_cpu_s`). comparator_decision, logic_bench and logic_reset take a few seconds a run, which rounds to 0.0. For most of the run a recorded run outside CI (`make top`, one ngspice thread) and the OpenROAD runs of the logic flow's development shared the machine, which held a load of 9 on 8 cores, so every transistor run took 10 to 40% longer than in section 6. The table is generated by `scripts/runtime_table.py`.
+Every bench run is one ngspice thread, except logic_flow, which runs the OpenROAD flow on two cores. The table gives the CPU time of each run of the spec check of `signoff run signoff/zantrel.toml` in `.ci/run` on a clean clone of commit daa3802 on 8 cores, with the merged extraction of the drawn array and the routed decoder, against the budget of section 3. Deck benches report ngspice's analysis time (`analysis_s`), command benches the CPU time of their own process (`cpu_s`), and model_check its whole time (`check_cpu_s`), which includes the model bench it runs. For its first 15 minutes the machine also carried the faults of an earlier CI run and one trim_cosim run at slow with two samples. The table is generated by `scripts/runtime_table.py`.
+
+| Bench | Run | CPU minutes | Budget | |
+|---|---|---|---|---|
+| comparator_decision | fast | 0.1 | 0.5 |  |
+| comparator_decision | slow | 0.1 | 0.5 |  |
+| comparator_decision | typical | 0.1 | 0.5 |  |
+| dac_function | fast_dvdd_1.08 | 12.3 | 6 | over |
+| dac_function | fast_dvdd_1.32 | 13.1 | 6 | over |
+| dac_function | slow_dvdd_1.08 | 10.7 | 6 | over |
+| dac_function | slow_dvdd_1.32 | 12.8 | 6 | over |
+| dac_function | typical | 12.4 | 6 | over |
+| dac_function | typical_dvdd_1.08 | 11.5 | 6 | over |
+| dac_function | typical_dvdd_1.32 | 13.6 | 6 | over |
+| logic_bench | typical | 0.0 | 0.5 |  |
+| logic_flow | typical | 12.0 | 12 |  |
+| logic_reset | typical | 0.0 | 0.5 |  |
+| model | fast_sample_1 | 3.7 | 3 | over |
+| model | fast_sample_2 | 3.6 | 3 | over |
+| model | slow_sample_1 | 5.1 | 3 | over |
+| model | slow_sample_2 | 3.6 | 3 | over |
+| model | typical_sample_1 | 3.3 | 3 | over |
+| model | typical_sample_2 | 3.1 | 3 | over |
+| model_check | typical_sample_1 | 11.0 | 5 | over |
+| model_check | typical_sample_2 | 10.3 | 5 | over |
+| ripple_analog | fast | 14.3 | 10 | over |
+| ripple_analog | slow | 11.6 | 10 | over |
+| ripple_analog | typical | 13.3 | 10 | over |
+| ripple_digital | fast | 18.1 | 12 | over |
+| ripple_digital | slow | 14.1 | 12 | over |
+| ripple_digital | typical | 15.4 | 12 | over |
+| static_linearity | fast_sample_1 | 6.0 | 4 | over |
+| static_linearity | fast_sample_2 | 5.7 | 4 | over |
+| static_linearity | fast_sample_3 | 5.8 | 4 | over |
+| static_linearity | fast_sample_4 | 5.3 | 4 | over |
+| static_linearity | slow_sample_1 | 6.8 | 4 | over |
+| static_linearity | slow_sample_2 | 7.1 | 4 | over |
+| static_linearity | slow_sample_3 | 6.9 | 4 | over |
+| static_linearity | slow_sample_4 | 6.7 | 4 | over |
+| static_linearity | typical_sample_1 | 6.4 | 4 | over |
+| static_linearity | typical_sample_2 | 6.4 | 4 | over |
+| static_linearity | typical_sample_3 | 6.5 | 4 | over |
+| static_linearity | typical_sample_4 | 6.7 | 4 | over |
+| step_response | fast | 2.7 | 3 |  |
+| step_response | slow | 2.8 | 3 |  |
+| step_response | typical | 2.8 | 3 |  |
+| trim_cosim | fast_sample_1 | 10.2 | 6 | over |
+| trim_cosim | fast_sample_2 | 10.3 | 6 | over |
+| trim_cosim | slow_sample_1 | 10.2 | 6 | over |
+| trim_cosim | slow_sample_2 | 10.3 | 6 | over |
+| trim_cosim | typical_sample_1 | 9.8 | 6 | over |
+| trim_cosim | typical_sample_2 | 10.5 | 6 | over |
+| trim_range | fast | 11.3 | 6 | over |
+| trim_range | slow | 11.5 | 6 | over |
+| trim_range | typical | 12.0 | 6 | over |
+
+Total CPU time of the runs: 410 minutes against a budget of 262, 0 runs not measured.
+Wall time of the spec check on 8 cores: 59 minutes.
+
+The spec check of `zantrel.toml` took 3,517 s of wall time, and `cell_array.toml` and `crossed_settling.toml` ran beside it on one core each and ended before it. The faults then rerun their rows, and the six model runs of the crossed-clock fault do not all run at once: in the CI run of commit 4888874, whose spec check took 3,157 s, the three faults took 988 s and the whole sign-off 4,148 s, about 70 minutes with the build and tests, against the aim of 60 minutes. Every transistor bench but step_response is over its budget. The tester's transients and the on-chip searches take about 1.6 times theirs, and trim_cosim and trim_range cannot take a larger truncation tolerance, because ngspice sets it to 1 in a circuit with XSPICE devices (d_cosim and its bridges).
+
+## 6 Runs of the sign-off with the model and logic benches
+
+Every bench run is one ngspice thread, except logic_flow, which runs the OpenROAD flow on two cores. The table gives the CPU time of each run of `signoff run signoff/zantrel.toml` in `.ci/run` on a clean clone of commit dbf3e63 on 8 cores, with the merged extraction of the drawn array, against the budget of one run in the plan's run-time section. Deck benches report ngspice's analysis time (`analysis_s`), command benches the CPU time of their own process (`cpu_s`), and model_check its whole time after the tester procedure it runs first (`check_cpu_s`). comparator_decision, logic_bench and logic_reset take a few seconds a run, which rounds to 0.0. For most of the run a recorded run outside CI (`make top`, one ngspice thread) and the OpenROAD runs of the logic flow's development shared the machine, which held a load of 9 on 8 cores, so every transistor run took 10 to 40% longer than in section 7. The table is generated by `scripts/runtime_table.py`.
 
 | Bench | Run | CPU minutes | Budget | |
 |---|---|---|---|---|
@@ -197,7 +260,7 @@ Total CPU time of the runs: 402 minutes, 0 runs not measured.
 
 The whole `.ci/run` took 74.6 minutes of wall time (4,474 s), of which the sign-off of both configurations took 4,400 s: `cell_array.toml` about 7 minutes, the spec check of `zantrel.toml` 3,414 s and its three faults 612 s, most of it the six model runs of the crossed-clock fault. The model runs are within their budget of 4 CPU minutes, while model_check (6.9 minutes, most of it the tester procedure of static_linearity) and logic_flow (10 minutes on two cores) are over theirs, and every transistor bench is over its budget by 1.6 to 2.6 times. The plan's aim of 30 minutes is not met.
 
-## 6 Runs of the sign-off on the resized switching path
+## 7 Runs of the sign-off on the resized switching path
 
 Every bench run is one ngspice thread. The table gives the CPU time of each run of `signoff run signoff/zantrel.toml` in `.ci/run` on a clean clone of commit 710f64a on 8 cores, with the merged extraction of the drawn array, against the budget of one run in the plan's run-time section. Deck benches report ngspice's analysis time (`analysis_s`) and command benches the CPU time of their own process (`cpu_s`). comparator_decision takes about 3 s a run, which rounds to 0.0. The table is generated by `scripts/runtime_table.py`.
 
@@ -243,7 +306,7 @@ Every bench run is one ngspice thread. The table gives the CPU time of each run 
 
 Total CPU time of the runs: 298 minutes. The whole `.ci/run` took 49.7 minutes of wall time (2,981 s), of which the sign-off of both configurations took 2,944 s: `cell_array.toml` about 5 minutes, the spec check of `zantrel.toml` 2,681 s and its fault 4 s. Every run is still over its budget, by 1.4 to 2 times, and the ripple runs take 13 to 20 CPU minutes each. What was cut since the run of section 7 is given in doc/failures.md 4.12.
 
-## 7 Runs of the sign-off on the extracted array, first drawing of the switching path
+## 8 Runs of the sign-off on the extracted array, first drawing of the switching path
 
 Every bench run is one ngspice thread. The table gives the CPU time of each run of `signoff run signoff/zantrel.toml` in `.ci/run` on a clean clone of commit eb87319 on 8 cores, with the merged extraction of the drawn array and the reworked switching path, against the budget of one run in the plan's run-time section. Deck benches report ngspice's analysis time (`analysis_s`) and command benches the CPU time of their own process (`cpu_s`). A run that had not printed its figure when the table was made is listed as not measured. For part of the run two more ngspice processes of `make crossed` shared the machine, so the times are a little high. The table is generated by `scripts/runtime_table.py`.
 
@@ -288,7 +351,7 @@ Total CPU time of the runs: 403 minutes, 1 runs not measured.
 
 Every run is about twice its budget. The reworked latch driver adds buffers and clocked devices to each of the 20 drivers, the bias and rail nodes carry more capacitance, and the merged extraction adds about 6,200 wiring capacitors to the array. The sign-off of `signoff/cell_array.toml` (DRC, LVS, extraction, six array_linearity runs and the layout fault) took about 8 minutes of wall time before it.
 
-## 8 Earlier runs on the schematic array
+## 9 Earlier runs on the schematic array
 
 Every bench run is one ngspice thread. The table gives the CPU time of each run of `signoff run signoff/zantrel.toml` on commit 62335ff on 8 cores, against the budget of one run in the plan's run-time section. Deck benches report ngspice's analysis time (`analysis_s`), which leaves out about 10 s of netlist expansion, and command benches report the CPU time of their own process (`cpu_s`). A run that stopped before printing its figure is listed as not measured. The table is generated by `scripts/runtime_table.py build/signoff/zantrel/spec --wall SECONDS`.
 
@@ -353,7 +416,7 @@ The tester procedure of static_linearity was reworked after that sign-off (doc/f
 
 The 12 runs took 57 CPU minutes in all. The CPU time rises with the load on the shared cores: the typical run without mismatch took 4.4 CPU minutes on a quieter machine, and trim_cosim runs of the same period took 7.5 to 8.5 CPU minutes with the deck that took 4.6 to 5.5 in the sign-off.
 
-## 9 Against the budget
+## 10 Against the budget
 
 The sign-off of section 7 was about twice the plan's budget in every bench. `.ci/run` started at 05:29, `signoff run signoff/zantrel.toml` at about 05:38, and its spec check took 3,816 s of wall time; the six runs of the comparator fault took 692 s more, and the whole `.ci/run` took 81.5 minutes of wall time and 481 CPU minutes on 8 cores, against the 30-minute aim. The ripple runs (about 24 CPU minutes each) and dac_function (about 12) are the first to cut, for example by shorter records started from a steady operating point, which the code-0 start of the latch drivers now allows.
 
