@@ -25,7 +25,7 @@ A behavioural model in Python (`zantrel/model.py`) takes its parameters from blo
 
 Every row of the specification is listed with its figure and the run that made it. The current-cell array is drawn (`layout/README.md`), and every whole-circuit bench simulates its extraction: Magic's extraction with the capacitance of every wire, in which the parallel fingers of each schematic device are merged into one instance (`layout/merge_extracted.py`), so the figures below marked "extracted" come from the drawn array with the rest of the circuit on its schematic. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from one run of `.ci/run` on a clean clone of commit daa3802 with the locked files beside it, on 8 cores. `cell_array.toml` and `crossed_settling.toml` ended in SIGNOFF PASS, the layout fault caught by lvs, and `zantrel.toml` in SIGNOFF OPEN: every row of the specification is met, the three planted faults are caught (the crossed clock phases of one latch driver by sfdr, the scan sent MSB first by logic_bench and the crossed comparator latch by comparator_decision), and what failed is the two rows of the project's own listed in `signoff/pending`. The CPU time of every run and the wall time are in `doc/runtime.md` section 5. Each row's corners and mismatch samples are those of the locked limits, and the margin is the limit less the worst figure. "Model" rows come from the behavioural model with parameters from the model bench's block runs of the same corner and sample, and "routed" rows from the decoder and sequencer routed by the OpenROAD flow. The whole-circuit benches simulate the routed decoder with its clock tree and wire capacitance.
+The figures come from one run of `.ci/run` on a clean clone of commit daa3802 with the locked files beside it, on 8 cores. `cell_array.toml` and `crossed_settling.toml` ended in SIGNOFF PASS, the layout fault caught by lvs, and `zantrel.toml` in SIGNOFF OPEN: every row of the specification is met, the three planted faults are caught (the crossed clock phases of one latch driver by sfdr, the scan sent MSB first by logic_bench and the crossed comparator latch by comparator_decision), and what failed is the two rows of the project's own listed in `signoff/pending`. The sign-off took 4,384 s and the whole `.ci/run` about 74 minutes, against the aim of 60 minutes, and the CPU time of every run is in `doc/runtime.md` section 5. Each row's corners and mismatch samples are those of the locked limits, and the margin is the limit less the worst figure. "Model" rows come from the behavioural model with parameters from the model bench's block runs of the same corner and sample, and "routed" rows from the decoder and sequencer routed by the OpenROAD flow. The whole-circuit benches simulate the routed decoder with its clock tree and wire capacitance.
 
 The table below gives each row of the specification.
 

@@ -199,7 +199,7 @@ Every bench run is one ngspice thread, except logic_flow, which runs the OpenROA
 Total CPU time of the runs: 410 minutes against a budget of 262, 0 runs not measured.
 Wall time of the spec check on 8 cores: 59 minutes.
 
-The spec check of `zantrel.toml` took 3,517 s of wall time, and `cell_array.toml` and `crossed_settling.toml` ran beside it on one core each and ended before it. The faults then rerun their rows, and the six model runs of the crossed-clock fault do not all run at once: in the CI run of commit 4888874, whose spec check took 3,157 s, the three faults took 988 s and the whole sign-off 4,148 s, about 70 minutes with the build and tests, against the aim of 60 minutes. Every transistor bench but step_response is over its budget. The tester's transients and the on-chip searches take about 1.6 times theirs, and trim_cosim and trim_range cannot take a larger truncation tolerance, because ngspice sets it to 1 in a circuit with XSPICE devices (d_cosim and its bridges).
+The spec check of `zantrel.toml` took 3,517 s of wall time, and `cell_array.toml` and `crossed_settling.toml` ran beside it on one core each and ended before it. The three faults then took 866 s, because the six model runs of the crossed-clock fault do not all run at once, and the whole sign-off 4,384 s. With the build and tests the `.ci/run` took about 74 minutes against the aim of 60, and ended with exit 0 (SIGNOFF OPEN for zantrel.toml, SIGNOFF PASS for the other two). In the CI run of commit 4888874 the spec check took 3,157 s and the faults 988 s. Every transistor bench but step_response is over its budget. The tester's transients and the on-chip searches take about 1.6 times theirs, and trim_cosim and trim_range cannot take a larger truncation tolerance, because ngspice sets it to 1 in a circuit with XSPICE devices (d_cosim and its bridges).
 
 ## 6 Runs of the sign-off with the model and logic benches
 
