@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import patterns  # noqa: E402
-from zantrel import measure  # noqa: E402
+from zantrel import measure, model  # noqa: E402
 
 # Code n is registered by the pin clock edge at n + 0.6 ns, retimed one cycle
 # later, and switched by the latch drivers on the edge after that. Its settled
@@ -20,8 +20,14 @@ from zantrel import measure  # noqa: E402
 SWITCH_EDGE_NS = 2.6
 SAMPLE_NS = 3.6
 FIRST_CODE = 4
-POWER_FROM_NS = 4.0
 PERIOD_NS = 1.0
+
+# Power is read over 30 cycles of the uniform stretch. The window opens just
+# before the pin edge that switches the stretch's second code, so the latch
+# drivers switch only from one code of the stretch to the next inside it, and
+# it closes while the decoder still takes codes of the stretch.
+POWER_CYCLES = 30
+POWER_OPENS_NS = 1 + SWITCH_EDGE_NS - 0.15
 GATES = ([f"swp{k}" for k in range(15)] + [f"swn{k}" for k in range(15)]
          + [f"bswp{k}" for k in range(4)] + [f"bswn{k}" for k in range(4)])
 
@@ -35,13 +41,21 @@ def figures(record, codes, vdd, dvdd):
     chosen = np.array([codes[n] for n in indices])
     errors, lsb = measure.endpoint_errors(chosen, settled)
 
-    time = record["time"]
-    window = time >= POWER_FROM_NS * 1e-9
-    power = -(record["i_vdda"] * vdd + record["i_dvdd"] * dvdd)
-    energy = np.trapezoid(power[window], time[window])
+    stretch = patterns.dac_function_stretch()
+    opens = (stretch + POWER_OPENS_NS) * 1e-9
+    closes = opens + POWER_CYCLES * PERIOD_NS * 1e-9
+    if closes * 1e9 > len(codes) or closes > record["time"][-1]:
+        raise measure.MeasureError("the codes or the record end before the power window closes")
+    inside = record["time"][(record["time"] > opens) & (record["time"] < closes)]
+    time = np.concatenate(([opens], inside, [closes]))
+    power = -(np.interp(time, record["time"], record["i_vdda"]) * vdd
+              + np.interp(time, record["time"], record["i_dvdd"]) * dvdd)
+    states = model.cell_states(codes[stretch:stretch + POWER_CYCLES + 1])
+    toggles = np.count_nonzero(states[1:] != states[:-1], axis=1)
     return {
         "max_error_lsb": measure.worst(errors),
-        "power_mw": energy / (time[window][-1] - time[window][0]) * 1e3,
+        "power_mw": np.trapezoid(power, time) / (closes - opens) * 1e3,
+        "power_toggles": toggles.mean(),
         "lsb_mv": lsb * 1e3,
         "codes_checked": len(indices),
     }

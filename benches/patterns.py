@@ -22,14 +22,27 @@ EDGE_PS = 50
 SEED = 2026
 
 
+HELD_GROUPS = 2
+STRETCH_CODES = 34
+
+
 def dac_function():
-    """Every random code is held for three cycles one time in four, so that
-    the masters take the same code and then another under a settled output."""
+    """Full-scale steps, two random codes held for three cycles, so that the
+    masters take the same code and then another under a settled output, and
+    a stretch of codes drawn independently and uniformly, on which the power
+    is read."""
     rng = random.Random(SEED)
     codes = [0, 0, 0, 0, 255, 255, 255, 0, 0, 0, 127, 128, 255, 0]
-    for index in range(26):
-        codes.append(codes[-1] if index % 4 in (2, 3) else rng.randrange(256))
+    for _ in range(HELD_GROUPS):
+        code, held = rng.randrange(256), rng.randrange(256)
+        codes += [code, held, held, held]
+    codes += [rng.randrange(256) for _ in range(STRETCH_CODES)]
     return codes
+
+
+def dac_function_stretch():
+    """Index of the first code of the uniform stretch."""
+    return len(dac_function()) - STRETCH_CODES
 
 
 def step_response():

@@ -57,6 +57,42 @@ def test_function_late_output_is_caught():
     assert values["max_error_lsb"] > 50
 
 
+def drivers_toggled(previous, code):
+    """Unary cells between the two thermometer levels plus changed binary bits."""
+    return abs((code >> 4) - (previous >> 4)) + bin((code ^ previous) & 15).count("1")
+
+
+def test_power_toggles_of_the_uniform_stretch():
+    codes = patterns.dac_function()
+    stretch = patterns.dac_function_stretch()
+    assert codes[stretch - 3:stretch] == [codes[stretch - 1]] * 3
+    expected = [drivers_toggled(codes[n - 1], codes[n]) for n in range(stretch + 1, stretch + 31)]
+    values = dac_function.figures(function_record(codes), codes, 1.2, 1.2)
+    assert values["power_toggles"] == pytest.approx(np.mean(expected), rel=1e-9)
+    assert abs(values["power_toggles"] - 7.31) <= 0.05 * 7.31
+
+
+def test_power_reads_the_window_alone():
+    codes = patterns.dac_function()
+    record = function_record(codes)
+    time = record["time"]
+    opens = (patterns.dac_function_stretch() + dac_function.POWER_OPENS_NS) * 1e-9
+    outside = (time < opens - 1e-12) | (time > opens + 30e-9 + 1e-12)
+    record["i_vdda"] = np.where(outside, -1.0, -2e-3)
+    record["i_dvdd"] = np.where(outside, -1.0, -1e-3)
+    values = dac_function.figures(record, codes, 1.2, 1.0)
+    assert values["power_mw"] == pytest.approx(1.2 * 2 + 1.0 * 1, rel=1e-3)
+
+
+def test_power_window_past_the_record_fails():
+    codes = patterns.dac_function()
+    record = function_record(codes)
+    short = record["time"] < 50e-9
+    record = {name: values[short] for name, values in record.items()}
+    with pytest.raises(MeasureError, match="power window"):
+        dac_function.figures(record, codes, 1.2, 1.2)
+
+
 def switching_record(record, codes, fall_tau=50e-12):
     """Each unary gate pair follows the thermometer code with an exponential fall to vl 0.4 V."""
     time = record["time"]
