@@ -35,9 +35,9 @@ xspck    sb    ckb   spx   vdda  sg13_lv_pmos  w=4u    l=0.13u ; drives the risi
 xspm     spx   mbo   vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
 xspckb   s     ckb   spxb  vdda  sg13_lv_pmos  w=4u    l=0.13u
 xspmb    spxb  mo    vdda  vdda  sg13_lv_pmos  w=4u    l=0.13u
-xspq     s     sb    vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u ; holds against clock feedthrough, a quarter of the stack
+xspq     s     sb    vdda  vdda  sg13_lv_pmos  w=0.5u  l=0.13u ; holds against clock feedthrough, an eighth of the stack, and fights the falling node briefly
 xsnq     s     sb    vssa  vssa  sg13_lv_nmos  w=0.5u  l=0.13u
-xspqb    sb    s     vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
+xspqb    sb    s     vdda  vdda  sg13_lv_pmos  w=0.5u  l=0.13u
 xsnqb    sb    s     vssa  vssa  sg13_lv_nmos  w=0.5u  l=0.13u
 
 * Output stage
@@ -51,30 +51,34 @@ xsnqb    sb    s     vssa  vssa  sg13_lv_nmos  w=0.5u  l=0.13u
 * finishes the edge at vl.
 * The common-source node of the cell follows the rising gate, so the head and
 * the pull-ups are sized for the rising gate to reach VDDA before the falling
-* gate crosses. A slow finish dips the node and the output overshoots.
+* gate crosses. A slow finish dips the node and the output overshoots. The
+* last part of the rise follows vh back up, so the head is wide. Its gate is
+* static, so its width costs no charge a code change.
 xpup     swp   sbb   vh    vdda  sg13_lv_pmos  w=12u   l=0.13u ; 104 uA/um at Vgs 1.08 V, slow (tables/mos_slow.csv), 45 fF load, up before the falling gate crosses
-xpdownn  swp   sbb   vl    vssa  sg13_lv_nmos  w=6u    l=0.26u ; 12 uA/um at Vgs 0.56 V against 3 at L 0.13u, slow (tables/mos_slow.csv)
-xpdownp  swp   sbbd  vssa  vdda  sg13_lv_pmos  w=6u    l=0.13u ; 104 uA/um at the start of the edge, stops near its 0.52 V threshold, slow (tables/mos_slow.csv)
+xpdownn  swp   sbb   vl    vssa  sg13_lv_nmos  w=3u    l=0.26u ; 12 uA/um at Vgs 0.56 V against 3 at L 0.13u, slow (tables/mos_slow.csv), only the tail below 0.65 V
+xpdownp  swp   sbbd  vssa  vdda  sg13_lv_pmos  w=4.5u  l=0.13u ; 104 uA/um at the start of the edge, stops near its 0.52 V threshold, slow (tables/mos_slow.csv)
 xnup     swn   sbuf  vh    vdda  sg13_lv_pmos  w=12u   l=0.13u
-xndownn  swn   sbuf  vl    vssa  sg13_lv_nmos  w=6u    l=0.26u
-xndownp  swn   sbufd vssa  vdda  sg13_lv_pmos  w=6u    l=0.13u
-xhead    vh    cal   vdda  vdda  sg13_lv_pmos  w=30u   l=0.13u ; shared, one output rises at a time, vh droops under 60 mV at slow
+xndownn  swn   sbuf  vl    vssa  sg13_lv_nmos  w=3u    l=0.26u
+xndownp  swn   sbufd vssa  vdda  sg13_lv_pmos  w=4.5u  l=0.13u
+xhead    vh    cal   vdda  vdda  sg13_lv_pmos  w=60u   l=0.13u ; shared, one output rises at a time, vh droops under 60 mV at slow
 
 * Output stage buffers
 * With the stage on s and sb directly, the on switch gate moved by about 4 mV
 * after every clock edge, and by 0.04 mV with these buffers (typical).
-xsdp     sd    s     vdda  vdda  sg13_lv_pmos  w=3u    l=0.13u ; about four times 0.5/1 um, 52 ps into 20 fF at slow (tables/delay_slow.csv)
-xsdn     sd    s     vssa  vssa  sg13_lv_nmos  w=3u    l=0.13u ; starts the falling gate, which follows the late slave node
-xsbdp    sbd   sb    vdda  vdda  sg13_lv_pmos  w=3u    l=0.13u
-xsbdn    sbd   sb    vssa  vssa  sg13_lv_nmos  w=3u    l=0.13u
-xsbufp   sbuf  sd    vdda  vdda  sg13_lv_pmos  w=10u   l=0.13u ; ten times 0.5/1 um up, about 50 ps into 50 fF at slow (tables/delay_slow.csv)
-xsbufn   sbuf  sd    vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
-xsbbp    sbb   sbd   vdda  vdda  sg13_lv_pmos  w=10u   l=0.13u
-xsbbn    sbb   sbd   vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
-xsbufdp  sbufd sbuf  vdda  vdda  sg13_lv_pmos  w=2u    l=0.13u
-xsbufdn  sbufd sbuf  vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u ; eight times 0.5 um, about 35 ps into 15 fF at slow (tables/delay_slow.csv)
-xsbbdp   sbbd  sbb   vdda  vdda  sg13_lv_pmos  w=2u    l=0.13u
-xsbbdn   sbbd  sbb   vssa  vssa  sg13_lv_nmos  w=4u    l=0.13u
+* A code change charges one node of every stage on each side, so each buffer
+* is sized to the gates it drives and no larger.
+xsdp     sd    s     vdda  vdda  sg13_lv_pmos  w=2.5u  l=0.13u ; about four times 0.5/1 um, 52 ps into 16 fF at slow (tables/delay_slow.csv)
+xsdn     sd    s     vssa  vssa  sg13_lv_nmos  w=2.5u  l=0.13u ; starts the falling gate, which follows the late slave node
+xsbdp    sbd   sb    vdda  vdda  sg13_lv_pmos  w=2.5u  l=0.13u
+xsbdn    sbd   sb    vssa  vssa  sg13_lv_nmos  w=2.5u  l=0.13u
+xsbufp   sbuf  sd    vdda  vdda  sg13_lv_pmos  w=7u    l=0.13u ; seven times 0.5/1 um up, about 50 ps into 35 fF at slow (tables/delay_slow.csv)
+xsbufn   sbuf  sd    vssa  vssa  sg13_lv_nmos  w=2.8u  l=0.13u
+xsbbp    sbb   sbd   vdda  vdda  sg13_lv_pmos  w=7u    l=0.13u
+xsbbn    sbb   sbd   vssa  vssa  sg13_lv_nmos  w=2.8u  l=0.13u
+xsbufdp  sbufd sbuf  vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
+xsbufdn  sbufd sbuf  vssa  vssa  sg13_lv_nmos  w=3u    l=0.13u ; six times 0.5 um, about 35 ps into 10 fF at slow (tables/delay_slow.csv)
+xsbbdp   sbbd  sbb   vdda  vdda  sg13_lv_pmos  w=1u    l=0.13u
+xsbbdn   sbbd  sbb   vssa  vssa  sg13_lv_nmos  w=3u    l=0.13u
 
 * Park
 * park is a DVDD level. The ratioed stage lets it reach only an NMOS gate and

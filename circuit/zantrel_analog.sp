@@ -42,10 +42,10 @@ xdriver11  u11  ub11  ck ckb park11  swp11  swn11  cal11  vl vdda vssa latch_dri
 xdriver12  u12  ub12  ck ckb park12  swp12  swn12  cal12  vl vdda vssa latch_driver
 xdriver13  u13  ub13  ck ckb park13  swp13  swn13  cal13  vl vdda vssa latch_driver
 xdriver14  u14  ub14  ck ckb park14  swp14  swn14  cal14  vl vdda vssa latch_driver
-xdriver15  b0   bb0   ck ckb park15  bswp0  bswn0  bcal0  vl vdda vssa latch_driver
-xdriver16  b1   bb1   ck ckb park16  bswp1  bswn1  bcal1  vl vdda vssa latch_driver
-xdriver17  b2   bb2   ck ckb park17  bswp2  bswn2  bcal2  vl vdda vssa latch_driver
-xdriver18  b3   bb3   ck ckb park18  bswp3  bswn3  bcal3  vl vdda vssa latch_driver
+xdriver15  b0   bb0   ck ckb park15  bswp0  bswn0  bcal0  vl vdda vssa latch_driver_binary
+xdriver16  b1   bb1   ck ckb park16  bswp1  bswn1  bcal1  vl vdda vssa latch_driver_binary
+xdriver17  b2   bb2   ck ckb park17  bswp2  bswn2  bcal2  vl vdda vssa latch_driver_binary
+xdriver18  b3   bb3   ck ckb park18  bswp3  bswn3  bcal3  vl vdda vssa latch_driver_binary
 
 * Dummy driver keeps the load of every clock leaf equal. It holds data 0.
 xdriver19  vssa vdda ck ckb vssa dummy_swp dummy_swn dummy_cal vl vdda vssa latch_driver

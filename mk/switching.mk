@@ -18,7 +18,7 @@ $(SWITCHING_DIR)/switching.toml: mk/switching.mk
 	  '[spice]' \
 	  'options = "method=gear klu"' \
 	  '[library]' \
-	  'cells = ["bias", "driver_rail", "clock_buffer", "latch_driver", "cell_array", "output_load", "sense", "preamp", "comparator"]' \
+	  'cells = ["bias", "driver_rail", "clock_buffer", "latch_driver", "latch_driver_binary", "cell_array", "output_load", "sense", "preamp", "comparator"]' \
 	  'schematic = "circuit/{cell}.sp"' \
 	  '[[cell]]' \
 	  'name = "cell_array"' \
@@ -36,7 +36,7 @@ $(SWITCHING_DIR)/setup.toml: mk/switching.mk
 	  '[spice]' \
 	  'options = "method=gear"' \
 	  '[library]' \
-	  'cells = ["bias", "driver_rail", "clock_buffer", "latch_driver", "unary_cell", "trim_dac"]' \
+	  'cells = ["bias", "driver_rail", "clock_buffer", "latch_driver", "latch_driver_binary", "unary_cell", "trim_dac"]' \
 	  'schematic = "circuit/{cell}.sp"' \
 	  '[[bench]]' \
 	  'name = "switching_setup"' \

@@ -26,7 +26,7 @@ $(TOP_BASE)/top.toml: mk/top.mk
 	  '[spice]' \
 	  'options = "method=gear klu"' \
 	  '[library]' \
-	  'cells = ["bias", "driver_rail", "clock_buffer", "latch_driver", "decoder", "sequencer", "cell_array", "output_load", "sense", "preamp", "comparator"]' \
+	  'cells = ["bias", "driver_rail", "clock_buffer", "latch_driver", "latch_driver_binary", "decoder", "sequencer", "cell_array", "output_load", "sense", "preamp", "comparator"]' \
 	  'schematic = "circuit/{cell}.sp"' \
 	  '[[cell]]' \
 	  'name = "cell_array"' \

@@ -30,13 +30,13 @@ xclock   clk      ck       ckb      vdda     0        clock_buffer
 xdrv7    dvss     dvdd     ck       ckb      park7    swp7     swn7     cal7
 + vl vdda 0 latch_driver
 xdrvb0   dvss     dvdd     ck       ckb      park15   bswp0    bswn0    bcal0
-+ vl vdda 0 latch_driver
++ vl vdda 0 latch_driver_binary
 xdrvb1   dvss     dvdd     ck       ckb      park16   bswp1    bswn1    bcal1
-+ vl vdda 0 latch_driver
++ vl vdda 0 latch_driver_binary
 xdrvb2   dvss     dvdd     ck       ckb      park17   bswp2    bswn2    bcal2
-+ vl vdda 0 latch_driver
++ vl vdda 0 latch_driver_binary
 xdrvb3   dvss     dvdd     ck       ckb      park18   bswp3    bswn3    bcal3
-+ vl vdda 0 latch_driver
++ vl vdda 0 latch_driver_binary
 vdvss    dvss     0        0
 
 xcell7   outp     outn     cells_a  swp7     swn7     cal7

@@ -65,10 +65,10 @@ xdriver11  u    ub   ck ckb 0 swp11  swn11  cal11  vl vdda 0 latch_driver
 xdriver12  u    ub   ck ckb 0 swp12  swn12  cal12  vl vdda 0 latch_driver
 xdriver13  u    ub   ck ckb 0 swp13  swn13  cal13  vl vdda 0 latch_driver
 xdriver14  u    ub   ck ckb 0 swp14  swn14  cal14  vl vdda 0 latch_driver
-xdriver15  b    bb   ck ckb 0 bswp0 bswn0 bcal0  vl vdda 0 latch_driver
-xdriver16  b    bb   ck ckb 0 bswp1 bswn1 bcal1  vl vdda 0 latch_driver
-xdriver17  b    bb   ck ckb 0 bswp2 bswn2 bcal2  vl vdda 0 latch_driver
-xdriver18  b    bb   ck ckb 0 bswp3 bswn3 bcal3  vl vdda 0 latch_driver
+xdriver15  b    bb   ck ckb 0 bswp0 bswn0 bcal0  vl vdda 0 latch_driver_binary
+xdriver16  b    bb   ck ckb 0 bswp1 bswn1 bcal1  vl vdda 0 latch_driver_binary
+xdriver17  b    bb   ck ckb 0 bswp2 bswn2 bcal2  vl vdda 0 latch_driver_binary
+xdriver18  b    bb   ck ckb 0 bswp3 bswn3 bcal3  vl vdda 0 latch_driver_binary
 xdriver19  0    vdda ck ckb 0 dswp  dswn  dcal  vl vdda 0 latch_driver
 vtrim    trim_high 0 {dvdd}
 xarray   outp outn sense_a sense_b
