@@ -48,13 +48,15 @@ def figures(record, codes, vdd, dvdd):
         raise measure.MeasureError("the codes or the record end before the power window closes")
     inside = record["time"][(record["time"] > opens) & (record["time"] < closes)]
     time = np.concatenate(([opens], inside, [closes]))
-    power = -(np.interp(time, record["time"], record["i_vdda"]) * vdd
-              + np.interp(time, record["time"], record["i_dvdd"]) * dvdd)
+    analog = -np.interp(time, record["time"], record["i_vdda"]) * vdd
+    digital = -np.interp(time, record["time"], record["i_dvdd"]) * dvdd
     states = model.cell_states(codes[stretch:stretch + POWER_CYCLES + 1])
     toggles = np.count_nonzero(states[1:] != states[:-1], axis=1)
     return {
         "max_error_lsb": measure.worst(errors),
-        "power_mw": np.trapezoid(power, time) / (closes - opens) * 1e3,
+        "power_mw": np.trapezoid(analog + digital, time) / (closes - opens) * 1e3,
+        "power_vdda_mw": np.trapezoid(analog, time) / (closes - opens) * 1e3,
+        "power_dvdd_mw": np.trapezoid(digital, time) / (closes - opens) * 1e3,
         "power_toggles": toggles.mean(),
         "lsb_mv": lsb * 1e3,
         "codes_checked": len(indices),

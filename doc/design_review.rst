@@ -610,3 +610,10 @@ README.
        that of ``zantrel.toml``, and a budget for every run.
      - ``doc/runtime.md``: the budget of section 3 and the CPU time of every
        run of the CI in the README.
+   * - D19
+     - Power was read with 4.6 of 19 drivers toggling a cycle, and codes
+       drawn independently gave 12.48 mW.
+     - major
+     - Binary drivers with 0.4-width later stages, unary buffers sized to
+       their loads, a 60 um head (``doc/failures.md`` 2.26).
+     - Rows ``power`` and ``power_toggles`` in CI.

@@ -82,6 +82,8 @@ def test_power_reads_the_window_alone():
     record["i_dvdd"] = np.where(outside, -1.0, -1e-3)
     values = dac_function.figures(record, codes, 1.2, 1.0)
     assert values["power_mw"] == pytest.approx(1.2 * 2 + 1.0 * 1, rel=1e-3)
+    assert values["power_vdda_mw"] == pytest.approx(1.2 * 2, rel=1e-3)
+    assert values["power_dvdd_mw"] == pytest.approx(1.0 * 1, rel=1e-3)
 
 
 def test_power_window_past_the_record_fails():

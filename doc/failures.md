@@ -123,6 +123,18 @@ Two further steps from the sizes of 2.23 made settling at slow worse. Slave stac
 ### 2.25 Overshoot at slow transistors with bcs passives
 At ss, -40 C and 1.08 V with the resistors and capacitors at bcs, step_response read 0.825 ns (rise) and 0.814 ns (fall), because the step overshot by 1.16 LSB and left the band late. The falling switch gate follows the slave node that rises one clock level later, and the input edge of its output stage lifted it to 1.17 V through the gate-drain capacitance of the pull-up and pull-down, so the gates crossed at 1.03 V, close to VDDA. With both switches on, the common-source node of every cell rose by 65 mV, and it then dipped 15 mV below its level while the rising gate took another 90 ps for its last 70 mV. The charge for both moves came through the switches from the outputs. With bcs passives the 45 ohm loads pass that charge to the output faster and the LSB is 0.903 mV, so the same charge is more LSB. Faster falling-gate buffers alone (first buffer NMOS 4 um, second buffer PMOS 12 um, third buffer NMOS 6 um, PMOS to vssa 8 um) crossed lower, but the rising gate then finished after the falling gate had crossed, the node dipped 48 mV and the overshoot grew to 4.1 LSB (0.876 ns). Pull-ups of 12 um behind a 30 um head alone took the overshoot to 0.68 LSB (0.774 ns). Both together, with the falling-gate buffers one step larger (3 um, 10 um, 4 um and 6 um), cross at 0.99 V, leave 0.42 LSB of overshoot and give 0.675 ns. These are runs of a copy of step_response with the inner nodes saved, at that corner and with the routed decoder of 7.3, on which the old sizes give 0.788 ns. `signoff sim signoff/crossed_settling.toml step_response` on commit c8fd178 reads 0.675 ns there and 0.523 ns at ff, 105 C, 1.32 V with wcs passives, and the locked slow corner reads 0.750 ns. At the locked slow corner the output approaches its level from below with a time constant near 40 ps and no overshoot, so more margin there needs an earlier switch crossing, not a smaller overshoot.
 
+### 2.26 Power above 12 mW with codes drawn independently
+dac_function read its power over a pattern that held every second random code for three cycles, so 4.6 of the 19 latch drivers toggled a cycle, against 7.31 for codes drawn independently and uniformly. On a stretch of such codes (7.53 toggles a cycle) the macro took 12.48 mW at typical. A regression over the cycles of that run gives 7.86 mW of VDDA and 1.68 mW of DVDD with no toggle, and 0.31 pJ from VDDA and 0.06 pJ from DVDD for each toggle. A probe of one driver with a supply for each stage put 262 fC a toggle into it at typical: 21 fC in the master, 21 in its buffers, 45 in the slave, 42, 78 and 13 in the three output buffers and 42 through the head, of which about 37 fC charges the switch gate. The binary drivers drew as much as the unary ones for 1 to 8 um of switch gate.
+
+Each change below was run with `signoff sim` on a copy of the tree (step_response at slow and at ss with bcs passives, dac_function at typical, extracted array, and the model bench at slow where it is named). The step at ss with bcs passives overshot by 0.43 LSB against the 0.5 LSB band, and almost any lighter stage moved the crossing and took the overshoot beyond the band.
+
+1. The unary chain lighter throughout, with the head unchanged: pull-ups of 10 um, buffers of 2.5/2.5, 7/2.8 and 1/3 um, a PMOS to vssa of 4.5 um, an NMOS to vl of 3 um, master and slave keepers of 0.3 and 0.5 um and master buffers of 0.6 um. The probe gave 200 fC a toggle, but the gates crossed at 1.02 V instead of 0.91 V at slow and the step overshot there too, so it settled in 0.859 ns at slow and 0.878 ns at ss with bcs passives, 14% worse at slow. Not kept.
+2. Half-width drivers on the four binary cells alone: 12.17 mW, 0.734 ns at slow and 0.727 ns at ss with bcs passives. Not enough alone.
+3. The drivers of 2 with the unary chain of 1, but pull-ups kept at 12 um, the head at 60 um and the master and its buffers at their sizes: 11.80 mW, 0.743 ns and 0.710 ns. The head's gate is static, so its width costs no charge a toggle, and vh droops 56 mV at slow instead of 87 mV, so the rising gate finishes before the falling gate crosses. In the sign-off of commit 31e2f6e this circuit met every row but the function row at fast with DVDD 1.08 V, whose run stopped (4.16), and the model's SFDR at slow sample 2 fell from 62.8 to 60.2 dBc, at the third harmonic. The binary cells' switch gates carry wiring that does not shrink with the cell, so with a half-width slave their currents turned on about 10 ps after the unary cells', and the same parameters with the binary waveforms moved 10 ps earlier gave 62.2 dBc in the model.
+4. The drivers of 3 with the binary drivers' master and slave at the unary driver's sizes and their later stages at 0.4 of its width: 11.89 mW, 0.751 ns at slow, 0.718 ns at ss with bcs passives and a model SFDR at slow of 63.7 and 65.3 dBc. Kept.
+
+With the master keepers at 0.3 um and its buffers at 0.6 um as well, the power was 11.73 mW, but the master resolved later at the rising edge: setup at ss with both supplies at 1.08 V rose from 204 to 248 ps and hold from 117 to 144 ps, past the decoder's output hold budget of 0.125 ns. The master keeps its sizes.
+
 ## 3 Calibration
 
 ### 3.1 300 um2 per sense resistor missed the match
@@ -230,6 +242,9 @@ On whole runs the looser settings moved the settled code errors of dac_function,
 
 ### 4.15 The on-chip search stopped at its operating point at slow sample 1
 In the sign-off of commit 4888874, with the larger sense pair and the resized preamp, trim_cosim at slow sample 1 ended before its transient: `Transient op failed, timestep too small`, after a singular matrix at the internal node of the rail's shift resistor. The tester's session had met the same trouble at slow on the extracted array and gives every node a shunt of 1 Tohm (at most 1.3 pA, 1e-6 of a unit). The search deck now sets the same option, and its operating point converges at slow sample 1.
+
+### 4.16 dac_function stopped at 53.5 ns at fast with DVDD 1.08 V
+With the record of 56 ns, the run at fast with DVDD at 1.08 V stopped at 53.5 ns, a clock edge, with a time step too small, and ngspice named the branch of the trim pins' source. The same deck with the comparator's latch set by `.ic`, or with the trim pins fed through 1 kohm, stopped at the same instant and named another source. With a shunt of 1 Tohm on every node, as in the tester's session (4.15), it completed, and at slow with DVDD at 1.08 V the shunt moved the settled error from 0.1047 to 0.1043 LSB and the power by 0.0001 mW. The deck now sets the shunt.
 
 ## 5 Layout
 

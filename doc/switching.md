@@ -11,11 +11,13 @@ Each driver is a master-slave latch on VDDA followed by an output stage that swi
 | Master | NMOS write pair on d and db over a foot on ckb, cross-coupled keepers | d and db are DVDD levels and reach only NMOS gates. The write devices win against the keepers by about 3:1 at DVDD 1.08 V and VDDA 1.32 V. |
 | Master buffers | one 1.2/1.2 um inverter on each master node | The keepers raise the master's high node slowly, so the slave is not hung on m and mb directly. |
 | Slave | one clocked inverter on each side (NMOS on ck, PMOS on ckb), weak keepers | The clocked devices sit next to the held nodes s and sb, so the master buffers are cut off from them while the masters take the next code. |
-| Output buffers | two inverters after each slave node, 3/3 um and 10/4 um (PMOS/NMOS), and a 2/4 um inverter after that | The output stage hangs on these, so the clock kick on the held s and sb does not reach the switch gates. |
-| Output stage | PMOS pull-up 12/0.13 um from a 30/0.13 um head at vh, NMOS pull-down 6/0.26 um to vl, PMOS 6/0.13 um to vssa | The pull-downs follow the slave node that rises last, and the PMOS one inverter later, so each falling gate starts after the rising one and the crossing point is raised. |
+| Output buffers | two inverters after each slave node, 2.5/2.5 um and 7/2.8 um (PMOS/NMOS), and a 1/3 um inverter after that | The output stage hangs on these, so the clock kick on the held s and sb does not reach the switch gates. |
+| Output stage | PMOS pull-up 12/0.13 um from a 60/0.13 um head at vh, NMOS pull-down 3/0.26 um to vl, PMOS 4.5/0.13 um to vssa | The pull-downs follow the slave node that rises last, and the PMOS one inverter later, so each falling gate starts after the rising one and the crossing point is raised. |
 | Park | NMOS pull-downs to vl on park, ratioed inverter to the cal gate | A parked driver holds both switch gates at vl and the cal gate at VDDA. |
 
-At the slow corner (ss, 1.08 V, -40 C) the NMOS pull-down to vl has VDDA less vl, about 0.65 V, of gate drive. At L 0.13 um its threshold is 0.52 V plus about 60 mV of body effect, which left the falling gate a tail of about 1 ns. At L 0.26 um the threshold is 0.43 V, and a 6 um device in triode with 0.16 V of overdrive has about 0.8 kohm, which gives a time constant near 40 ps with the 50 fF of a unary switch gate. The PMOS to vssa takes the gate from VDDA to about 0.65 V, and only the rest of the edge's charge reaches vl.
+Every code change charges one node of each stage on both sides of a driver, so the stages after the slave are sized to the gates they drive, and the head, whose gate is static, is wide so that vh droops little while the rising gate charges. At typical a toggle of a unary driver draws 215 fC from VDDA, of which about 37 fC charges the switch gate (a probe copy of the switching_driver block bench with a supply for each stage, not kept). The binary cells' switches are 1 to 8 um against 16 um, so their drivers (latch_driver_binary) keep the master and slave of the latch driver and have its buffers, output stage and park devices at 0.4 of its width. They draw about 130 fC a toggle in the same probe. The slave keeps its width because the switch gates carry wiring that does not shrink with the cell: with a half-width slave the binary cells' currents turned on about 10 ps after the unary cells' at slow, and the model's SFDR there fell from 62.8 to 60.2 dBc. With the full slave, in the model bench at slow sample 2, the binary cells' currents cross half at 474 to 494 ps after the clk pin when they turn on and 444 to 453 ps when they turn off, against 480 to 487 ps and 464 to 473 ps for the unary cells (`doc/failures.md` 2.26).
+
+At the slow corner (ss, 1.08 V, -40 C) the NMOS pull-down to vl has VDDA less vl, about 0.65 V, of gate drive. At L 0.13 um its threshold is 0.52 V plus about 60 mV of body effect, which left the falling gate a tail of about 1 ns. At L 0.26 um the threshold is 0.43 V, and a 3 um device in triode with 0.16 V of overdrive has about 1.6 kohm, which gives a time constant near 80 ps with the 50 fF of a unary switch gate. The PMOS to vssa takes the gate from VDDA to about 0.65 V, where the switch is already off at every corner, and only the rest of the edge's charge reaches vl through the NMOS.
 
 ## 2 Driver rail
 
@@ -52,6 +54,17 @@ The decoder's retiming outputs leave each u and ub pair from Q and Q_N of one sg
 | ff | 1.32 | 1.08 | 170 | 199 | 108 | 132 | 95 | 61 | 706 | 109 | 296 |
 
 The runs are `signoff sim build/switching/setup.toml switching_setup --corner slow --samples 0` and `--corner fast --samples 0` of `make switching-setup-tied`, and `--corner slow --samples 0 --at dvdd=1.32`, `--corner slow --samples 0 --at vdd=1.32`, `--corner fast --samples 0 --at vdd=1.08` and `--corner fast --samples 0 --at dvdd=1.08` of `make switching-setup`. The largest hold, 117 ps with both supplies at 1.08 V, is above the 87 ps of the flop and inverter drive, and the decoder's output hold budget is now 0.125 ns (Zantrel logic flow, section 2). The largest setup is 204 ps, inside the budget of 0.25 ns. The arrival here is counted from the launching flop's own clock pin. In the whole circuit the routed clock tree adds 177 ps at slow and 94 ps at fast before it, so the hold margin from the clk pin is larger by that much and the setup margin smaller (Zantrel logic flow, section 5).
+
+The drivers sized to their loads (doc/failures.md 2.26, commit 31e2f6e) keep the master, its buffers and the clock buffer, and their slave keepers are 0.5 um instead of 1 um. The six runs above were made again on that circuit, run four and two at a time, and gave the figures in the following table, in the same columns. Only the two runs with both supplies at one end moved, by at most 9 ps of setup. The largest setup is 213 ps, inside the budget of 0.25 ns, and the largest hold 118 ps, inside the decoder's output hold budget of 0.125 ns.
+
+| Process | VDDA (V) | DVDD (V) | Arrival, earliest (ps) | Arrival, latest (ps) | Master closes (ps) | Master opens (ps) | Setup (ps) | Hold (ps) | Setup margin (ps) | Hold margin (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 1.08 | 1.08 | 266 | 332 | 176 | 306 | 213 | 118 | 455 | 148 |
+| ss | 1.08 | 1.32 | 156 | 196 | 130 | 320 | 190 | 94 | 613 | 62 |
+| ss | 1.32 | 1.08 | 265 | 331 | 164 | 174 | 137 | 104 | 532 | 162 |
+| ff | 1.32 | 1.32 | 121 | 141 | 80 | 139 | 93 | 54 | 766 | 67 |
+| ff | 1.08 | 1.32 | 121 | 141 | 90 | 196 | 128 | 63 | 731 | 59 |
+| ff | 1.32 | 1.08 | 170 | 199 | 108 | 132 | 95 | 61 | 706 | 109 |
 
 ## 4 Switching figures of dac_function
 
