@@ -19,9 +19,9 @@ from pathlib import Path
 
 # CPU minutes for one run (doc/runtime.md section 3)
 BUDGET_MINUTES = {
-    "dac_function":        6,
+    "dac_function":        8.5,
     "step_response":       3,
-    "ripple_digital":     12,
+    "ripple_digital":     18,
     "ripple_analog":      10,
     "comparator_decision": 0.5,
     "static_linearity":    4,

@@ -25,24 +25,24 @@ A behavioural model in Python (`zantrel/model.py`) takes its parameters from blo
 
 Every row of the specification is listed with its figure and the run that made it. The current-cell array is drawn (`layout/README.md`), and every whole-circuit bench simulates its extraction: Magic's extraction with the capacitance of every wire, in which the parallel fingers of each schematic device are merged into one instance (`layout/merge_extracted.py`), so the figures below marked "extracted" come from the drawn array with the rest of the circuit on its schematic. The rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from one run of `.ci/run` on a clean clone of commit daa3802 with the locked files beside it, on 8 cores. `cell_array.toml` and `crossed_settling.toml` ended in SIGNOFF PASS, the layout fault caught by lvs, and `zantrel.toml` in SIGNOFF OPEN: every row of the specification is met, the three planted faults are caught (the crossed clock phases of one latch driver by sfdr, the scan sent MSB first by logic_bench and the crossed comparator latch by comparator_decision), and what failed is the two rows of the project's own listed in `signoff/pending`. The sign-off took 4,384 s and the whole `.ci/run` about 74 minutes, against the aim of 60 minutes, and the CPU time of every run is in `doc/runtime.md` section 5. Each row's corners and mismatch samples are those of the locked limits, and the margin is the limit less the worst figure. "Model" rows come from the behavioural model with parameters from the model bench's block runs of the same corner and sample, and "routed" rows from the decoder and sequencer routed by the OpenROAD flow. The whole-circuit benches simulate the routed decoder with its clock tree and wire capacitance.
+The figures come from one run of `.ci/run` on a clean clone of commit 5a64602 with the locked files beside it, on 8 cores. `cell_array.toml` and `crossed_settling.toml` ended in SIGNOFF PASS, the layout fault caught by lvs, and `zantrel.toml` in SIGNOFF OPEN: every row of the specification is met, the three planted faults are caught (the crossed clock phases of one latch driver by sfdr, the scan sent MSB first by logic_bench and the crossed comparator latch by comparator_decision), and what failed is the two rows of the project's own listed in `signoff/pending`. The sign-off took 3,224 s and the whole `.ci/run` 54 minutes, and the CPU time of every run is in `doc/runtime.md` section 5. Each row's corners and mismatch samples are those of the locked limits, and the margin is the limit less the worst figure. "Model" rows come from the behavioural model with parameters from the model bench's block runs of the same corner and sample, and "routed" rows from the decoder and sequencer routed by the OpenROAD flow. The whole-circuit benches simulate the routed decoder with its clock tree and wire capacitance.
 
 The table below gives each row of the specification.
 
 | Row | Limit | Figure | Margin | Where | From | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at most 0.5 LSB | 0.019 LSB | 0.48 LSB | typical | extracted | met |
-| function | at most 0.5 LSB | 0.020 to 0.034 LSB at typical and fast, 0.066 LSB (DVDD 1.32 V) and 0.099 LSB (DVDD 1.08 V) at slow | 0.40 LSB | every corner, DVDD 1.08 V and 1.32 V | extracted | met |
-| power | at most 12 mW | 11.34 mW | 0.66 mW | typical | extracted | met |
+| function_typical | at most 0.5 LSB | 0.034 LSB | 0.47 LSB | typical | extracted | met |
+| function | at most 0.5 LSB | 0.032 to 0.038 LSB at typical and fast, 0.066 LSB (DVDD 1.32 V) and 0.109 LSB (DVDD 1.08 V) at slow | 0.39 LSB | every corner, DVDD 1.08 V and 1.32 V | extracted | met |
+| power | at most 12 mW | 11.89 mW with pseudo-random codes, drawn independently and uniformly each cycle (7.53 of the 19 latch drivers toggling a cycle) | 0.11 mW | typical | extracted | met |
 | inl | at most 0.6 LSB | 0.13 to 0.23 LSB at typical, 0.13 to 0.22 LSB at slow, 0.16 to 0.30 LSB at fast | 0.30 LSB | 4 samples a corner | extracted | met |
 | dnl | at most 0.5 LSB | 0.13 to 0.15 LSB | 0.35 LSB | 4 samples a corner | extracted | met |
 | inl_untrimmed | reported | 0.04 to 0.12 LSB | | 4 samples a corner | extracted | reported |
-| settling | at most 0.8 ns | 0.557 ns typical, 0.751 ns slow, 0.428 ns fast | 0.049 ns | every corner | extracted | met |
+| settling | at most 0.8 ns | 0.543 ns typical, 0.751 ns slow, 0.425 ns fast | 0.049 ns | every corner | extracted | met |
 | trim_search | at most 0.25 LSB | 0.020 and 0.067 LSB at typical, 0.026 and 0.048 LSB at slow, 0.027 and 0.088 LSB at fast | 0.16 LSB | 2 samples a corner | extracted | met |
-| ripple_digital | at most 0.5 LSB | 0.0024 LSB typical, 0.0007 LSB slow, 0.022 LSB fast | 0.48 LSB | every corner | extracted | met |
-| ripple_analog | at most 0.5 LSB | 0.0007 to 0.0010 LSB | 0.50 LSB | every corner | extracted | met |
-| sfdr | at least 52 dBc | 64.4 and 65.4 dBc at typical, 64.4 and 62.8 dBc at slow, 65.3 and 65.4 dBc at fast | 10.8 dB | 2 samples a corner | model | met |
-| sfdr_stretch | at least 58 dBc | the same figures | 4.8 dB | 2 samples a corner | model | met |
+| ripple_digital | at most 0.5 LSB | 0.076 LSB typical, 0.048 LSB slow, 0.103 LSB fast | 0.40 LSB | every corner | extracted | met |
+| ripple_analog | at most 0.5 LSB | 0.0008 to 0.0010 LSB | 0.50 LSB | every corner | extracted | met |
+| sfdr | at least 52 dBc | 65.1 and 65.4 dBc at typical, 65.3 and 63.7 dBc at slow, 65.3 and 65.4 dBc at fast | 11.7 dB | 2 samples a corner | model | met |
+| sfdr_stretch | at least 58 dBc | the same figures | 5.7 dB | 2 samples a corner | model | met |
 | model_agreement | at most 0.15 LSB | 0.013 and 0.015 LSB | 0.13 LSB | 2 samples at typical | model and extracted | met |
 | logic_bench | no failure | 0 failures | | RTL | Icarus | met |
 | logic_reset | no unknown output | 0 unknown outputs | | RTL | Icarus | met |
@@ -58,9 +58,10 @@ The rows of the project's own are given in the following table, from the same ru
 | comparator_decision | no wrong decision | 0 of 4 wrong | every corner | schematic comparator | met |
 | trim_range | at most 0.25 LSB | 0.033 LSB typical, 0.067 LSB slow, 0.069 LSB fast, codes 4, 16 and 29 | every corner, no mismatch | extracted | met |
 | trim_range_decisions | no decision against the sign of the currents | 0 at typical and slow, 1 at fast (0.137 mV from its tie, inside the comparator's threshold) | every corner, no mismatch | extracted | missed at fast, listed |
+| power_toggles | 6.94 to 7.68 drivers, 7.31 within 5% | 7.53 drivers | typical, the 30 cycles of the power figure | dac_function pattern | met |
 | model_codes | no code of the model's own search differing from the transistor trim | 0 in both samples | 2 samples at typical | model and extracted | met |
 | inl_trim_aim | at most 0.15 LSB | the figures of the inl row, 3 of 12 runs within 0.15 LSB | 4 samples a corner | extracted | missed, listed |
-| settling_crossed (crossed_settling.toml) | at most 0.8 ns | 0.674 ns at ss with bcs passives, 0.513 ns at ff with wcs passives | two crossings of the passives | extracted | met |
+| settling_crossed (crossed_settling.toml) | at most 0.8 ns | 0.718 ns at ss with bcs passives, 0.523 ns at ff with wcs passives | two crossings of the passives | extracted | met |
 
 The model's SFDR near 100 MHz is held near 65.5 dBc by the rounding of the full-scale test tone to 8-bit codes (65.6 dBc with ideal cells), so at typical and fast the circuit's own errors lie below that spur. model_check compares the INL of the model's own parameter set at the codes of its own search with the transistor INL of the same sample, code by code, and the two sessions' trim-mode levels agree within 0.003 LSB, which shows that both draw the same mismatch.
 
@@ -68,9 +69,9 @@ INL after trim is above INL before trim in most samples. The sense pair now matc
 
 The recorded runs outside CI are in `runs/`. `make search` searched all 15 unary cells through the sequencer in d_cosim at typical without mismatch: every cell ended at code 16, within 0.0006 LSB of the reference, with the tester method on the same code in 15 of 15 cells (42.9 CPU minutes, `runs/search/typical.md`, commit a849a2c). `make top` runs the macro of `circuit/zantrel.sp` with the standard-cell sequencer at typical and slow. Its one earlier run (`runs/top/typical.md`, 62 CPU minutes, commit 8c1699c) failed because ngspice 45 read the dvdd at the end of the sequencer's 189-word instance line as the parameter of that name, which left the sequencer's cells unpowered. The sequencer now takes its supplies first, and a copy of the deck stopped at 40 ns at typical shows it leaving idle at the first cal_clk edge after cal_start. With the sequencer powered, its 11,100 MOS instances take about 0.22 s a Newton iteration, so a whole run needs about 6 CPU hours a corner and has not completed (`doc/failures.md` 7.2, `signoff/pending`).
 
-The latch driver's output stage was resized so that the rising switch gate finishes before the falling gate crosses, which cut the overshoot of the full-scale step at ss with bcs passives from 1.16 to 0.42 LSB (`doc/switching.md`, `doc/failures.md` 2.25). The block budgets are in `doc/budgets.md`, and each block's shortest bench was also run at the crossings of the specified ranges (`doc/crossed.md`). The CPU time of every run is in `doc/runtime.md`.
+The latch drivers are sized to the gates they drive, because every code change charges one node of each of their stages. The output stage of a unary driver finishes its rising switch gate before the falling gate crosses, from a 60 um head whose gate is static, so the full-scale step at ss with bcs passives overshoots by 0.46 LSB and settles in 0.718 ns. The four binary cells have drivers of their own (`circuit/latch_driver_binary.sp`), with the unary driver's master and slave and its later stages at 0.4 of its width. At typical a toggling unary driver adds about 0.31 mW at 1 GS/s and a binary one about 0.20 mW (`doc/switching.md`, `doc/failures.md` 2.25 and 2.26, datasheet section 7). The block budgets are in `doc/budgets.md`, and each block's shortest bench was also run at the crossings of the specified ranges (`doc/crossed.md`). The CPU time of every run is in `doc/runtime.md`.
 
-The differential output of the whole circuit at the typical corner is shown below against the ideal code levels. The plot is generated by `scripts/plot_output.py` from the typical run of dac_function in the sign-off of commit 710f64a, on the extracted array.
+The differential output of the whole circuit at the typical corner is shown below against the ideal code levels. The plot is generated by `scripts/plot_output.py` from the typical run of dac_function in the sign-off of commit 5a64602, on the extracted array.
 
 ![dac_function at typical](doc/dac_function_typical.png)
 

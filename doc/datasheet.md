@@ -123,9 +123,8 @@ Every figure in this datasheet names the run that made it, listed in the followi
 
 | Run | What was run | Array |
 |---|---|---|
-| sign-off of commit daa3802 | `signoff run` on every configuration in `.ci/run` on a clean clone of commit daa3802, 8 cores, with the locked limits, including the model, model_check, trim_range and logic benches and the settling at the crossed passives | merged extraction of the drawn cell_array, routed decoder, rest on schematic |
-| sign-off of commit dbf3e63 | earlier; `signoff run` on both configurations in `.ci/run` on a clean clone of commit dbf3e63, 8 cores, with the locked limits, including the model, model_check and logic benches | merged extraction of the drawn cell_array, rest on schematic |
-| switching_setup, commits c8dc4da and f424af7 | `make switching-setup` (doc/switching.md section 3) | schematic |
+| sign-off of commit 5a64602 | `signoff run` on every configuration in `.ci/run` on a clean clone of commit 5a64602, 8 cores, with the locked limits, including the model, model_check, trim_range and logic benches and the settling at the crossed passives | merged extraction of the drawn cell_array, routed decoder, rest on schematic |
+| switching_setup, commit 31e2f6e | `make switching-setup` and `make switching-setup-tied` (doc/switching.md section 3), whose unary latch driver, master and clock buffer are those of commit 5a64602 | schematic |
 
 The sign-off prints every row as "on the schematic" because zantrel.toml is a configuration of kind models. Its benches simulate the cell array from the merged extraction that the configuration names as the array's extracted netlist, and that is what "extracted" means in the tables below.
 
@@ -135,24 +134,24 @@ The figures at each corner are listed in the following table. A range covers the
 
 | Row | Limit | Typical | Slow | Fast | Margin | From | Run |
 |---|---|---|---|---|---|---|---|
-| INL after trim, endpoint fit, 4 samples a corner | at most 0.6 LSB | 0.13 to 0.23 LSB | 0.13 to 0.22 LSB | 0.16 to 0.30 LSB | 0.30 LSB | extracted | sign-off of commit daa3802 |
-| DNL after trim, 4 samples a corner | at most 0.5 LSB | 0.15 LSB | 0.13 to 0.15 LSB | 0.14 to 0.15 LSB | 0.35 LSB | extracted | sign-off of commit daa3802 |
-| INL before trim, every cell at code 16 | reported | 0.04 to 0.10 LSB | 0.06 to 0.12 LSB | 0.04 to 0.09 LSB | | extracted | sign-off of commit daa3802 |
-| Full-scale step to within 0.5 LSB, from the switching clk edge | at most 0.8 ns | 0.557 ns | 0.751 ns | 0.428 ns | 0.049 ns | extracted | sign-off of commit daa3802 |
-| Full-scale step with the passives at the opposite corner (ss with bcs, ff with wcs) | at most 0.8 ns | | 0.674 ns | 0.513 ns | 0.126 ns | extracted | sign-off of commit daa3802, crossed_settling.toml |
-| Worst settled code error at 1 GS/s, DVDD 1.08 V and 1.32 V (typical also 1.20 V) | at most 0.5 LSB | 0.019 to 0.022 LSB | 0.066 to 0.099 LSB | 0.027 to 0.034 LSB | 0.40 LSB | extracted | sign-off of commit daa3802 |
-| On-chip search through the sequencer in d_cosim, first, middle and last unary cell against the reference, 2 samples a corner | at most 0.25 LSB | 0.020 and 0.067 LSB | 0.026 and 0.048 LSB | 0.027 and 0.088 LSB | 0.16 LSB | extracted | sign-off of commit daa3802 |
-| 50 mVpp at 10 MHz on DVDD, clock running, codes 127 and 128 alternating, cycle-averaged output | at most 0.5 LSB | 0.0024 LSB | 0.0007 LSB | 0.022 LSB | 0.48 LSB | extracted | sign-off of commit daa3802 |
-| 50 mVpp at 10 MHz on VDDA, clock running, code 128 held | at most 0.5 LSB | 0.0008 LSB | 0.0010 LSB | 0.0007 LSB | 0.50 LSB | extracted | sign-off of commit daa3802 |
-| Power, VDDA and DVDD, 1 GS/s, pseudo-random codes | at most 12 mW at typical | 11.34 mW | 9.30 mW (DVDD 1.08 V), not bound | 13.84 mW (DVDD 1.32 V), not bound | 0.66 mW | extracted | sign-off of commit daa3802 |
-| Differential output per LSB, full-scale swing divided by 255 | reported | 1.003 mV | 1.087 mV | 0.904 mV | | extracted | sign-off of commit daa3802 |
-| SFDR after trim, 100.6 MHz full-scale sine at 1 GS/s, 2 samples | at least 52 dBc at the worst corner | 64.4 and 65.4 dBc | 64.4 and 62.8 dBc | 65.3 and 65.4 dBc | 10.8 dB | model | sign-off of commit daa3802 |
-| SFDR, stretch goal | at least 58 dBc | 64.4 and 65.4 dBc | 64.4 and 62.8 dBc | 65.3 and 65.4 dBc | 4.8 dB | model | sign-off of commit daa3802 |
-| Model INL at its own search's codes against transistor INL, same sample, code by code | at most 0.15 LSB at typical | 0.013 and 0.015 LSB | | | 0.13 LSB | model and extracted | sign-off of commit daa3802 |
-| Trim codes of the model's own search that differ from the transistor trim | none, at typical | 0 and 0 | | | | model and extracted | sign-off of commit daa3802 |
-| INL after trim, 2 samples | reported | 0.21 and 0.10 LSB | 0.11 and 0.11 LSB | 0.23 and 0.15 LSB | | model | sign-off of commit daa3802 |
-| DNL after trim, 2 samples | reported | 0.14 and 0.13 LSB | 0.15 and 0.13 LSB | 0.13 and 0.13 LSB | | model | sign-off of commit daa3802 |
-| Differential output noise at code 128, 1 MHz to 500 MHz, estimate from .noise | reported | 38.1 uV rms | 36.2 uV rms | 39.0 uV rms | | model bench .noise, extracted array | sign-off of commit daa3802 |
+| INL after trim, endpoint fit, 4 samples a corner | at most 0.6 LSB | 0.13 to 0.23 LSB | 0.13 to 0.22 LSB | 0.16 to 0.30 LSB | 0.30 LSB | extracted | sign-off of commit 5a64602 |
+| DNL after trim, 4 samples a corner | at most 0.5 LSB | 0.15 LSB | 0.13 to 0.15 LSB | 0.14 to 0.15 LSB | 0.35 LSB | extracted | sign-off of commit 5a64602 |
+| INL before trim, every cell at code 16 | reported | 0.04 to 0.10 LSB | 0.06 to 0.12 LSB | 0.04 to 0.09 LSB | | extracted | sign-off of commit 5a64602 |
+| Full-scale step to within 0.5 LSB, from the switching clk edge | at most 0.8 ns | 0.543 ns | 0.751 ns | 0.425 ns | 0.049 ns | extracted | sign-off of commit 5a64602 |
+| Full-scale step with the passives at the opposite corner (ss with bcs, ff with wcs) | at most 0.8 ns | | 0.718 ns | 0.523 ns | 0.082 ns | extracted | sign-off of commit 5a64602, crossed_settling.toml |
+| Worst settled code error at 1 GS/s, DVDD 1.08 V and 1.32 V (typical also 1.20 V) | at most 0.5 LSB | 0.034 to 0.038 LSB | 0.066 to 0.109 LSB | 0.032 to 0.034 LSB | 0.39 LSB | extracted | sign-off of commit 5a64602 |
+| On-chip search through the sequencer in d_cosim, first, middle and last unary cell against the reference, 2 samples a corner | at most 0.25 LSB | 0.020 and 0.067 LSB | 0.026 and 0.048 LSB | 0.027 and 0.088 LSB | 0.16 LSB | extracted | sign-off of commit 5a64602 |
+| 50 mVpp at 10 MHz on DVDD, clock running, codes 127 and 128 alternating, cycle-averaged output | at most 0.5 LSB | 0.076 LSB | 0.048 LSB | 0.103 LSB | 0.40 LSB | extracted | sign-off of commit 5a64602 |
+| 50 mVpp at 10 MHz on VDDA, clock running, code 128 held | at most 0.5 LSB | 0.0008 LSB | 0.0010 LSB | 0.0008 LSB | 0.50 LSB | extracted | sign-off of commit 5a64602 |
+| Power, VDDA and DVDD, 1 GS/s, pseudo-random codes, drawn independently and uniformly each cycle | at most 12 mW at typical | 11.89 mW | 9.72 mW (DVDD 1.08 V), not bound | 14.55 mW (DVDD 1.32 V), not bound | 0.11 mW | extracted | sign-off of commit 5a64602 |
+| Differential output per LSB, full-scale swing divided by 255 | reported | 1.003 mV | 1.088 mV | 0.904 mV | | extracted | sign-off of commit 5a64602 |
+| SFDR after trim, 100.6 MHz full-scale sine at 1 GS/s, 2 samples | at least 52 dBc at the worst corner | 65.1 and 65.4 dBc | 65.3 and 63.7 dBc | 65.3 and 65.4 dBc | 11.7 dB | model | sign-off of commit 5a64602 |
+| SFDR, stretch goal | at least 58 dBc | 65.1 and 65.4 dBc | 65.3 and 63.7 dBc | 65.3 and 65.4 dBc | 5.7 dB | model | sign-off of commit 5a64602 |
+| Model INL at its own search's codes against transistor INL, same sample, code by code | at most 0.15 LSB at typical | 0.013 and 0.015 LSB | | | 0.13 LSB | model and extracted | sign-off of commit 5a64602 |
+| Trim codes of the model's own search that differ from the transistor trim | none, at typical | 0 and 0 | | | | model and extracted | sign-off of commit 5a64602 |
+| INL after trim, 2 samples | reported | 0.21 and 0.10 LSB | 0.11 and 0.11 LSB | 0.23 and 0.15 LSB | | model | sign-off of commit 5a64602 |
+| DNL after trim, 2 samples | reported | 0.14 and 0.13 LSB | 0.15 and 0.13 LSB | 0.13 and 0.13 LSB | | model | sign-off of commit 5a64602 |
+| Differential output noise at code 128, 1 MHz to 500 MHz, estimate from .noise | reported | 38.1 uV rms | 36.2 uV rms | 39.1 uV rms | | model bench .noise, extracted array | sign-off of commit 5a64602 |
 
 The LSB of the output is 8.7% above 1 mV at slow and 9.5% below at fast, where the rppd loads are at their wcs and bcs corners. Every row in LSB is read in the LSB of its own run. The INL and DNL rows include the codes that the comparator's three-sigma threshold of either sign (1.49 mV at the sense nodes) would give, and add the superposition error of the sweep, at most 0.004 LSB. The two samples of the model rows are given in sample order.
 
@@ -181,22 +180,24 @@ A code on d[7:0] is registered by the decoder's input register on a rising edge 
 | Parameter | Value | From | Run |
 |---|---|---|---|
 | Latency, registering clk edge to switching clk edge | 2 clk cycles | design | |
-| clk pin edge to the slowest falling switch gate within 20 mV of vl | 261 ps (fast, DVDD 1.32 V) to 629 ps (slow, DVDD 1.08 V) | extracted | sign-off of commit daa3802 |
-| Settling of a full-scale step from the switching clk edge | section 4.3 | extracted | sign-off of commit daa3802 |
-| d[7:0] arrival after a rising clk edge at the pin, the flow's input delay | at most 0.50 ns, at least 0.10 ns | routed decoder, slow and fast Liberty, 5% derate | logic_flow in the sign-off of commit daa3802 |
+| clk pin edge to the slowest falling switch gate within 20 mV of vl | 301 ps (fast, DVDD 1.32 V) to 845 ps (slow, DVDD 1.08 V) | extracted | sign-off of commit 5a64602 |
+| Settling of a full-scale step from the switching clk edge | section 4.3 | extracted | sign-off of commit 5a64602 |
+| d[7:0] arrival after a rising clk edge at the pin, the flow's input delay | at most 0.50 ns, at least 0.10 ns | routed decoder, slow and fast Liberty, 5% derate | logic_flow in the sign-off of commit 5a64602 |
 
 ### 5.2 Latch driver master
 
-The latch drivers capture on a full clk period after the retiming flops launch, and their clock comes from the VDDA clock buffer while the data come from DVDD flops. The margins of the master at its d and db inputs with the supplies apart are listed in the following table. Each margin is the setup or hold requirement taken against the arrival of data launched by the clk edge itself.
+The latch drivers capture on a full clk period after the retiming flops launch, and their clock comes from the VDDA clock buffer while the data come from DVDD flops. The margins of the master at its d and db inputs at six pairings of the supplies are listed in the following table. Each margin is the setup or hold requirement taken against the arrival of data launched by the clk edge itself.
 
 | Process | VDDA | DVDD | Setup margin | Hold margin | From | Run |
 |---|---|---|---|---|---|---|
-| ss | 1.08 V | 1.32 V | 524 ps | 82 ps | schematic | switching_setup, commit c8dc4da |
-| ss | 1.32 V | 1.08 V | 382 ps | 238 ps | schematic | switching_setup, commit f424af7 |
-| ff | 1.08 V | 1.32 V | 660 ps | 74 ps | schematic | switching_setup, commit f424af7 |
-| ff | 1.32 V | 1.08 V | 608 ps | 131 ps | schematic | switching_setup, commit c8dc4da |
+| ss | 1.08 V | 1.08 V | 455 ps | 148 ps | schematic | switching_setup, commit 31e2f6e |
+| ss | 1.08 V | 1.32 V | 613 ps | 62 ps | schematic | switching_setup, commit 31e2f6e |
+| ss | 1.32 V | 1.08 V | 532 ps | 162 ps | schematic | switching_setup, commit 31e2f6e |
+| ff | 1.32 V | 1.32 V | 766 ps | 67 ps | schematic | switching_setup, commit 31e2f6e |
+| ff | 1.08 V | 1.32 V | 731 ps | 59 ps | schematic | switching_setup, commit 31e2f6e |
+| ff | 1.32 V | 1.08 V | 706 ps | 109 ps | schematic | switching_setup, commit 31e2f6e |
 
-The two cases of commit c8dc4da were not rerun after the clock levels were widened in commit f424af7.
+The master needs at most 213 ps of setup and 118 ps of hold at its d and db inputs over these pairings (doc/switching.md section 3).
 
 ### 5.3 Trim search and scan
 
@@ -222,29 +223,29 @@ The trim is run once on the tester at 27 C with VDDA and DVDD at 1.20 V, iref at
 
 From the first search until a reset the cells use the searched codes, whatever the trim pins hold. The codes found at 27 C and 1.20 V are held over the whole supply and temperature range, and every figure after trim in section 4 is read that way.
 
-The search was run on transistors at every corner by trim_cosim, with the sequencer's RTL in d_cosim, the transistor preamp and comparator, and the extracted array. The first, middle and last unary cells end within 0.088 LSB of the reference, and in four of the six runs the on-chip search reaches the code that the tester procedure takes from the same session's currents in 3 of 3 cells, with an auto-zero residual of 0.015 to 0.054 mV (sign-off of commit daa3802). In the second samples at typical and fast one cell ends a code away from the tester's, by a decision inside the comparator's threshold. trim_range gives cells 0 and 14 15 uA more and less than the others in a copy of the array, and the search ends them at codes 4 and 29, with cell 7 at 16, at every corner. `make search` searched all 15 cells at typical without mismatch: every cell ended at code 16 within 0.0006 LSB of the reference (runs/search/typical.md, outside CI). The tester procedure of static_linearity computes each decision from the transistor currents, the measured sense resistors and the preamp's residual offset, and repeats it with the comparator's three-sigma threshold of 1.49 mV at the sense nodes of either sign (cal_offset through the sense pair at fast, make budgets on commit 6c243c2, schematic).
+The search was run on transistors at every corner by trim_cosim, with the sequencer's RTL in d_cosim, the transistor preamp and comparator, and the extracted array. The first, middle and last unary cells end within 0.088 LSB of the reference, and in four of the six runs the on-chip search reaches the code that the tester procedure takes from the same session's currents in 3 of 3 cells, with an auto-zero residual of 0.015 to 0.054 mV (sign-off of commit 5a64602). In the second samples at typical and fast one cell ends a code away from the tester's, by a decision inside the comparator's threshold. trim_range gives cells 0 and 14 15 uA more and less than the others in a copy of the array, and the search ends them at codes 4 and 29, with cell 7 at 16, at every corner. `make search` searched all 15 cells at typical without mismatch: every cell ended at code 16 within 0.0006 LSB of the reference (runs/search/typical.md, outside CI). The tester procedure of static_linearity computes each decision from the transistor currents, the measured sense resistors and the preamp's residual offset, and repeats it with the comparator's three-sigma threshold of 1.49 mV at the sense nodes of either sign (cal_offset through the sense pair at fast, make budgets on commit 6c243c2, schematic).
 
 ## 7 Power
 
-The power at 1 GS/s with pseudo-random codes is listed in the following table. The totals are the power figure of dac_function, and the shares of each supply are read from the same records (i_vdda and i_dvdd) over the same window. The limit of 12 mW applies at typical only.
+The power at 1 GS/s with pseudo-random codes is listed in the following table. The codes are drawn independently and uniformly from 0 to 255 every cycle, so on average 7.3 of the 19 drivers toggle a cycle, and the power rises with the number of drivers that toggle. The figures are read by dac_function over 30 cycles of such codes, drawn with a fixed seed, in which 7.53 drivers toggle a cycle on average. The totals are its power figure and the shares of each supply are read from the same records over the same window. The limit of 12 mW applies at typical only.
 
 | Corner | DVDD | VDDA power | DVDD power | Total | From | Run |
 |---|---|---|---|---|---|---|
-| typical | 1.20 V | 9.43 mW | 1.91 mW | 11.34 mW | extracted | sign-off of commit daa3802 |
-| typical | 1.08 V | 9.42 mW | 1.52 mW | 10.94 mW | extracted | sign-off of commit daa3802 |
-| typical | 1.32 V | 9.44 mW | 2.34 mW | 11.77 mW | extracted | sign-off of commit daa3802 |
-| slow | 1.08 V | 7.81 mW | 1.49 mW | 9.30 mW | extracted | sign-off of commit daa3802 |
-| slow | 1.32 V | 7.85 mW | 2.26 mW | 10.10 mW | extracted | sign-off of commit daa3802 |
-| fast | 1.08 V | 11.32 mW | 1.62 mW | 12.93 mW | extracted | sign-off of commit daa3802 |
-| fast | 1.32 V | 11.34 mW | 2.51 mW | 13.84 mW | extracted | sign-off of commit daa3802 |
+| typical | 1.20 V | 9.77 mW | 2.12 mW | 11.89 mW | extracted | sign-off of commit 5a64602 |
+| typical | 1.08 V | 9.75 mW | 1.69 mW | 11.44 mW | extracted | sign-off of commit 5a64602 |
+| typical | 1.32 V | 9.78 mW | 2.58 mW | 12.36 mW | extracted | sign-off of commit 5a64602 |
+| slow | 1.08 V | 8.07 mW | 1.66 mW | 9.72 mW | extracted | sign-off of commit 5a64602 |
+| slow | 1.32 V | 8.12 mW | 2.50 mW | 10.61 mW | extracted | sign-off of commit 5a64602 |
+| fast | 1.08 V | 11.75 mW | 1.79 mW | 13.54 mW | extracted | sign-off of commit 5a64602 |
+| fast | 1.32 V | 11.77 mW | 2.77 mW | 14.55 mW | extracted | sign-off of commit 5a64602 |
 
-Most of the VDDA power is the full-scale current, which flows at every code, and the driver rail of about 2.2 mA. The DVDD power is more than twice that of the sign-off of commit dbf3e63 (0.85 mW at typical), because the benches now simulate the routed decoder with its clock tree of nine sg13g2_buf_8 and the wire capacitance of every net. The power during a trim search has not been simulated.
+At typical the macro takes about 7.8 mW from VDDA and 1.7 mW from DVDD with no code changing. A unary driver that toggles every cycle adds about 0.26 mW from VDDA and 0.06 mW from DVDD at 1 GS/s, and a binary driver about 0.15 mW and 0.06 mW. These figures come from a fit of the energy of each cycle against the drivers that toggle in it, over the cycles of the typical run above. With no code changing, most of the VDDA power is the full-scale current of 2.55 mA, which flows at every code, the driver rail of about 2.2 mA and the analog clock, and most of the DVDD power is the decoder's clock tree of sg13g2_buf_8 and its flops. The power during a trim search has not been simulated.
 
 ## 8 Layout
 
 The current-cell array (cell_array) is drawn by a gdstk script and measures 387.6 um by 363.8 um. Its unit sources sit in 20 by 18 sites of 13.2 um by 13.44 um with a ring of dummies, the pairs of each cell mirrored through the array centre, and the cascodes, switches and trim logic of each cell stand in slices above the array. The bias, output, sense and switch-gate nets are shielded by vssa tracks. With a gradient of 1% per mm across the array the placement leaves at most 0.0004 LSB of systematic INL (`make layout`).
 
-In the sign-off of commit daa3802 the array passed signoff/cell_array.toml, as it did in that of commit dbf3e63. It has no violation of the kit's KLayout DRC deck, whose antenna and density rules were not run on it. Its 689 devices and 142 ports match the schematic in Netgen, and Magic extracts 20.3 pF of wiring capacitance. On its own extraction the array reaches a DNL of 0.020 to 0.033 LSB (2 samples a corner, trimmed at 27 C and 1.20 V, sign-off of commit daa3802). The whole-circuit benches simulate Magic's extraction with every wire capacitance, with the parallel fingers of each schematic device merged into one instance. The floorplan of the unit sites is shown below.
+In the sign-off of commit 5a64602 the array passed signoff/cell_array.toml, as it did in those of commits daa3802 and dbf3e63. It has no violation of the kit's KLayout DRC deck, whose antenna and density rules were not run on it. Its 689 devices and 142 ports match the schematic in Netgen, and Magic extracts 20.3 pF of wiring capacitance. On its own extraction the array reaches a DNL of 0.020 to 0.033 LSB (2 samples a corner, trimmed at 27 C and 1.20 V, sign-off of commit daa3802). The whole-circuit benches simulate Magic's extraction with every wire capacitance, with the parallel fingers of each schematic device merged into one instance. The floorplan of the unit sites is shown below.
 
 ![cell_array floorplan](cell_array_floorplan.png)
 
@@ -305,7 +306,7 @@ With both common terms now within a few hundredths of an LSB, the search leaves 
 Every row of the specification is met. The items still open are listed in signoff/pending, which CI prints. They are the following:
 
 - INL after trim stays above the aim of 0.15 LSB in some samples (section 10), and the preamp and comparator threshold at the sense nodes reaches 1.49 mV at three sigma at fast against the budget of 0.3 mV. At fast one decision of trim_range, 0.137 mV from its tie, goes against the sign of the currents it compared.
-- Settling at the locked slow corner keeps 50 ps of margin, short of the aim of 30%.
+- Settling at the locked slow corner keeps 49 ps of margin, short of the aim of 30%.
 - The whole macro with the standard-cell sequencer (`make top`) needs about 6 CPU hours a corner and has not completed a run. A shortened run at typical showed the sequencer leaving idle and starting its search. The sign-off benches run the sequencer as RTL through d_cosim.
-- At the crossings of the specified ranges the unit sources keep 23 mV above Vdsat at ff, 105 C and VDDA 1.08 V, against the plan's 50 mV, and one latch driver takes up to 408 ps from the clk pin to the switch crossing at ss with bcs passives, against the plan's 300 ps. The whole circuit settles within 0.8 ns at both crossings of the passives (signoff/crossed_settling.toml).
+- At the crossings of the specified ranges the unit sources keep 23 mV above Vdsat at ff, 105 C and VDDA 1.08 V, against the plan's 50 mV, and one latch driver takes up to 401 ps from the clk pin to the switch crossing at ss with bcs passives, against the plan's 300 ps. The whole circuit settles within 0.8 ns at both crossings of the passives (signoff/crossed_settling.toml).
 - Several runs exceed their CPU budget of doc/runtime.md section 3.

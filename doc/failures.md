@@ -246,6 +246,9 @@ In the sign-off of commit 4888874, with the larger sense pair and the resized pr
 ### 4.16 dac_function stopped at 53.5 ns at fast with DVDD 1.08 V
 With the record of 56 ns, the run at fast with DVDD at 1.08 V stopped at 53.5 ns, a clock edge, with a time step too small, and ngspice named the branch of the trim pins' source. The same deck with the comparator's latch set by `.ic`, or with the trim pins fed through 1 kohm, stopped at the same instant and named another source. With a shunt of 1 Tohm on every node, as in the tester's session (4.15), it completed, and at slow with DVDD at 1.08 V the shunt moved the settled error from 0.1047 to 0.1043 LSB and the power by 0.0001 mW. The deck now sets the shunt.
 
+### 4.17 Ripple read from the truncation error
+With the drivers sized to their loads, ripple_digital read 0.048 to 0.103 LSB in the sign-off of commit 5a64602, against 0.0008 to 0.016 LSB on the circuit before. The asymmetry of cell 7's switching instants was flat to within 0.1 ps but for single pattern periods where it jumped by 2 to 3 ps and back, and at fast it moved between two levels 2.5 ps apart for tens of periods. That is the size of the error that four times the default truncation tolerance allowed. With the default tolerance the same circuit read 0.014 LSB at typical and 0.006 LSB at fast (`signoff sim signoff/zantrel.toml ripple_digital` on a copy of the tree, 1,051 and 1,088 s of analysis against 667 and 755 s). The deck keeps the default.
+
 ## 5 Layout
 
 ### 5.1 pSD too close to the trim pull-up gate

@@ -92,7 +92,7 @@ step_response steps at 10 ps at most instead of 5 ps and starts its full-scale s
 
 dac_function keeps its time-step settings and reads codes 4 to 36 of the same pseudo-random pattern (33 codes, 8 of them held three cycles) instead of codes 4 to 56. Every looser truncation or larger step that was tried moved the settled error of codes that had just changed, at slow by up to 0.04 LSB (doc/failures.md 4.14). The shorter record drops the codes whose errors set the figure at typical (0.038 LSB at code 46) and moves the power by +0.04 mW, 2% of its margin. At slow with DVDD 1.08 V it reads 0.053 LSB against 0.070 LSB, because the code that set the old figure there lies beyond 40 ns, a move of 4% of the 0.43 LSB margin. The settled errors of the codes that both records hold are those of the old record, since the settings did not change.
 
-The ripple benches read one 10 MHz period from 12 ns instead of 20 ns, since the 2 ns means settle within 1 uV of their steady level by 12 ns after the full-scale steps (at slow the first mean, 12 to 14 ns, still lies 0.6 uV below the next and sets the figure of ripple_digital, 0.00057 LSB against 0.00021 LSB from 14 ns), and they step with four times the default truncation tolerance and 40 ps at most. Over the part of the record that both probes hold (12 to 28 ns at typical), ripple_analog read 0.00038 LSB with the old settings and 0.00031 LSB with the new, and ripple_digital 0.00009 and 0.00035 LSB. Over the whole period ripple_digital at typical read 0.0056 LSB in the sign-off of commit dbf3e63 and 0.00032 LSB now, where the new record shows the response as a smooth 10 MHz sine of 0.3 uV peak. The old record beyond 30 ns was not kept, so where in the period its 5.6 uV peak lay is not known. The other old figures, 0.0011 LSB of ripple_digital at slow and those of ripple_analog at typical and slow, agree with the new ones within 0.0006 LSB. Every ripple figure stays below 0.001 LSB against 0.5 LSB. The crossing skews of the review's R8 stay below 0.06 ps against 30 ps.
+The ripple benches read one 10 MHz period from 12 ns instead of 20 ns, since the 2 ns means settle within 1 uV of their steady level by 12 ns after the full-scale steps (at slow the first mean, 12 to 14 ns, still lies 0.6 uV below the next and sets the figure of ripple_digital, 0.00057 LSB against 0.00021 LSB from 14 ns), and they step with four times the default truncation tolerance and 40 ps at most. Over the part of the record that both probes hold (12 to 28 ns at typical), ripple_analog read 0.00038 LSB with the old settings and 0.00031 LSB with the new, and ripple_digital 0.00009 and 0.00035 LSB. Over the whole period ripple_digital at typical read 0.0056 LSB in the sign-off of commit dbf3e63 and 0.00032 LSB now, where the new record shows the response as a smooth 10 MHz sine of 0.3 uV peak. The old record beyond 30 ns was not kept, so where in the period its 5.6 uV peak lay is not known. The other old figures, 0.0011 LSB of ripple_digital at slow and those of ripple_analog at typical and slow, agree with the new ones within 0.0006 LSB. Every ripple figure stays below 0.001 LSB against 0.5 LSB. The crossing skews of the review's R8 stay below 0.06 ps against 30 ps. On the latch drivers sized to their loads, ripple_digital at that tolerance read single switching instants up to 3 ps off, so it has gone back to the default tolerance with the 40 ps steps (`doc/failures.md` 4.17).
 
 The tester procedure (`zantrel/tester.py`, run by static_linearity and model_check) steps both of its transients with twice the default truncation tolerance. static_linearity was run before and after at typical with its two first samples (`signoff sim signoff/zantrel.toml static_linearity --corner typical --samples 2`, commits d8f3e5c with the sweep alone changed and 0579094 with both), extracted array. The following table gives the figures and CPU time of each step. The trim codes did not change. The preamp's residual moved by 0.008 mV, 0.0004 LSB at the sense nodes, and every INL and DNL by at most 0.0001 LSB. trim_cosim with twice the truncation tolerance gave the same figures to the last digit and took as long (651 and 674 s at typical without mismatch), because its steps are set by the breakpoints of cal_clk and the sequencer's outputs, so it was not kept.
 
@@ -109,14 +109,14 @@ Against the targets of one run, step_response takes 2.5 and 2.8 CPU minutes agai
 
 ## 3 Budget
 
-The sign-off must end within 60 minutes of wall time on 8 cores, which leaves 320 CPU minutes for every bench run of both configurations, faults included. The following table gives the budget of one run of each bench and the total of its runs. The runs of trim_range, of the settling row at the two crossed passive corners and of array_linearity belong to other configurations or are still to come, and are counted here so that the total holds once they run. `scripts/runtime_table.py` marks a run over its budget and gives the total against the budget of the runs it found.
+The sign-off must end within 60 minutes of wall time on 8 cores, which leaves 320 CPU minutes for every bench run of both configurations, faults included. The following table gives the budget of one run of each bench and the total of its runs. The runs of trim_range, of the settling row at the two crossed passive corners and of array_linearity belong to other configurations or are still to come, and are counted here so that the total holds once they run. `scripts/runtime_table.py` marks a run over its budget and gives the total against the budget of the runs it found. dac_function's record grew from 40 to 56 ns so that its power figure is read over 30 cycles of codes drawn independently (`doc/failures.md` 2.26), and ripple_digital went back to the default truncation tolerance (`doc/failures.md` 4.17). Their budgets grew with them, which takes the total 27 CPU minutes past the 320 of the plan.
 
 | Bench | Configuration | Runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|---|
-| dac_function | zantrel | 7 | 6 | 42 |
+| dac_function | zantrel | 7 | 8.5 | 59.5 |
 | step_response | zantrel | 3 | 3 | 9 |
 | step_response, settling at two crossed passive corners | own | 2 | 3 | 6 |
-| ripple_digital | zantrel | 3 | 12 | 36 |
+| ripple_digital | zantrel | 3 | 18 | 54 |
 | ripple_analog | zantrel | 3 | 10 | 30 |
 | comparator_decision | zantrel | 3 | 0.5 | 1.5 |
 | static_linearity | zantrel | 12 | 4 | 48 |
@@ -130,15 +130,80 @@ The sign-off must end within 60 minutes of wall time on 8 cores, which leaves 32
 | Fault driver_clock_crossed, model | zantrel | 6 | 3 | 18 |
 | Fault logic_scan_msb_first, logic_bench | zantrel | 1 | 0.5 | 0.5 |
 | array_linearity | cell_array | 6 | 4 | 24 |
-| Total | | 68 | | 311.5 |
+| Total | | 68 | | 347 |
 
 ## 4 Wall time of .ci/run
 
 `.ci/run` installs and checks its tools, runs `make all` (28 s of wall time from an empty build folder on this machine) and `make test` (30 s, 206 tests and the two Icarus benches of logic-check), and then signs off each configuration. The two sign-offs used to run one after the other. `cell_array.toml` (DRC, LVS, extraction, six array_linearity runs and the layout fault) took about 7 minutes on 8 cores before `zantrel.toml` started, and the faults of `zantrel.toml` run after its spec check (612 s in the run of section 6, most of it the six model runs of the crossed-clock fault).
 
-`.ci/run` now starts every configuration other than `zantrel.toml` in the background with `-j 1`, writes its output to `build/ci/NAME.log`, and prints that log once `zantrel.toml` has ended, so every verdict is printed whole. The exit status is 1 if any sign-off fails. Each `signoff run` empties and writes only its own `build/signoff/NAME`, and plants its faults in a copy of the project, so the two runs share no folder. On one core the array sign-off takes an estimated 20 to 25 minutes (its six array_linearity runs of 3 to 4 CPU minutes each in turn), inside the spec check of `zantrel.toml`, which saves its 7 minutes of wall time for one more process on 8 cores. With the budget of section 3 the spec check of `zantrel.toml` needs about 260 CPU minutes, 33 minutes on 8 cores if the runs pack well, and its faults about 4 minutes more. The whole `.ci/run` was run on commits 4888874 and daa3802 (section 5).
+`.ci/run` now starts every configuration other than `zantrel.toml` in the background with `-j 1`, writes its output to `build/ci/NAME.log`, and prints that log once `zantrel.toml` has ended, so every verdict is printed whole. The exit status is 1 if any sign-off fails. Each `signoff run` empties and writes only its own `build/signoff/NAME`, and plants its faults in a copy of the project, so the two runs share no folder. On one core the array sign-off takes an estimated 20 to 25 minutes (its six array_linearity runs of 3 to 4 CPU minutes each in turn), inside the spec check of `zantrel.toml`, which saves its 7 minutes of wall time for one more process on 8 cores. With the budget of section 3 the spec check of `zantrel.toml` needs about 260 CPU minutes, 33 minutes on 8 cores if the runs pack well, and its faults about 4 minutes more. The whole `.ci/run` was run on commits 4888874 and daa3802 (section 5.2) and 5a64602 (section 5.1).
 
-## 5 Runs of the sign-off with the review repairs
+## 5 Runs of the sign-off
+
+### 5.1 Drivers sized to their loads
+
+The table gives the CPU time of each run of the spec check of `signoff run signoff/zantrel.toml` in `.ci/run` on a clean clone of commit 5a64602 on 8 cores, with the merged extraction of the drawn array, the routed decoder and dac_function's record of 56 ns, against the budget of section 3. It is generated by `scripts/runtime_table.py` in the same way as the table of section 5.2. No other simulation shared the machine during the spec check, and two ngspice runs outside CI shared it for the last minutes of the faults.
+
+| Bench | Run | CPU minutes | Budget | |
+|---|---|---|---|---|
+| comparator_decision | fast | 0.0 | 0.5 |  |
+| comparator_decision | slow | 0.0 | 0.5 |  |
+| comparator_decision | typical | 0.0 | 0.5 |  |
+| dac_function | fast_dvdd_1.08 | 11.4 | 8.5 | over |
+| dac_function | fast_dvdd_1.32 | 12.2 | 8.5 | over |
+| dac_function | slow_dvdd_1.08 | 9.7 | 8.5 | over |
+| dac_function | slow_dvdd_1.32 | 11.7 | 8.5 | over |
+| dac_function | typical | 11.2 | 8.5 | over |
+| dac_function | typical_dvdd_1.08 | 10.6 | 8.5 | over |
+| dac_function | typical_dvdd_1.32 | 12.5 | 8.5 | over |
+| logic_bench | typical | 0.0 | 0.5 |  |
+| logic_flow | typical | 7.0 | 12 |  |
+| logic_reset | typical | 0.0 | 0.5 |  |
+| model | fast_sample_1 | 2.0 | 3 |  |
+| model | fast_sample_2 | 2.2 | 3 |  |
+| model | slow_sample_1 | 2.3 | 3 |  |
+| model | slow_sample_2 | 3.3 | 3 | over |
+| model | typical_sample_1 | 2.1 | 3 |  |
+| model | typical_sample_2 | 2.1 | 3 |  |
+| model_check | typical_sample_1 | 7.1 | 5 | over |
+| model_check | typical_sample_2 | 7.2 | 5 | over |
+| ripple_analog | fast | 9.7 | 10 |  |
+| ripple_analog | slow | 8.1 | 10 |  |
+| ripple_analog | typical | 9.1 | 10 |  |
+| ripple_digital | fast | 12.6 | 12 | over |
+| ripple_digital | slow | 9.9 | 12 |  |
+| ripple_digital | typical | 11.1 | 12 |  |
+| static_linearity | fast_sample_1 | 4.6 | 4 | over |
+| static_linearity | fast_sample_2 | 4.7 | 4 | over |
+| static_linearity | fast_sample_3 | 4.8 | 4 | over |
+| static_linearity | fast_sample_4 | 4.7 | 4 | over |
+| static_linearity | slow_sample_1 | 4.9 | 4 | over |
+| static_linearity | slow_sample_2 | 5.0 | 4 | over |
+| static_linearity | slow_sample_3 | 5.0 | 4 | over |
+| static_linearity | slow_sample_4 | 4.8 | 4 | over |
+| static_linearity | typical_sample_1 | 4.8 | 4 | over |
+| static_linearity | typical_sample_2 | 5.2 | 4 | over |
+| static_linearity | typical_sample_3 | 4.8 | 4 | over |
+| static_linearity | typical_sample_4 | 4.7 | 4 | over |
+| step_response | fast | 2.4 | 3 |  |
+| step_response | slow | 2.6 | 3 |  |
+| step_response | typical | 2.5 | 3 |  |
+| trim_cosim | fast_sample_1 | 8.3 | 6 | over |
+| trim_cosim | fast_sample_2 | 8.2 | 6 | over |
+| trim_cosim | slow_sample_1 | 8.2 | 6 | over |
+| trim_cosim | slow_sample_2 | 8.0 | 6 | over |
+| trim_cosim | typical_sample_1 | 8.1 | 6 | over |
+| trim_cosim | typical_sample_2 | 8.4 | 6 | over |
+| trim_range | fast | 8.7 | 6 | over |
+| trim_range | slow | 8.5 | 6 | over |
+| trim_range | typical | 8.5 | 6 | over |
+
+Total CPU time of the runs: 316 minutes against a budget of 279, 0 runs not measured.
+Wall time of the whole sign-off on 8 cores: 54 minutes.
+
+The spec check took 2,696 s of wall time, and `cell_array.toml` and `crossed_settling.toml` ran beside it on one core each and ended before it. The three faults then took 527 s, and the whole sign-off 3,224 s. With the build and tests the `.ci/run` took 54 minutes and ended with exit 0 (SIGNOFF OPEN for zantrel.toml, SIGNOFF PASS for the other two). The 316 CPU minutes of the spec check are 37 more than the budget of its runs, and 94 fewer than in the run of section 5.2, which shared the machine with other simulations for its first 15 minutes.
+
+### 5.2 Review repairs
 
 Every bench run is one ngspice thread, except logic_flow, which runs the OpenROAD flow on two cores. The table gives the CPU time of each run of the spec check of `signoff run signoff/zantrel.toml` in `.ci/run` on a clean clone of commit daa3802 on 8 cores, with the merged extraction of the drawn array and the routed decoder, against the budget of section 3. Deck benches report ngspice's analysis time (`analysis_s`), command benches the CPU time of their own process (`cpu_s`), and model_check its whole time (`check_cpu_s`), which includes the model bench it runs. For its first 15 minutes the machine also carried the faults of an earlier CI run and one trim_cosim run at slow with two samples. The table is generated by `scripts/runtime_table.py`.
 

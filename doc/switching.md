@@ -88,12 +88,21 @@ dac_function prints three figures of the switching path beside the settled code 
 | slow, commit c8fd178 | 1.08 | 0.099 | 629 | 23.2 | 0.010 | 0.006 | 638 |
 | typical, commit c8fd178 | 1.20 | 0.024 | 358 | 37.3 | 0.003 | 0.005 | 759 |
 | fast, commit c8fd178 | 1.32 | 0.031 | 261 | 49.4 | 0.005 | 0.005 | 829 |
+| slow, commit 5a64602 | 1.08 | 0.109 | 845 | 18.5 | 0.008 | 0.006 | 583 |
+| slow, commit 5a64602 | 1.32 | 0.066 | 818 | 18.8 | 0.007 | 0.006 | 704 |
+| typical, commit 5a64602 | 1.08 | 0.038 | 449 | 30.4 | 0.005 | 0.005 | 638 |
+| typical, commit 5a64602 | 1.20 | 0.034 | 421 | 30.3 | 0.005 | 0.005 | 674 |
+| typical, commit 5a64602 | 1.32 | 0.036 | 422 | 30.3 | 0.005 | 0.005 | 748 |
+| fast, commit 5a64602 | 1.08 | 0.034 | 322 | 40.0 | 0.004 | 0.004 | 682 |
+| fast, commit 5a64602 | 1.32 | 0.032 | 301 | 39.9 | 0.004 | 0.004 | 729 |
 
 The slow and typical rows come from `signoff sim signoff/zantrel.toml dac_function --corner slow,typical --samples 0 --at dvdd=1.08,1.32` on the circuit of commit c8dc4da and have not been rerun. The rows of commit f424af7 come from `signoff sim signoff/zantrel.toml dac_function --corner slow` and the same with `--corner typical` and `--corner fast`, which run the corner's own DVDD and both ends. Power at typical with DVDD 1.20 V is 9.99 mW on that commit, against 9.34 mW in the sign-off of commit eb87319, and 12.2 mW at fast with DVDD 1.32 V, where the power row does not apply. The fast rows come from `signoff sim signoff/zantrel.toml dac_function --corner fast --samples 0 --at dvdd=1.08,1.32` on the circuit of commit 3a15b7b, which adds the decoupling of vbc (2.18) and the output buffers (2.17). On the circuit of commit 66c168f, with the decoupling alone, the same command gave 0.039 LSB and 0.034 LSB, 10.7 mW and 11.1 mW, and a held clock move of 0.74 and 0.75 LSB.
 
 The settled code error at fast read 0.82 LSB on the circuit of commit c8dc4da, because the common-source nodes of every cell rose together when the drivers resolved from the operating point, and the cascode gate line took about 40 ns to recover from that kick (2.18). vl moves over the pattern too, but it is not the path. In a probe run at fast with vl held at 0.35 V by a source, the drivers resolved at the operating point, vbc stayed at 0.551 V and the cascode current of a unary cell stayed within 0.1%.
 
 The rows of commit c8fd178 have the output stage of doc/failures.md 2.25 and the routed decoder with its clock tree (Zantrel logic flow, section 5). They come from `signoff sim signoff/zantrel.toml dac_function --corner slow --samples 0 --at dvdd=1.08`, and the same with `--corner typical --at dvdd=1.2 -j 1` and `--corner fast --at dvdd=1.32`. Power at typical is 11.29 mW (9.40 mW from VDDA and 1.89 mW from DVDD), against 10.09 mW in the sign-off of commit 710f64a, and 13.77 mW at fast. The clock tree and buffers of the routed decoder and the larger output stages both add to it.
+
+The rows of commit 5a64602 come from its sign-off, with the drivers sized to their loads (doc/failures.md 2.26) and a record of 56 ns, whose codes from 22 ns on are drawn independently. The slowest falling gate reaches vl later than before, 845 ps after the clk pin at slow with DVDD 1.08 V, because the NMOS pull-down to vl is 3 um (1.2 um in the binary drivers) and only finishes the tail below 0.65 V, where the switch is already off. vl moves less, because the smaller NMOS pull-downs pass each edge's charge to it more slowly.
 
 The ripple rows stay far inside their limit on that commit. ripple_digital at typical reads 0.0059 LSB (1,625 s of analysis) and ripple_analog at slow 0.0010 LSB (1,212 s), from `signoff sim signoff/zantrel.toml ripple_digital --corner typical --samples 0` and `ripple_analog --corner slow`.
 
